@@ -44,6 +44,8 @@ def run(deck, folder, name="deck.sp", timeout=1800, allow=()):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / name
     path.write_text(deck)
+    # ngspice is built with OpenMP and defaults to two threads; OMP_NUM_THREADS does not reach it
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run([executable(), "-b", path.name], cwd=folder, capture_output=True,
