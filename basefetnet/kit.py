@@ -293,7 +293,7 @@ class Kit:
     def cell_ports(self, cell):
         """Port order of the kit's SPICE subcircuit."""
         path = self.require(self.spice)
-        match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", path.read_text(), re.M | re.I)
+        match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*(?:\n\+.*)*)", path.read_text(), re.M | re.I)
         if not match:
             raise KitError(f"{path}: no subcircuit {cell}")
-        return match.group(1).split()
+        return match.group(1).replace("\n+", " ").split()

@@ -135,3 +135,8 @@ def test_box_swaps_drain_and_source_and_negates_pfets():
     # pfet with its source at Vdd and gate at 0 is fully on
     vgs, vds, vbs = box.oriented(0.0, 0.0, 1.8, 1.8, -1)
     assert (vgs, vds, vbs) == pytest.approx((1.8, 1.8, 0.0))
+
+
+def test_cell_ports_follow_continuation_lines():
+    ports = Kit().cell_ports("sky130_fd_sc_hd__sdfbbn_1")
+    assert ports[-2:] == ["Q", "Q_N"]
