@@ -1,0 +1,350 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+import solver_devices as devices
+from basefetnet import netlist, ngspice, solver
+from basefetnet.netlist import NetlistError
+from basefetnet.solver import MeasureError, SolverError
+
+HERE = Path(__file__).parent
+VDD = 1.8
+
+
+def simulator(text, currents=None, charges=None, options=None):
+    circuit = netlist.parse("title\n" + text, source="test.sp", folder=HERE / "cases")
+    return solver.Transient(circuit, currents or {}, charges or devices.LinearCharges(), VDD, options)
+
+
+# HAND CALCULATIONS
+RC = """vin in 0 pwl(0 0 10p 0 60p 1.8)
+r1 in out 1k
+c1 out 0 20f
+"""
+
+
+def ramp_into_rc(t, start=10e-12, rise=50e-12, tau=20e-12):
+    t = np.asarray(t, dtype=float) - start
+    slope = VDD / rise
+    inside = np.minimum(np.maximum(t, 0.0), rise)
+    during = slope * (inside - tau * (1 - np.exp(-inside / tau)))
+    return np.where(t <= rise, during, VDD - (VDD - during) * np.exp(-(t - rise) / tau))
+
+
+def test_ramp_into_rc_matches_the_closed_form():
+    result = simulator(RC).run(300e-12, [{}], ["out", "in"], ["vin"])[0]
+    assert result.ok, result.reason
+    assert np.abs(result.v["out"] - ramp_into_rc(result.time)).max() < 1e-3 * VDD
+    for level in (0.2, 0.5, 0.8):
+        exact = brentq(lambda t: ramp_into_rc(t) - level * VDD, 11e-12, 299e-12, xtol=1e-20)
+        found = solver.crossing(result.time, result.v["out"], level * VDD, "rise", breaks=result.breaks)
+        assert found == pytest.approx(exact, abs=0.02e-12)
+    # The source delivers exactly the charge left on the capacitor, less what gmin took
+    assert -result.charge["vin"][-1] == pytest.approx(20e-15 * result.v["out"][-1], rel=1e-6)
+    assert result.charge["vin"][0] == 0.0
+
+
+def test_rc_step_through_a_nonlinear_charge():
+    # q = C0 (v + a v^2) from a 1 k resistor and a 10 fs step: t(v) = R C0 ((1 + 2aV) ln(V / (V - v)) - 2 a v)
+    c0, a, rise = 10e-15, 0.3, 10e-15
+    sim = simulator("vin in 0 pwl(0 0 5p 0 {5p+10f} 1.8)\nr1 in out 1k\n"
+                    "xj out 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n",
+                    {"sky130_fd_pr__nfet_01v8": devices.NoCurrent()}, devices.Junctions(c0, a))
+    result = sim.run(200e-12, [{}], ["out"], ["vin"])[0]
+    assert result.ok, result.reason
+    for level in (0.2, 0.5, 0.8):
+        v = level * VDD
+        exact = 5e-12 + rise / 2 + 1e3 * c0 * ((1 + 2 * a * VDD) * np.log(VDD / (VDD - v)) - 2 * a * v)
+        found = solver.crossing(result.time, result.v["out"], v, "rise", breaks=result.breaks)
+        assert found == pytest.approx(exact, rel=1e-3)
+    # Charges are integrated, so the supply charge equals the charge on the junction
+    final = result.v["out"][-1]
+    assert -result.charge["vin"][-1] == pytest.approx(c0 * (final + a * final ** 2), rel=1e-6)
+
+
+def test_pulse_source_into_rc():
+    sim = simulator("vin in 0 pulse(0 1.8 10p 10p 10p 100p 300p)\nr1 in out 1k\nc1 out 0 1f\n")
+    result = sim.run(700e-12, [{}], ["in", "out"], [])[0]
+    assert result.ok, result.reason
+    rises = solver.crossings(result.time, result.v["in"], 0.9, "rise", breaks=result.breaks)
+    falls = solver.crossings(result.time, result.v["in"], 0.9, "fall", breaks=result.breaks)
+    assert rises == pytest.approx([15e-12, 315e-12, 615e-12], abs=1e-16)
+    assert falls == pytest.approx([125e-12, 425e-12], abs=1e-16)
+    assert set(np.round(result.breaks * 1e12, 6)) >= {10, 20, 120, 130, 310, 320, 420, 430, 610, 620}
+
+
+# BATCHES
+def test_points_of_a_batch_are_independent():
+    sim = simulator(RC)
+    batch = [{"c1": 5e-15}, {"r1": 3e3, "vin": ("pwl", [(0, 0), (30e-12, 1.8)])}, {}]
+    together = sim.run(300e-12, batch, ["out"], ["vin"])
+    for point, result in zip(batch, together):
+        alone = sim.run(300e-12, [point], ["out"], ["vin"])[0]
+        assert result.ok and alone.ok
+        assert np.array_equal(result.time, alone.time)
+        assert np.array_equal(result.v["out"], alone.v["out"])
+        assert np.array_equal(result.charge["vin"], alone.charge["vin"])
+    assert len({result.steps for result in together}) == 3
+    assert together[0].v["out"][-1] == pytest.approx(VDD, abs=1e-6)
+
+
+def test_step_control_follows_the_worst_node_in_either_order():
+    fast = "r1 in a 1k\nc1 a 0 2f\n"
+    slow = "r2 in b 10k\nc2 b 0 50f\n"
+    source = "vin in 0 pwl(0 0 10p 0 20p 1.8)\n"
+    first = simulator(source + fast + slow).run(600e-12, [{}], ["a", "b"], [])[0]
+    second = simulator(source + slow + fast).run(600e-12, [{}], ["a", "b"], [])[0]
+    only_slow = simulator(source + slow).run(600e-12, [{}], ["b"], [])[0]
+    assert np.array_equal(first.time, second.time)
+    assert np.array_equal(first.v["a"], second.v["a"]) and np.array_equal(first.v["b"], second.v["b"])
+    assert first.steps > only_slow.steps
+
+
+def test_fingers_equal_devices_in_parallel():
+    body = "vdd vdd 0 1.8\nvin a 0 pwl(0 0 10p 0 60p 1.8)\ncl y 0 5f\nxp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+    fingers = simulator(body + "xn y a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2 pd=2 nf=2 m=2\n",
+                        devices.currents())
+    parallel = simulator(body + "".join(f"xn{k} y a 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.1 pd=1\n"
+                                        for k in range(4)), devices.currents())
+    one = fingers.run(200e-12, [{}], ["y"], ["vdd"], initial=[{"y": VDD}])[0]
+    four = parallel.run(200e-12, [{}], ["y"], ["vdd"], initial=[{"y": VDD}])[0]
+    assert one.ok and four.ok
+    assert np.allclose(one.v["y"], four.v["y"], atol=1e-9)
+    assert np.allclose(one.i["vdd"], four.i["vdd"], rtol=1e-9, atol=1e-15)
+
+
+def test_extracted_cell_asks_for_every_geometry_once():
+    charges = devices.LinearCharges()
+    sim = simulator(".include ../fixtures/sky130_fd_sc_hd__clkinv_8_magic_c.spice\n"
+                    "xcell 0 vdd 0 vdd a y sky130_fd_sc_hd__clkinv_8\nvdd vdd 0 1.8\n"
+                    "va a 0 pwl(0 0 10p 0 60p 1.8)\ncl y 0 10f\n", devices.currents(), charges)
+    assert len(charges.requests) == len(set(charges.requests)) == 8
+    assert ("sky130_fd_pr__nfet_01v8", 0.42, 0.15, 0.0588, 0.1113, 0.7, 1.37) in charges.requests
+    result = sim.run(300e-12, [{}], ["y"], ["vdd"], initial=[{"y": VDD}])[0]
+    assert result.ok, result.reason
+    assert result.dc["y"] == pytest.approx(VDD, abs=1e-3)
+    assert result.v["y"][-1] == pytest.approx(0.0, abs=1e-3)
+
+
+# NGSPICE WITH IDENTICAL DEVICES
+DECK = HERE / "cases" / "clkinv_8_fall.sp"
+REFERENCE_STEP = 0.25e-12
+
+
+def ngspice_reference(folder):
+    currents, charges = devices.currents(), devices.LinearCharges()
+    subcircuits = "".join(currents[name].spice(name) + charges.spice() + ".ends\n" for name in currents)
+    text = DECK.read_text().replace("../fixtures/", f"{HERE / 'fixtures'}/")
+    text = text.replace(".tran 1p 400p", f".tran {REFERENCE_STEP} 300p 0 {REFERENCE_STEP}\n"
+                        ".option reltol=1e-5 abstol=1e-15 chgtol=1e-20 method=trap\n" + subcircuits)
+    output = ngspice.run(text, folder)
+    values = {name: float(number) for name, number in
+              re.findall(r"^(delay|t80|t20)\s*=\s*([-+0-9.eE]+)", output, re.M)}
+    assert set(values) == {"delay", "t80", "t20"}, output[-2000:]
+    return values["delay"], values["t20"] - values["t80"]
+
+
+def our_measures(circuit, options, tstep_max=None):
+    sim = solver.Transient(circuit, devices.currents(), devices.LinearCharges(), VDD, options)
+    result = sim.run(300e-12, [{}], ["a", "y"], ["vpwr"], initial=[{"y": VDD}], tstep_max=tstep_max)[0]
+    assert result.ok, result.reason
+    values = {measure.name: solver.measure(result, measure) for measure in circuit.measures}
+    return values["delay"], values["t20"] - values["t80"], result.steps
+
+
+def test_clkinv_8_against_ngspice(tmp_path):
+    circuit = netlist.read(DECK)
+    reference_delay, reference_slew = ngspice_reference(tmp_path)
+    delay, slew, steps = our_measures(circuit, None)
+    assert delay == pytest.approx(reference_delay, rel=1e-3)
+    assert slew == pytest.approx(reference_slew, rel=1e-3)
+
+    # Halving the step: a quarter of the tolerance, half the voltage change and half the largest step
+    options = {"reltol": solver.OPTIONS["reltol"] / 4, "step_dv": solver.OPTIONS["step_dv"] / 2}
+    fine_delay, fine_slew, fine_steps = our_measures(circuit, options, tstep_max=300e-12 / 100)
+    assert fine_steps > 1.6 * steps
+    assert fine_delay == pytest.approx(delay, rel=1e-3)
+    assert fine_slew == pytest.approx(slew, rel=1e-3)
+    assert fine_delay == pytest.approx(reference_delay, rel=1e-3)
+
+
+# FAILED POINTS
+def test_newton_failure_at_the_operating_point_is_a_failed_point():
+    sim = simulator("vin in 0 1\nr1 in out 1\nxd out 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n",
+                    {"sky130_fd_pr__nfet_01v8": devices.CubeRootCurrent(1e-3)}, devices.Junctions(1e-15, 0))
+    good, bad = sim.run(1e-12, [{}, {"r1": 1e9}], ["out"], [], initial=[{"out": 0.3}, {"out": 0.3}])
+    assert good.ok, good.reason
+    assert not bad.ok
+    assert bad.reason == "point 1: the DC operating point did not converge in 100 Newton iterations"
+    assert len(bad.time) == 0 and len(bad.dc) == 0
+    with pytest.raises(MeasureError, match="point 1 failed"):
+        solver.measure(bad, netlist.Measure("t", "tran", netlist.Crossing("out", 0.5, "rise", 1)))
+
+
+def test_newton_failure_in_a_step_is_a_failed_point():
+    sim = simulator("vin in 0 pwl(0 0 100p 1.8)\nr1 in out 1k\nc1 out 0 10f\n"
+                    "xd out 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n",
+                    {"sky130_fd_pr__nfet_01v8": devices.BrokenAbove(1e-6, 0.5)}, devices.Junctions(0, 0))
+    result = sim.run(200e-12, [{}], ["out"], [])[0]
+    assert not result.ok
+    assert re.fullmatch(r"point 0: Newton iteration does not converge at t=\S+ s with the step cut to \S+ s",
+                        result.reason)
+    assert result.v["out"][-1] < 0.5
+
+
+def test_singular_matrix_is_a_failed_point():
+    sim = simulator("v1 a 0 1\nv2 a 0 1\nr1 a 0 1k\n")
+    equal, unequal = sim.run(1e-12, [{}, {"v2": ("dc", 1.2)}], ["a"], ["v1"])
+    for p, result in enumerate((equal, unequal)):
+        assert not result.ok
+        assert result.reason == (f"point {p}: the DC operating point has a singular or non-finite Jacobian "
+                                 "at Newton iteration 1")
+
+
+@pytest.mark.parametrize("past, ok", [(-1e-6, True), (1e-6, False)])
+def test_operating_point_just_past_the_box(past, ok):
+    top = VDD + 0.5 + past
+    sim = simulator("vd d 0 {top}\nvg g 0 0\nxn d g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n".replace("{top}", str(top)),
+                    devices.currents())
+    result = sim.run(1e-12, [{}], ["d"], ["vd"])[0]
+    assert result.ok is ok
+    if not ok:
+        assert result.reason == ("point 0: at the DC operating point xn leaves the voltage box "
+                                 "(vgs=0.000 V, vds=2.300 V, vbs=0.000 V in the nfet sense)")
+
+
+def test_transient_leaving_the_box_is_a_failed_point():
+    sim = simulator("vd d 0 pwl(0 0 100p 2.4)\nvg g 0 0\nxn d g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n",
+                    devices.currents())
+    inside, outside = sim.run(200e-12, [{"vd": ("pwl", [(0, 0), (100e-12, 2.2)])}, {}], ["d"], [])
+    assert inside.ok, inside.reason
+    assert not outside.ok
+    assert re.fullmatch(r"point 1: at t=\S+ s xn leaves the voltage box \(vgs=0\.000 V, vds=2\.3\d\d V, "
+                        r"vbs=0\.000 V in the nfet sense\)", outside.reason)
+    assert 95.8e-12 < outside.time[-1] < 97e-12     # 2.3 V is reached at 95.83 ps
+
+
+def test_step_count_limit_just_past_its_value():
+    sim = simulator(RC)
+    free = sim.run(300e-12, [{}], ["out"], [])[0]
+    attempts = free.steps + free.rejected
+    limited = simulator(RC, options={"max_steps": attempts})
+    assert limited.run(300e-12, [{}], ["out"], [])[0].ok
+    short = simulator(RC, options={"max_steps": attempts - 1}).run(300e-12, [{}], ["out"], [])[0]
+    assert not short.ok
+    assert re.fullmatch(rf"point 0: ran out of steps \({attempts - 1} attempts\) at t=\S+ s", short.reason)
+
+
+def test_newton_count_limit_just_past_its_value():
+    body = "vdd vdd 0 1.8\nva a 0 0\nxp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15\n" \
+           "xn y a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+    free = simulator(body, devices.currents()).run(1e-12, [{}], ["y"], [])[0]
+    needed = free.dc_newton
+    assert needed > 3
+    dc = simulator(body, devices.currents(), options={"max_newton_dc": needed}).run(1e-12, [{}], ["y"], [])[0]
+    assert dc.ok and dc.dc["y"] == pytest.approx(VDD, abs=1e-6)
+    short = simulator(body, devices.currents(), options={"max_newton_dc": needed - 1}).run(1e-12, [{}], ["y"], [])[0]
+    assert short.reason == f"point 0: the DC operating point did not converge in {needed - 1} Newton iterations"
+
+
+# BAD INPUT
+def test_unparsable_deck_line_names_the_line():
+    with pytest.raises(NetlistError, match=r"^test.sp:3: unsupported element l1"):
+        simulator("r1 a 0 1k\nl1 a 0 1n\n")
+
+
+def test_missing_models_are_named_before_running():
+    text = "x1 d g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.3\nvd d 0 1\nvg g 0 1\n"
+    with pytest.raises(SolverError, match=r"test.sp:2: no current model for sky130_fd_pr__nfet_01v8 \(instance x1\)"):
+        simulator(text, {})
+    with pytest.raises(SolverError, match=r"no charge model for sky130_fd_pr__nfet_01v8 w=1 l=0.3 .*\(instances x1\)"):
+        simulator(text, devices.currents(), devices.MissingCharges())
+
+
+@pytest.mark.parametrize("batch, message", [
+    ([{"r9": 1.0}], "point 0: no element 'r9'"),
+    ([{}, {"vin": ("pwl", [(1e-12, 0), (0.5e-12, 1)])}], "point 1: vin: PWL times"),
+    ([{"c1": "big"}], "point 0: c1 needs a number"),
+    ([{"r1": 0.0}], "point 0: bad value"),
+    ([], "empty batch"),
+])
+def test_bad_batches(batch, message):
+    with pytest.raises(SolverError, match=re.escape(message)):
+        simulator(RC).run(100e-12, batch, ["out"], [])
+
+
+def test_bad_names_and_options():
+    sim = simulator(RC)
+    with pytest.raises(SolverError, match="no node 'nowhere'"):
+        sim.run(100e-12, [{}], ["nowhere"], [])
+    with pytest.raises(SolverError, match="no voltage source 'r1'"):
+        sim.run(100e-12, [{}], ["out"], ["r1"])
+    with pytest.raises(SolverError, match="start voltage for unknown node 'x'"):
+        sim.run(100e-12, [{}], ["out"], [], initial=[{"x": 1.0}])
+    with pytest.raises(SolverError, match="unknown solver option 'speed'"):
+        simulator(RC, options={"speed": 2})
+
+
+# MEASUREMENTS
+def test_crossing_picks_by_edge_count_and_delay():
+    time = np.arange(9) * 1e-12
+    values = np.array([0.0, 1.0, 0.0, 1.0, 0.0, 1.0, 0.0, 1.0, 0.0])
+    assert solver.crossing(time, values, 0.5, "rise") == pytest.approx(0.5e-12)
+    assert solver.crossing(time, values, 0.5, "fall", count=2) == pytest.approx(3.5e-12)
+    assert solver.crossing(time, values, 0.5, "cross", count="last") == pytest.approx(7.5e-12)
+    assert solver.crossing(time, values, 0.5, "rise", delay=3e-12) == pytest.approx(4.5e-12)
+    assert solver.crossing(time, values, 0.5, "rise", count=5) is None
+    assert solver.crossing(time, values[::-1], 0.5, "cross", count="last") == pytest.approx(7.5e-12)
+
+
+def test_crossing_is_exact_for_a_cubic_between_uneven_samples():
+    time = np.array([0.0, 0.3, 0.7, 1.6, 2.0, 2.9])
+    cubic = lambda t: 0.2 + 0.5 * t + 0.3 * t ** 2 - 0.1 * t ** 3
+    level = float(cubic(1.2))
+    assert solver.crossing(time, cubic(time), level, "rise") == pytest.approx(1.2, abs=1e-12)
+    assert solver.crossing(time, -cubic(time), -level, "fall") == pytest.approx(1.2, abs=1e-12)
+    # In the last interval the curve is the quadratic through the last three samples
+    quadratic = lambda t: 1.0 - 0.4 * t + 0.05 * t ** 2
+    assert solver.crossing(time, quadratic(time), float(quadratic(2.5)), "fall") == pytest.approx(2.5, abs=1e-12)
+
+
+def test_crossing_keeps_to_the_segment_between_breakpoints():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 0.0, 0.0, 1.0, 2.0])      # a kink at t = 2
+    assert solver.crossing(time, values, 0.5, "rise", breaks=[2.0]) == pytest.approx(2.5, abs=1e-12)
+    assert solver.crossing(time, values, 0.5, "rise") != pytest.approx(2.5, abs=1e-3)
+
+
+def test_measure_names_a_missing_crossing():
+    result = simulator(RC).run(100e-12, [{}], ["out"], [])[0]
+    circuit = netlist.parse("t\nr1 out 0 1\n.meas tran t when v(out)=2.5 rise=1\n")
+    with pytest.raises(MeasureError, match=r"t: point 0: v\(out\) never makes rise crossing 1 of 2.5 V"):
+        solver.measure(result, circuit.measures[0])
+
+
+def test_source_rows_interpolate_off_corners_and_in_the_last_interval():
+    times, values = solver.padded([([0.0, 1.0, 3.0], [0.1, 0.5, 0.9]), ([0.0, 2.0], [1.7, 1.1]), ([0.0], [0.4])])
+    at = solver.interpolate(times, values, np.array([0.25, 1.5, 7.0]))
+    assert at == pytest.approx([0.2, 1.25, 0.4])
+    at = solver.interpolate(times, values, np.array([2.5, 5.0, 0.0]))
+    assert at == pytest.approx([0.8, 1.1, 0.4])
+
+
+# TEST MODELS
+@pytest.mark.parametrize("name", sorted(devices.PARAMETERS))
+def test_analytic_device_jacobian_and_symmetry(name):
+    model = devices.currents()[name]
+    rng = np.random.default_rng(3)
+    voltages = rng.uniform(-0.5, 2.3, size=(4, 50))
+    w, l = np.full(50, 0.42), np.full(50, 0.15)
+    ids, jac = model.current(*voltages, w, l)
+    for k in range(4):
+        shifted = voltages.copy()
+        shifted[k] += 1e-6
+        numeric = (model.current(*shifted, w, l)[0] - ids) / 1e-6
+        assert np.allclose(jac[k], numeric, rtol=1e-4, atol=1e-12)
+    swapped = model.current(voltages[2], voltages[1], voltages[0], voltages[3], w, l)[0]
+    assert np.allclose(swapped, -ids, rtol=1e-12, atol=1e-18)
