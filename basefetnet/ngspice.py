@@ -1,3 +1,4 @@
+import functools
 import hashlib
 import os
 import re
@@ -22,7 +23,12 @@ def executable():
 
 def version():
     """The version line of ngspice, part of every cache key."""
-    result = subprocess.run([executable(), "-v"], capture_output=True, text=True, timeout=60)
+    return _version(executable())
+
+
+@functools.lru_cache(maxsize=None)
+def _version(path):
+    result = subprocess.run([path, "-v"], capture_output=True, text=True, timeout=60)
     for line in result.stdout.splitlines():
         if "ngspice-" in line:
             return line.strip("* ").strip()

@@ -1,0 +1,893 @@
+import math
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+from typing import NamedTuple
+
+import joblib
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from . import box, cache, ngspice
+from .kit import DEVICES, Kit, device_from_short
+
+TEMPLATE = Path(__file__).parent / "decks" / "charge.sp"
+FORMAT = 1                  # layout of the cached arrays, part of every deck
+STEPS = (0.05, 0.2, 0.035)  # target grid steps of Vgx, Vbx and the mapped Vds in volts
+SPREAD = 0.4                # volts; the Vds axis is uniform in SPREAD * asinh(Vds / SPREAD)
+LINE_STEP = 0.02            # target step of the overlap and junction sweeps in volts
+TERMINALS = ("d", "g", "s", "b")
+CHECK_POINT = (0.21, 0.77, 0.08, -0.11)     # vd, vg, vs, vb as fractions of Vdd, nfet sense
+TOLERANCE = 0.02
+SHARE = 0.005       # the charge function's share of the delay error budget
+
+
+class ChargeError(Exception):
+    pass
+
+
+ERRORS = (ChargeError,)
+
+
+class Geometry(NamedTuple):
+    w: float        # um
+    l: float        # um
+    ad: float       # um^2
+    as_: float      # um^2
+    pd: float       # um
+    ps: float       # um
+
+
+# GRIDS
+def uniform(low, high, step):
+    """Uniform axis from low to high whose step is at most `step`."""
+    count = max(1, math.ceil((high - low) / step - 1e-9))
+    return np.linspace(low, high, count + 1)
+
+
+def spread(vds):
+    """The mapped Vds axis and its derivative; nodes crowd near Vds = 0, where BSIM4 has a kink."""
+    vds = np.asarray(vds, dtype=float)
+    return SPREAD * np.arcsinh(vds / SPREAD), 1 / np.sqrt(1 + (vds / SPREAD) ** 2)
+
+
+def unspread(mapped):
+    return SPREAD * np.sinh(np.asarray(mapped, dtype=float) / SPREAD)
+
+
+def table_axes(vdd, steps=STEPS):
+    """Vgx, Vbx and Vds nodes of the midpoint table, covering the box for either orientation.
+
+    With the midpoint at zero the low terminal sits at -|Vds|/2, so the box needs
+    Vgx from -1.5 T to T and Vbx from -1.5 T to 0.5 V, where T = Vdd + 0.5 V.
+    Vds runs from -T to T, uniform in its mapped form, with a node at Vds = 0.
+    """
+    bounds = box.limits(vdd)
+    top = bounds["vds"][1]
+    half = unspread(uniform(0.0, spread(top)[0], steps[2]))
+    return (uniform(bounds["vgs"][0] - top / 2, bounds["vgs"][1], steps[0]),
+            uniform(bounds["vbs"][0] - top / 2, bounds["vbs"][1], steps[1]),
+            np.concatenate([-half[:0:-1], half]))
+
+
+def gate_axis(vdd, step=LINE_STEP):
+    """Gate sweep for the overlap charges; Vgb reaches further than Vgs and Vgd."""
+    vgx, vbx, vds = table_axes(vdd)
+    top = vds[-1]
+    return uniform(vgx[0] - top / 2, vgx[-1] - vbx[0], step)
+
+
+def junction_axis(vdd, step=LINE_STEP):
+    """Body sweep for the junctions: reverse to twice the box top, forward to its margin."""
+    bounds = box.limits(vdd)
+    return uniform(bounds["vbs"][0] - bounds["vds"][1], bounds["vbs"][1], step)
+
+
+def centres(axes):
+    """Centres of the table's cells, the Vds axis taken in its mapped form."""
+    vgx, vbx, vds = axes
+    middle = lambda axis: (axis[:-1] + axis[1:]) / 2
+    return middle(vgx), middle(vbx), unspread(middle(spread(vds)[0]))
+
+
+# INTERPOLATION
+# Column j is the weight of node i-1+j as a cubic in t, one row per power from t^0
+KERNEL = np.array([[0.0, 1.0, 0.0, 0.0],
+                   [-0.5, 0.0, 0.5, 0.0],
+                   [1.0, -2.5, 2.0, -0.5],
+                   [-0.5, 1.5, -1.5, 0.5]])
+
+
+def cubic_weights(t):
+    """Weights and their t-derivatives of the four nodes around a point of a uniform grid.
+
+    This is cubic Hermite interpolation with central-difference slopes, written as a
+    convolution, so the interpolant and its first derivatives are continuous.
+    """
+    ones = np.ones_like(t)
+    powers = np.stack([ones, t, t * t, t * t * t], axis=-1)
+    slopes = np.stack([np.zeros_like(t), ones, 2 * t, 3 * t * t], axis=-1)
+    return powers @ KERNEL, slopes @ KERNEL
+
+
+def pad(values, axis):
+    """Add one ghost node at each end by quadratic extrapolation.
+
+    The ghost makes the end slope the second-order one-sided difference, so the last
+    interval keeps the accuracy of the interior.
+    """
+    values = np.moveaxis(values, axis, 0)
+    low = 3 * values[0] - 3 * values[1] + values[2]
+    high = 3 * values[-1] - 3 * values[-2] + values[-3]
+    return np.moveaxis(np.concatenate([low[None], values, high[None]]), 0, axis)
+
+
+def locate(axis, value):
+    """Cell index and fraction of each value on a uniform axis; the end cells extend."""
+    step = (axis[-1] - axis[0]) / (len(axis) - 1)
+    position = (value - axis[0]) / step
+    index = np.minimum(np.maximum(np.floor(position).astype(np.int64), 0), len(axis) - 2)
+    return index, position - index, step
+
+
+class CubicTable:
+    """C1 tensor-product cubic interpolation of several values on a uniform 3-D grid.
+
+    Each axis weighs its four nearest nodes with KERNEL, and one ghost node at each end
+    is extrapolated quadratically. The result is a piecewise tricubic of the node
+    values, which a SPICE expression can reproduce exactly.
+    """
+
+    def __init__(self, axes, values):
+        self.axes = tuple(np.asarray(axis, dtype=float) for axis in axes)
+        values = np.asarray(values, dtype=float)
+        shape = tuple(len(axis) for axis in self.axes)
+        if values.shape[1:] != shape or min(shape) < 3:
+            raise ChargeError(f"table of shape {values.shape} does not fit axes of {shape} points")
+        for axis in self.axes:
+            if not np.allclose(np.diff(axis), (axis[-1] - axis[0]) / (len(axis) - 1), rtol=1e-6, atol=1e-9):
+                raise ChargeError("table axis is not uniform")
+        padded = values
+        for axis in (1, 2, 3):
+            padded = pad(padded, axis)
+        self.count = values.shape[0]
+        self.strides = (padded.shape[2] * padded.shape[3], padded.shape[3])
+        self.flat = np.ascontiguousarray(padded.reshape(self.count, -1).T)
+        a, b, c = np.meshgrid(np.arange(4), np.arange(4), np.arange(4), indexing="ij")
+        self.offsets = (a * self.strides[0] + b * self.strides[1] + c).ravel()
+
+    def evaluate(self, x, y, z):
+        """Values (count, N) and gradient (count, 3, N) at points given by three arrays."""
+        x, y, z = (np.atleast_1d(np.asarray(v, dtype=float)) for v in (x, y, z))
+        (i, tx, hx), (j, ty, hy), (k, tz, hz) = (locate(axis, v) for axis, v in zip(self.axes, (x, y, z)))
+        wx, sx = cubic_weights(tx)
+        wy, sy = cubic_weights(ty)
+        wz, sz = cubic_weights(tz)
+        block = self.flat[(i * self.strides[0] + j * self.strides[1] + k)[:, None] + self.offsets]
+
+        # Weights of the 64 nodes for the value and the slopes along x, y and z
+        first = np.stack([wx, sx / hx[..., None], wx], axis=1)
+        second = np.stack([wy, wy, sy / hy[..., None]], axis=1)
+        plane = (first[:, :, :, None] * second[:, :, None, :]).reshape(len(x), 3, 16)
+        plane = plane[:, [0, 1, 2, 0]]
+        third = np.stack([wz, wz, wz, sz / hz[..., None]], axis=1)
+        weights = (plane[:, :, :, None] * third[:, :, None, :]).reshape(len(x), 4, 64)
+        result = np.matmul(weights, block)
+        return result[:, 0].T, result[:, 1:].transpose(2, 1, 0)
+
+
+class HermiteLine:
+    """Cubic Hermite interpolation of a charge on a uniform axis with exact slopes.
+
+    The charge at the nodes is the integral of the sampled capacitance, taken with a
+    cubic spline and set to zero at 0 V. The slopes are the sampled capacitance itself.
+    """
+
+    def __init__(self, axis, capacitance):
+        self.axis = np.asarray(axis, dtype=float)
+        self.slope = np.asarray(capacitance, dtype=float)
+        if self.axis.shape != self.slope.shape or len(self.axis) < 4:
+            raise ChargeError(f"line of {self.axis.shape} voltages and {self.slope.shape} capacitances")
+        primitive = CubicSpline(self.axis, self.slope).antiderivative()
+        self.charge = primitive(self.axis) - primitive(0.0)
+
+    def evaluate(self, v):
+        v = np.asarray(v, dtype=float)
+        k, t, h = locate(self.axis, v)
+        t2 = t * t
+        t3 = t2 * t
+        value = ((2 * t3 - 3 * t2 + 1) * self.charge[k] + (t3 - 2 * t2 + t) * h * self.slope[k]
+                 + (3 * t2 - 2 * t3) * self.charge[k + 1] + (t3 - t2) * h * self.slope[k + 1])
+        slope = ((6 * t2 - 6 * t) / h * self.charge[k] + (3 * t2 - 4 * t + 1) * self.slope[k]
+                 + (6 * t - 6 * t2) / h * self.charge[k + 1] + (3 * t2 - 2 * t) * self.slope[k + 1])
+        return value, slope
+
+
+# DECKS
+def number(value):
+    return format(float(value), ".12g")
+
+
+def instance(device):
+    """The BSIM4 instance inside the kit's subcircuit, as ngspice names it."""
+    return f"m.xm1.m{device}"
+
+
+def render(kind, device, geometry, models, temperature, sweeps, template=TEMPLATE):
+    """Fill the deck template; a template with a missing or unknown field fails."""
+    path = Path(template)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ChargeError(f"{path}: cannot read the deck template: {error}")
+    fields = {"kind": kind, "device": device, "format": FORMAT, "models": "\n".join(models),
+              "temperature": number(temperature), "sweeps": "\n".join(sweeps), "spread": number(SPREAD),
+              "w": number(geometry.w), "l": number(geometry.l), "ad": number(geometry.ad),
+              "as": number(geometry.as_), "pd": number(geometry.pd), "ps": number(geometry.ps)}
+    lines = text.splitlines()
+    used = set()
+    for row, line in enumerate(lines, 1):
+        for match in Template.pattern.finditer(line):
+            name = match.group("named") or match.group("braced")
+            if match.group("invalid") is not None or (name and name not in fields):
+                raise ChargeError(f"{path}, line {row}: garbled deck template: {line.strip()!r}")
+            used.add(name)
+    missing = sorted(set(fields) - used)
+    if missing:
+        raise ChargeError(f"{path}: garbled deck template: no field {', '.join(missing)}")
+    return Template(text).substitute(fields)
+
+
+def dc_sweep(source, axis, polarity):
+    """A .dc range over a uniform nfet-sense axis, with a stop a little past the last point."""
+    start, stop = polarity * axis[0], polarity * axis[-1]
+    step = (stop - start) / (len(axis) - 1)
+    return f"{source} {number(start)} {number(stop + step * 1e-3)} {number(step)}"
+
+
+def plane_sweeps(device, axes, polarity):
+    """Control lines of the 3-D sweep: Vds and Vgx by .dc, one plane per Vbx."""
+    vgx, vbx, vds = axes
+    name = instance(device)
+    vectors = "v(d) v(g) v(s) v(b) " + " ".join(f"@{name}[{q}]" for q in PLANE)
+    lines = [f"save {vectors}"]
+    for k, value in enumerate(vbx):
+        lines += [f"alter vb dc = {number(polarity * value)}",
+                  f"dc {dc_sweep('vsweep', spread(vds)[0], polarity)} {dc_sweep('vg', vgx, polarity)}",
+                  f"wrdata plane_{k:03d}.txt {vectors}",
+                  "destroy all"]
+    return lines
+
+
+def gate_sweeps(device, axis, polarity):
+    name = instance(device)
+    vectors = "v(d) v(g) v(s) v(b) " + " ".join(f"@{name}[{c}]" for c in ("cgso", "cgdo", "cgbo"))
+    return [f"save {vectors}", "alter vb dc = 0", "alter vsweep dc = 0", "alter vg dc = 0",
+            f"dc {dc_sweep('vg', axis, polarity)}", f"wrdata gate.txt {vectors}", "destroy all"]
+
+
+def junction_sweeps(device, axis, polarity):
+    name = instance(device)
+    vectors = "v(d) v(g) v(s) v(b) " + " ".join(f"@{name}[{c}]" for c in ("capbd", "capbs"))
+    return [f"save {vectors}", "alter vb dc = 0", "alter vsweep dc = 0", "alter vg dc = 0",
+            f"dc {dc_sweep('vb', axis, polarity)}", f"wrdata junction.txt {vectors}", "destroy all"]
+
+
+PLANE = ("qd", "qg", "qs", "qb", "vgs", "vds", "vbs")
+
+
+# OUTPUT
+def read_columns(path, count):
+    """Data columns of a wrdata file, the scale column left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise ChargeError(f"{path}: ngspice wrote no output file")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise ChargeError(f"{path}: cannot read ngspice output: {error}")
+    if data.shape[1] != count + 1:
+        raise ChargeError(f"{path}: {data.shape[1]} columns, expected {count + 1}")
+    if not np.all(np.isfinite(data)):
+        row = int(np.argwhere(~np.isfinite(data))[0][0])
+        raise ChargeError(f"{path}: row {row + 2} is not a number: {data[row].tolist()}")
+    return data[:, 1:].T
+
+
+def expect_grid(path, measured, expected):
+    """Fail on a missing, extra or misplaced point of a sweep, naming the first one."""
+    if measured.shape != expected.shape:
+        raise ChargeError(f"{path}: {measured.shape[-1]} points, expected {expected.shape[-1]}; "
+                          "ngspice stopped the sweep early")
+    bad = np.argwhere(np.abs(measured - expected) > 1e-6)
+    if len(bad):
+        index = tuple(bad[0])
+        raise ChargeError(f"{path}: point {index[1]} is at {measured[index]:.6g} V, expected {expected[index]:.6g} V")
+
+
+def read_planes(folder, axes, polarity):
+    """Asked values on the 3-D grid, in the nfet sense, as (7, Vgx, Vbx, Vds).
+
+    The rows are the charges qd, qg, qs and qb, then the internal vgs, vds and vbs.
+    BSIM4 reports all of them in the nfet sense, for a pfet too.
+    """
+    vgx, vbx, vds = axes
+    values = np.empty((len(PLANE), len(vgx), len(vbx), len(vds)))
+    grid_x, grid_z = np.meshgrid(vgx, vds, indexing="ij")
+    for k, value in enumerate(vbx):
+        path = Path(folder) / f"plane_{k:03d}.txt"
+        data = read_columns(path, 4 + len(PLANE))
+        volts = polarity * data[:4]
+        expected = np.stack([grid_z / 2, grid_x, -grid_z / 2, np.full_like(grid_x, value)]).reshape(4, -1)
+        expect_grid(path, volts, expected)
+        values[:, :, k, :] = data[4:].reshape(len(PLANE), len(vgx), len(vds))
+    return values
+
+
+def read_line(path, axis, polarity, terminal, count):
+    data = read_columns(path, 4 + count)
+    volts = polarity * data[:4]
+    expected = np.zeros((4, len(axis)))
+    expected[terminal] = axis
+    expect_grid(path, volts, expected)
+    return data[4:]
+
+
+# TABLES
+def overlaps(raw):
+    """Overlap charges of the source, drain and body sides as functions of Vgs, Vgd and Vgb."""
+    return tuple(HermiteLine(raw["gate"], raw[name]) for name in ("cgso", "cgdo", "cgbo"))
+
+
+def channel_values(charges, internal, grid, lines):
+    """Table values (5, ...) from the asked values of a sweep: d, g, s charges, then drops.
+
+    BSIM4 reports the intrinsic charges of the terminal that acts as drain under "qd",
+    so the drain and source values are exchanged where Vds is negative. The overlap
+    charges are added at the internal voltages behind the series resistances, as BSIM4
+    does. The last two rows are the drops across the drain and source resistances
+    (terminal less internal node, nfet sense), which put the junctions on the internal
+    nodes too.
+    """
+    vgx, vbx, vds = grid
+    vgs, vds_inside, vbs = internal
+    reverse = vds < 0
+    drain = np.where(reverse, charges[2], charges[0])
+    source = np.where(reverse, charges[0], charges[2])
+    overlap_source = lines[0].evaluate(vgs)[0]
+    overlap_drain = lines[1].evaluate(vgs - vds_inside)[0]
+    overlap_body = lines[2].evaluate(vgs - vbs)[0]
+    source_drop = vgs - vgx - vds / 2
+    drain_drop = vds / 2 - vgx + vgs - vds_inside
+    return np.stack([drain - overlap_drain, charges[1] + overlap_source + overlap_drain + overlap_body,
+                     source - overlap_source, drain_drop, source_drop])
+
+
+def conserved(charges, axes):
+    scale = np.max(np.abs(charges))
+    residue = np.abs(charges.sum(axis=0))
+    if residue.max() > 1e-6 * scale:
+        index = np.unravel_index(np.argmax(residue), residue.shape)
+        volts = ", ".join(f"{name}={axis[i]:.4g}" for name, axis, i in zip(("Vgx", "Vbx", "Vds"), axes, index))
+        raise ChargeError(f"asked charges do not sum to zero at {volts}")
+
+
+class ChannelTable:
+    """Charges of d, g, s and the two drops over Vgx, Vbx and Vds, cubic in Vgx, Vbx and the mapped Vds."""
+
+    def __init__(self, axes, values):
+        vgx, vbx, vds = axes
+        self.axes = tuple(axes)
+        self.cubic = CubicTable((vgx, vbx, spread(vds)[0]), values)
+
+    def evaluate(self, vgx, vbx, vds):
+        """Values (5, N) and gradient (5, 3, N) with respect to Vgx, Vbx and Vds."""
+        mapped, slope = spread(vds)
+        value, gradient = self.cubic.evaluate(vgx, vbx, mapped)
+        gradient[:, 2] *= slope
+        return value, gradient
+
+
+def intrinsic_table(raw):
+    """Intrinsic and overlap charges of d, g and s and the drops on the midpoint grid, in the nfet sense."""
+    axes = (raw["vgx"], raw["vbx"], raw["vds"])
+    conserved(raw["charges"], axes)
+    grid = np.meshgrid(*axes, indexing="ij")
+    return ChannelTable(axes, channel_values(raw["charges"], raw["internal"], grid, overlaps(raw)))
+
+
+class ChargeModel:
+    """Terminal charges of one device geometry: the midpoint table plus two junctions.
+
+    The table holds the intrinsic and overlap charges of d, g and s in the nfet sense
+    over Vgx, Vbx and Vds. The body takes the negative of their sum, so charge is
+    conserved. The drain junction charge is a function of the body to internal drain
+    voltage alone and belongs to the drain, and likewise for the source, so exchanging
+    drain and source never moves junction charge between terminals.
+    """
+
+    def __init__(self, device, geometry, vdd, table, drain, source):
+        self.device = device
+        self.polarity = DEVICES[device]["polarity"]
+        self.geometry = geometry
+        self.vdd = vdd
+        self.table = table
+        self.drain = drain
+        self.source = source
+
+    def inside(self, vd, vg, vs, vb):
+        return box.inside(vd, vg, vs, vb, self.polarity, self.vdd)
+
+    def evaluate(self, vd, vg, vs, vb):
+        """Charges q (4, N) on d, g, s, b in coulombs and dq (4, 4, N) = dq_i/dv_j."""
+        vd, vg, vs, vb = np.broadcast_arrays(*(np.atleast_1d(np.asarray(v, dtype=float)) for v in (vd, vg, vs, vb)))
+        ok = self.inside(vd, vg, vs, vb)
+        if not ok.all():
+            i = int(np.argmin(ok))
+            raise ChargeError(f"{self.device} {describe(self.geometry)}: point {i} (vd={vd[i]:.4g}, vg={vg[i]:.4g}, "
+                              f"vs={vs[i]:.4g}, vb={vb[i]:.4g}) is outside the voltage box")
+        p = self.polarity
+        ud, ug, us, ub = p * vd, p * vg, p * vs, p * vb
+        middle = (ud + us) / 2
+        values, gradient = self.table.evaluate(ug - middle, ub - middle, ud - us)
+
+        # From Vgx, Vbx and Vds to the terminals
+        along_x, along_y, along_z = gradient[:, 0], gradient[:, 1], gradient[:, 2]
+        terminal = np.stack([-0.5 * along_x - 0.5 * along_y + along_z, along_x,
+                             -0.5 * along_x - 0.5 * along_y - along_z, along_y], axis=1)
+
+        # Channel and overlap
+        count = len(vd)
+        q = np.empty((4, count))
+        dq = np.empty((4, 4, count))
+        q[:3] = values[:3]
+        q[3] = -values[:3].sum(axis=0)
+        dq[:3] = terminal[:3]
+        dq[3] = -terminal[:3].sum(axis=0)
+
+        # Junctions at the internal drain and source
+        for side, line, drop, slope in ((0, self.drain, values[3], terminal[3]),
+                                        (2, self.source, values[4], terminal[4])):
+            across = ub - (ud if side == 0 else us) + drop
+            charge, capacitance = line.evaluate(across)
+            direction = slope.copy()
+            direction[side] -= 1
+            direction[3] += 1
+            q[side] -= charge
+            q[3] += charge
+            dq[side] -= capacitance * direction
+            dq[3] += capacitance * direction
+
+        # A pfet is the nfet with every voltage and charge negated
+        return p * q, dq
+
+
+def describe(geometry):
+    return (f"w={geometry.w:g} l={geometry.l:g} ad={geometry.ad:g} as={geometry.as_:g} "
+            f"pd={geometry.pd:g} ps={geometry.ps:g}")
+
+
+# RUNS
+@dataclass
+class Job:
+    kind: str           # "channel", "junction" or "centres"
+    device: str
+    polarity: int
+    text: str
+    digest: str
+    folder: Path
+    axes: tuple         # the grid the deck sweeps, nfet sense
+
+    @property
+    def name(self):
+        return f"{self.kind}-{self.digest[:16]}-{os.getpid()}"
+
+
+def run(job):
+    """Run one deck in its own folder and read its sweeps; nothing is cached here."""
+    folder = Path(job.folder) / job.name
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
+    ngspice.run(job.text, folder, name=f"{job.kind}.sp")
+    if job.kind in ("channel", "centres"):
+        vgx, vbx, vds = job.axes[:3]
+        values = read_planes(folder, (vgx, vbx, vds), job.polarity)
+        raw = {"vgx": vgx, "vbx": vbx, "vds": vds, "charges": values[:4], "internal": values[4:]}
+        if job.kind == "channel":
+            gate = job.axes[3]
+            cgso, cgdo, cgbo = read_line(folder / "gate.txt", gate, job.polarity, 1, 3)
+            raw.update(gate=gate, cgso=cgso, cgdo=cgdo, cgbo=cgbo)
+    else:
+        line = job.axes[0]
+        capbd, capbs = read_line(folder / "junction.txt", line, job.polarity, 3, 2)
+        raw = {"junction": line, "capbd": capbd, "capbs": capbs}
+
+    # The sweeps are bulky and now held in memory; the deck and its log stay
+    for output in folder.glob("*.txt"):
+        output.unlink()
+    return raw
+
+
+def build(job, cache_root=None):
+    """Run a job and cache its arrays; a failed run raises before anything is stored."""
+    if cache_root is not None:
+        os.environ["BASEFETNET_CACHE"] = str(cache_root)
+    raw = run(job)
+    cache.store("charge", job.digest, raw)
+    return raw
+
+
+FIELDS = {"channel": ("vgx", "vbx", "vds", "charges", "internal", "gate", "cgso", "cgdo", "cgbo"),
+          "junction": ("junction", "capbd", "capbs")}
+
+
+def load(job):
+    """Cached arrays of a job, or None; a garbled entry fails and names its file."""
+    path = cache.path("charge", job.digest)
+    try:
+        raw = cache.load("charge", job.digest)
+    except Exception as error:
+        raise ChargeError(f"{path}: garbled cache entry ({error}); delete it to rebuild")
+    if raw is None:
+        return None
+    missing = [name for name in FIELDS[job.kind] if name not in raw]
+    if missing:
+        raise ChargeError(f"{path}: garbled cache entry, no {', '.join(missing)}; delete it to rebuild")
+    if job.kind == "channel":
+        expected = {"vgx": job.axes[0], "vbx": job.axes[1], "vds": job.axes[2], "gate": job.axes[3]}
+        shape = tuple(len(axis) for axis in job.axes[:3])
+        lines = ("cgso", "cgdo", "cgbo")
+        good = raw["charges"].shape == (4,) + shape and raw["internal"].shape == (3,) + shape
+    else:
+        expected = {"junction": job.axes[0]}
+        lines = ("capbd", "capbs")
+        good = True
+    for name, axis in expected.items():
+        good &= raw[name].shape == axis.shape and np.allclose(raw[name], axis, atol=1e-9)
+    for name in lines:
+        good &= raw[name].shape == job.axes[-1].shape
+    good = good and all(np.all(np.isfinite(raw[name])) for name in FIELDS[job.kind])
+    if not good:
+        raise ChargeError(f"{path}: garbled cache entry, arrays do not match the deck's grid; delete it to rebuild")
+    return raw
+
+
+class ChargeLibrary:
+    """Charge models of device geometries at one corner, built from cached ngspice decks.
+
+    Every (W, L) gets one deck for its midpoint table and overlap charges. Every full
+    geometry gets one small deck for its junctions. Geometry is in the kit's scale
+    (um and um^2, as in the netlists).
+    """
+
+    def __init__(self, kit=None, corner="tt", folder=None, steps=None):
+        self.kit = kit if isinstance(kit, Kit) else Kit(kit or "sky130A")
+        self.corner = corner
+        header = self.kit.header(corner)
+        self.vdd = header.nom_voltage
+        self.temperature = header.nom_temperature
+        self.models = self.kit.fet_model_lines(corner)
+        self.folder = Path(folder) if folder else Path("build") / "charge"
+        self.axes = table_axes(self.vdd, steps or STEPS)
+        self.gate = gate_axis(self.vdd)
+        self.junction = junction_axis(self.vdd)
+        self._tables = {}
+        self._models = {}
+
+    def normalise(self, device, w, l, ad, as_, pd, ps):
+        device = device_from_short(device)
+        try:
+            geometry = Geometry(*(float(value) for value in (w, l, ad, as_, pd, ps)))
+        except (TypeError, ValueError):
+            raise ChargeError(f"{device}: geometry {(w, l, ad, as_, pd, ps)} is not numeric")
+        if not (geometry.w > 0 and geometry.l > 0) or min(geometry[2:]) < 0 or not all(map(math.isfinite, geometry)):
+            raise ChargeError(f"{device}: bad geometry {describe(geometry)}; w and l must be positive, "
+                              "ad, as, pd and ps not negative")
+        return device, geometry
+
+    def jobs(self, device, geometry):
+        """The channel deck of (W, L) and the junction deck of the full geometry."""
+        polarity = DEVICES[device]["polarity"]
+        bare = Geometry(geometry.w, geometry.l, 0.0, 0.0, 0.0, 0.0)
+        sweeps = plane_sweeps(device, self.axes, polarity) + gate_sweeps(device, self.gate, polarity)
+        channel = render("channel", device, bare, self.models, self.temperature, sweeps)
+        junction = render("junction", device, geometry, self.models, self.temperature,
+                          junction_sweeps(device, self.junction, polarity))
+        return (Job("channel", device, polarity, channel, cache.key(channel), self.folder, self.axes + (self.gate,)),
+                Job("junction", device, polarity, junction, cache.key(junction), self.folder, (self.junction,)))
+
+    def fetch(self, job):
+        raw = load(job)
+        if raw is None:
+            raw = build(job)
+        return raw
+
+    def get(self, device, w, l, ad, as_, pd, ps):
+        """The charge model of one geometry, from the cache or built now."""
+        device, geometry = self.normalise(device, w, l, ad, as_, pd, ps)
+        key = (device, geometry)
+        if key not in self._models:
+            channel, junction = self.jobs(device, geometry)
+            if channel.digest not in self._tables:
+                self._tables[channel.digest] = intrinsic_table(self.fetch(channel))
+            raw = self.fetch(junction)
+            self._models[key] = ChargeModel(device, geometry, self.vdd, self._tables[channel.digest],
+                                            HermiteLine(raw["junction"], raw["capbd"]),
+                                            HermiteLine(raw["junction"], raw["capbs"]))
+        return self._models[key]
+
+    def missing(self, geometries):
+        """The geometries, as (device, w, l, ad, as_, pd, ps), that have no cached table yet."""
+        lacking = []
+        for entry in geometries:
+            device, geometry = self.normalise(*entry)
+            if any(not cache.path("charge", job.digest).is_file() for job in self.jobs(device, geometry)):
+                lacking.append((device,) + tuple(geometry))
+        return lacking
+
+    def prepare(self, geometries, workers=None):
+        """Build every missing table, one worker and run folder per deck, and return the models."""
+        entries = [self.normalise(*entry) for entry in geometries]
+        pending = {}
+        for device, geometry in entries:
+            for job in self.jobs(device, geometry):
+                if not cache.path("charge", job.digest).is_file():
+                    pending[job.digest] = job
+        jobs = list(pending.values())
+        workers = min(workers or joblib.cpu_count(), len(jobs))
+        if workers > 1:
+            joblib.Parallel(n_jobs=workers)(joblib.delayed(build)(job, cache.root().resolve()) for job in jobs)
+        else:
+            for job in jobs:
+                build(job)
+        return [self.get(device, *geometry) for device, geometry in entries]
+
+
+# ONE-POINT CHECK
+INTRINSIC = {("g", "g"): "cgg", ("g", "d"): "cgd", ("g", "s"): "cgs", ("g", "b"): "cgb",
+             ("d", "g"): "cdg", ("d", "d"): "cdd", ("d", "s"): "cds", ("d", "b"): "cdb",
+             ("s", "g"): "csg", ("s", "d"): "csd", ("s", "s"): "css", ("s", "b"): "csb",
+             ("b", "g"): "cbg", ("b", "d"): "cbd", ("b", "s"): "cbs", ("b", "b"): "cbb"}
+OVERLAP = (("g", "s", "cgso"), ("g", "d", "cgdo"), ("g", "b", "cgbo"))
+JUNCTION = (("b", "d", "capbd"), ("b", "s", "capbs"))
+NUDGE = 0.002       # volts, for the internal-node derivatives
+FLOOR = 0.1         # fraction of the row's diagonal below which an element is judged absolutely
+
+
+@dataclass
+class Check:
+    device: str
+    geometry: Geometry
+    point: tuple            # vd, vg, vs, vb in volts
+    table: np.ndarray       # dq_i/dv_j of the charge model, (4, 4)
+    reference: np.ndarray   # the same from BSIM4's reported capacitances
+    tolerance: float
+
+    @property
+    def errors(self):
+        """Error of each element relative to itself, or to a tenth of its row's diagonal if larger."""
+        scale = np.maximum(np.abs(self.reference), FLOOR * np.abs(np.diag(self.reference))[:, None])
+        return np.abs(self.table - self.reference) / scale
+
+    @property
+    def passed(self):
+        return bool(np.all(self.errors <= self.tolerance))
+
+    def report(self):
+        lines = [f"{self.device} {describe(self.geometry)}",
+                 f"at vd={self.point[0]:.4g} vg={self.point[1]:.4g} vs={self.point[2]:.4g} vb={self.point[3]:.4g} V",
+                 f"{'dq/dv':6} {'table (F)':>12} {'BSIM4 (F)':>12} {'error':>8}"]
+        for i, row in enumerate(TERMINALS):
+            for j, column in enumerate(TERMINALS):
+                lines.append(f"C{row}{column:4} {self.table[i, j]:12.4e} {self.reference[i, j]:12.4e} "
+                             f"{100 * self.errors[i, j]:7.2f}%")
+        lines.append(f"worst {100 * self.errors.max():.2f}% against {100 * self.tolerance:g}%: "
+                     + ("pass" if self.passed else "FAIL"))
+        return "\n".join(lines)
+
+
+def check_sweeps(device, point):
+    """An operating point with every reported value, then each terminal nudged both ways."""
+    name = instance(device)
+
+    def drive(terminal, value):
+        if terminal == "d":
+            return f"alter vsweep dc = {number(spread(2 * value)[0])}"
+        return f"alter v{terminal} dc = {number(value)}"
+
+    lines = ["set numdgt=12", "alter es gain = 0"] + [drive(t, v) for t, v in zip(TERMINALS, point)]
+    lines += ["op", "echo point"] + [f"print v({t})" for t in TERMINALS]
+    lines += [f"print @{name}[{c}]" for c in list(INTRINSIC.values()) + [c for _, _, c in OVERLAP + JUNCTION]]
+    for j, t in enumerate(TERMINALS):
+        for sign in (1, -1):
+            lines += [drive(t, point[j] + sign * NUDGE), "op", f"echo nudge {t} {sign}"]
+            lines += [f"print @{name}[{v}]" for v in ("vgs", "vds", "vbs")]
+        lines.append(drive(t, point[j]))
+    return lines
+
+
+def parse_blocks(output):
+    """Printed values of a check run, one dictionary per echo marker."""
+    blocks = {}
+    current = None
+    for line in output.splitlines():
+        line = line.strip()
+        if line == "point" or line.startswith("nudge "):
+            current = blocks.setdefault(line, {})
+            continue
+        match = re.fullmatch(r"(\S+) = (\S+)", line)
+        if match and current is not None:
+            try:
+                current[match.group(1).split("[")[-1].rstrip("]")] = float(match.group(2))
+            except ValueError:
+                raise ChargeError(f"check deck: cannot read {line!r}")
+    return blocks
+
+
+def reference(output, point, polarity):
+    """dq_i/dv_j at the terminals from BSIM4's reported capacitances, (4, 4) in d, g, s, b order.
+
+    BSIM4 reports the intrinsic terms for the terminal acting as drain, and the overlap
+    and junction terms apart. All of them are derivatives with respect to the internal
+    nodes behind the series resistances, so they are carried to the terminals with the
+    internal nodes' own derivatives.
+    """
+    blocks = parse_blocks(output)
+    base = blocks.get("point", {})
+    needed = list(INTRINSIC.values()) + [c for _, _, c in OVERLAP + JUNCTION] + [f"v({t})" for t in TERMINALS]
+    absent = [name for name in needed if name not in base]
+    if absent:
+        raise ChargeError(f"check deck: ngspice reported no {', '.join(absent)}")
+    measured = np.array([base[f"v({t})"] for t in TERMINALS])
+    if np.abs(measured - np.asarray(point)).max() > 1e-6:
+        raise ChargeError(f"check deck: terminals at {measured.tolist()} V, expected {list(point)} V")
+
+    reverse = polarity * (point[0] - point[2]) < 0
+    frame = {"d": "s", "s": "d"} if reverse else {}
+    inner = np.zeros((4, 4))
+    for (row, column), name in INTRINSIC.items():
+        inner[TERMINALS.index(frame.get(row, row)), TERMINALS.index(frame.get(column, column))] = base[name]
+    for first, second, name in OVERLAP + JUNCTION:
+        i, j = TERMINALS.index(first), TERMINALS.index(second)
+        inner[[i, j], [i, j]] += base[name]
+        inner[[i, j], [j, i]] -= base[name]
+
+    # Internal nodes d, g, s, b against the terminals
+    jacobian = np.zeros((4, 4))
+    for j, t in enumerate(TERMINALS):
+        nodes = []
+        for sign in (1, -1):
+            block = blocks.get(f"nudge {t} {sign}", {})
+            if any(v not in block for v in ("vgs", "vds", "vbs")):
+                raise ChargeError(f"check deck: ngspice reported no internal voltages with v{t} nudged")
+            gate = point[1] + (sign * NUDGE if t == "g" else 0.0)
+            source = gate - polarity * block["vgs"]
+            nodes.append(np.array([source + polarity * block["vds"], gate, source, source + polarity * block["vbs"]]))
+        jacobian[:, j] = (nodes[0] - nodes[1]) / (2 * NUDGE)
+    return inner @ jacobian
+
+
+def check(library, model, point=None, tolerance=TOLERANCE):
+    """Compare the model's capacitances at one point with those BSIM4 reports there.
+
+    The default point lies off the grid in every axis, with the channel on in its
+    linear region and every junction reverse biased, so that every term is present.
+    """
+    if point is None:
+        point = tuple(model.polarity * fraction * library.vdd for fraction in CHECK_POINT)
+    point = tuple(float(v) for v in point)
+    if not np.all(model.inside(*point)):
+        raise ChargeError(f"check point {point} is outside the voltage box")
+    text = render("check", model.device, model.geometry, library.models, library.temperature,
+                  check_sweeps(model.device, point))
+    folder = library.folder / f"check-{cache.key(text)[:16]}-{os.getpid()}"
+    output = ngspice.run(text, folder, name="check.sp")
+    table = model.evaluate(*([v] for v in point))[1][:, :, 0]
+    return Check(model.device, model.geometry, point, table, reference(output, point, model.polarity), tolerance)
+
+
+# BETWEEN GRID POINTS
+@dataclass
+class Between:
+    device: str
+    w: float
+    l: float
+    steps: tuple            # grid steps of Vgx, Vbx and the mapped Vds in volts
+    count: int              # cell centres inside the box
+    largest: np.ndarray     # largest error of each terminal charge in coulombs, d, g, s, b
+    span: np.ndarray        # range of each terminal charge over the box in coulombs
+    error: np.ndarray       # all errors of the centres, (4, count), in coulombs
+    drop: float = 0.0       # largest error of the drain and source drops in volts
+
+    @property
+    def worst(self):
+        """Largest error of any terminal charge as a fraction of that charge's range."""
+        return float(np.max(self.largest / self.span))
+
+    def passed(self, share=SHARE):
+        return self.worst <= share
+
+    def report(self):
+        lines = [f"{self.device} w={self.w:g} l={self.l:g}: table steps "
+                 + ", ".join(f"{name} {step * 1000:.1f} mV" for name, step in zip(("Vgx", "Vbx", "mapped Vds"), self.steps)),
+                 f"{self.count} cell centres inside the box against fresh ngspice values",
+                 f"{'charge':7} {'largest (C)':>12} {'range (C)':>11} {'largest':>9} {'99th pct':>9}"]
+        for i, name in enumerate(TERMINALS):
+            share = np.abs(self.error[i]) / self.span[i]
+            lines.append(f"Q{name:6} {self.largest[i]:12.3e} {self.span[i]:11.3e} {100 * share.max():8.3f}% "
+                         f"{100 * np.percentile(share, 99):8.3f}%")
+        lines.append(f"largest error of the drops across the series resistances {1e6 * self.drop:.2f} uV")
+        return "\n".join(lines)
+
+
+def between(library, device, w, l):
+    """Error of the midpoint table at the centres of its grid cells against a fresh sweep there."""
+    device, geometry = library.normalise(device, w, l, 0, 0, 0, 0)
+    channel, _ = library.jobs(device, geometry)
+    raw = library.fetch(channel)
+    table = intrinsic_table(raw)
+
+    axes = centres(library.axes)
+    text = render("centres", device, geometry, library.models, library.temperature,
+                  plane_sweeps(device, axes, channel.polarity))
+    fresh = run(Job("centres", device, channel.polarity, text, cache.key(text), library.folder, axes))
+    conserved(fresh["charges"], axes)
+    x, y, z = np.meshgrid(*axes, indexing="ij")
+    truth = channel_values(fresh["charges"], fresh["internal"], (x, y, z), overlaps(raw))
+    inside = box.inside(z / 2, x, -z / 2, y, 1, library.vdd)
+    values = table.evaluate(x[inside], y[inside], z[inside])[0]
+    miss = values - truth[:, inside]
+    error = np.concatenate([miss[:3], [-miss[:3].sum(axis=0)]])
+    drop = np.abs(miss[3:]).max()
+
+    nodes = np.meshgrid(*library.axes, indexing="ij")
+    within = box.inside(nodes[2] / 2, nodes[0], -nodes[2] / 2, nodes[1], 1, library.vdd)
+    charges = table.evaluate(*(n[within] for n in nodes))[0][:4]
+    charges[3] = -charges[:3].sum(axis=0)
+    span = charges.max(axis=1) - charges.min(axis=1)
+    steps = tuple(float(axis[1] - axis[0]) for axis in library.axes[:2] + (spread(library.axes[2])[0],))
+    return Between(device, geometry.w, geometry.l, steps, int(inside.sum()), np.abs(error).max(axis=1), span, error,
+                   float(drop))
+
+
+# COMMAND
+def command(args):
+    library = ChargeLibrary(args.kit, args.corner)
+    model = library.get(args.device, args.w, args.l, args.ad, args.as_, args.pd, args.ps)
+    channel, junction = library.jobs(model.device, model.geometry)
+    print(f"{model.device} {describe(model.geometry)} at {args.corner}: "
+          f"{' x '.join(str(len(axis)) for axis in library.axes)} channel table {channel.digest[:16]}, "
+          f"junctions {junction.digest[:16]}")
+    status = 0
+    if args.check:
+        result = check(library, model)
+        print(result.report())
+        if not result.passed:
+            print(f"charge check: capacitance miss above {100 * result.tolerance:g}%")
+            status = 1
+    if args.between:
+        result = between(library, model.device, model.geometry.w, model.geometry.l)
+        print(result.report())
+        print(f"largest between-point error {100 * result.worst:.3f}% of a charge's range, share {100 * SHARE:g}%")
+        if not result.passed():
+            print("charge between: between-point error above the charge share")
+            status = 1
+    return status
+
+
+def register(subparsers):
+    parser = subparsers.add_parser("charge", help="build or load the charge table of one device geometry")
+    parser.add_argument("device", help="kit device name, full or short (nfet_01v8)")
+    for name, unit in (("w", "um"), ("l", "um"), ("ad", "um^2"), ("as", "um^2"), ("pd", "um"), ("ps", "um")):
+        parser.add_argument(f"--{name}", dest="as_" if name == "as" else name, type=float, required=True,
+                            help=f"in {unit}, as in the netlists")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("--check", action="store_true",
+                        help="compare the capacitances at one point with BSIM4's, fail above 2%%")
+    parser.add_argument("--between", action="store_true",
+                        help="measure the table's error at its cell centres against a fresh sweep")
+    parser.set_defaults(func=command)
