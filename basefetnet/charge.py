@@ -18,6 +18,9 @@ FORMAT = 1                  # layout of the cached arrays, part of every deck
 STEPS = (0.05, 0.2, 0.035)  # target grid steps of Vgx, Vbx and the mapped Vds in volts
 SPREAD = 0.4                # volts; the Vds axis is uniform in SPREAD * asinh(Vds / SPREAD)
 LINE_STEP = 0.02            # target step of the overlap and junction sweeps in volts
+JUNCTION_GMIN = 1e-15       # siemens, in the junction sweeps
+GIDL_GATE_STEP = 0.05       # volts, GIDL table along the gate
+GIDL_BODY_STEP = 0.1        # volts, GIDL table along the body
 TERMINALS = ("d", "g", "s", "b")
 CHECK_POINT = (0.21, 0.77, 0.08, -0.11)     # vd, vg, vs, vb as fractions of Vdd, nfet sense
 TOLERANCE = 0.02
@@ -205,6 +208,51 @@ class HermiteLine:
         return value, slope
 
 
+class CurrentLine:
+    """Cubic Hermite interpolation of a junction current on a uniform axis.
+
+    The slopes at the nodes are those of a cubic spline through the sampled currents, so
+    the current and its conductance are continuous.
+    """
+
+    def __init__(self, axis, current):
+        self.axis = np.asarray(axis, dtype=float)
+        self.current = np.asarray(current, dtype=float)
+        if self.axis.shape != self.current.shape or len(self.axis) < 4:
+            raise ChargeError(f"line of {self.axis.shape} voltages and {self.current.shape} currents")
+        self.slope = CubicSpline(self.axis, self.current).derivative()(self.axis)
+
+    def evaluate(self, v):
+        v = np.asarray(v, dtype=float)
+        k, t, h = locate(self.axis, v)
+        t2 = t * t
+        t3 = t2 * t
+        value = ((2 * t3 - 3 * t2 + 1) * self.current[k] + (t3 - 2 * t2 + t) * h * self.slope[k]
+                 + (3 * t2 - 2 * t3) * self.current[k + 1] + (t3 - t2) * h * self.slope[k + 1])
+        slope = ((6 * t2 - 6 * t) / h * self.current[k] + (3 * t2 - 4 * t + 1) * self.slope[k]
+                 + (6 * t - 6 * t2) / h * self.current[k + 1] + (3 * t2 - 2 * t) * self.slope[k + 1])
+        return value, slope
+
+
+class GidlTable:
+    """GIDL and GISL currents (nfet sense) as C1 functions of the gate and body voltages
+    against the drain, or against the source.
+
+    The cubic table of the charges is reused with a third axis along which nothing changes.
+    """
+
+    def __init__(self, gate, body, igidl, igisl):
+        values = np.stack([igidl, igisl])
+        self.empty = not np.any(values)
+        flat = np.array([-1.0, 0.0, 1.0])
+        self.table = CubicTable((gate, body, flat), np.repeat(values[..., None], 3, axis=-1))
+
+    def evaluate(self, gate, body):
+        """GIDL (index 0) and GISL (index 1) values (2, N) and slopes (2, 2, N) along gate and body."""
+        value, gradient = self.table.evaluate(gate, body, np.zeros_like(gate))
+        return value, gradient[:, :2]
+
+
 # DECKS
 def number(value):
     return format(float(value), ".12g")
@@ -268,11 +316,40 @@ def gate_sweeps(device, axis, polarity):
             f"dc {dc_sweep('vg', axis, polarity)}", f"wrdata gate.txt {vectors}", "destroy all"]
 
 
+def gidl_axes(vdd):
+    """Gate and body axes of the GIDL sweep with drain and source at 0 V, nfet sense.
+
+    GIDL depends on Vdg and Vdb alone, so with the drain at 0 V the gate runs down to
+    -(Vdgmax) and the body down to -(Vdbmax) of the box in either orientation.
+    """
+    bounds = box.limits(vdd)
+    top = bounds["vds"][1]
+    return uniform(bounds["vgs"][0] - top, bounds["vgs"][1], GIDL_GATE_STEP), \
+        uniform(bounds["vbs"][0] - top, bounds["vbs"][1], GIDL_BODY_STEP)
+
+
 def junction_sweeps(device, axis, polarity):
+    """Junction capacitances and currents along the body voltage.
+
+    BSIM4 adds gmin times the junction voltage to ibd and ibs, which at ngspice's default
+    would outweigh the reverse leakage of a small junction, so these sweeps run at 1e-15 S.
+    """
     name = instance(device)
-    vectors = "v(d) v(g) v(s) v(b) " + " ".join(f"@{name}[{c}]" for c in ("capbd", "capbs"))
-    return [f"save {vectors}", "alter vb dc = 0", "alter vsweep dc = 0", "alter vg dc = 0",
-            f"dc {dc_sweep('vb', axis, polarity)}", f"wrdata junction.txt {vectors}", "destroy all"]
+    vectors = "v(d) v(g) v(s) v(b) " + " ".join(f"@{name}[{c}]" for c in ("capbd", "capbs", "ibd", "ibs"))
+    lines = [f"save {vectors}", f"option gmin={number(JUNCTION_GMIN)}", "alter vb dc = 0", "alter vsweep dc = 0",
+             "alter vg dc = 0", f"dc {dc_sweep('vb', axis, polarity)}", f"wrdata junction.txt {vectors}",
+             "destroy all"]
+    return lines
+
+
+def gidl_sweeps(device, axes, polarity):
+    """GIDL and GISL currents over gate and body with drain and source both at 0 V."""
+    name = instance(device)
+    gate, body = axes
+    vectors = "v(d) v(g) v(s) v(b) " + " ".join(f"@{name}[{c}]" for c in ("igidl", "igisl"))
+    return [f"save {vectors}", f"option gmin={number(JUNCTION_GMIN)}", "alter vsweep dc = 0",
+            f"dc {dc_sweep('vg', gate, polarity)} {dc_sweep('vb', body, polarity)}", f"wrdata gidl.txt {vectors}",
+            "destroy all"]
 
 
 PLANE = ("qd", "qg", "qs", "qb", "vgs", "vds", "vbs")
@@ -294,6 +371,17 @@ def read_columns(path, count):
         row = int(np.argwhere(~np.isfinite(data))[0][0])
         raise ChargeError(f"{path}: row {row + 2} is not a number: {data[row].tolist()}")
     return data[:, 1:].T
+
+
+def read_gidl(path, gate, body, polarity):
+    """GIDL and GISL currents (nfet sense) as two (gate, body) grids from a 2-D .dc sweep."""
+    data = read_columns(path, 6)
+    volts = polarity * data[:4]
+    expected = np.zeros((4, len(gate) * len(body)))
+    expected[1] = np.tile(gate, len(body))
+    expected[3] = np.repeat(body, len(gate))
+    expect_grid(path, volts, expected)
+    return tuple(row.reshape(len(body), len(gate)).T for row in data[4:6])
 
 
 def expect_grid(path, measured, expected):
@@ -408,7 +496,8 @@ class ChargeModel:
     drain and source never moves junction charge between terminals.
     """
 
-    def __init__(self, device, geometry, vdd, table, drain, source):
+    def __init__(self, device, geometry, vdd, table, drain, source, drain_current=None, source_current=None,
+                 gidl=None):
         self.device = device
         self.polarity = DEVICES[device]["polarity"]
         self.geometry = geometry
@@ -416,6 +505,44 @@ class ChargeModel:
         self.table = table
         self.drain = drain
         self.source = source
+        self.drain_current = drain_current
+        self.source_current = source_current
+        self.gidl = gidl
+
+    def junction_currents(self, vd, vg, vs, vb):
+        """Junction diode and GIDL currents i (4, N) into d, g, s, b in amperes and di (4, 4, N) = di_i/dv_j.
+
+        They are taken at the terminal voltages. The series-resistance drop that the charges
+        see is left out here, because these currents are picoamperes except while an output
+        overshoots a rail. GIDL flows from the drain to the body and depends on Vdg and Vdb
+        alone, GISL likewise on the source side.
+        """
+        if self.drain_current is None or self.source_current is None or self.gidl is None:
+            raise ChargeError(f"{self.device} {describe(self.geometry)}: the model has no junction currents")
+        vd, vg, vs, vb = np.broadcast_arrays(*(np.atleast_1d(np.asarray(v, dtype=float)) for v in (vd, vg, vs, vb)))
+        p = self.polarity
+        drain, drain_slope = self.drain_current.evaluate(p * (vb - vd))
+        source, source_slope = self.source_current.evaluate(p * (vb - vs))
+        zero = np.zeros_like(drain)
+        current = np.stack([-drain, zero, -source, drain + source])
+        slope = np.zeros((4, 4, len(drain)))
+        slope[0, 0], slope[0, 3] = drain_slope, -drain_slope
+        slope[2, 2], slope[2, 3] = source_slope, -source_slope
+        slope[3, 0], slope[3, 2], slope[3, 3] = -drain_slope, -source_slope, drain_slope + source_slope
+
+        # GIDL on the drain side, GISL on the source side
+        if not self.gidl.empty:
+            ud, ug, us, ub = p * vd, p * vg, p * vs, p * vb
+            for side, index, reference in ((0, 0, ud), (2, 1, us)):
+                value, gradient = self.gidl.evaluate(ug - reference, ub - reference)
+                along_gate, along_body = gradient[index, 0], gradient[index, 1]
+                current[side] += value[index]
+                current[3] -= value[index]
+                for row, sign in ((side, 1.0), (3, -1.0)):
+                    slope[row, 1] += sign * along_gate
+                    slope[row, 3] += sign * along_body
+                    slope[row, side] -= sign * (along_gate + along_body)
+        return p * current, slope
 
     def inside(self, vd, vg, vs, vb):
         return box.inside(vd, vg, vs, vb, self.polarity, self.vdd)
@@ -502,8 +629,11 @@ def run(job):
             raw.update(gate=gate, cgso=cgso, cgdo=cgdo, cgbo=cgbo)
     else:
         line = job.axes[0]
-        capbd, capbs = read_line(folder / "junction.txt", line, job.polarity, 3, 2)
-        raw = {"junction": line, "capbd": capbd, "capbs": capbs}
+        capbd, capbs, ibd, ibs = read_line(folder / "junction.txt", line, job.polarity, 3, 4)
+        gate, body = job.axes[1:3]
+        igidl, igisl = read_gidl(folder / "gidl.txt", gate, body, job.polarity)
+        raw = {"junction": line, "capbd": capbd, "capbs": capbs, "ibd": ibd, "ibs": ibs,
+               "gidl_gate": gate, "gidl_body": body, "igidl": igidl, "igisl": igisl}
 
     # The sweeps are bulky and now held in memory; the deck and its log stay
     for output in folder.glob("*.txt"):
@@ -521,7 +651,7 @@ def build(job, cache_root=None):
 
 
 FIELDS = {"channel": ("vgx", "vbx", "vds", "charges", "internal", "gate", "cgso", "cgdo", "cgbo"),
-          "junction": ("junction", "capbd", "capbs")}
+          "junction": ("junction", "capbd", "capbs", "ibd", "ibs", "gidl_gate", "gidl_body", "igidl", "igisl")}
 
 
 def load(job):
@@ -542,13 +672,13 @@ def load(job):
         lines = ("cgso", "cgdo", "cgbo")
         good = raw["charges"].shape == (4,) + shape and raw["internal"].shape == (3,) + shape
     else:
-        expected = {"junction": job.axes[0]}
-        lines = ("capbd", "capbs")
-        good = True
+        expected = {"junction": job.axes[0], "gidl_gate": job.axes[1], "gidl_body": job.axes[2]}
+        lines = ("capbd", "capbs", "ibd", "ibs")
+        good = all(raw[name].shape == (len(job.axes[1]), len(job.axes[2])) for name in ("igidl", "igisl"))
     for name, axis in expected.items():
         good &= raw[name].shape == axis.shape and np.allclose(raw[name], axis, atol=1e-9)
     for name in lines:
-        good &= raw[name].shape == job.axes[-1].shape
+        good &= raw[name].shape == job.axes[0 if job.kind == "junction" else -1].shape
     good = good and all(np.all(np.isfinite(raw[name])) for name in FIELDS[job.kind])
     if not good:
         raise ChargeError(f"{path}: garbled cache entry, arrays do not match the deck's grid; delete it to rebuild")
@@ -574,6 +704,7 @@ class ChargeLibrary:
         self.axes = table_axes(self.vdd, steps or STEPS)
         self.gate = gate_axis(self.vdd)
         self.junction = junction_axis(self.vdd)
+        self.gidl = gidl_axes(self.vdd)
         self._tables = {}
         self._models = {}
 
@@ -595,9 +726,11 @@ class ChargeLibrary:
         sweeps = plane_sweeps(device, self.axes, polarity) + gate_sweeps(device, self.gate, polarity)
         channel = render("channel", device, bare, self.models, self.temperature, sweeps)
         junction = render("junction", device, geometry, self.models, self.temperature,
-                          junction_sweeps(device, self.junction, polarity))
+                          junction_sweeps(device, self.junction, polarity)
+                          + gidl_sweeps(device, self.gidl, polarity))
         return (Job("channel", device, polarity, channel, cache.key(channel), self.folder, self.axes + (self.gate,)),
-                Job("junction", device, polarity, junction, cache.key(junction), self.folder, (self.junction,)))
+                Job("junction", device, polarity, junction, cache.key(junction), self.folder,
+                    (self.junction,) + self.gidl))
 
     def fetch(self, job):
         raw = load(job)
@@ -616,7 +749,10 @@ class ChargeLibrary:
             raw = self.fetch(junction)
             self._models[key] = ChargeModel(device, geometry, self.vdd, self._tables[channel.digest],
                                             HermiteLine(raw["junction"], raw["capbd"]),
-                                            HermiteLine(raw["junction"], raw["capbs"]))
+                                            HermiteLine(raw["junction"], raw["capbs"]),
+                                            CurrentLine(raw["junction"], raw["ibd"]),
+                                            CurrentLine(raw["junction"], raw["ibs"]),
+                                            GidlTable(raw["gidl_gate"], raw["gidl_body"], raw["igidl"], raw["igisl"]))
         return self._models[key]
 
     def missing(self, geometries):

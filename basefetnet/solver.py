@@ -163,8 +163,10 @@ class Transient:
     `currents` maps each device name to a model with `.current(vd, vg, vs, vb, w, l)`
     returning the drain current (N,) and its Jacobian (4, N), and `.polarity`. `charges`
     has `.get(device, w, l, ad, as_, pd, ps)` returning a model whose `.evaluate(vd, vg,
-    vs, vb)` gives the terminal charges (4, N) and their derivatives (4, 4, N). Every
-    model is fetched here, so a missing device or geometry is named before any run.
+    vs, vb)` gives the terminal charges (4, N) and their derivatives (4, 4, N). A charge
+    model that also has `.junction_currents(vd, vg, vs, vb)` adds those terminal currents
+    (4, N) and their Jacobian (4, 4, N) to the device's channel current. Every model is
+    fetched here, so a missing device or geometry is named before any run.
     """
 
     def __init__(self, circuit, currents, charges, vdd, options=None):
@@ -211,6 +213,8 @@ class Transient:
                 raise SolverError(f"no charge model for {key[0]} w={key[1]:g} l={key[2]:g} ad={key[3]:g} "
                                   f"as={key[4]:g} pd={key[5]:g} ps={key[6]:g} (instances {names}): {error}") from error
             self.charge_groups.append(ChargeGroup(model, devices, multipliers, terminals, self.size))
+        # Charge models that also carry junction diode currents add them to the currents
+        self.junction_groups = [group for group in self.charge_groups if hasattr(group.model, "junction_currents")]
 
         # Voltage box of every device
         self.box_nodes = np.array([[self.index[node] for node in device.nodes] for device in self.devices],
@@ -293,6 +297,10 @@ class Transient:
             ids, jac = group.model.current(vd, vg, vs, vb, np.full(len(vd), group.w), np.full(len(vd), group.l))
             residual += group.summed(np.asarray(ids).reshape(1, -1), count) @ group.incidence
             flat += group.summed(np.asarray(jac).reshape(4, -1), count) @ group.jacobian
+        for group in self.junction_groups:
+            current, slope = group.model.junction_currents(*terminal_voltages(x, group.nodes))
+            residual += group.summed(np.asarray(current).reshape(4, -1), count) @ group.placement
+            flat += group.summed(np.asarray(slope).reshape(16, -1), count) @ group.capacitance
         if charge_terms is None:
             return residual, jacobian, None
         a, rest = charge_terms

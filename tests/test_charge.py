@@ -448,7 +448,9 @@ def test_garbled_cache_fails(library):
         fresh = charge.ChargeLibrary(folder=library.folder, steps=COARSE)
         with pytest.raises(charge.ChargeError, match=re.escape(str(cache.path("charge", junction.digest)))):
             fresh.get(device, *geometry)
-        cache.store("charge", junction.digest, {"junction": np.zeros(3), "capbd": np.zeros(3), "capbs": np.zeros(3)})
+        short = {name: np.zeros(3) for name in ("junction", "capbd", "capbs", "ibd", "ibs", "gidl_gate", "gidl_body")}
+        short.update(igidl=np.zeros((3, 3)), igisl=np.zeros((3, 3)))
+        cache.store("charge", junction.digest, short)
         with pytest.raises(charge.ChargeError, match="do not match the deck's grid"):
             fresh.get(device, *geometry)
         cache.store("charge", junction.digest, {"junction": np.zeros(3)})
@@ -508,3 +510,96 @@ def test_cli_names_an_unknown_kit(capsys):
     from basefetnet import cli
     assert cli.main(ARGUMENTS + ["--kit", "nokit"]) == 2
     assert "basefetnet charge: error: kit 'nokit' not found" in capsys.readouterr().err
+
+
+# JUNCTION AND GIDL CURRENTS
+def test_current_line_matches_a_hand_calculation_in_the_last_interval():
+    line = charge.CurrentLine([0.0, 1.0, 2.0, 3.0], [1.0, 2.0, 4.0, 8.0])
+    value, slope = line.evaluate(np.array([2.5]))
+    # Hermite basis at t = 0.5 with the spline's node slopes
+    expected = 0.5 * 4.0 + 0.125 * line.slope[2] + 0.5 * 8.0 - 0.125 * line.slope[3]
+    assert value[0] == pytest.approx(expected)
+    assert slope[0] == pytest.approx(1.5 * (8.0 - 4.0) - 0.25 * line.slope[2] - 0.25 * line.slope[3])
+
+
+def test_gidl_table_is_bicubic_off_the_grid():
+    gate = np.array([0.0, 1.0, 2.0, 3.0])
+    body = np.array([0.0, 0.5, 1.0])
+    igidl = np.outer([1.0, 3.0, 2.0, 7.0], [2.0, 5.0, 1.0])
+    table = charge.GidlTable(gate, body, igidl, 2 * igidl)
+    value, gradient = table.evaluate(np.array([2.5, 1.0]), np.array([0.75, 0.5]))
+    assert value[0, 1] == pytest.approx(3.0 * 5.0)         # on a node
+    assert value[1] == pytest.approx(2 * value[0])
+    step = 1e-6
+    ahead, _ = table.evaluate(np.array([2.5 + step]), np.array([0.75]))
+    behind, _ = table.evaluate(np.array([2.5 - step]), np.array([0.75]))
+    assert gradient[0, 0, 0] == pytest.approx((ahead[0, 0] - behind[0, 0]) / (2 * step), rel=1e-6)
+
+
+def test_model_without_junction_currents_fails():
+    with pytest.raises(charge.ChargeError, match="no junction currents"):
+        synthetic_model().junction_currents(0.0, 0.0, 0.0, 0.0)
+
+
+LEAKAGE_CASES = [(0.0, 1.8, 1.8, 1.8), (0.0, 1.8, 1.0, 1.8), (0.3, 1.8, 1.8, 1.8), (0.0, 1.6, 1.8, 1.8),
+                 (1.8, 1.8, 0.0, 1.8)]
+
+
+@pytest.fixture(scope="module")
+def leakage_reference(tmp_path_factory):
+    """Terminal currents of an off pfet_01v8_hvt from a direct ngspice run at gmin 1e-15."""
+    from basefetnet.kit import Kit
+    device, w, l, ad, as_, pd, ps = PFET
+    lines = [f"* off pfet leakage", *Kit().fet_model_lines("tt"), ".temp 25", ".option gmin=1e-15"]
+    for k, (d, g, s, b) in enumerate(LEAKAGE_CASES):
+        lines += [f"xm{k} d{k} g{k} s{k} b{k} sky130_fd_pr__{device} w={w} l={l} ad={ad} as={as_} pd={pd} ps={ps}",
+                  f"vd{k} d{k} 0 {d}", f"vg{k} g{k} 0 {g}", f"vs{k} s{k} 0 {s}", f"vb{k} b{k} 0 {b}"]
+    names = " ".join(f"i(vd{k}) i(vs{k}) i(vb{k})" for k in range(len(LEAKAGE_CASES)))
+    lines += [".control", "op", f"print {names}", ".endc", ".end"]
+    output = ngspice.run("\n".join(lines) + "\n", tmp_path_factory.mktemp("leakage"))
+    values = {}
+    for line in output.splitlines():
+        match = re.match(r"i\((v[dsb])(\d+)\)\s*=\s*(\S+)", line.strip())
+        if match:
+            values[(int(match.group(2)), match.group(1))] = float(match.group(3))
+    return values
+
+
+@pytest.mark.parametrize("case", range(len(LEAKAGE_CASES)))
+def test_off_pfet_leakage_matches_ngspice(library, leakage_reference, case):
+    """Junction and GIDL currents of an off device against a second simulation."""
+    model = library.get(*PFET)
+    volts = [np.array([value]) for value in LEAKAGE_CASES[case]]
+    current, _ = model.junction_currents(*volts)
+    d, g, s, b = LEAKAGE_CASES[case]
+    # Where the gate is below the higher terminal the channel conducts, and its current belongs
+    # to the network, so only the body is compared there
+    terminals = ((0, "vd"), (2, "vs"), (3, "vb")) if g >= max(d, s) else ((3, "vb"),)
+    for terminal, source in terminals:
+        # ngspice's i(v) runs from the node into the source, that is out of the device terminal
+        expected = -leakage_reference[(case, source)]
+        if abs(expected) < 1e-13:
+            continue
+        assert current[terminal, 0] == pytest.approx(expected, rel=0.05), (terminal, source)
+
+
+def test_junction_current_derivatives_match_central_differences(library):
+    model = library.get(*PFET)
+    volts = [np.array([0.3]), np.array([1.7]), np.array([1.6]), np.array([1.8])]
+    _, slope = model.junction_currents(*volts)
+    step = 1e-5
+    for j in range(4):
+        ahead = [v.copy() for v in volts]
+        behind = [v.copy() for v in volts]
+        ahead[j] += step
+        behind[j] -= step
+        numeric = (model.junction_currents(*ahead)[0] - model.junction_currents(*behind)[0]) / (2 * step)
+        assert np.allclose(numeric[:, 0], slope[:, j, 0], rtol=1e-4, atol=1e-18)
+
+
+def test_junction_currents_are_conserved(library):
+    model = library.get(*NFET)
+    rng = np.random.default_rng(3)
+    volts = [rng.uniform(-0.3, 2.0, 20) for _ in range(3)] + [np.zeros(20)]
+    current, _ = model.junction_currents(*volts)
+    assert np.allclose(current.sum(axis=0), 0.0, atol=1e-24)

@@ -348,3 +348,42 @@ def test_analytic_device_jacobian_and_symmetry(name):
         assert np.allclose(jac[k], numeric, rtol=1e-4, atol=1e-12)
     swapped = model.current(voltages[2], voltages[1], voltages[0], voltages[3], w, l)[0]
     assert np.allclose(swapped, -ids, rtol=1e-12, atol=1e-18)
+
+
+# JUNCTION CURRENTS
+class LeakyCharges:
+    """Charges of the analytic devices plus a fixed leakage from drain to body."""
+
+    def __init__(self, base, leakage):
+        self.base = base
+        self.leakage = leakage
+
+    def get(self, *geometry):
+        model = self.base.get(*geometry)
+        leakage = self.leakage
+
+        class Leaky:
+            def evaluate(self, vd, vg, vs, vb):
+                return model.evaluate(vd, vg, vs, vb)
+
+            def junction_currents(self, vd, vg, vs, vb):
+                count = len(np.atleast_1d(vd))
+                current = np.zeros((4, count))
+                current[0] = leakage
+                current[3] = -leakage
+                return current, np.zeros((4, 4, count))
+
+        return Leaky()
+
+
+def test_junction_currents_reach_the_operating_point_and_the_supply():
+    # A device that is off carries only its drain-to-body leakage, which the 1 Mohm load turns into a voltage
+    leakage = 2e-9
+    sim = simulator("vdd top 0 1.8\nvb body 0 0\nr1 top out 1meg\nxd out 0 0 body sky130_fd_pr__nfet_01v8 w=1 l=1\n",
+                    {"sky130_fd_pr__nfet_01v8": devices.CubeRootCurrent(0.0)},
+                    LeakyCharges(devices.LinearCharges(), leakage), {"gmin": 1e-18})
+    result = sim.run(1e-12, [{}], ["out"], ["vdd", "vb"], initial=[{"out": 1.8}])[0]
+    assert result.ok, result.reason
+    assert result.v["out"][0] == pytest.approx(1.8 - leakage * 1e6, abs=1e-6)
+    # The leakage leaves the body terminal and returns through vb, into its + terminal
+    assert result.i["vb"][0] == pytest.approx(leakage, rel=1e-6)
