@@ -56,6 +56,7 @@ model-hashes: install
 	$(BASEFETNET) fit --check-hashes models/nfet_01v8.npz models/pfet_01v8_hvt.npz
 
 characterise: lib
+	$(BASEFETNET) check-pending --cells cells.txt --corner $(CORNER)
 
 accuracy: install
 	$(BASEFETNET) compare-lib $(LIBRARY) --cells $(CELLS) --netlist-dir build/extracted
