@@ -53,7 +53,7 @@ extraction: install
 	$(BASEFETNET) extract --compare $(CELLS)
 
 model-hashes: install
-	$(BASEFETNET) fit --check-hashes models/nfet_01v8.npz models/pfet_01v8_hvt.npz
+	$(BASEFETNET) check-models models/nfet_01v8.npz models/pfet_01v8_hvt.npz
 
 characterise: lib
 	$(BASEFETNET) check-pending --cells cells.txt --corner $(CORNER)
