@@ -1,0 +1,953 @@
+import json
+import os
+import shlex
+import time as clock
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import kit as kitmodule
+from . import liberty, libparse, measure
+
+SPLIT_RELATIVE = 0.02        # a centre that misses by more than this and SPLIT_ABSOLUTE splits its intervals
+SPLIT_ABSOLUTE = 0.8e-12     # seconds
+BOUND_RELATIVE = 0.05        # a table that misses by more than this and BOUND_ABSOLUTE at the limit is reported
+BOUND_ABSOLUTE = 2e-12       # seconds
+AXIS_LIMIT = 13              # points an axis
+SHARED_INDEX = 1e-5          # a power index this close (relative) to a timing index reuses that simulation
+
+SETTLE_GUESS = 3e-9          # seconds after the ramp for a first run with nothing solved yet
+SETTLE_MARGIN = 1.5          # later runs allow this times the longest settling seen so far
+RUN_ATTEMPTS = 3             # runs of an unsettled point, each four times longer than the one before
+LEAKAGE_TIME = 1e-12         # length of the run whose first sample is the DC solution
+LEAKAGE_GMIN = 1e-18         # siemens, in place of the solver's gmin for leakage
+
+
+class CharacterizeError(Exception):
+    pass
+
+
+class PointFailed(Exception):
+    pass
+
+
+ERRORS = (CharacterizeError, measure.MeasureError, liberty.WriteError)
+
+
+# INTERPOLATION AND THE SPLIT RULE
+
+def bilinear(index_1, index_2, values, x, y):
+    """Bilinear interpolation as OpenSTA does it: the interval holding the point, or the first or
+    last interval for a point outside the index, and linear weights in each axis."""
+    index_1 = np.asarray(index_1, dtype=float)
+    index_2 = np.asarray(index_2, dtype=float)
+    values = np.asarray(values, dtype=float)
+    i = int(np.clip(np.searchsorted(index_1, x, side="right") - 1, 0, len(index_1) - 2))
+    j = int(np.clip(np.searchsorted(index_2, y, side="right") - 1, 0, len(index_2) - 2))
+    dx = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    dy = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return float((1 - dx) * (1 - dy) * values[i, j] + dx * (1 - dy) * values[i + 1, j]
+                 + (1 - dx) * dy * values[i, j + 1] + dx * dy * values[i + 1, j + 1])
+
+
+def centres(index):
+    index = np.asarray(index, dtype=float)
+    return 0.5 * (index[:-1] + index[1:])
+
+
+def allowed(value, relative, absolute):
+    return np.maximum(relative * np.abs(value), absolute)
+
+
+def centre_errors(index_1, index_2, values, centre_values):
+    """Signed error of bilinear interpolation at each cell centre (interpolated less solved)."""
+    x = centres(index_1)
+    y = centres(index_2)
+    errors = np.empty((len(x), len(y)))
+    for i, xc in enumerate(x):
+        for j, yc in enumerate(y):
+            errors[i, j] = bilinear(index_1, index_2, values, xc, yc) - centre_values[i, j]
+    return errors
+
+
+def split_choice(index_1, index_2, tables, relative=SPLIT_RELATIVE, absolute=SPLIT_ABSOLUTE, limit=AXIS_LIMIT):
+    """Intervals to split on one grid, by the split rule.
+
+    `tables` maps a table name to (values on the grid, values solved at the cell centres). A cell
+    misses when, in any table, bilinear interpolation at its centre is off the solved value by more
+    than the larger of `relative` times the solved value and `absolute`. Every index_1 interval and
+    every index_2 interval that bounds a missed cell is split at its midpoint. When an axis would
+    pass `limit` points, only the intervals with the largest miss (error over allowance, the worst
+    over the cells they bound) are split, ties going to the lower interval. Returns two sorted
+    lists of interval numbers.
+    """
+    ratio = np.zeros((len(index_1) - 1, len(index_2) - 1))
+    for values, centre_values in tables.values():
+        centre_values = np.asarray(centre_values, dtype=float)
+        errors = centre_errors(index_1, index_2, values, centre_values)
+        ratio = np.maximum(ratio, np.abs(errors) / allowed(centre_values, relative, absolute))
+    chosen = []
+    for axis, index in ((1, index_1), (0, index_2)):
+        worst = ratio.max(axis=axis)
+        missed = [k for k in np.argsort(-worst, kind="stable") if worst[k] > 1.0]
+        room = max(limit - len(index), 0)
+        chosen.append(sorted(int(k) for k in missed[:room]))
+    return chosen[0], chosen[1]
+
+
+def split(index, intervals):
+    index = list(index)
+    return sorted(index + [0.5 * (index[k] + index[k + 1]) for k in intervals])
+
+
+def worst_miss(index_1, index_2, values, centre_values):
+    """The worst centre error of a table against the final bound, with where it lies."""
+    centre_values = np.asarray(centre_values, dtype=float)
+    errors = centre_errors(index_1, index_2, values, centre_values)
+    ratio = np.abs(errors) / allowed(centre_values, BOUND_RELATIVE, BOUND_ABSOLUTE)
+    i, j = np.unravel_index(int(np.argmax(ratio)), ratio.shape)
+    value = centre_values[i, j]
+    relative = abs(errors[i, j]) / abs(value) if value != 0 else float("inf")
+    return {"error": float(errors[i, j]), "relative": float(relative), "ratio": float(ratio[i, j]),
+            "slew": float(centres(index_1)[i]), "load": float(centres(index_2)[j]),
+            "solved": float(value)}
+
+
+# KIT
+
+_kit_cells = {}
+
+
+def kit_cell(kit, corner, cell):
+    """The kit's Liberty group of a cell, parsed once per process."""
+    key = (str(kit.root), corner, cell)
+    if key not in _kit_cells:
+        _kit_cells[key] = kit.cell_group(corner, cell)
+    return _kit_cells[key]
+
+
+# LOGIC
+
+@dataclass
+class Group:
+    """Timing arcs of one related pin, output and sense, with every side state that gives it."""
+    related: str
+    output: str
+    sense: str
+    sides: list                 # dicts pin -> 0/1
+
+    @property
+    def name(self):
+        return f"{self.related}->{self.output} {self.sense}"
+
+    def input_edge(self, output_edge):
+        if self.sense == "positive_unate":
+            return output_edge
+        return "fall" if output_edge == "rise" else "rise"
+
+
+def groups_of(logic, selected=None):
+    found = {}
+    for arc in logic.arcs:
+        if selected is not None and (arc.related, arc.output) not in selected:
+            continue
+        key = (arc.related, arc.output, arc.sense)
+        found.setdefault(key, Group(arc.related, arc.output, arc.sense, []))
+        side = dict(arc.side)
+        if side not in found[key].sides:
+            found[key].sides.append(side)
+    return [found[key] for key in sorted(found)]
+
+
+def vector_of(logic, values):
+    missing = [name for name in logic.inputs if name not in values]
+    if missing:
+        raise CharacterizeError(f"no value for input {', '.join(missing)}")
+    return tuple(int(values[name]) for name in logic.inputs)
+
+
+def when_of(logic, vector):
+    return "&".join(name if bit else f"!{name}" for name, bit in zip(logic.inputs, vector))
+
+
+def truth(logic, vector, output):
+    if vector not in logic.truth:
+        raise CharacterizeError(f"logic has no truth row for inputs {when_of(logic, vector)}")
+    return int(logic.truth[vector][output])
+
+
+# TESTBENCH
+
+@dataclass
+class Bench:
+    """A cell instance with a source on every input and supply pin and a load on one output."""
+    cell: str
+    netlist: Path
+    ports: list
+    supplies: dict              # pg pin -> volts
+    power_pins: list            # primary power pins, whose energy is counted
+    inputs: list
+    output: str = None
+
+    def source(self, pin):
+        return f"v{pin}".lower()
+
+    def load(self):
+        return "cload"
+
+    def text(self):
+        lines = [f"* characterisation bench of {self.cell}",
+                 f".include {self.netlist.resolve()}",
+                 f"xcell {' '.join(self.ports)} {self.cell}"]
+        for pin, volts in self.supplies.items():
+            lines.append(f"{self.source(pin)} {pin} 0 dc {volts!r}")
+        for pin in self.inputs:
+            lines.append(f"{self.source(pin)} {pin} 0 dc 0")
+        if self.output:
+            lines.append(f"{self.load()} {self.output} 0 1f")
+        lines.append(".end")
+        return "\n".join(lines) + "\n"
+
+
+def subckt_ports(netlist, cell):
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise CharacterizeError(f"{netlist}: no .subckt {cell}")
+
+
+def bench_for(kit, corner, cell, netlist, logic, output=None):
+    header = kit.header(corner)
+    group = kit_cell(kit, corner, cell)
+    supplies = {}
+    power_pins = []
+    for pg in group.find("pg_pin"):
+        voltage = pg.attributes.get("voltage_name")
+        if voltage not in header.voltage_maps:
+            raise CharacterizeError(f"{header.source}: pg_pin {pg.name} of {cell} has no voltage_map")
+        supplies[pg.name] = header.voltage_maps[voltage]
+        if pg.attributes.get("pg_type") == "primary_power":
+            power_pins.append(pg.name)
+    if not power_pins:
+        raise CharacterizeError(f"{header.source}: {cell} has no primary_power pin")
+    ports = subckt_ports(netlist, cell)
+    known = set(supplies) | set(logic.inputs) | set(logic.outputs)
+    unknown = [port for port in ports if port not in known]
+    if unknown:
+        raise CharacterizeError(f"{netlist}: port {', '.join(unknown)} of {cell} is neither a pg_pin nor a logic pin")
+    return Bench(cell, Path(netlist), ports, supplies, power_pins, list(logic.inputs), output)
+
+
+# MODELS
+
+@dataclass
+class Models:
+    """Where the solver's device currents and charges come from, built inside each worker."""
+    folder: Path = Path("models")
+    corner: str = "tt"
+    kit: str = "sky130A"
+
+    def build(self):
+        from . import charge, network
+        currents = {}
+        for device in kitmodule.DEVICES:
+            path = Path(self.folder) / f"{kitmodule.device_short(device)}.npz"
+            if path.is_file():
+                currents[device] = network.load_model(path)
+        return currents, charge.ChargeLibrary(kit=kitmodule.Kit(self.kit), corner=self.corner)
+
+
+def device_geometries(circuit):
+    """Distinct (device, w, l, ad, as, pd, ps) of one finger of each transistor of a parsed circuit."""
+    return sorted({(device.model, *device.finger()[0]) for device in circuit.devices})
+
+
+def simulator(bench, models, vdd, options=None):
+    """The parsed bench and a solver for it. Every charge table the bench needs is built or loaded here."""
+    from . import netlist, solver
+    circuit = netlist.parse(bench.text(), source=f"bench of {bench.cell}")
+    currents, charges = models.build()
+    missing = sorted({device.model for device in circuit.devices} - set(currents))
+    if missing:
+        raise CharacterizeError(f"no device model for {', '.join(missing)} (looked in {models.folder})")
+    return circuit, solver.Transient(circuit, currents, charges, vdd, options)
+
+
+# POINTS
+
+@dataclass
+class Point:
+    ok: bool
+    reason: str = None
+    delay: float = None
+    transition: float = None
+    energy: float = None
+    capacitance: float = None
+    settle: float = None        # seconds from the ramp's end to the window's end
+
+
+def start_state(sim, logic, vector):
+    """Newton start voltages from the ngspice DC solution of an input vector.
+
+    A node of the reference solution is matched to a bench node by its name, or by its name
+    inside the cell instance. Nodes that the bench lacks (such as those inside the reference's
+    own sources) are left out, because they only steer the first Newton iteration.
+    """
+    if vector not in logic.dc:
+        raise CharacterizeError(f"no ngspice DC solution for inputs {when_of(logic, vector)}")
+    known = set(sim.index)
+    state = {}
+    for node, volts in logic.dc[vector].items():
+        name = str(node).lower()
+        for candidate in (name, f"xcell.{name}", f"xcell.{name.split('.', 1)[-1]}"):
+            if candidate in known and candidate != "0":
+                state[candidate] = float(volts)
+                break
+    return state
+
+
+@dataclass
+class Edge:
+    """Everything needed to run and measure one output edge of one arc group in one side state."""
+    bench: Bench
+    group: Group
+    side: dict
+    output_edge: str
+    header: object
+    vdd: float
+    leakage: dict               # input vector -> watts
+    logic: object
+
+    def vectors(self):
+        input_edge = self.group.input_edge(self.output_edge)
+        values = dict(self.side)
+        values[self.group.related] = 0 if input_edge == "rise" else 1
+        before = vector_of(self.logic, values)
+        values[self.group.related] = 1 - values[self.group.related]
+        after = vector_of(self.logic, values)
+        expected = (0, 1) if self.output_edge == "rise" else (1, 0)
+        got = (truth(self.logic, before, self.group.output), truth(self.logic, after, self.group.output))
+        if got != expected:
+            raise CharacterizeError(f"{self.bench.cell} {self.group.name} with {self.side}: the logic gives output "
+                                    f"{got[0]} then {got[1]}, not an output {self.output_edge}")
+        return before, after
+
+    def ramp(self, slew):
+        header = self.header
+        input_edge = self.group.input_edge(self.output_edge)
+        lower, upper = ((header.slew_lower_rise, header.slew_upper_rise) if input_edge == "rise"
+                        else (header.slew_lower_fall, header.slew_upper_fall))
+        return measure.ramp_time(slew, lower, upper, header.slew_derate)
+
+    def overrides(self, slew, load):
+        before, after = self.vectors()
+        overrides = {}
+        for name, bit in zip(self.logic.inputs, before):
+            overrides[self.bench.source(name)] = ("dc", self.vdd * bit)
+        start = self.vdd * before[self.logic.inputs.index(self.group.related)]
+        end = self.vdd - start
+        overrides[self.bench.source(self.group.related)] = ("pwl", [(0.0, start), (self.ramp(slew), end)])
+        overrides[self.bench.load()] = float(load)
+        return overrides
+
+    def measure(self, result, slew, load):
+        header = self.header
+        vdd = self.vdd
+        output_edge = self.output_edge
+        input_edge = self.group.input_edge(output_edge)
+        before, after = self.vectors()
+        related, output = self.group.related, self.group.output
+        time = np.asarray(result.time)
+        vin = np.asarray(result.v[related])
+        vout = np.asarray(result.v[output])
+
+        input_level = vdd * (header.input_threshold_rise if input_edge == "rise" else header.input_threshold_fall)
+        output_level = vdd * (header.output_threshold_rise if output_edge == "rise" else header.output_threshold_fall)
+        lower, upper = ((header.slew_lower_rise, header.slew_upper_rise) if output_edge == "rise"
+                        else (header.slew_lower_fall, header.slew_upper_fall))
+        delay = measure.delay(time, vin, vout, input_level, output_level, input_edge, output_edge)
+        transition = measure.transition(time, vout, lower * vdd, upper * vdd, output_edge) / header.slew_derate
+
+        ramp = self.ramp(slew)
+        target = vdd * truth(self.logic, after, output)
+        start, end = measure.energy_window(time, vin, vout, 0.0, ramp, target, vdd)
+        supply = sum(measure.energy_from_charge(time, result.charge[self.bench.source(pin)],
+                                                self.bench.supplies[pin], start, end)
+                     for pin in self.bench.power_pins)
+        switch = measure.crossing(time, vout, output_level, output_edge)
+        leakage = measure.leakage_energy(start, end, switch, self.leakage[before], self.leakage[after])
+        energy = measure.internal_energy(supply, leakage, load, vdd)
+        capacitance = measure.charge_over_swing(time, result.i[self.bench.source(related)], vin, start, end)
+        return Point(True, delay=delay, transition=transition, energy=energy, capacitance=capacitance,
+                     settle=end - ramp)
+
+
+def run_batch(sim, items, settle_hint):
+    """Simulate (edge, slew, load) items of one bench together and measure them.
+
+    A point whose output has not settled by the end of its run is run again, four times longer,
+    up to RUN_ATTEMPTS runs. Returns one Point per item, in order.
+    """
+    found = [None] * len(items)
+    pending = list(range(len(items)))
+    hint = settle_hint
+    for attempt in range(RUN_ATTEMPTS):
+        if not pending:
+            break
+        chosen = [items[k] for k in pending]
+        tstop = max(edge.ramp(slew) for edge, slew, _ in chosen) + hint
+        batch = [edge.overrides(slew, load) for edge, slew, load in chosen]
+        initial = [start_state(sim, edge.logic, edge.vectors()[0]) for edge, _, _ in chosen]
+        bench = chosen[0][0].bench
+        probes = sorted({name for edge, _, _ in chosen for name in (edge.group.related, edge.group.output)})
+        sources = sorted({bench.source(pin) for pin in bench.power_pins}
+                         | {bench.source(edge.group.related) for edge, _, _ in chosen})
+        outputs = sim.run(tstop, batch, probes, sources, initial=initial)
+        unsettled = []
+        for k, (edge, slew, load), result in zip(pending, chosen, outputs):
+            label = f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
+            if not result.ok:
+                found[k] = Point(False, f"{label}: solver failed: {result.reason}")
+                continue
+            try:
+                found[k] = edge.measure(result, slew, load)
+            except measure.NotSettled as error:
+                if attempt + 1 < RUN_ATTEMPTS:
+                    unsettled.append(k)
+                else:
+                    found[k] = Point(False, f"{label}: {error} after {RUN_ATTEMPTS} runs")
+            except measure.MeasureError as error:
+                found[k] = Point(False, f"{label}: {error}")
+        pending = unsettled
+        hint *= 4
+    return found
+
+
+def combine(points_by_side, table):
+    """The value a table holds at one point over side states: the slowest delay and transition, and
+    the mean energy."""
+    values = [getattr(point, table) for point in points_by_side]
+    return float(np.mean(values)) if table == "energy" else float(max(values))
+
+
+# JOBS
+
+@dataclass
+class EdgeJob:
+    """One output edge of one arc group: its timing grid with splitting and its power grid."""
+    cell: str
+    netlist: Path
+    corner: str
+    kit: str
+    group: Group
+    output_edge: str
+    index_1: list               # seconds
+    index_2: list               # farads
+    power_1: list
+    power_2: list
+    leakage: dict
+    logic: object
+    models: object
+
+
+@dataclass
+class EdgeResult:
+    group: Group
+    output_edge: str
+    ok: bool
+    reason: str = None
+    index_1: list = None
+    index_2: list = None
+    delay: np.ndarray = None
+    transition: np.ndarray = None
+    power_1: list = None
+    power_2: list = None
+    energy: np.ndarray = None
+    capacitance: float = None   # of the related pin at the first grid point, largest over side states
+    misses: dict = field(default_factory=dict)
+    rounds: int = 0
+    points: int = 0
+    seconds: float = 0.0
+
+
+def run_edge(job, progress=print):
+    began = clock.perf_counter()
+    kit = kitmodule.Kit(job.kit)
+    header = kit.header(job.corner)
+    vdd = header.nom_voltage
+    bench = bench_for(kit, job.corner, job.cell, job.netlist, job.logic, job.group.output)
+    _, sim = simulator(bench, job.models, vdd)
+    edges = [Edge(bench, job.group, side, job.output_edge, header, vdd, job.leakage, job.logic)
+             for side in job.group.sides]
+    label = f"{job.cell} {job.group.name} {job.output_edge}"
+    result = EdgeResult(job.group, job.output_edge, False)
+    solved = [{} for _ in edges]
+    settle = [SETTLE_GUESS]
+
+    def solve(points):
+        needed = sorted({p for p in points if p not in solved[0]})
+        progress(f"{label}: round {result.rounds}, solving {len(needed) * len(edges)} new points")
+        owners = [k for k in range(len(edges)) for _ in needed]
+        items = [(edge, slew, load) for edge in edges for slew, load in needed]
+        found = run_batch(sim, items, settle[0])
+        for k, (edge, slew, load), point in zip(owners, items, found):
+            if not point.ok:
+                raise PointFailed(f"{edge.side or 'no side input'}: {point.reason}")
+            settle[0] = max(settle[0], SETTLE_MARGIN * point.settle)
+            solved[k][(slew, load)] = point
+        result.points += len(items)
+
+    def table(points_shape, keys, quantity):
+        return np.array([combine([solved[k][key] for k in range(len(edges))], quantity) for key in keys]
+                        ).reshape(points_shape)
+
+    index_1, index_2 = list(job.index_1), list(job.index_2)
+    power_grid = [(x, y) for x in job.power_1 for y in job.power_2]
+    first = (index_1[0], index_2[0])
+    try:
+        while True:
+            result.rounds += 1
+            grid = [(x, y) for x in index_1 for y in index_2]
+            middle = [(x, y) for x in centres(index_1) for y in centres(index_2)]
+            solve(grid + middle + (power_grid if result.rounds == 1 else []))
+            shape, middle_shape = (len(index_1), len(index_2)), (len(index_1) - 1, len(index_2) - 1)
+            tables = {quantity: (table(shape, grid, quantity), table(middle_shape, middle, quantity))
+                      for quantity in ("delay", "transition")}
+            progress(f"{label}: round {result.rounds}, grid {len(index_1)} x {len(index_2)}, "
+                     f"{result.points} points solved, {clock.perf_counter() - began:.1f} s")
+            split_1, split_2 = split_choice(index_1, index_2, tables)
+            if not split_1 and not split_2:
+                break
+            index_1, index_2 = split(index_1, split_1), split(index_2, split_2)
+    except PointFailed as error:
+        result.reason = str(error)
+        result.seconds = clock.perf_counter() - began
+        progress(f"{label}: failed point, {result.reason}")
+        return result
+
+    result.ok = True
+    result.index_1, result.index_2 = index_1, index_2
+    result.delay, result.transition = tables["delay"][0], tables["transition"][0]
+    for quantity, (values, middle_values) in tables.items():
+        result.misses[quantity] = worst_miss(index_1, index_2, values, middle_values)
+    result.power_1, result.power_2 = list(job.power_1), list(job.power_2)
+    result.energy = table((len(job.power_1), len(job.power_2)), power_grid, "energy")
+    result.capacitance = max(solved[k][first].capacitance for k in range(len(edges)))
+    result.seconds = clock.perf_counter() - began
+    return result
+
+
+def kit_grids(kit, corner, cell, related, output, header):
+    """Starting grids from the kit's tables of one arc: (timing rise, timing fall, power), each a pair
+    of index lists in seconds and farads."""
+    group = kit_cell(kit, corner, cell)
+    pins = group.find("pin", output)
+    if not pins:
+        raise CharacterizeError(f"{header.source}: {cell} has no pin {output}")
+
+    def index(table, name):
+        index_1, index_2, _ = libparse.table(table)
+        if len(index_1) < 2 or len(index_2) < 2:
+            raise CharacterizeError(f"{header.source}: {cell} {related}->{output} {name} is not a 2-D table")
+        return ([v * header.time_unit for v in index_1], [v * header.capacitance_unit for v in index_2])
+
+    grids = {}
+    for timing in pins[0].find("timing"):
+        if timing.attributes.get("related_pin") != related:
+            continue
+        for name, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
+            if edge not in grids and timing.find(name):
+                grids[edge] = index(timing.find(name)[0], name)
+    for power in pins[0].find("internal_power"):
+        if power.attributes.get("related_pin") == related and "power" not in grids:
+            tables = power.find("rise_power") or power.find("fall_power")
+            if tables:
+                grids["power"] = index(tables[0], "rise_power")
+    missing = [name for name in ("rise", "fall", "power") if name not in grids]
+    if missing:
+        raise CharacterizeError(f"{header.source}: {cell} {related}->{output} has no kit table for "
+                                f"{', '.join(missing)}")
+    return grids
+
+
+def shared_index(power, timing):
+    """The power index, with each value that lies within SHARED_INDEX of a timing index value
+    replaced by that value, so that one simulation serves both tables."""
+    out = []
+    for value in power:
+        near = [t for t in timing if abs(t - value) <= SHARED_INDEX * abs(value)]
+        out.append(near[0] if near else value)
+    return out
+
+
+# CELL
+
+@dataclass
+class CellRun:
+    cell: str
+    library: liberty.Cell = None
+    status: dict = field(default_factory=dict)
+
+
+def prepare(kit, corner, cell, netlist, logic, models):
+    """Build the charge tables of every device geometry of the cell before the workers start."""
+    from . import netlist as netlists
+    bench = bench_for(kit, corner, cell, netlist, logic)
+    circuit = netlists.parse(bench.text(), source=f"bench of {cell}")
+    _, charges = models.build()
+    if hasattr(charges, "prepare"):
+        charges.prepare(device_geometries(circuit))
+
+
+def leakage_states(kit, corner, cell, netlist, logic, models, vdd):
+    """Static supply power of every input vector, from the solver's DC solution.
+
+    The solver's usual gmin from every node to ground would carry picoamperes, as much as the
+    cell's own leakage, so the DC solution here runs with a far smaller one.
+    """
+    bench = bench_for(kit, corner, cell, netlist, logic)
+    _, sim = simulator(bench, models, vdd, {"gmin": LEAKAGE_GMIN})
+    vectors = sorted(logic.truth)
+    batch = [{bench.source(name): ("dc", vdd * bit) for name, bit in zip(logic.inputs, vector)} for vector in vectors]
+    sources = [bench.source(pin) for pin in bench.supplies]
+    outputs = sim.run(LEAKAGE_TIME, batch, list(logic.outputs), sources,
+                      initial=[start_state(sim, logic, vector) for vector in vectors])
+    found = {}
+    for vector, result in zip(vectors, outputs):
+        if not result.ok:
+            raise PointFailed(f"DC solution for {when_of(logic, vector)} failed: {result.reason}")
+        voltages = [bench.supplies[pin] for pin in bench.supplies]
+        currents = [result.i[bench.source(pin)][0] for pin in bench.supplies]
+        found[vector] = measure.static_power(voltages, currents)
+    return found
+
+
+def input_capacitance(kit, corner, cell, netlist, logic, models, leakage, results):
+    """Rise and fall capacitance of every input, as charge over swing.
+
+    Each input is switched in every arc group and side state it has, at the first slew and load of
+    the kit's grid for that arc, and the largest charge over swing of each input edge is kept. The
+    edge results already hold these points for the arcs they solved, so only the arcs that were
+    not characterised, or failed, are run here.
+    """
+    header = kit.header(corner)
+    vdd = header.nom_voltage
+    found = {name: {"rise": [], "fall": []} for name in logic.inputs}
+    done = set()
+    for result in results:
+        if result.ok:
+            group = result.group
+            found[group.related][group.input_edge(result.output_edge)].append(result.capacitance)
+            done.add((group.related, group.output, group.sense, result.output_edge))
+    for output in logic.outputs:
+        items = []
+        bench = bench_for(kit, corner, cell, netlist, logic, output)
+        for group in groups_of(logic):
+            if group.output != output:
+                continue
+            grids = kit_grids(kit, corner, cell, group.related, group.output, header)
+            for output_edge in ("rise", "fall"):
+                if (group.related, group.output, group.sense, output_edge) in done:
+                    continue
+                for side in group.sides:
+                    edge = Edge(bench, group, side, output_edge, header, vdd, leakage, logic)
+                    items.append((edge, grids[output_edge][0][0], grids[output_edge][1][0]))
+        if not items:
+            continue
+        _, sim = simulator(bench, models, vdd)
+        for (edge, _, _), point in zip(items, run_batch(sim, items, SETTLE_GUESS)):
+            group = edge.group
+            if not point.ok:
+                raise PointFailed(f"input capacitance of {group.related} ({group.name}, "
+                                  f"{edge.side or 'no side input'}): {point.reason}")
+            found[group.related][group.input_edge(edge.output_edge)].append(point.capacitance)
+    missing = [name for name, edges in found.items() if not edges["rise"] or not edges["fall"]]
+    if missing:
+        raise CharacterizeError(f"{cell}: input {', '.join(missing)} has no arc, so its capacitance is not measured")
+    return {name: {edge: max(values) for edge, values in edges.items()} for name, edges in found.items()}
+
+
+def characterize_cell(cell, netlist, corner, models, logic=None, kit=None, selected=None, jobs=1,
+                      progress=print, folder=None):
+    """Characterise one cell. Returns a CellRun whose library is None when the cell is left out."""
+    began = clock.perf_counter()
+    kit = kit or kitmodule.Kit()
+    header = kit.header(corner)
+    vdd = header.nom_voltage
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CharacterizeError(f"netlist {netlist} not found")
+    if logic is None:
+        from . import reference
+        logic = reference.logic(netlist, cell, corner, kit=kit, folder=folder)
+    run = CellRun(cell)
+    status = run.status
+    status.update(cell=cell, corner=corner, netlist=str(netlist), arcs=[], left_out=[],
+                  selected=sorted(f"{related}->{output}" for related, output in selected) if selected else "every arc")
+
+    groups = groups_of(logic, selected)
+    if not groups:
+        raise CharacterizeError(f"{cell}: no arc to characterise" + (f" among {sorted(selected)}" if selected else ""))
+    prepare(kit, corner, cell, netlist, logic, models)
+
+    try:
+        leakage = leakage_states(kit, corner, cell, netlist, logic, models, vdd)
+    except PointFailed as error:
+        status["left_out"].append({"item": f"{cell}/{corner}/present", "reason": str(error)})
+        status["seconds"] = round(clock.perf_counter() - began, 2)
+        return run
+    progress(f"{cell}: leakage of {len(leakage)} input states solved")
+
+    jobs_list = []
+    for group in groups:
+        grids = kit_grids(kit, corner, cell, group.related, group.output, header)
+        for output_edge in ("rise", "fall"):
+            index_1, index_2 = grids[output_edge]
+            power_1 = shared_index(grids["power"][0], index_1)
+            power_2 = shared_index(grids["power"][1], index_2)
+            jobs_list.append(EdgeJob(cell, netlist, corner, kit.name, group, output_edge, index_1, index_2,
+                                     power_1, power_2, leakage, logic, models))
+    results = spread(jobs_list, jobs, progress)
+    try:
+        capacitance = input_capacitance(kit, corner, cell, netlist, logic, models, leakage, results)
+    except PointFailed as error:
+        status["left_out"].append({"item": f"{cell}/{corner}/present", "reason": str(error)})
+        status["seconds"] = round(clock.perf_counter() - began, 2)
+        return run
+
+    supply_pins = primary_pins(kit, corner, cell)
+    pins = assemble(cell, logic, header, results, status, supply_pins, capacitance)
+    if not any(pin.timing for pin in pins if pin.direction == "output"):
+        status["left_out"].append({"item": f"{cell}/{corner}/present", "reason": "every arc was left out"})
+        status["seconds"] = round(clock.perf_counter() - began, 2)
+        return run
+
+    pg_pins = [liberty.PgPin(pg.name, pg.attributes.get("pg_type"), pg.attributes.get("voltage_name"))
+               for pg in kit_cell(kit, corner, cell).find("pg_pin")]
+    leakage_rows = [(when_of(logic, vector), power / header.leakage_power_unit)
+                    for vector, power in sorted(leakage.items())]
+    status["leakage_nw"] = dict(leakage_rows)
+    run.library = liberty.Cell(cell, kit.cell_area(cell), pg_pins, pins, leakage_rows)
+    status["seconds"] = round(clock.perf_counter() - began, 2)
+    return run
+
+
+def table_name(quantity, edge):
+    return f"cell_{edge}" if quantity == "delay" else f"{edge}_transition"
+
+
+def primary_pins(kit, corner, cell):
+    found = {}
+    for pg in kit_cell(kit, corner, cell).find("pg_pin"):
+        found.setdefault(pg.attributes.get("pg_type"), pg.name)
+    if "primary_power" not in found or "primary_ground" not in found:
+        raise CharacterizeError(f"{cell}: the kit Liberty names no primary power and ground pg_pin")
+    return found["primary_power"], found["primary_ground"]
+
+
+def assemble(cell, logic, header, results, status, supply_pins, capacitance):
+    """Liberty pins from the edge results.
+
+    An arc group with a failed edge or a table past the bounds is left out and recorded in the
+    status. An internal power table of a related pin and output is the mean over their arc groups,
+    each of which is the mean over its side states.
+    """
+    time_unit, capacitance_unit = header.time_unit, header.capacitance_unit
+    energy_unit = header.capacitance_unit * header.voltage_unit ** 2
+    by_group = {}
+    for result in results:
+        by_group.setdefault((result.group.related, result.group.output, result.group.sense), []).append(result)
+
+    timing = {name: [] for name in logic.outputs}
+    energy = {}
+    for key, edge_results in sorted(by_group.items()):
+        group = edge_results[0].group
+        record = {"arc": group.name, "sides": group.sides, "written": False, "tables": {},
+                  "points": sum(r.points for r in edge_results),
+                  "seconds": round(sum(r.seconds for r in edge_results), 2)}
+        status["arcs"].append(record)
+        for r in edge_results:
+            for quantity, miss in r.misses.items():
+                record["tables"][table_name(quantity, r.output_edge)] = {
+                    "grid": [len(r.index_1), len(r.index_2)], "rounds": r.rounds,
+                    "worst_centre_error_ps": miss["error"] * 1e12,
+                    "worst_centre_error_pct": 100 * miss["relative"],
+                    "at_slew_ps": miss["slew"] * 1e12, "at_load_ff": miss["load"] * 1e15,
+                    "within_bound": miss["ratio"] <= 1.0}
+        failed = [r for r in edge_results if not r.ok]
+        past = [name for name, table in record["tables"].items() if not table["within_bound"]]
+        if failed:
+            record["reason"] = "; ".join(f"output {r.output_edge}: {r.reason}" for r in failed)
+        elif past:
+            record["reason"] = "past 5% or 2 ps between grid points: " + ", ".join(
+                f"{name} {record['tables'][name]['worst_centre_error_ps']:.3g} ps "
+                f"({record['tables'][name]['worst_centre_error_pct']:.3g}%)" for name in past)
+        if failed or past:
+            status["left_out"].append({"item": f"{cell}/{status['corner']}/{group.related}->{group.output}",
+                                       "reason": record["reason"]})
+            continue
+        record["written"] = True
+
+        tables = {}
+        for r in edge_results:
+            index_1 = [v / time_unit for v in r.index_1]
+            index_2 = [v / capacitance_unit for v in r.index_2]
+            tables[table_name("delay", r.output_edge)] = liberty.Table(index_1, index_2, (r.delay / time_unit).tolist())
+            tables[table_name("transition", r.output_edge)] = liberty.Table(index_1, index_2,
+                                                                            (r.transition / time_unit).tolist())
+            energy.setdefault((group.related, group.output), {}).setdefault(r.output_edge, []).append(r)
+        timing[group.output].append(liberty.Timing(group.related, group.sense, tables))
+
+    power_pin, ground_pin = supply_pins
+    pins = []
+    for name in logic.inputs:
+        pins.append(liberty.Pin(name, "input", power_pin, ground_pin,
+                                rise_capacitance=capacitance[name]["rise"] / capacitance_unit,
+                                fall_capacitance=capacitance[name]["fall"] / capacitance_unit))
+    for name in logic.outputs:
+        pin = liberty.Pin(name, "output", power_pin, ground_pin, function=logic.function[name], timing=timing[name])
+        for (related, output), edges in sorted(energy.items()):
+            if output != name:
+                continue
+            tables = {}
+            for edge in ("rise", "fall"):
+                first = edges[edge][0]
+                values = np.mean([r.energy for r in edges[edge]], axis=0) / energy_unit
+                tables[edge] = liberty.Table([v / time_unit for v in first.power_1],
+                                             [v / capacitance_unit for v in first.power_2], values.tolist())
+            pin.power.append(liberty.Power(related, tables["rise"], tables["fall"]))
+        pins.append(pin)
+    status["input_capacitance_pf"] = {pin.name: {"rise": pin.rise_capacitance, "fall": pin.fall_capacitance}
+                                      for pin in pins if pin.direction == "input"}
+    return pins
+
+
+def spread(jobs_list, jobs, progress):
+    if jobs == 1 or len(jobs_list) == 1:
+        return [run_edge(job, progress) for job in jobs_list]
+    from joblib import Parallel, delayed
+    return Parallel(n_jobs=min(jobs, len(jobs_list)), backend="loky")(
+        delayed(run_edge)(job, progress) for job in jobs_list)
+
+
+# COMMAND
+
+def read_cells(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterizeError(f"cell list {path} not found")
+    cells = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        if len(text.split()) != 1:
+            raise CharacterizeError(f"{path}:{number}: expected one cell name, found {text!r}")
+        cells.append(text)
+    if not cells:
+        raise CharacterizeError(f"{path}: lists no cell")
+    return cells
+
+
+def read_arcs(texts, cells):
+    selected = {}
+    for text in texts or []:
+        parts = text.split(":")
+        if len(parts) != 3 or not all(parts):
+            raise CharacterizeError(f"--arcs {text!r}: expected CELL:RELATED:OUTPUT")
+        if parts[0] not in cells:
+            raise CharacterizeError(f"--arcs {text!r}: cell {parts[0]} is not in the cell list")
+        selected.setdefault(parts[0], set()).add((parts[1], parts[2]))
+    return selected
+
+
+def cell_devices(cell, netlist):
+    """Device names of a cell netlist, from an instance of it alone."""
+    from . import netlist as netlists
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CharacterizeError(f"netlist {netlist} not found")
+    ports = subckt_ports(netlist, cell)
+    circuit = netlists.parse(f"* devices of {cell}\n.include {netlist.resolve()}\nxcell {' '.join(ports)} {cell}\n.end\n",
+                             source=str(netlist))
+    return sorted({device.model for device in circuit.devices})
+
+
+def command_line(args):
+    words = ["basefetnet", "lib", "--cells", str(args.cells), "--corner", args.corner]
+    if args.arcs:
+        words += ["--arcs", *args.arcs]
+    for option, value, default in (("--out", args.out, "build/lib"), ("--models", args.models, "models"),
+                                   ("--netlists", args.netlists, "netlists/c"), ("--kit", args.kit, "sky130A")):
+        if str(value) != default:
+            words += [option, str(value)]
+    return shlex.join(words)
+
+
+def write_results(run, out, corner, header, command):
+    """Write a cell's library, or remove an old one when the cell is left out, and its status."""
+    folder = Path(out) / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    library = folder / f"{run.cell}.lib"
+    status = folder / f"{run.cell}.status.json"
+    if run.library is not None:
+        liberty.write(library, header, [run.library], command)
+        liberty.read_back(library, Path(out) / "read" / corner / run.cell)
+        run.status["library"] = str(library)
+    else:
+        library.unlink(missing_ok=True)
+        run.status["library"] = None
+    run.status["command"] = command
+    partial = status.with_name(status.name + ".partial")
+    partial.write_text(json.dumps(run.status, indent=2, sort_keys=True) + "\n")
+    partial.replace(status)
+    return library if run.library is not None else None
+
+
+def run_lib(args):
+    kit = kitmodule.Kit(args.kit)
+    header = kit.header(args.corner)
+    cells = read_cells(args.cells)
+    selected = read_arcs(args.arcs, cells)
+    if selected:
+        cells = [cell for cell in cells if cell in selected]
+    models = Models(Path(args.models), args.corner, args.kit)
+    for cell in cells:
+        netlist = Path(args.netlists) / f"{cell}.spice"
+        missing = [device for device in cell_devices(cell, netlist)
+                   if not (Path(args.models) / f"{kitmodule.device_short(device)}.npz").is_file()]
+        if missing:
+            raise CharacterizeError(f"no model file for {', '.join(missing)} of {cell} in {args.models}")
+    command = command_line(args)
+    jobs = args.jobs or os.cpu_count() or 1
+    left_out = 0
+    for cell in cells:
+        began = clock.perf_counter()
+        netlist = Path(args.netlists) / f"{cell}.spice"
+        for old in (Path(args.out) / args.corner / f"{cell}.lib", Path(args.out) / args.corner / f"{cell}.status.json"):
+            old.unlink(missing_ok=True)
+        run = characterize_cell(cell, netlist, args.corner, models, kit=kit, selected=selected.get(cell),
+                                jobs=jobs, folder=Path("build/characterize") / args.corner / cell)
+        library = write_results(run, args.out, args.corner, header, command)
+        for item in run.status["left_out"]:
+            print(f"{cell}: LEFT OUT {item['item']}: {item['reason']}")
+            left_out += 1
+        print(f"{cell}: {'wrote ' + str(library) if library else 'no library written'} "
+              f"in {clock.perf_counter() - began:.1f} s")
+    print(f"{len(cells)} cells, {left_out} items left out (see the .status.json files)")
+    return 0
+
+
+def register(subparsers):
+    parser = subparsers.add_parser("lib", help="characterise cells with the solver and write Liberty")
+    parser.add_argument("--cells", required=True, help="file with one full cell name a line")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--arcs", nargs="+", metavar="CELL:RELATED:OUTPUT", help="characterise only these arcs")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--models", default="models", help="folder of the fitted networks")
+    parser.add_argument("--netlists", default="netlists/c", help="folder of the capacitance-only cell netlists")
+    parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("--jobs", type=int, default=None, help="workers (default: every core)")
+    parser.set_defaults(func=run_lib)

@@ -1,0 +1,476 @@
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from basefetnet import characterize, cli, libparse, liberty
+from basefetnet.characterize import CharacterizeError, bilinear, split, split_choice, worst_miss
+from basefetnet.kit import Kit
+
+CASES = Path(__file__).resolve().parent / "cases"
+INVERTER = "sky130_fd_sc_hd__clkinv_8"
+NAND = "sky130_fd_sc_hd__nand2_1"
+PS = 1e-12
+
+
+# ANALYTIC DEVICES
+
+class Channel:
+    """Smooth square-law channel, odd in Vds, with its exact Jacobian."""
+
+    def __init__(self, polarity, threshold, strength):
+        self.polarity = polarity
+        self.threshold = threshold
+        self.strength = strength      # amperes per square and volt squared
+        self.soft = 0.05
+
+    def drive(self, u):
+        f = self.soft * np.logaddexp(0.0, u / self.soft)
+        return f * f, 2.0 * f * 0.5 * (1.0 + np.tanh(0.5 * u / self.soft))
+
+    def current(self, vd, vg, vs, vb, w, l):
+        p = self.polarity
+        vd, vg, vs, w, l = (np.asarray(v, dtype=float) for v in (vd, vg, vs, w, l))
+        forward, d_forward = self.drive(p * (vg - vs) - self.threshold)
+        reverse, d_reverse = self.drive(p * (vg - vd) - self.threshold)
+        k = self.strength * w / l
+        ids = p * k * (forward - reverse)
+        jac = np.zeros((4,) + ids.shape)
+        jac[0] = k * d_reverse
+        jac[1] = k * (d_forward - d_reverse)
+        jac[2] = -k * d_forward
+        return ids, jac
+
+
+class FixedCharge:
+    def __init__(self, gate, junction):
+        matrix = np.zeros((4, 4))
+        for (a, b), c in zip(((1, 2), (1, 0), (0, 3), (2, 3)), (gate, gate, junction, junction)):
+            matrix[a, a] += c
+            matrix[b, b] += c
+            matrix[a, b] -= c
+            matrix[b, a] -= c
+        self.matrix = matrix
+
+    def evaluate(self, vd, vg, vs, vb):
+        v = np.stack([np.asarray(x, dtype=float) for x in (vd, vg, vs, vb)])
+        return self.matrix @ v, np.broadcast_to(self.matrix[:, :, None], (4, 4, v.shape[1])).copy()
+
+
+GATE_PER_UM = 1.0e-15         # farads per um of width, gate to source and again gate to drain
+JUNCTION_PER_UM2 = 1.0e-15
+
+
+class FixedCharges:
+    def get(self, device, w, l, ad, as_, pd, ps):
+        return FixedCharge(GATE_PER_UM * w, JUNCTION_PER_UM2 * ad)
+
+
+@dataclass
+class AnalyticModels:
+    folder: str = "analytic models in tests/test_characterize.py"
+
+    def build(self):
+        currents = {"sky130_fd_pr__nfet_01v8": Channel(1, 0.45, 60e-6),
+                    "sky130_fd_pr__pfet_01v8_hvt": Channel(-1, 0.5, 25e-6)}
+        return currents, FixedCharges()
+
+
+# LOGIC
+
+@dataclass
+class Arc:
+    related: str
+    output: str
+    sense: str
+    side: dict
+
+
+@dataclass
+class Logic:
+    inputs: list
+    outputs: list
+    function: dict
+    truth: dict
+    dc: dict
+    arcs: list
+
+
+SUPPLIES = {"VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0}
+
+INVERTER_LOGIC = Logic(["A"], ["Y"], {"Y": "(!A)"}, {(0,): {"Y": 1}, (1,): {"Y": 0}},
+                       {(0,): {"A": 0.0, "Y": 1.8, **SUPPLIES}, (1,): {"A": 1.8, "Y": 0.0, **SUPPLIES}},
+                       [Arc("A", "Y", "negative_unate", {})])
+
+
+def nand_logic():
+    truth, dc = {}, {}
+    for a in (0, 1):
+        for b in (0, 1):
+            y = 0 if a and b else 1
+            truth[(a, b)] = {"Y": y}
+            dc[(a, b)] = {"A": 1.8 * a, "B": 1.8 * b, "Y": 1.8 * y, "xcell.mid": 0.0, **SUPPLIES}
+    arcs = [Arc("A", "Y", "negative_unate", {"B": 1}), Arc("B", "Y", "negative_unate", {"A": 1})]
+    return Logic(["A", "B"], ["Y"], {"Y": "(!A) | (!B)"}, truth, dc, arcs)
+
+
+def small_grids(kit, corner, cell, related, output, header):
+    slews = [0.01e-9, 0.04e-9]
+    loads = [1e-15, 6e-15]
+    return {"rise": (slews, loads), "fall": (slews, loads), "power": (slews, loads)}
+
+
+@pytest.fixture
+def small(monkeypatch):
+    monkeypatch.setattr(characterize, "kit_grids", small_grids)
+    monkeypatch.setattr(characterize, "SETTLE_GUESS", 0.3e-9)
+
+
+# INTERPOLATION
+
+CORNERS = dict(index_1=[0.0, 1.0, 3.0], index_2=[0.0, 2.0, 6.0],
+               values=[[1.0, 2.0, 4.0], [3.0, 5.0, 8.0], [7.0, 11.0, 13.0]])
+
+
+def test_bilinear_off_grid_in_both_axes():
+    # dx = dy = 0.25 in the first cell: 0.5625 * 1 + 0.1875 * (3 + 2) + 0.0625 * 5
+    assert bilinear(**CORNERS, x=0.25, y=0.5) == pytest.approx(1.8125)
+
+
+def test_bilinear_in_the_last_interval():
+    # dx = 0.5, dy = 0.75 in the last cell: 0.125 * (5 + 11) + 0.375 * (8 + 13)
+    assert bilinear(**CORNERS, x=2.0, y=5.0) == pytest.approx(9.875)
+
+
+def test_bilinear_on_grid_and_past_the_end():
+    assert bilinear(**CORNERS, x=3.0, y=6.0) == pytest.approx(13.0)
+    # Past the end the last interval is extended, as OpenSTA does
+    assert bilinear(**CORNERS, x=5.0, y=6.0) == pytest.approx(13.0 + (13.0 - 8.0))
+
+
+# SPLIT RULE
+
+def one_cell(corner_values, centre_value):
+    """A 2 x 2 grid and its one centre value, as split_choice takes it."""
+    return {"delay": (np.array(corner_values), np.array([[centre_value]]))}
+
+
+def test_split_just_past_the_absolute_limit():
+    corners = [[10 * PS, 10 * PS], [10 * PS, 10 * PS]]
+    # 2% of about 10.8 ps is 0.22 ps, so 0.8 ps rules
+    assert split_choice([0, 1], [0, 1], one_cell(corners, 10.801 * PS)) == ([0], [0])
+    assert split_choice([0, 1], [0, 1], one_cell(corners, 10.799 * PS)) == ([], [])
+    assert split_choice([0, 1], [0, 1], one_cell(corners, 9.199 * PS)) == ([0], [0])
+    assert split_choice([0, 1], [0, 1], one_cell(corners, 9.201 * PS)) == ([], [])
+
+
+def test_split_just_past_the_relative_limit():
+    corners = [[100 * PS, 100 * PS], [100 * PS, 100 * PS]]
+    # The solved value c misses by c - 100 ps, against 2% of c
+    for share, expected in ((1.001, ([0], [0])), (0.999, ([], []))):
+        above = 100 * PS / (1 - 0.02 * share)
+        below = 100 * PS / (1 + 0.02 * share)
+        assert split_choice([0, 1], [0, 1], one_cell(corners, above)) == expected
+        assert split_choice([0, 1], [0, 1], one_cell(corners, below)) == expected
+
+
+def test_split_where_a_delay_crosses_zero():
+    # nor3_4 C to Y fall at 1.5 ns, along the load axis, in two slew rows
+    slow = np.array([-51.0, -42.4, -21.9, 22.6]) * PS
+    rows = np.array([slow, slow])
+    grid = rows.tolist()
+    interpolated = 0.25 * (rows[0, 2] + rows[0, 3] + rows[1, 2] + rows[1, 3])
+    centre = np.zeros((1, 3))
+    centre[0, :2] = [0.25 * (rows[0, k] + rows[0, k + 1] + rows[1, k] + rows[1, k + 1]) for k in range(2)]
+    # Near zero a relative rule would split on any error; 0.6 ps stays under 0.8 ps
+    centre[0, 2] = interpolated - 0.6 * PS
+    assert abs(centre[0, 2]) < 2 * PS
+    tables = {"delay": (grid, centre)}
+    assert split_choice([1.4, 1.5], [0, 1, 2, 3], tables) == ([], [])
+    # A miss of 1.5 ps splits the slew interval and the last load interval only
+    centre[0, 2] = interpolated - 1.5 * PS
+    assert split_choice([1.4, 1.5], [0, 1, 2, 3], tables) == ([0], [2])
+
+
+def test_split_keeps_the_worst_intervals_at_the_limit_in_both_orders():
+    index_2 = [0.0, 1.0, 2.0]
+    grid = np.zeros((2, 3))
+    for worse, better in ((0, 1), (1, 0)):
+        centre = np.zeros((1, 2))
+        centre[0, worse] = 5 * PS
+        centre[0, better] = 3 * PS
+        chosen = split_choice([0.0, 1.0], index_2, {"delay": (grid, centre)}, limit=4)
+        assert chosen == ([0], [worse])
+
+
+def test_split_stops_at_the_axis_limit():
+    index = list(np.arange(13.0))
+    grid = np.zeros((13, 13))
+    centre = np.full((12, 12), 5 * PS)
+    assert split_choice(index, index, {"delay": (grid, centre)}) == ([], [])
+    # One point short of the limit, one interval of each axis is split
+    index = list(np.arange(12.0))
+    chosen = split_choice(index, index, {"delay": (np.zeros((12, 12)), np.full((11, 11), 5 * PS))})
+    assert chosen == ([0], [0])
+
+
+def test_split_inserts_midpoints():
+    assert split([0.0, 1.0, 3.0], [1]) == [0.0, 1.0, 2.0, 3.0]
+    assert split([0.0, 1.0, 3.0], []) == [0.0, 1.0, 3.0]
+
+
+def test_worst_miss_in_both_orders():
+    grid = np.zeros((2, 3))
+    for worse in (0, 1):
+        centre = np.full((1, 2), 1 * PS)
+        centre[0, worse] = 3 * PS
+        miss = worst_miss([0.0, 1.0], [0.0, 1.0, 2.0], grid, centre)
+        assert miss["load"] == pytest.approx(0.5 + worse)
+        assert miss["error"] == pytest.approx(-3 * PS)
+        assert miss["ratio"] == pytest.approx(1.5)
+
+
+def test_final_bound_just_past_and_just_inside():
+    grid = np.full((2, 2), 10 * PS)
+    for centre, inside in ((12.001 * PS, False), (11.999 * PS, True), (100 * PS / 0.94999, False),
+                           (100 * PS / 0.95001, True)):
+        values = grid if centre < 20 * PS else np.full((2, 2), 100 * PS)
+        miss = worst_miss([0, 1], [0, 1], values, np.array([[centre]]))
+        assert (miss["ratio"] <= 1.0) == inside, centre
+
+
+def edge_result(output_edge, ratio):
+    index = [0.01e-9, 0.1e-9]
+    loads = [1e-15, 10e-15]
+    values = np.array([[10.0, 20.0], [15.0, 25.0]]) * PS
+    miss = {"error": ratio * 2 * PS, "relative": ratio * 0.02, "ratio": ratio, "slew": 0.055e-9,
+            "load": 5.5e-15, "solved": 100 * PS}
+    group = characterize.groups_of(INVERTER_LOGIC)[0]
+    return characterize.EdgeResult(group, output_edge, True, None, index, loads, values, values, index, loads,
+                                   values * 1e-3, 20e-15, {"delay": miss, "transition": miss}, 2, 13, 1.0)
+
+
+def test_arc_past_the_bound_is_left_out():
+    header = Kit().header("tt")
+    for fall_ratio, written in ((1.01, False), (0.99, True)):
+        status = {"corner": "tt", "arcs": [], "left_out": []}
+        results = [edge_result("rise", 0.5), edge_result("fall", fall_ratio)]
+        pins = characterize.assemble(INVERTER, INVERTER_LOGIC, header, results, status, ("VPWR", "VGND"),
+                                     {"A": {"rise": 20e-15, "fall": 19e-15}})
+        output = [pin for pin in pins if pin.name == "Y"][0]
+        assert bool(output.timing) == written
+        assert status["arcs"][0]["written"] == written
+        if not written:
+            assert status["left_out"][0]["item"] == f"{INVERTER}/tt/A->Y"
+            assert "cell_fall 2.02 ps" in status["left_out"][0]["reason"]
+            assert "cell_rise" not in status["left_out"][0]["reason"]
+
+
+def test_side_states_give_the_slowest_timing_in_both_orders():
+    slow = characterize.Point(True, delay=30 * PS, transition=12 * PS, energy=4.0)
+    fast = characterize.Point(True, delay=20 * PS, transition=15 * PS, energy=2.0)
+    for points in ([slow, fast], [fast, slow]):
+        assert characterize.combine(points, "delay") == 30 * PS
+        assert characterize.combine(points, "transition") == 15 * PS
+        assert characterize.combine(points, "energy") == pytest.approx(3.0)
+
+
+def test_power_index_shares_near_timing_values():
+    timing = [0.0100000, 0.0230506, 0.1224740]
+    power = [0.0100000, 0.0230505800, 0.1224745000, 0.5]
+    shared = characterize.shared_index(power, timing)
+    assert shared == [0.0100000, 0.0230506, 0.1224740, 0.5]
+    assert characterize.shared_index([0.02306], timing) == [0.02306]
+
+
+# INPUTS
+
+def test_cell_list_reading(tmp_path):
+    cells = tmp_path / "cells.txt"
+    cells.write_text("# cells\nsky130_fd_sc_hd__clkinv_8  # first\n\nsky130_fd_sc_hd__nand2_1\n")
+    assert characterize.read_cells(cells) == [INVERTER, NAND]
+    cells.write_text("sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nand2_1\n")
+    with pytest.raises(CharacterizeError, match="cells.txt:1"):
+        characterize.read_cells(cells)
+    cells.write_text("# nothing\n")
+    with pytest.raises(CharacterizeError, match="lists no cell"):
+        characterize.read_cells(cells)
+    with pytest.raises(CharacterizeError, match="not found"):
+        characterize.read_cells(tmp_path / "missing.txt")
+
+
+def test_arc_selection_reading():
+    assert characterize.read_arcs([f"{NAND}:A:Y"], [NAND]) == {NAND: {("A", "Y")}}
+    with pytest.raises(CharacterizeError, match="CELL:RELATED:OUTPUT"):
+        characterize.read_arcs([f"{NAND}:A"], [NAND])
+    with pytest.raises(CharacterizeError, match="not in the cell list"):
+        characterize.read_arcs([f"{INVERTER}:A:Y"], [NAND])
+
+
+def test_logic_that_disagrees_with_the_arc_fails():
+    wrong = Logic(["A"], ["Y"], {"Y": "A"}, {(0,): {"Y": 0}, (1,): {"Y": 1}}, INVERTER_LOGIC.dc,
+                  INVERTER_LOGIC.arcs)
+    group = characterize.groups_of(wrong)[0]
+    bench = characterize.Bench(INVERTER, CASES / "characterize_inverter.spice", [], {}, [], ["A"])
+    edge = characterize.Edge(bench, group, {}, "rise", None, 1.8, {}, wrong)
+    with pytest.raises(CharacterizeError, match="not an output rise"):
+        edge.vectors()
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharacterizeError, match="not found"):
+        characterize.characterize_cell(INVERTER, tmp_path / "none.spice", "tt", AnalyticModels(),
+                                       logic=INVERTER_LOGIC, progress=lambda line: None)
+
+
+def test_unknown_kit_fails_on_the_command_line(tmp_path, capsys):
+    cells = tmp_path / "cells.txt"
+    cells.write_text(INVERTER + "\n")
+    status = cli.main(["lib", "--cells", str(cells), "--kit", "nokit"])
+    assert status == 2
+    assert "kit 'nokit' not found" in capsys.readouterr().err
+
+
+def test_missing_models_fail_on_the_command_line(tmp_path, capsys):
+    cells = tmp_path / "cells.txt"
+    cells.write_text(INVERTER + "\n")
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    (netlists / f"{INVERTER}.spice").write_text((CASES / "characterize_inverter.spice").read_text())
+    status = cli.main(["lib", "--cells", str(cells), "--models", str(tmp_path), "--netlists", str(netlists),
+                       "--out", str(tmp_path / "lib")])
+    assert status == 2
+    assert f"no model file for sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt of {INVERTER}" \
+        in capsys.readouterr().err
+
+
+def test_garbled_netlist_fails_on_the_command_line(tmp_path, capsys):
+    cells = tmp_path / "cells.txt"
+    cells.write_text(INVERTER + "\n")
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    text = (CASES / "characterize_inverter.spice").read_text().replace("C1 A VGND 0.3f", "C1 A VGND 0.3q")
+    (netlists / f"{INVERTER}.spice").write_text(text)
+    status = cli.main(["lib", "--cells", str(cells), "--netlists", str(netlists), "--out", str(tmp_path / "lib")])
+    assert status == 2
+    error = capsys.readouterr().err
+    assert f"{INVERTER}.spice:6" in error and "0.3q" in error
+
+
+# SOLVER RUNS
+
+def test_inverter_library(tmp_path, small):
+    run = characterize.characterize_cell(INVERTER, CASES / "characterize_inverter.spice", "tt", AnalyticModels(),
+                                         logic=INVERTER_LOGIC, progress=lambda line: None)
+    assert run.library is not None, run.status["left_out"]
+    kit = Kit()
+    header = kit.header("tt")
+    path = characterize.write_results(run, tmp_path, "tt", header, "basefetnet lib --cells test")
+    assert path == tmp_path / "tt" / f"{INVERTER}.lib"
+    text = path.read_text()
+    assert text.startswith("/* Generated by basefetnet: basefetnet lib --cells test */")
+
+    cell = libparse.parse(text, str(path)).groups[0].one("cell")
+    output = cell.one("pin", "Y")
+    timing = output.one("timing")
+    assert timing.attributes["timing_sense"] == "negative_unate"
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        index_1, index_2, rows = libparse.table(timing.one(name))
+        assert np.all(np.array(rows) > 0)
+        assert len(index_1) >= 2 and len(index_2) >= 2
+    # Heavier loads are slower
+    _, _, rows = libparse.table(timing.one("cell_rise"))
+    assert all(row[-1] > row[0] for row in rows)
+
+    # Charge over swing: both gates' source and drain halves, the drain half twice over
+    # because the output swings the other way, and the netlist's A capacitors
+    a = cell.one("pin", "A")
+    expected = GATE_PER_UM * (1.26 + 3.0) * 3 + 2 * 0.5e-15 + 0.3e-15
+    assert float(a.attributes["rise_capacitance"]) * 1e-12 == pytest.approx(expected, rel=0.01)
+    assert float(a.attributes["fall_capacitance"]) * 1e-12 == pytest.approx(expected, rel=0.01)
+
+    # Leakage is the off device's channel current times the supply, which a gmin of 1 pS would swamp
+    leakage = {group.attributes["when"]: float(group.attributes["value"]) * 1e-9
+               for group in cell.find("leakage_power")}
+    currents, _ = AnalyticModels().build()
+    nfet, pfet = currents["sky130_fd_pr__nfet_01v8"], currents["sky130_fd_pr__pfet_01v8_hvt"]
+    off_nfet = nfet.current(1.8, 0.0, 0.0, 0.0, 1.26, 0.15)[0]
+    off_pfet = -pfet.current(0.0, 1.8, 1.8, 1.8, 3.0, 0.15)[0]
+    assert leakage["!A"] == pytest.approx(1.8 * off_nfet, rel=1e-3)
+    assert leakage["A"] == pytest.approx(1.8 * off_pfet, rel=1e-3)
+
+    power = output.one("internal_power")
+    _, _, rise = libparse.table(power.one("rise_power"))
+    _, _, fall = libparse.table(power.one("fall_power"))
+    assert np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))
+
+    status = json.loads((tmp_path / "tt" / f"{INVERTER}.status.json").read_text())
+    assert status["left_out"] == []
+    assert status["arcs"][0]["written"]
+    assert set(status["arcs"][0]["tables"]) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+
+
+class FailingSimulator:
+    """The real solver, with every point at one load turned into a failed point."""
+
+    def __init__(self, sim, load):
+        self.sim = sim
+        self.load = load
+        self.index = sim.index
+
+    def run(self, tstop, batch, probes, supplies, initial=None, tstep_max=None):
+        results = self.sim.run(tstop, batch, probes, supplies, initial, tstep_max)
+        for point, result in zip(batch, results):
+            if point.get("cload") == self.load and point.get("va", ("dc",))[0] == "pwl":
+                result.ok = False
+                result.reason = "forced failure for the test"
+        return results
+
+
+def test_failed_point_leaves_the_arc_out(tmp_path, small, monkeypatch):
+    real = characterize.simulator
+
+    def failing(bench, models, vdd, options=None):
+        circuit, sim = real(bench, models, vdd, options)
+        return circuit, FailingSimulator(sim, 6e-15)
+
+    monkeypatch.setattr(characterize, "simulator", failing)
+    run = characterize.characterize_cell(NAND, CASES / "characterize_nand2.spice", "tt", AnalyticModels(),
+                                         logic=nand_logic(), progress=lambda line: None)
+    assert run.library is not None
+    header = Kit().header("tt")
+    path = characterize.write_results(run, tmp_path, "tt", header, "basefetnet lib --cells test")
+    cell = libparse.parse(path.read_text(), str(path)).groups[0].one("cell")
+    timing = cell.one("pin", "Y").find("timing")
+    assert [group.attributes["related_pin"] for group in timing] == ["B"]
+    assert float(cell.one("pin", "A").attributes["rise_capacitance"]) > 0
+
+    status = json.loads((tmp_path / "tt" / f"{NAND}.status.json").read_text())
+    assert len(status["left_out"]) == 1
+    item = status["left_out"][0]
+    assert item["item"] == f"{NAND}/tt/A->Y"
+    assert "forced failure for the test" in item["reason"] and "load 6 fF" in item["reason"]
+
+
+def test_cell_with_every_arc_failed_writes_no_library(tmp_path, small, monkeypatch):
+    real = characterize.simulator
+
+    def failing(bench, models, vdd, options=None):
+        circuit, sim = real(bench, models, vdd, options)
+        return circuit, FailingSimulator(sim, 1e-15)
+
+    header = Kit().header("tt")
+    stale = tmp_path / "tt" / f"{INVERTER}.lib"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("an older library\n")
+    monkeypatch.setattr(characterize, "simulator", failing)
+    run = characterize.characterize_cell(INVERTER, CASES / "characterize_inverter.spice", "tt", AnalyticModels(),
+                                         logic=INVERTER_LOGIC, progress=lambda line: None)
+    assert run.library is None
+    assert characterize.write_results(run, tmp_path, "tt", header, "basefetnet lib --cells test") is None
+    assert not stale.exists()
+    status = json.loads((tmp_path / "tt" / f"{INVERTER}.status.json").read_text())
+    assert status["library"] is None
+    assert any(item["item"] == f"{INVERTER}/tt/present" for item in status["left_out"])

@@ -1,0 +1,307 @@
+import numpy as np
+import pytest
+import scipy.optimize
+
+import synthetic_sweep
+from basefetnet import cli, features, fit, network
+
+SMALL = dict(lengths=(0.15, 0.5, 2.0), widths=(0.42, 0.65, 1.0, 3.0), vbs_count=3, vgs_count=12, vds_count=8)
+
+
+def small_sweep(polarity=1):
+    return synthetic_sweep.sweep(polarity, **SMALL)
+
+
+def small_loss(lengths=SMALL["lengths"], precision=np.float64, seed=2):
+    sweep = synthetic_sweep.sweep(1, **dict(SMALL, lengths=lengths))
+    grid = fit.nfet_grid(sweep)
+    net, _, scaling = fit.build(grid, (4, 3), seed)
+    planes = fit.subsample_planes(grid, None, seed)
+    loss = fit.Loss(net, grid, scaling, planes, ~fit.validation_mask(grid.shape), precision=precision)
+    offset, scale = loss.output_range()
+    loss.net = network.Network(net.widths, net.groups, offset, scale)
+    return loss, loss.net.initial(seed), grid, scaling
+
+
+# LOSS
+def test_loss_gradient_matches_central_differences():
+    loss, theta, _, _ = small_loss()
+    value, gradient = loss(theta)
+    _, terms, _ = loss.parts(theta)
+    assert terms["penalty"] > 0
+    step = 1e-6
+    numeric = np.array([(loss(theta + step * e)[0] - loss(theta - step * e)[0]) / (2 * step)
+                         for e in np.eye(len(theta))])
+    assert np.allclose(gradient, numeric, rtol=1e-5, atol=1e-6 * np.abs(numeric).max())
+
+
+def test_log_term_is_the_rmse_of_ln_current_on_training_points():
+    loss, theta, grid, scaling = small_loss(lengths=(0.5, 2.0))
+    _, terms, _ = loss.parts(theta)
+    model = network.Model(loss.net, theta, scaling, 1, "d", "tt")
+    l, w, vbs, vgs, vds = np.meshgrid(grid.lengths, grid.widths, grid.vbs, grid.vgs, grid.vds, indexing="ij")
+    chosen = ~fit.validation_mask(grid.shape) & (vds > 0)
+    ids, _ = model.current(vds[chosen], vgs[chosen], 0.0, vbs[chosen], w[chosen], l[chosen])
+    weight = np.where(grid.ids[chosen] < fit.FLOOR * w[chosen] / l[chosen], fit.BELOW_FLOOR_WEIGHT, 1.0)
+    assert weight.min() < 1.0 < weight.max() + 1e-12
+    expected = np.sqrt(np.sum(weight * np.log(ids / grid.ids[chosen]) ** 2) / weight.sum())
+    assert terms["log"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_short_length_is_weighted_highest_and_zero_vds_is_left_out_of_the_log_term():
+    loss, _, grid, _ = small_loss()
+    short = grid.plane_index()[:, 0] == 0
+    cell = fit.cell_planes(grid)
+    assert cell.sum() == 3 * 3 and not np.any(cell & ~short)
+    train = loss.linear_weight > 0
+    assert np.all(loss.linear_weight[cell][train[cell]] == fit.SHORT_WEIGHT * fit.CELL_WEIGHT)
+    assert np.all(loss.linear_weight[short & ~cell][train[short & ~cell]] == fit.SHORT_WEIGHT)
+    assert np.all(loss.linear_weight[~short][train[~short]] == 1.0)
+    assert np.all(loss.log_weight[:, :, 0] == 0) and np.all(loss.log_weight[:, :, 1:][train[:, :, 1:]] > 0)
+
+
+def test_float32_loss_agrees_with_float64():
+    loss64, theta, _, _ = small_loss()
+    loss32, _, _, _ = small_loss(precision=np.float32)
+    value64, gradient64 = loss64(theta)
+    value32, gradient32 = loss32(theta)
+    assert value32 == pytest.approx(value64, rel=1e-5)
+    assert np.allclose(gradient32, gradient64, rtol=1e-3, atol=1e-4 * np.abs(gradient64).max())
+
+
+def test_wild_weights_give_a_finite_loss():
+    loss, theta, _, _ = small_loss()
+    value, gradient = loss(theta * 40.0)
+    assert np.isfinite(value) and np.all(np.isfinite(gradient))
+
+
+# DATA
+def test_pfet_grid_is_turned_into_the_nfet_sense():
+    nfet, pfet = fit.nfet_grid(small_sweep(1)), fit.nfet_grid(small_sweep(-1))
+    for name in ("vbs", "vgs", "vds", "ids"):
+        assert np.array_equal(getattr(pfet, name), getattr(nfet, name))
+
+
+def test_descending_axes_are_sorted_with_their_currents():
+    sweep = small_sweep()
+    expected = fit.nfet_grid(sweep)
+    sweep.axes["vgs"] = sweep.axes["vgs"][::-1]
+    sweep.ids = sweep.ids[:, :, :, ::-1, :]
+    assert np.array_equal(fit.nfet_grid(sweep).ids, expected.ids)
+
+
+def test_a_point_that_is_not_finite_is_named():
+    sweep = small_sweep()
+    sweep.ids[1, 2, 0, 5, 3] = np.nan
+    with pytest.raises(fit.FitError, match=r"l=0.5, w=1, vbs=-2.3.*vds="):
+        fit.nfet_grid(sweep)
+
+
+def test_a_current_array_of_the_wrong_shape_fails():
+    sweep = small_sweep()
+    sweep.ids = sweep.ids[:, :, :, :, :-1]
+    with pytest.raises(fit.FitError, match="shape"):
+        fit.nfet_grid(sweep)
+
+
+def test_missing_held_out_field_fails():
+    sweep = small_sweep()
+    del sweep.heldout["region"]
+    with pytest.raises(fit.FitError, match="region"):
+        fit.nfet_heldout(sweep)
+
+
+def test_validation_split_is_fixed():
+    shape = (9, 7, 6, 31, 16)
+    first, second = fit.validation_mask(shape), fit.validation_mask(shape)
+    assert np.array_equal(first, second)
+    assert 0.09 < first.mean() < 0.11
+
+
+def test_subsample_takes_whole_seeded_planes():
+    grid = fit.nfet_grid(small_sweep())
+    per_plane = grid.shape[3] * grid.shape[4]
+    chosen = fit.subsample_planes(grid, 5 * per_plane + 3, seed=4)
+    assert len(chosen) == 5 and np.all(fit.cell_planes(grid)[chosen])
+    assert np.array_equal(chosen, fit.subsample_planes(grid, 5 * per_plane + 3, seed=4))
+    larger = fit.subsample_planes(grid, 12 * per_plane, seed=4)
+    assert len(larger) == 12 and fit.cell_planes(grid)[larger].sum() == 9
+    assert not np.array_equal(larger, fit.subsample_planes(grid, 12 * per_plane, seed=5))
+    assert len(fit.subsample_planes(grid, 10 ** 9, seed=4)) == len(grid.plane_index())
+    with pytest.raises(fit.FitError, match="below one plane"):
+        fit.subsample_planes(grid, per_plane - 1, seed=4)
+
+
+# FIGURES
+def test_relative_figures_pick_the_worst_in_both_orders():
+    data = np.array([1e-3, 1e-3, 1e-12, 1e-12])
+    for model_ids in ([1.1e-3, 0.99e-3, 1e-11, 2e-12], [0.99e-3, 1.1e-3, 2e-12, 1e-11]):
+        result = fit.relative_figures(np.array(model_ids), data, 1e-9)
+        assert result["worst_relative"] == pytest.approx(0.1)
+        assert result["worst_decades"] == pytest.approx(1.0)
+        assert result["median_decades"] == pytest.approx((1.0 + np.log10(2)) / 2)
+        assert (result["above"], result["below"]) == (2, 2)
+        assert result["outside_factor_two"] == 0
+
+
+def test_relative_figures_floor_edge_and_bad_points():
+    result = fit.relative_figures(np.array([2e-9, 1e-9, 1e-9, -1e-12]), np.array([1e-9, 0.999e-9, 0.0, 1e-12]), 1e-9)
+    assert result["above"] == 1 and result["worst_relative"] == pytest.approx(1.0)
+    assert result["outside_factor_two"] == 0
+    assert result["below"] == 2 and result["worst_decades"] == np.inf
+    assert result["data_not_positive"] == 1
+
+
+def test_factor_two_count_just_past_each_side():
+    data = np.full(4, 1e-6)
+    result = fit.relative_figures(np.array([2.0001e-6, 1.9999e-6, 0.4999e-6, 0.5001e-6]), data, 1e-9)
+    assert result["outside_factor_two"] == 2
+
+
+def test_threshold_interpolates_in_log_current():
+    vgs = np.array([0.0, 0.1, 0.2, 0.3])
+    ids = np.array([1e-10, 1e-9, 1e-7, 1e-5])
+    assert fit.threshold(vgs, ids, 1e-8) == pytest.approx(0.15)
+    assert fit.threshold(vgs, np.array([0.0, 2e-9, 1e-7, 1e-5]), 1e-9) == pytest.approx(0.05)
+    assert fit.threshold(vgs, ids, 1e-6) == pytest.approx(0.25)
+    with pytest.raises(fit.FitError, match="never crosses"):
+        fit.threshold(vgs, ids, 1e-3)
+    with pytest.raises(fit.FitError, match="never crosses"):
+        fit.threshold(vgs, ids, 1e-11)
+
+
+# FIT
+def test_same_seed_gives_the_same_weights():
+    sweep = small_sweep()
+    first = fit.train(sweep, (4, 3), 15, seed=3)
+    second = fit.train(sweep, (4, 3), 15, seed=3)
+    other = fit.train(sweep, (4, 3), 15, seed=4)
+    assert np.array_equal(first.theta, second.theta)
+    assert not np.array_equal(first.theta, other.theta)
+
+
+def test_fit_lowers_the_loss_and_reports_figures():
+    sweep = small_sweep()
+    start = fit.train(sweep, (6, 4), 1, seed=1)
+    model = fit.train(sweep, (6, 4), 60, seed=1)
+    assert model.figures["loss"] < 0.5 * start.figures["loss"]
+    assert set(model.figures["heldout"]["length"]) == {"0.15", "0.22", "1"}
+    assert set(model.figures["heldout"]["region"]) == {"midpoint", "geometry", "extended"}
+    assert model.figures["cells"]["above"] > 0
+
+
+def test_transfer_starts_from_the_source_weights():
+    source = fit.train(small_sweep(1), (4, 3), 10, seed=1)
+    grid = fit.nfet_grid(small_sweep(-1))
+    net, theta, scaling = fit.build(grid, (4, 3), 9, transfer=source)
+    assert np.array_equal(theta, source.theta) and theta is not source.theta
+    assert scaling is source.scaling
+    with pytest.raises(fit.FitError, match="hidden widths"):
+        fit.build(grid, (5, 3), 9, transfer=source)
+
+
+# COMMAND
+@pytest.fixture
+def synthetic(monkeypatch):
+    def read(device, corner):
+        polarity = -1 if "pfet" in device else 1
+        sweep = synthetic_sweep.sweep(polarity, device=device, **SMALL)
+        return sweep
+
+    monkeypatch.setattr(fit, "read_sweep", read)
+    monkeypatch.setattr(cli, "COMMANDS", ["fit"])
+
+
+def test_command_writes_a_model(tmp_path, synthetic, capsys):
+    out = tmp_path / "nfet.npz"
+    status = cli.main(["fit", "nfet_01v8", "--hidden", "4,3", "--evaluations", "8", "--seed", "2",
+                       "--subsample", "300", "--out", str(out)])
+    assert status == 0
+    model = network.load_model(out)
+    assert model.device == "sky130_fd_pr__nfet_01v8" and model.polarity == 1 and model.corner == "tt"
+    assert model.deck_hash == "synthetic" and model.seed == 2
+    assert model.command == f"basefetnet fit nfet_01v8 --corner tt --hidden 4,3 --evaluations 8 --seed 2 --subsample 300 --out {out}"
+    assert model.figures["training_points"] < 300
+    assert "held-out" in capsys.readouterr().out
+
+
+def test_command_fits_a_pfet_with_transfer(tmp_path, synthetic):
+    source = tmp_path / "nfet.npz"
+    assert cli.main(["fit", "nfet_01v8", "--hidden", "4,3", "--evaluations", "5", "--out", str(source)]) == 0
+    out = tmp_path / "pfet.npz"
+    assert cli.main(["fit", "pfet_01v8_hvt", "--transfer-from", str(source), "--evaluations", "5",
+                     "--out", str(out)]) == 0
+    model = network.load_model(out)
+    assert model.polarity == -1 and model.network.hidden == (4, 3)
+    ids, _ = model.current(-1.0, -1.8, 0.0, 0.0, 1.0, 0.15)
+    assert ids[0] < 0
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--hidden", "4,x"], "not a comma-separated list"),
+    (["--hidden", "4,0"], "positive widths"),
+    (["--evaluations", "0"], "at least 1"),
+    (["--transfer-from", "missing.npz"], "missing.npz not found"),
+    (["--subsample", "10"], "below one plane"),
+])
+def test_command_bad_options_fail(tmp_path, synthetic, capsys, arguments, message):
+    out = tmp_path / "m.npz"
+    status = cli.main(["fit", "nfet_01v8", "--evaluations", "2", "--out", str(out)] + arguments)
+    assert status == 2
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_command_transfer_with_other_widths_fails(tmp_path, synthetic, capsys):
+    source = tmp_path / "nfet.npz"
+    assert cli.main(["fit", "nfet_01v8", "--hidden", "4,3", "--evaluations", "3", "--out", str(source)]) == 0
+    status = cli.main(["fit", "pfet_01v8_hvt", "--transfer-from", str(source), "--hidden", "5,3",
+                       "--evaluations", "3", "--out", str(tmp_path / "p.npz")])
+    assert status == 2
+    assert "transfer source has hidden widths [4, 3]" in capsys.readouterr().err
+
+
+def test_command_unknown_device_fails(synthetic, capsys):
+    assert cli.main(["fit", "nfet_99", "--evaluations", "2"]) == 2
+    assert "unknown device 'nfet_99'" in capsys.readouterr().err
+
+
+def test_default_output_is_named_after_the_device():
+    assert fit.resolve_model("pfet_01v8_hvt") == fit.MODELS / "pfet_01v8_hvt.npz"
+    assert fit.resolve_model("sky130_fd_pr__nfet_01v8") == fit.MODELS / "nfet_01v8.npz"
+
+
+def test_evaluation_count_is_kept():
+    model = fit.train(small_sweep(), (4, 3), 25, seed=1)
+    assert 25 <= model.figures["evaluations"] <= 25 + 20
+    assert "EVALUATIONS EXCEEDS LIMIT" in model.figures["stops"][-1]
+
+
+def test_a_stalled_run_is_restarted_and_a_fruitless_restart_ends_the_fit(monkeypatch):
+    class Counter:
+        evaluations = 0
+
+    results = iter([(3.0, 10), (2.0, 10), (2.0, 10)])
+
+    def stalling(loss, theta, **options):
+        value, used = next(results)
+        loss.evaluations += used
+        return scipy.optimize.OptimizeResult(x=theta + 1.0, fun=value, message="stalled")
+
+    monkeypatch.setattr(fit.scipy.optimize, "minimize", stalling)
+    theta, stops = fit.minimize(Counter(), np.zeros(2), 100)
+    assert stops == ["10: stalled", "20: stalled", "30: stalled"]
+    assert np.array_equal(theta, np.full(2, 2.0))
+
+
+def test_weights_that_are_not_finite_fail(monkeypatch):
+    class Counter:
+        evaluations = 0
+
+    def diverging(loss, theta, **options):
+        loss.evaluations += 5
+        return scipy.optimize.OptimizeResult(x=theta, fun=np.nan, message="diverged")
+
+    monkeypatch.setattr(fit.scipy.optimize, "minimize", diverging)
+    with pytest.raises(fit.FitError, match="not finite after 5 evaluations"):
+        fit.minimize(Counter(), np.zeros(2), 100)
