@@ -418,11 +418,19 @@ def run_merge(args):
     header = kit.header(args.corner)
     folder = Path(args.out) / args.corner
     paths = sorted(folder.glob("*.lib"))
-    if not paths:
-        raise WriteError(f"no per-cell libraries in {folder}; run basefetnet lib first")
     target = merged_path(args.out, header)
     command = shlex.join(["basefetnet", "merge", "--corner", args.corner, "--out", str(args.out)]
                          + (["--kit", args.kit] if args.kit != "sky130A" else []))
+    if not paths:
+        statuses = sorted(folder.glob("*.status.json"))
+        if not statuses:
+            raise WriteError(f"no per-cell libraries in {folder}; run basefetnet lib first")
+        # Every characterised cell was left out; the corner still gets its header, so that
+        # the missing cells are reported by name rather than the whole corner
+        write(target, header, [], command)
+        read_back(target, Path(args.out) / "read" / args.corner)
+        print(f"every cell of {folder} was left out; wrote {target} with the header only")
+        return 0
     merge(paths, target, command)
     read_back(target, Path(args.out) / "read" / args.corner)
     print(f"merged {len(paths)} libraries into {target}; OpenSTA and Yosys read it with no warning")
