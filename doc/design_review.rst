@@ -108,8 +108,8 @@ Second review of the plan
      - Leakage, internal power and pin capacitance are written but never compared with SPICE
      - The case held. With the first networks, clkinv_8 state A wrote 0.12 pW of leakage where ngspice gives 32.5 pW. Each off pfet_01v8_hvt carries 1.5 pA of GIDL from drain to body (ngspice, tt, 25 C), which the channel current of the network leaves out
      - high
-     - Junction diode and GIDL currents are tabulated per geometry from ngspice and added to the solver. ``compare-lib`` compares leakage per state, internal power per edge and pin capacitance with ngspice within a factor of 2, and signoff's arcs check compares them within a factor of 1.35. The load's share is half of C_load Vdd^2 on each output edge (``plan_changes.rst``)
-     - ``tests/test_charge.py::test_off_pfet_leakage_matches_ngspice``, ``tests/test_solver.py::test_junction_currents_reach_the_operating_point_and_the_supply``, ``make accuracy`` (``reports/accuracy_tt.md``) and ``signoff run`` (arcs) in CI
+     - Junction diode and GIDL currents are tabulated per geometry from ngspice and added to the solver. ``accept`` compares leakage per state, internal power per edge and pin capacitance with ngspice within a factor of 2, and signoff's arcs check compares them within a factor of 1.35. The load's share is half of C_load Vdd^2 on each output edge (``plan_changes.rst``)
+     - ``tests/test_charge.py::test_off_pfet_leakage_matches_ngspice``, ``tests/test_solver.py::test_junction_currents_reach_the_operating_point_and_the_supply``, ``basefetnet accept`` in ``make`` (``reports/accuracy_tt.md``) and ``signoff run`` (arcs) in CI
    * - S2
      - A failed arc is dropped from the library before the gate that should report it
      - A commit that makes one arc fail removes it, and a proof that walks the library finds nothing to judge
@@ -159,13 +159,13 @@ Review of the plan changes
      - clkinv_8 at 10 ps and 1.38 pF: each edge carries 2.238 pJ of load share, and the sum of the two edges is 0.037 pJ. Ending the rise window at 99.9% of Vdd makes the sum 12% low
      - medium
      - Windows end when the output has settled within 0.1% of its final rail, never at a threshold crossing
-     - ``tests/test_measure.py::test_energy_window_ends_when_the_output_settles`` and ``test_internal_energy_of_a_cycle_sums_to_supply_less_cv2``, and the per-edge power ratios of ``compare-lib`` in CI. An energy row in the error budget is not written yet
+     - ``tests/test_measure.py::test_energy_window_ends_when_the_output_settles`` and ``test_internal_energy_of_a_cycle_sums_to_supply_less_cv2``, and the per-edge power ratios of ``accept`` in CI. An energy row in the error budget is not written yet
    * - A3
      - Nothing in this slice removes a table that misses ngspice
      - A table 6% off ngspice at a point that signoff does not sample stays in the library
      - high
-     - ``compare-lib`` runs ngspice at every grid point of every table in CI and fails on a miss of 5% or 2 ps
-     - ``make accuracy`` in CI and ``tests/test_reference.py``
+     - ``basefetnet accept`` runs ngspice at every grid point of every table before the merge, sets aside a cell with a miss of 5% or 2 ps and records it, and ``check-pending`` fails CI unless ``signoff/pending`` names it with its error
+     - ``tests/test_accept.py``, ``tests/test_reference.py`` and ``make lib`` and ``make pending`` in CI
    * - A4
      - The list that the proofs trust is also written by ``lib``
      - A fault build whose points fail would list its own arc and so excuse it

@@ -20,6 +20,7 @@ def test_current_deck_passes_and_another_fails(tmp_path, capsys):
 
     class Args:
         models = [str(good)]
+        report = None
     assert provenance.command(Args) == 0
     Args.models = [str(stale), str(good)]
     assert provenance.command(Args) == 1
@@ -40,3 +41,9 @@ def test_model_without_a_hash_fails(tmp_path):
     path = small_model("").save(tmp_path / "bare.npz")
     with pytest.raises(provenance.ProvenanceError, match="records no sweep deck hash"):
         provenance.check([path])
+
+
+def test_report_names_each_network_and_its_command(tmp_path):
+    path = small_model(provenance.current_hash(DEVICE, "tt")).save(tmp_path / "good.npz")
+    text = provenance.report([path], "basefetnet check-models good.npz --report r.md")
+    assert DEVICE in text and "    test" in text and "records no figures" in text
