@@ -31,7 +31,7 @@ lib: install
 	$(BASEFETNET) merge --corner $(CORNER)
 
 # NETWORKS, WITH THE KIT SWEEPS
-# Three stages a device: a seeded start on a subsample, the whole sweep, and a focus stage
+# Four stages a device: a seeded start on a subsample, the whole sweep, and two focus stages
 # on the bias planes where the cells work. The paths are those the committed networks record.
 FOCUS := --focus-lengths 0.15 --focus-widths 0.42,0.65,1 --focus-body 0,-0.6,0.25 --focus-weight 10 \
 	--on-weight 3 --share 0.1 --terms log=1,linear=0.2,gate=0.2,drain=0.2,penalty=10 --precision 64
@@ -44,7 +44,9 @@ models: install
 	    --out build/network/v2/$$device.npz && \
 	  $(BASEFETNET) fit $$device --transfer-from build/network/v2/$$device.npz $(FOCUS) --evaluations 3000 --seed 1 \
 	    --out build/models/$${device}_focus.npz && \
-	  cp build/models/$${device}_focus.npz models/$$device.npz || exit 1; \
+	  $(BASEFETNET) fit $$device --transfer-from build/models/$${device}_focus.npz $(FOCUS) --evaluations 3000 \
+	    --seed 1 --out build/models/$${device}_focus2.npz && \
+	  cp build/models/$${device}_focus2.npz models/$$device.npz || exit 1; \
 	done
 
 # NETLISTS
