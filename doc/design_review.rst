@@ -190,3 +190,55 @@ Review of the plan changes
      - low
      - Not needed for clkinv_8. The rule for the multi-input cells is written into their pending rows
      - ``plan:cells:sky130_fd_sc_hd__mux2i_1``
+
+Review of the later plan changes
+--------------------------------
+
+One reviewer read the requirements and the plan with all its amendments, and checked four of the cases with short ngspice runs on the kit netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 7 22 25
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Leakage depends on ngspice's gmin, which no reference deck pins
+     - clkinv_8 with A = 0 draws 26.4 pW at ngspice's default gmin of 1e-12 S and 0.47 pW at 1e-15 S, because BSIM4 adds gmin times the voltage to each junction. With A = 1, 99.7% of the leakage flows from VPB
+     - high
+     - The junction tables, the reference decks and the solver's leakage solution all use a small gmin (1e-15 S and 1e-18 S), and leakage is summed over every supply pin, VPB and VNB included. signoff reports both gmin values and accepts agreement with the small one
+     - ``tests/test_charge.py::test_off_pfet_leakage_matches_ngspice``, ``signoff run`` (arcs, leakage of both states) and the leakage rows of ``reports/accuracy_tt.md``
+   * - B2
+     - ``accept`` judges grid points only and power within a factor of 2, while signoff also samples a point between grid points and judges power within 1.35
+     - A table 4.5% off at every grid point passes ``accept``, and bilinear error at a cell centre can add 2%
+     - medium
+     - Not changed in this slice. signoff runs whole in CI and fails the build on such a point. The grid-cell centres are the unseen points of ``proof timing``
+     - ``signoff run`` in CI and ``plan:proof:timing``
+   * - B3
+     - The focus planes leave out the body bias that stacked devices see
+     - In the kit's a2bb2oi_1 with B1 rising, the B2 nfet starts with Vbs = -1.41 V and Vgs = 0.39 V
+     - high
+     - Not needed for clkinv_8, whose devices sit at Vbs = 0. The rule for later cells is written into ``models:focus-planes``: weight the bias points that characterisation visits
+     - ``models:focus-planes`` in ``signoff/pending``
+   * - B4
+     - ``accept`` has no line in the time budget
+     - About 1 s a point on one core, so six cells of 49 to 169 points an arc could take 8 to 28 minutes on 2 cores
+     - medium
+     - Its time is printed as part of the characterisation stage. For clkinv_8 it ran 26 ngspice sessions in 17 s on 8 workers in a clean-clone run of .ci/run
+     - The stage times of ``.ci/run``
+   * - B5
+     - A spline through a junction current that spans fA to nA can ring between knots
+     - At 0.1 V knots an nfet diode table gave -7.1 pA at +0.15 V where ngspice gives +0.081 pA
+     - medium
+     - The tables use 20 mV knots, where the current keeps its sign at every midpoint and its conductance stays positive
+     - ``tests/test_charge.py::test_junction_current_keeps_its_sign_and_a_positive_conductance``
+   * - B6
+     - The focus stages can weaken the a2bb2oi_1 length fault
+     - The doubled pull-down is at L = 0.30 um, where the focus keeps no plane, and the fault moves A1_N to Y fall by as little as 6.6%
+     - medium
+     - The rule is written into the fault's pending row: add L = 0.30 um with the cells' widths to the focus planes before the fault is built
+     - ``plan:faults:a2bb2oi-length``

@@ -603,3 +603,16 @@ def test_junction_currents_are_conserved(library):
     volts = [rng.uniform(-0.3, 2.0, 20) for _ in range(3)] + [np.zeros(20)]
     current, _ = model.junction_currents(*volts)
     assert np.allclose(current.sum(axis=0), 0.0, atol=1e-24)
+
+
+@pytest.mark.parametrize("geometry", [NFET, PFET])
+def test_junction_current_keeps_its_sign_and_a_positive_conductance(library, geometry):
+    # A spline through a current that spans fA to nA can ring between knots; at the 20 mV
+    # knots used here it must not change sign at the midpoints or turn its slope negative
+    model = library.get(*geometry)
+    for line in (model.drain_current, model.source_current):
+        middles = (line.axis[:-1] + line.axis[1:]) / 2
+        current, _ = line.evaluate(middles)
+        assert np.all((current > 0) == (middles > 0))
+        _, slope = line.evaluate(np.linspace(line.axis[0], line.axis[-1], 5001))
+        assert np.all(slope > 0)

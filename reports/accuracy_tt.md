@@ -27,6 +27,6 @@ Capacitance, leakage and internal power must agree with ngspice within a factor 
 | sky130_fd_sc_hd__clkinv_8 | leakage when A | 1 | 1 | 1 |  |  | 0 |
 | sky130_fd_sc_hd__clkinv_8 | cell_leakage_power (mean of states) | 1 | 1 | 1 |  |  | 0 |
 
-The comparison ran 26 ngspice sessions in 1 s on 8 workers.
+The comparison ran 26 ngspice sessions in 17 s on 8 workers.
 
 Made by `basefetnet accept --cells cells.txt --corner tt`.
