@@ -82,12 +82,8 @@ def accept(cells, corner, out, netlists, jobs, kit, report, command):
     return rejected
 
 
-def read_cells(path):
-    from .pending import read_cells as read
-    return read(path)
-
-
 def command(args):
+    from .characterize import read_cells
     kit = kitmodule.Kit(args.kit)
     cells = read_cells(args.cells)
     jobs = args.jobs or os.cpu_count() or 1

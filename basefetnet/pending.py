@@ -84,18 +84,8 @@ def check(cells, corner, folder, pending):
     return problems, left_out
 
 
-def read_cells(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PendingError(f"{path}: no cell list")
-    cells = [line.split("#")[0].strip() for line in path.read_text().splitlines()]
-    cells = [cell for cell in cells if cell]
-    if not cells:
-        raise PendingError(f"{path}: lists no cell")
-    return cells
-
-
 def command(args):
+    from .characterize import read_cells
     cells = read_cells(args.cells)
     folder = Path(args.out) / args.corner
     problems, left_out = check(cells, args.corner, folder, args.pending)
