@@ -35,7 +35,7 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 ## How a library is made
 
 1. `basefetnet sweep DEVICE` sweeps one transistor per length and width in one ngspice session over the voltage box and caches the channel current under the hash of the deck.
-2. `basefetnet fit DEVICE` trains the network Ids = Vds W exp(NN) on the sweep with L-BFGS-B. `make models` runs four stages a device (a seeded start on a subsample, the whole sweep, and two focus stages on the bias planes where the cells work) and copies the result to `models/`. The committed networks record the command that made them and the hash of the sweep deck.
+2. `basefetnet fit DEVICE` trains the network Ids = Vds W exp(NN) on the sweep with L-BFGS-B. `make models` runs four stages a device (a seeded start on a subsample, the whole sweep, and two focus stages on the bias planes where the cells work) and copies the result to `models/`. The committed networks record the command that made them and the hash of the sweep deck. They were made stage by stage with exactly these commands; `make models` has not been run end to end as one job.
 3. `basefetnet lib` characterises each cell on its capacitance-only netlist with the solver, the networks and per-geometry charge tables. Logic, timing senses and start states come from ngspice DC solutions with the foundry models.
 4. `basefetnet accept` runs ngspice with the foundry models at every grid point of every table, and compares pin capacitance, leakage and internal power. A cell that misses 5% or 2 ps anywhere is set aside (`CELL.lib.rejected`) and recorded with its worst error, and the report goes to `reports/accuracy_tt.md`.
 5. `basefetnet merge` merges the cells that passed. `basefetnet check-pending` fails when a set-aside cell or arc is not named in `signoff/pending`, or when a row there names one that passed.
