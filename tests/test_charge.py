@@ -528,6 +528,10 @@ def test_gidl_table_is_bicubic_off_the_grid():
     igidl = np.outer([1.0, 3.0, 2.0, 7.0], [2.0, 5.0, 1.0])
     table = charge.GidlTable(gate, body, igidl, 2 * igidl)
     value, gradient = table.evaluate(np.array([2.5, 1.0]), np.array([0.75, 0.5]))
+    # Last interval of both axes at t = 0.5. Gate nodes 2 and 7 with slopes (7 - 3)/2 = 2 and
+    # (3*7 - 4*2 + 3)/2 = 8 give 3.75; body nodes 5 and 1 with slopes (1 - 2)/2 = -0.5 and
+    # (3*1 - 4*5 + 2)/2 = -7.5 give 3.875
+    assert value[0, 0] == pytest.approx(3.75 * 3.875, rel=1e-12)
     assert value[0, 1] == pytest.approx(3.0 * 5.0)         # on a node
     assert value[1] == pytest.approx(2 * value[0])
     step = 1e-6
