@@ -46,7 +46,7 @@ Proofs walk the requested arcs
 Junction and GIDL currents
 --------------------------
 
-The solver adds the junction diode currents and the gate-induced drain and source leakage (GIDL and GISL) of every device to the network's channel current. The plan left them out, but an off pfet_01v8_hvt carries 1.5 pA of GIDL from drain to body at Vgd = -1.8 V (ngspice, tt, 25 C), and clkinv_8 in state A then leaks 32.5 pW where the channel alone gives 0.12 pW. Both currents are tabulated per geometry in the junction deck of the charge tables, at a gmin of 1e-15 S because BSIM4 adds gmin times the junction voltage to them.
+The solver adds the junction diode currents and the gate-induced drain and source leakage (GIDL and GISL) of every device to the network's channel current. The plan left them out, but an off pfet_01v8_hvt carries 1.5 pA of GIDL from drain to body at Vgd = -1.8 V (ngspice, tt, 25 C), and clkinv_8 in state A then leaks 32.5 pW where the channel alone gave 0.12 pW (``signoff run``, arcs check, on a library characterised with the first networks). Both currents are tabulated per geometry in the junction deck of the charge tables, at a gmin of 1e-15 S because BSIM4 adds gmin times the junction voltage to them.
 
 - The diode currents are 1-D functions of Vbd (with AD and PD) and Vbs (with AS and PS), cubic Hermite with spline slopes.
 - GIDL depends on Vdg and Vdb alone (and GISL on Vsg and Vsb), which ngspice confirms at three source voltages with equal Vdg and Vdb. Both are C1 bicubic functions of the gate and body voltage against the drain or source.
@@ -60,4 +60,4 @@ Before the merge, ``basefetnet accept`` simulates every grid point of every tabl
 Focus stages of the fit
 -----------------------
 
-``make models`` ends with two focus stages. They keep the bias planes of L = 0.15 um, W = 0.42, 0.65 and 1 um and Vbs = 0, -0.6 and +0.25 V at ten times the weight, with three times more on points at Vgs of 0.4 V or more, and a seeded tenth of the other planes at weight 1. The cells' planes reach a median error of 1.1% (nfet_01v8) and 1.4% (pfet_01v8_hvt), while the held-out median over the whole sweep rises to 5.8% and 7.6%. That trade is listed in ``signoff/pending``.
+``make models`` ends with two focus stages. They keep the bias planes of L = 0.15 um, W = 0.42, 0.65 and 1 um and Vbs = 0, -0.6 and +0.25 V at ten times the weight, with three times more on points at Vgs of 0.4 V or more, and a seeded tenth of the other planes at weight 1. The cells' planes reach a median error of 1.1% (nfet_01v8) and 1.4% (pfet_01v8_hvt), while the held-out median over the whole sweep rises to 5.8% and 7.6% (figures that the committed networks' fits recorded, in ``reports/models.md``). That trade is listed in ``signoff/pending``.
