@@ -3,7 +3,7 @@ import pytest
 import scipy.optimize
 
 import synthetic_sweep
-from basefetnet import cli, features, fit, network
+from basefetnet import cli, fit, network
 
 SMALL = dict(lengths=(0.15, 0.5, 2.0), widths=(0.42, 0.65, 1.0, 3.0), vbs_count=3, vgs_count=12, vds_count=8)
 
