@@ -7,6 +7,7 @@ import numpy as np
 
 from . import kit as kitmodule
 from . import reference
+from .files import write_atomic
 
 
 class AcceptError(Exception):
@@ -70,15 +71,13 @@ def accept(cells, corner, out, netlists, jobs, kit, report, command):
             os.replace(library, library.with_name(library.name.removesuffix(".lib") + REJECTED))
             status.setdefault("left_out", []).append({"item": f"{cell}/{corner}/present",
                                                       "reason": f"against ngspice at every grid point: {reason}"})
-            partial = status_path.with_name(status_path.name + ".partial")
-            partial.write_text(json.dumps(status, indent=1, sort_keys=True))
-            partial.replace(status_path)
+            write_atomic(status_path, json.dumps(status, indent=2, sort_keys=True) + "\n")
     if judged_all:
         text = reference.accuracy_report(judged_all, sorted(set(absent_all)), command, folder, netlists, corner,
                                          header, sessions_total, seconds_total, jobs)
         if rejected:
             text += "\n## Left out\n\n" + "\n".join(f"- {cell}: {reason}" for cell, reason in rejected.items()) + "\n"
-        reference.write_report(report, text)
+        write_atomic(report, text)
     return rejected
 
 

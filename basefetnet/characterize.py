@@ -9,6 +9,7 @@ import numpy as np
 
 from . import kit as kitmodule
 from . import liberty, libparse, measure
+from .files import write_atomic
 
 SPLIT_RELATIVE = 0.02        # a centre that misses by more than this and SPLIT_ABSOLUTE splits its intervals
 SPLIT_ABSOLUTE = 0.8e-12     # seconds
@@ -900,9 +901,7 @@ def write_results(run, out, corner, header, command):
         library.unlink(missing_ok=True)
         run.status["library"] = None
     run.status["command"] = command
-    partial = status.with_name(status.name + ".partial")
-    partial.write_text(json.dumps(run.status, indent=2, sort_keys=True) + "\n")
-    partial.replace(status)
+    write_atomic(status, json.dumps(run.status, indent=2, sort_keys=True) + "\n")
     return library if run.library is not None else None
 
 

@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
+from .files import write_atomic
 from .kit import LIBRARY, Kit
 
 STYLES = ("rc", "c")
@@ -335,13 +336,6 @@ def normalise(text, cell, style, ports, primitives, source):
             lines.append(f"{prefix}{index} {a} {b} {form(value)}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
-
-
-def write_atomic(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
 
 
 def extract(cells, styles=("rc",), out=NETLISTS, kit=None, runs=RUNS):

@@ -9,6 +9,7 @@ import numpy as np
 
 from . import kit as kitmodule
 from . import libparse
+from .files import write_atomic
 
 TABLE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 POWER_VARIABLES = ("input_transition_time", "total_output_net_capacitance")
@@ -280,12 +281,7 @@ def write(path, header, cells, command):
     """Write a library of the given cells atomically."""
     text = library_text(header, cells, command)
     libparse.parse(text, str(path))
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    partial.replace(path)
-    return path
+    return write_atomic(path, text)
 
 
 # MERGE
@@ -366,12 +362,7 @@ def merge(paths, target, command):
         text += "  " + cells[cell] + "\n"
     text += "}\n"
     libparse.parse(text, str(target))
-    target = Path(target)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    partial = target.with_name(target.name + ".partial")
-    partial.write_text(text)
-    partial.replace(target)
-    return target
+    return write_atomic(target, text)
 
 
 # READ BACK

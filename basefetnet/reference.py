@@ -13,6 +13,7 @@ from string import Template
 import numpy as np
 
 from . import cache, libparse, measure, ngspice
+from .files import write_atomic
 from . import kit as kitmodule
 
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -1494,14 +1495,6 @@ def parse_netlists(texts):
     return netlists
 
 
-def write_report(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    partial.replace(path)
-
-
 DEFAULT_NETLISTS = ["rc=netlists/rc/{cell}.spice", "c=netlists/c/{cell}.spice"]
 
 
@@ -1533,7 +1526,7 @@ def run_study(args):
     if args.netlists:
         words += ["--netlists", *args.netlists]
     text = study_report(tables, shlex.join(words), args.corner, header, sessions, seconds, jobs, step, netlists)
-    write_report(args.out, text)
+    write_atomic(args.out, text)
     print(f"wrote {args.out} ({sessions} sessions, {seconds:.0f} s)")
     failed = [t for t in tables if not np.all(np.isfinite(t.ours))]
     return 1 if failed else 0
@@ -1552,7 +1545,7 @@ def run_compare(args):
         words += ["--corner", args.corner]
     text = accuracy_report(judged, absent, shlex.join(words), args.libfile, args.netlist_dir, args.corner, header,
                            sessions, seconds, jobs)
-    write_report(out, text)
+    write_atomic(out, text)
     misses = sum(j.misses for j in judged)
     for j in judged:
         if j.misses:
