@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit as kitmodule
-from . import liberty, libparse, measure
+from . import liberty, libparse, measure, pending
 from .files import write_atomic
 
 SPLIT_RELATIVE = 0.02        # a centre that misses by more than this and SPLIT_ABSOLUTE splits its intervals
@@ -30,10 +30,12 @@ class CharacterizeError(Exception):
 
 
 class PointFailed(Exception):
-    pass
+    def __init__(self, reason, point=None):
+        super().__init__(reason)
+        self.point = point          # where it failed: output edge, side state, slew and load
 
 
-ERRORS = (CharacterizeError, measure.MeasureError, liberty.WriteError)
+ERRORS = (CharacterizeError, measure.MeasureError, liberty.WriteError, pending.PendingError)
 
 
 # INTERPOLATION AND THE SPLIT RULE
@@ -288,6 +290,10 @@ class Point:
     capacitance: float = None
     settle: float = None        # seconds from the ramp's end to the window's end
 
+    def where(self, edge, slew, load):
+        return {"output_edge": edge.output_edge, "side": edge.when(), "slew_ps": round(slew * 1e12, 6),
+                "load_ff": round(load * 1e15, 6)}
+
 
 def start_state(sim, logic, vector):
     """Newton start voltages from the ngspice DC solution of an input vector.
@@ -320,6 +326,9 @@ class Edge:
     vdd: float
     leakage: dict               # input vector -> watts
     logic: object
+
+    def when(self):
+        return "&".join(name if bit else f"!{name}" for name, bit in sorted(self.side.items())) or "no side input"
 
     def vectors(self):
         input_edge = self.group.input_edge(self.output_edge)
@@ -471,6 +480,7 @@ class EdgeResult:
     rounds: int = 0
     points: int = 0
     seconds: float = 0.0
+    point: dict = None          # the failed point, when one failed
 
 
 def run_edge(job, progress=print):
@@ -495,7 +505,8 @@ def run_edge(job, progress=print):
         found = run_batch(sim, items, settle[0])
         for k, (edge, slew, load), point in zip(owners, items, found):
             if not point.ok:
-                raise PointFailed(f"{edge.side or 'no side input'}: {point.reason}")
+                raise PointFailed(f"output {edge.output_edge}, side {edge.when()}, {point.reason}",
+                                  point.where(edge, slew, load))
             settle[0] = max(settle[0], SETTLE_MARGIN * point.settle)
             solved[k][(slew, load)] = point
         result.points += len(items)
@@ -524,6 +535,7 @@ def run_edge(job, progress=print):
             index_1, index_2 = split(index_1, split_1), split(index_2, split_2)
     except PointFailed as error:
         result.reason = str(error)
+        result.point = error.point
         result.seconds = clock.perf_counter() - began
         progress(f"{label}: failed point, {result.reason}")
         return result
@@ -592,14 +604,14 @@ class CellRun:
     status: dict = field(default_factory=dict)
 
 
-def prepare(kit, corner, cell, netlist, logic, models):
-    """Build the charge tables of every device geometry of the cell before the workers start."""
+def prepare(kit, corner, cell, netlist, logic, models, jobs=1):
+    """Build and check the charge tables of every device geometry of the cell before the workers start."""
     from . import netlist as netlists
     bench = bench_for(kit, corner, cell, netlist, logic)
     circuit = netlists.parse(bench.text(), source=f"bench of {cell}")
     _, charges = models.build()
     if hasattr(charges, "prepare"):
-        charges.prepare(device_geometries(circuit))
+        charges.prepare(device_geometries(circuit), workers=jobs)
 
 
 def leakage_states(kit, corner, cell, netlist, logic, models, vdd):
@@ -618,7 +630,8 @@ def leakage_states(kit, corner, cell, netlist, logic, models, vdd):
     found = {}
     for vector, result in zip(vectors, outputs):
         if not result.ok:
-            raise PointFailed(f"DC solution for {when_of(logic, vector)} failed: {result.reason}")
+            raise PointFailed(f"DC solution for {when_of(logic, vector)} failed: {result.reason}",
+                              {"input_state": when_of(logic, vector)})
         voltages = [bench.supplies[pin] for pin in bench.supplies]
         currents = [result.i[bench.source(pin)][0] for pin in bench.supplies]
         found[vector] = measure.static_power(voltages, currents)
@@ -658,11 +671,11 @@ def input_capacitance(kit, corner, cell, netlist, logic, models, leakage, result
         if not items:
             continue
         _, sim = simulator(bench, models, vdd)
-        for (edge, _, _), point in zip(items, run_batch(sim, items, SETTLE_GUESS)):
+        for (edge, slew, load), point in zip(items, run_batch(sim, items, SETTLE_GUESS)):
             group = edge.group
             if not point.ok:
-                raise PointFailed(f"input capacitance of {group.related} ({group.name}, "
-                                  f"{edge.side or 'no side input'}): {point.reason}")
+                raise PointFailed(f"input capacitance of {group.related} ({group.name}, output {edge.output_edge}, "
+                                  f"side {edge.when()}): {point.reason}", point.where(edge, slew, load))
             found[group.related][group.input_edge(edge.output_edge)].append(point.capacitance)
     missing = [name for name, edges in found.items() if not edges["rise"] or not edges["fall"]]
     if missing:
@@ -670,14 +683,26 @@ def input_capacitance(kit, corner, cell, netlist, logic, models, leakage, result
     return {name: {edge: max(values) for edge, values in edges.items()} for name, edges in found.items()}
 
 
+def left_out(status, item, reason, point=None, listed=False):
+    entry = {"item": item, "reason": reason, "listed": listed}
+    if point is not None:
+        entry["point"] = point
+    status["left_out"].append(entry)
+
+
 def characterize_cell(cell, netlist, corner, models, logic=None, kit=None, selected=None, jobs=1,
-                      progress=print, folder=None):
-    """Characterise one cell. Returns a CellRun whose library is None when the cell is left out."""
+                      progress=print, folder=None, listed=None):
+    """Characterise one cell. Returns a CellRun whose library is None when the cell is left out.
+
+    `listed` maps (related, output) of arcs that signoff/pending names to that row's reason. Those
+    arcs are never simulated, and are recorded as left out because they are listed.
+    """
     began = clock.perf_counter()
     kit = kit or kitmodule.Kit()
     header = kit.header(corner)
     vdd = header.nom_voltage
     netlist = Path(netlist)
+    listed = dict(listed or {})
     if not netlist.is_file():
         raise CharacterizeError(f"netlist {netlist} not found")
     if logic is None:
@@ -688,15 +713,29 @@ def characterize_cell(cell, netlist, corner, models, logic=None, kit=None, selec
     status.update(cell=cell, corner=corner, netlist=str(netlist), arcs=[], left_out=[],
                   selected=sorted(f"{related}->{output}" for related, output in selected) if selected else "every arc")
 
+    known = {(arc.related, arc.output) for arc in logic.arcs}
+    unknown = sorted(f"{related}->{output}" for related, output in set(listed) - known)
+    if unknown:
+        raise CharacterizeError(f"{cell}: signoff/pending lists {', '.join(unknown)}, which the cell's logic "
+                                "does not give")
     groups = groups_of(logic, selected)
     if not groups:
         raise CharacterizeError(f"{cell}: no arc to characterise" + (f" among {sorted(selected)}" if selected else ""))
-    prepare(kit, corner, cell, netlist, logic, models)
+    status["requested"] = sorted({f"{group.related}->{group.output}" for group in groups})
+    for pair in sorted({(group.related, group.output) for group in groups} & set(listed)):
+        left_out(status, f"{cell}/{corner}/{pair[0]}->{pair[1]}", f"listed in signoff/pending: {listed[pair]}",
+                 listed=True)
+    groups = [group for group in groups if (group.related, group.output) not in listed]
+    if not groups:
+        left_out(status, f"{cell}/{corner}/present", "every requested arc is listed in signoff/pending")
+        status["seconds"] = round(clock.perf_counter() - began, 2)
+        return run
+    prepare(kit, corner, cell, netlist, logic, models, jobs)
 
     try:
         leakage = leakage_states(kit, corner, cell, netlist, logic, models, vdd)
     except PointFailed as error:
-        status["left_out"].append({"item": f"{cell}/{corner}/present", "reason": str(error)})
+        left_out(status, f"{cell}/{corner}/present", str(error), error.point)
         status["seconds"] = round(clock.perf_counter() - began, 2)
         return run
     progress(f"{cell}: leakage of {len(leakage)} input states solved")
@@ -714,14 +753,14 @@ def characterize_cell(cell, netlist, corner, models, logic=None, kit=None, selec
     try:
         capacitance = input_capacitance(kit, corner, cell, netlist, logic, models, leakage, results)
     except PointFailed as error:
-        status["left_out"].append({"item": f"{cell}/{corner}/present", "reason": str(error)})
+        left_out(status, f"{cell}/{corner}/present", str(error), error.point)
         status["seconds"] = round(clock.perf_counter() - began, 2)
         return run
 
     supply_pins = primary_pins(kit, corner, cell)
     pins = assemble(cell, logic, header, results, status, supply_pins, capacitance)
     if not any(pin.timing for pin in pins if pin.direction == "output"):
-        status["left_out"].append({"item": f"{cell}/{corner}/present", "reason": "every arc was left out"})
+        left_out(status, f"{cell}/{corner}/present", "every arc was left out")
         status["seconds"] = round(clock.perf_counter() - began, 2)
         return run
 
@@ -765,7 +804,8 @@ def assemble(cell, logic, header, results, status, supply_pins, capacitance):
     energy = {}
     for key, edge_results in sorted(by_group.items()):
         group = edge_results[0].group
-        record = {"arc": group.name, "sides": group.sides, "written": False, "tables": {},
+        item = f"{cell}/{status['corner']}/{group.related}->{group.output}"
+        record = {"arc": group.name, "item": item, "sides": group.sides, "written": False, "tables": {},
                   "points": sum(r.points for r in edge_results),
                   "seconds": round(sum(r.seconds for r in edge_results), 2)}
         status["arcs"].append(record)
@@ -780,14 +820,13 @@ def assemble(cell, logic, header, results, status, supply_pins, capacitance):
         failed = [r for r in edge_results if not r.ok]
         past = [name for name, table in record["tables"].items() if not table["within_bound"]]
         if failed:
-            record["reason"] = "; ".join(f"output {r.output_edge}: {r.reason}" for r in failed)
+            record["reason"] = "; ".join(r.reason for r in failed)
         elif past:
             record["reason"] = "past 5% or 2 ps between grid points: " + ", ".join(
                 f"{name} {record['tables'][name]['worst_centre_error_ps']:.3g} ps "
                 f"({record['tables'][name]['worst_centre_error_pct']:.3g}%)" for name in past)
         if failed or past:
-            status["left_out"].append({"item": f"{cell}/{status['corner']}/{group.related}->{group.output}",
-                                       "reason": record["reason"]})
+            left_out(status, item, record["reason"], failed[0].point if failed else None)
             continue
         record["written"] = True
 
@@ -881,7 +920,8 @@ def command_line(args):
     if args.arcs:
         words += ["--arcs", *args.arcs]
     for option, value, default in (("--out", args.out, "build/lib"), ("--models", args.models, "models"),
-                                   ("--netlists", args.netlists, "netlists/c"), ("--kit", args.kit, "sky130A")):
+                                   ("--netlists", args.netlists, "netlists/c"), ("--kit", args.kit, "sky130A"),
+                                   ("--pending", args.pending, "signoff/pending")):
         if str(value) != default:
             words += [option, str(value)]
     return shlex.join(words)
@@ -895,7 +935,6 @@ def write_results(run, out, corner, header, command):
     status = folder / f"{run.cell}.status.json"
     if run.library is not None:
         liberty.write(library, header, [run.library], command)
-        liberty.read_back(library, Path(out) / "read" / corner / run.cell)
         run.status["library"] = str(library)
     else:
         library.unlink(missing_ok=True)
@@ -903,6 +942,15 @@ def write_results(run, out, corner, header, command):
     run.status["command"] = command
     write_atomic(status, json.dumps(run.status, indent=2, sort_keys=True) + "\n")
     return library if run.library is not None else None
+
+
+def listed_cell(cell, corner, netlist, reason, selected):
+    """The run of a cell that signoff/pending leaves out whole: nothing is simulated."""
+    run = CellRun(cell)
+    run.status.update(cell=cell, corner=corner, netlist=str(netlist), arcs=[], left_out=[], requested=[],
+                      selected=sorted(f"{related}->{output}" for related, output in selected) if selected else "every arc")
+    left_out(run.status, f"{cell}/{corner}/present", f"listed in signoff/pending: {reason}", listed=True)
+    return run
 
 
 def run_lib(args):
@@ -919,23 +967,29 @@ def run_lib(args):
                    if not (Path(args.models) / f"{kitmodule.device_short(device)}.npz").is_file()]
         if missing:
             raise CharacterizeError(f"no model file for {', '.join(missing)} of {cell} in {args.models}")
+    rows = pending.read_rows(args.pending)
+    listing = {cell: pending.listed_for(rows, cell, args.corner) for cell in cells}
     command = command_line(args)
     jobs = args.jobs or os.cpu_count() or 1
-    left_out = 0
+    omitted = 0
     for cell in cells:
         began = clock.perf_counter()
         netlist = Path(args.netlists) / f"{cell}.spice"
         for old in (Path(args.out) / args.corner / f"{cell}.lib", Path(args.out) / args.corner / f"{cell}.status.json"):
             old.unlink(missing_ok=True)
-        run = characterize_cell(cell, netlist, args.corner, models, kit=kit, selected=selected.get(cell),
-                                jobs=jobs, folder=Path("build/characterize") / args.corner / cell)
+        whole, arcs = listing[cell]
+        if whole is not None:
+            run = listed_cell(cell, args.corner, netlist, whole, selected.get(cell))
+        else:
+            run = characterize_cell(cell, netlist, args.corner, models, kit=kit, selected=selected.get(cell),
+                                    jobs=jobs, folder=Path("build/characterize") / args.corner / cell, listed=arcs)
         library = write_results(run, args.out, args.corner, header, command)
         for item in run.status["left_out"]:
             print(f"{cell}: LEFT OUT {item['item']}: {item['reason']}")
-            left_out += 1
+            omitted += 1
         print(f"{cell}: {'wrote ' + str(library) if library else 'no library written'} "
               f"in {clock.perf_counter() - began:.1f} s")
-    print(f"{len(cells)} cells, {left_out} items left out (see the .status.json files)")
+    print(f"{len(cells)} cells, {omitted} items left out (see the .status.json files)")
     return 0
 
 
@@ -948,5 +1002,7 @@ def register(subparsers):
     parser.add_argument("--models", default="models", help="folder of the fitted networks")
     parser.add_argument("--netlists", default="netlists/c", help="folder of the capacitance-only cell netlists")
     parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("--pending", default="signoff/pending",
+                        help="pending list; the cells and arcs it names are not characterised")
     parser.add_argument("--jobs", type=int, default=None, help="workers (default: every core)")
     parser.set_defaults(func=run_lib)

@@ -764,22 +764,45 @@ class ChargeLibrary:
                 lacking.append((device,) + tuple(geometry))
         return lacking
 
-    def prepare(self, geometries, workers=None):
-        """Build every missing table, one worker and run folder per deck, and return the models."""
+    def prepare(self, geometries, workers, tolerance=TOLERANCE):
+        """Build every missing table, check every geometry at one point, and return the models.
+
+        The builds and then the check decks run over at most `workers` processes, each deck
+        in its own run folder. A capacitance miss on any geometry fails, naming all of them.
+        """
+        if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+            raise ChargeError(f"workers must be a positive whole number, not {workers!r}")
         entries = [self.normalise(*entry) for entry in geometries]
+
+        # Tables
         pending = {}
         for device, geometry in entries:
             for job in self.jobs(device, geometry):
                 if not cache.path("charge", job.digest).is_file():
                     pending[job.digest] = job
-        jobs = list(pending.values())
-        workers = min(workers or joblib.cpu_count(), len(jobs))
-        if workers > 1:
-            joblib.Parallel(n_jobs=workers)(joblib.delayed(build)(job, cache.root().resolve()) for job in jobs)
-        else:
-            for job in jobs:
-                build(job)
-        return [self.get(device, *geometry) for device, geometry in entries]
+        root = cache.root().resolve() if min(workers, len(pending)) > 1 else None
+        parallel(build, [(job, root) for job in pending.values()], workers)
+        models = [self.get(device, *geometry) for device, geometry in entries]
+
+        # One-point checks
+        distinct = list({(model.device, model.geometry): model for model in models}.values())
+        decks = [check_deck(self, model) for model in distinct]
+        folder = self.folder.resolve()
+        outputs = parallel(run_check, [(text, folder) for _, text in decks], workers)
+        misses = [result for result in (judge(model, point, output, tolerance)
+                                        for model, (point, text), output in zip(distinct, decks, outputs))
+                  if not result.passed]
+        if misses:
+            raise ChargeError("charge check: capacitance miss\n" + "\n".join(result.miss() for result in misses))
+        return models
+
+
+def parallel(function, arguments, workers):
+    """Results of function(*a) for every a, over at most `workers` processes; 1 runs them here."""
+    count = min(workers, len(arguments))
+    if count > 1:
+        return joblib.Parallel(n_jobs=count)(joblib.delayed(function)(*a) for a in arguments)
+    return [function(*a) for a in arguments]
 
 
 # ONE-POINT CHECK
@@ -811,6 +834,17 @@ class Check:
     @property
     def passed(self):
         return bool(np.all(self.errors <= self.tolerance))
+
+    @property
+    def worst(self):
+        """Name and error of the element furthest off, as ("Cgd", 0.031)."""
+        i, j = np.unravel_index(np.argmax(self.errors), self.errors.shape)
+        return f"C{TERMINALS[i]}{TERMINALS[j]}", float(self.errors[i, j])
+
+    def miss(self):
+        name, error = self.worst
+        return (f"{self.device} {describe(self.geometry)}: {name} off by {100 * error:.2f}% "
+                f"against {100 * self.tolerance:g}%")
 
     def report(self):
         lines = [f"{self.device} {describe(self.geometry)}",
@@ -906,8 +940,8 @@ def reference(output, point, polarity):
     return inner @ jacobian
 
 
-def check(library, model, point=None, tolerance=TOLERANCE):
-    """Compare the model's capacitances at one point with those BSIM4 reports there.
+def check_deck(library, model, point=None):
+    """The check point and the deck that prints BSIM4's capacitances there.
 
     The default point lies off the grid in every axis, with the channel on in its
     linear region and every junction reverse biased, so that every term is present.
@@ -919,10 +953,23 @@ def check(library, model, point=None, tolerance=TOLERANCE):
         raise ChargeError(f"check point {point} is outside the voltage box")
     text = render("check", model.device, model.geometry, library.models, library.temperature,
                   check_sweeps(model.device, point))
-    folder = library.folder / f"check-{cache.key(text)[:16]}-{os.getpid()}"
-    output = ngspice.run(text, folder, name="check.sp")
+    return point, text
+
+
+def run_check(text, folder):
+    return ngspice.run(text, Path(folder) / f"check-{cache.key(text)[:16]}-{os.getpid()}", name="check.sp")
+
+
+def judge(model, point, output, tolerance=TOLERANCE):
+    """The model's capacitances at the point against those in a check run's output."""
     table = model.evaluate(*([v] for v in point))[1][:, :, 0]
     return Check(model.device, model.geometry, point, table, reference(output, point, model.polarity), tolerance)
+
+
+def check(library, model, point=None, tolerance=TOLERANCE):
+    """Compare the model's capacitances at one point with those BSIM4 reports there."""
+    point, text = check_deck(library, model, point)
+    return judge(model, point, run_check(text, library.folder), tolerance)
 
 
 # BETWEEN GRID POINTS

@@ -1,7 +1,5 @@
 import re
 import shlex
-import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -365,39 +363,6 @@ def merge(paths, target, command):
     return write_atomic(target, text)
 
 
-# READ BACK
-
-READER_PROBLEM = re.compile(r"warning|error|cannot|unknown|unsupported|ignored", re.I)
-
-
-def read_back(path, folder, timeout=120):
-    """Read a library with OpenSTA and Yosys and fail on any warning, error or exit status.
-
-    A missing tool is a failure too, because a library nobody read has not passed.
-    """
-    path = Path(path).resolve()
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    script = folder / "read_liberty.tcl"
-    script.write_text(f"read_liberty {{{path}}}\nexit\n")
-    runs = {"OpenSTA": ["sta", "-no_init", "-no_splash", "-exit", str(script.resolve())],
-            "Yosys": ["yosys", "-Q", "-T", "-p", f"read_liberty -lib {path}"]}
-    for reader, command in runs.items():
-        if not shutil.which(command[0]):
-            raise WriteError(f"{reader} ({command[0]}) is not on PATH, so {path} cannot be read back")
-        try:
-            result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise WriteError(f"{reader} ran past {timeout} s reading {path}")
-        output = result.stdout + result.stderr
-        (folder / f"read_{command[0]}.log").write_text(output)
-        problems = [line for line in output.splitlines() if READER_PROBLEM.search(line)
-                    and not line.startswith("-- Running command")]
-        if result.returncode != 0 or problems:
-            message = "\n".join(problems[:8]) or output[-400:]
-            raise WriteError(f"{reader} did not read {path} cleanly (exit {result.returncode}):\n{message}")
-
-
 # COMMAND
 
 def merged_path(out, header):
@@ -419,12 +384,10 @@ def run_merge(args):
         # Every characterised cell was left out; the corner still gets its header, so that
         # the missing cells are reported by name rather than the whole corner
         write(target, header, [], command)
-        read_back(target, Path(args.out) / "read" / args.corner)
         print(f"every cell of {folder} was left out; wrote {target} with the header only")
         return 0
     merge(paths, target, command)
-    read_back(target, Path(args.out) / "read" / args.corner)
-    print(f"merged {len(paths)} libraries into {target}; OpenSTA and Yosys read it with no warning")
+    print(f"merged {len(paths)} libraries into {target}")
     return 0
 
 

@@ -1,7 +1,13 @@
 import json
+import re
 from pathlib import Path
 
 SIGNOFF_NAME = "basefetnet"
+ARC_ITEM = re.compile(r"^([^/\s]+)/([^/\s]+)/([^/\s>-]+)->([^/\s>-]+)$")
+
+# Our own accuracy gates, which may never stand on the pending list once built, by the
+# `proof` subcommand that runs each
+OWN_GATES = {"power": "internal energy per edge", "export": "the exported model", "paths": "timed paths"}
 
 
 class PendingError(Exception):
@@ -10,6 +16,8 @@ class PendingError(Exception):
 
 ERRORS = (PendingError,)
 
+
+# THE LIST
 
 def read_rows(path):
     """Rows of a pending list as {key: reason}; a row without a reason fails."""
@@ -30,7 +38,7 @@ def read_rows(path):
 
 
 def row_key(item):
-    """The pending key that must name a left-out item of `lib`.
+    """The pending key that names a left-out item of `lib`.
 
     A whole cell uses signoff's own key, because signoff's liberty check then misses the
     cell. A single arc uses a key of the project's own.
@@ -50,45 +58,120 @@ def item_of(key):
     return None
 
 
+def listed_for(rows, cell, corner):
+    """What the list leaves out of one cell at one corner: the cell's own row reason (or None), and
+    {(related, output): reason} for its listed arcs. A `lib:` row that names no arc fails."""
+    whole = rows.get(row_key(f"{cell}/{corner}/present"))
+    arcs = {}
+    for key, reason in rows.items():
+        item = item_of(key)
+        if item is None or item.endswith("/present"):
+            continue
+        match = ARC_ITEM.match(item)
+        if not match:
+            raise PendingError(f"row {key!r} names no arc; expected lib:CELL/CORNER/RELATED->OUTPUT")
+        if match.group(1) == cell and match.group(2) == corner:
+            arcs[(match.group(3), match.group(4))] = reason
+    return whole, arcs
+
+
+def own_gate_rows(rows, built):
+    """Rows that name one of our own accuracy gates. A gate that is not built yet may stand only as
+    its plan row (plan:proof:NAME); once built, no row may name it."""
+    problems = []
+    for key in sorted(rows):
+        words = key.split(":")
+        for gate, title in OWN_GATES.items():
+            if "proof" not in words or gate not in words[words.index("proof") + 1:]:
+                continue
+            if gate in built:
+                problems.append(f"{key}: names our own gate 'proof {gate}' ({title}), which must pass in CI and "
+                                "may not stand on the list")
+            elif key != f"plan:proof:{gate}":
+                problems.append(f"{key}: names our own gate 'proof {gate}' ({title}); until it is built only "
+                                f"the row plan:proof:{gate} may stand")
+    return problems
+
+
+# STATUS FILES
+
 def read_status(path):
+    """A cell's status file as written by `lib`, checked for the fields that this check reads."""
     path = Path(path)
     if not path.is_file():
         raise PendingError(f"{path}: no status file; the cell was not characterised")
     try:
         status = json.loads(path.read_text())
-        items = [entry["item"] for entry in status["left_out"]]
-        reasons = [entry["reason"] for entry in status["left_out"]]
+        entries = [(str(entry["item"]), str(entry["reason"]), bool(entry.get("listed", False)), entry.get("point"))
+                   for entry in status["left_out"]]
+        written = {record["item"] for record in status["arcs"] if record["written"]}
+        requested = list(status["requested"])
+        library = status["library"]
     except (ValueError, KeyError, TypeError) as error:
-        raise PendingError(f"{path}: garbled status file ({error})")
+        raise PendingError(f"{path}: garbled status file ({type(error).__name__}: {error})")
     if status.get("cell") != path.name.removesuffix(".status.json"):
         raise PendingError(f"{path}: status file of cell {status.get('cell')!r}")
-    return list(zip(items, reasons))
+    return {"left_out": entries, "written": written, "requested": requested, "library": library}
 
 
-def check(cells, corner, folder, pending):
-    """Problems (strings) between the left-out items of `lib` and the committed pending list."""
+def point_text(point):
+    if not point:
+        return "no single point"
+    if "input_state" in point:
+        return f"DC solution of input state {point['input_state']}"
+    return (f"output {point.get('output_edge')}, side {point.get('side')}, slew {point.get('slew_ps')} ps, "
+            f"load {point.get('load_ff')} fF")
+
+
+# CHECK
+
+def check(cells, corner, folder, pending, built=()):
+    """Problems (strings) between what `lib` left out and the committed pending list.
+
+    Every requested arc with no table needs a row, the cell's own or the arc's, and is a delay
+    error without one. A row must not name an arc or cell that has a table or a library.
+    """
     rows = read_rows(pending)
+    problems = own_gate_rows(rows, built)
     left_out = {}
+    statuses = {}
     for cell in cells:
-        for item, reason in read_status(Path(folder) / f"{cell}.status.json"):
-            left_out[row_key(item)] = reason
-    problems = [f"{key}: left out ({reason}) but not listed in {pending}"
-                for key, reason in sorted(left_out.items()) if key not in rows]
+        status = read_status(Path(folder) / f"{cell}.status.json")
+        statuses[cell] = status
+        whole = row_key(f"{cell}/{corner}/present")
+        for item, reason, listed, point in status["left_out"]:
+            key = row_key(item)
+            left_out[key] = reason
+            if key in rows or whole in rows:
+                continue
+            if item.endswith("/present"):
+                subject = f"{cell} has no library, so {', '.join(status['requested'])} have no table,"
+            else:
+                subject = f"{item} has no table"
+            problems.append(f"delay error: {subject} and {pending} has no row {key} "
+                            f"(at {point_text(point)}: {reason})")
+
     for key in sorted(rows):
         item = item_of(key)
-        if item is None or key in left_out:
+        if item is None:
             continue
         parts = item.split("/")
-        if len(parts) == 3 and parts[0] in cells and parts[1] == corner:
-            problems.append(f"{key}: listed in {pending} but no longer left out; remove the row")
+        if len(parts) != 3 or parts[0] not in statuses or parts[1] != corner:
+            continue
+        status = statuses[parts[0]]
+        if parts[2] == "present" and status["library"]:
+            problems.append(f"{key}: listed in {pending} but the cell has a library; remove the row")
+        elif item in status["written"]:
+            problems.append(f"{key}: listed in {pending} but the arc has a table; remove the row")
     return problems, left_out
 
 
 def command(args):
     from .characterize import read_cells
+    from .proof import GATES
     cells = read_cells(args.cells)
     folder = Path(args.out) / args.corner
-    problems, left_out = check(cells, args.corner, folder, args.pending)
+    problems, left_out = check(cells, args.corner, folder, args.pending, GATES)
     for key, reason in sorted(left_out.items()):
         print(f"left out: {key}  {reason}")
     for problem in problems:

@@ -26,10 +26,6 @@ STEPS = 1000                 # time steps per run at most: the step limit is the
 SETTLE_GUESS = 0.2e-9        # seconds after the ramp, plus the load times SETTLE_RESISTANCE
 SETTLE_RESISTANCE = 20e3     # ohms
 DOUBLINGS = 8                # an unsettled run is repeated this many times at most, twice as long each time
-BOUND_RELATIVE = 0.05
-BOUND_ABSOLUTE = 2e-12       # seconds
-POWER_FACTOR = 2.0           # capacitance, leakage and internal power must agree within this factor
-SMALL_EDGE = 0.1             # an edge energy below this share of the cycle's is judged by difference
 
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
@@ -471,13 +467,8 @@ class Leakage:
     inputs: list
 
 
-def leakage(netlist_path, cell, corner="tt", kit=None, folder=None, header=None, cell_group=None):
-    """Static power of every input state: each supply's DC current times its voltage, summed."""
-    found = logic(netlist_path, cell, corner, kit=kit, folder=folder, header=header, cell_group=cell_group)
-    return leakage_of(found)
-
-
 def leakage_of(found):
+    """Static power of every input state of a logic solution: each supply's DC current times its voltage."""
     power, by_pin = {}, {}
     for vector, currents in found.currents.items():
         pins = list(currents)
@@ -742,38 +733,6 @@ def energy(netlist_path, cell, arc, points, corner="tt", kit=None, folder=None, 
                         result.window, result.ok, result.reason)
 
 
-@dataclass
-class Capacitance:
-    pin: str
-    rise: float                 # farads, largest over the pin's arcs
-    fall: float
-    slew: float
-    load: float
-    arcs: list                  # arc names measured
-
-
-def capacitance(netlist_path, cell, pin, slew, load, corner="tt", kit=None, folder=None, header=None,
-                cell_group=None):
-    """Rise and fall capacitance of an input: charge delivered by its source over the swing.
-
-    The input is switched at one slew and load in every arc and side state it has, over the same
-    window as the energy, and the largest value of each input edge is kept.
-    """
-    found = logic(netlist_path, cell, corner, kit=kit, folder=folder, header=header, cell_group=cell_group)
-    arcs = [arc for arc in found.arcs if arc.related == pin]
-    if not arcs:
-        raise LogicError(f"{cell}: input {pin} has no arc, so its capacitance cannot be measured")
-    values = {"rise": [], "fall": []}
-    for arc in arcs:
-        result = timing(netlist_path, cell, arc, [(slew, load)], corner, kit=kit, folder=folder, header=header,
-                        cell_group=cell_group)
-        for output_edge in arc.edges:
-            if not result.ok[output_edge][0]:
-                raise measure.MeasureError(f"capacitance of {pin}: {result.reason[output_edge][0]}")
-            values[arc.input_edge(output_edge)].append(float(result.capacitance[output_edge][0]))
-    return Capacitance(pin, max(values["rise"]), max(values["fall"]), slew, load, [arc.name for arc in arcs])
-
-
 # LIBERTY TABLES
 
 def library_header(library, source):
@@ -871,32 +830,6 @@ def parse_when(text, inputs, where):
 
 def matches(side, state):
     return all(side.get(pin) == bit for pin, bit in state.items())
-
-
-# JUDGING
-
-def bound(reference_value, relative=BOUND_RELATIVE, absolute=BOUND_ABSOLUTE):
-    return max(relative * abs(reference_value), absolute)
-
-
-def within(value, reference_value, relative=BOUND_RELATIVE, absolute=BOUND_ABSOLUTE):
-    """True when a value lies within the larger of the relative and absolute bounds of the reference."""
-    return abs(value - reference_value) <= bound(reference_value, relative, absolute)
-
-
-def worst_point(errors, references, relative=BOUND_RELATIVE, absolute=BOUND_ABSOLUTE):
-    """Index of the point that uses the most of its bound (absolute error over bound); the first of equals."""
-    ratios = [abs(e) / bound(r, relative, absolute) for e, r in zip(errors, references)]
-    if not ratios:
-        raise CompareError("no points to judge")
-    return int(np.argmax(ratios))
-
-
-def within_factor(value, reference_value, factor=POWER_FACTOR):
-    if reference_value == 0 or value == 0 or (value > 0) != (reference_value > 0):
-        return False
-    ratio = value / reference_value
-    return 1 / factor <= ratio <= factor
 
 
 # PARALLEL RUNS
@@ -1091,23 +1024,14 @@ def fmt(value, digits=3):
     return f"{value:.{digits}g}"
 
 
-KIT_MEDIAN_LIMIT = 10.0      # percent, signoff's median bound against the kit for an extracted netlist
-KIT_MEDIAN_PLAIN = 25.0      # percent, the same for the kit's own SPICE netlist
-
-
-def limit_of(pattern):
-    return KIT_MEDIAN_PLAIN if pattern == "kit" else KIT_MEDIAN_LIMIT
-
-
 def study_report(tables, command, corner, header, sessions, seconds, jobs, step, netlists):
     labels = list(netlists)
     cells = sorted({t.cell for t in tables})
     lines = ["# Extraction and the kit tables", ""]
-    lines += ["Liberty is characterised on the capacitance-only netlists, and signoff allows the median error of "
-              f"our delays and slews against the kit's {corner} tables to reach {KIT_MEDIAN_LIMIT:g}% for an "
-              f"extracted netlist ({KIT_MEDIAN_PLAIN:g}% for the kit's own SPICE). This study measures how far "
-              "ngspice with the foundry models already lies from those tables on each netlist, before any error "
-              "of our own models.", ""]
+    lines += ["Liberty is characterised on the capacitance-only netlists, and signoff takes the median error of "
+              f"our delays and slews against the kit's {corner} tables. This study measures how far ngspice with "
+              "the foundry models already lies from those tables on each netlist, before any error of our own "
+              "models. It reports figures only and judges nothing.", ""]
     lines += [f"We simulate each cell in {short_version()} with the foundry models of corner {corner} "
               f"at {header.nom_temperature:g} C and {header.nom_voltage:g} V, on each of its netlists, at every "
               "grid point of the kit's shipped delay and transition tables. The input is a straight ramp whose "
@@ -1121,7 +1045,6 @@ def study_report(tables, command, corner, header, sessions, seconds, jobs, step,
     lines += ["## Medians", ""]
     lines += ["| Cell | Netlist | Median abs. error (%) | Worst error (%) | Worst error (ps) | Table | At slew (ps) | "
               "At load (fF) |", "| --- | --- | ---: | ---: | ---: | --- | ---: | ---: |"]
-    over = {label: [] for label in labels}
     for cell in cells:
         for label in labels:
             rows = [(p, t, k) for t in tables if t.cell == cell and t.netlist == label
@@ -1129,15 +1052,12 @@ def study_report(tables, command, corner, header, sessions, seconds, jobs, step,
             errors = np.array([row[0] for row in rows])
             if not np.all(np.isfinite(errors)):
                 lines.append(f"| {cell} | {label} | failed | failed | failed | | | |")
-                over[label].append(cell)
                 continue
             _, table, k = rows[int(np.argmax(np.abs(errors)))]
             median = float(np.median(np.abs(errors)))
             lines.append(f"| {cell} | {label} | {fmt(median)} | {table.percent()[k]:+.3g} | "
                          f"{(table.ours[k] - table.theirs[k]) * 1e12:+.3g} | {table.table} | "
                          f"{table.points[k][0] * 1e12:.4g} | {table.points[k][1] * 1e15:.4g} |")
-            if median > limit_of(netlists[label]):
-                over[label].append(cell)
     lines.append("")
     medians = {}
     for label in labels:
@@ -1146,12 +1066,6 @@ def study_report(tables, command, corner, header, sessions, seconds, jobs, step,
     total = sum(len(t.points) for t in tables if t.netlist == labels[0])
     lines += [f"Over all {total} table points, " + ", ".join(
         f"the {label} netlist lies a median {fmt(medians[label])}% from the kit" for label in labels) + "."]
-    for label in labels:
-        limit = limit_of(netlists[label])
-        if over[label]:
-            lines.append(f"The {label} netlist is past signoff's {limit:g}% median for {', '.join(over[label])}.")
-        else:
-            lines.append(f"The {label} netlist is within signoff's {limit:g}% median for every cell.")
     lines.append("")
 
     base = "c" if "c" in labels else labels[0]
@@ -1242,243 +1156,6 @@ def power_groups(cell_group, library, header, source, found):
     return groups
 
 
-@dataclass
-class Judged:
-    cell: str
-    item: str                   # arc and table, pin and edge, or input state
-    kind: str                   # timing, internal power, capacitance or leakage
-    points: list                # (slew, load) or None
-    ours: np.ndarray            # the library's values, SI
-    reference: np.ndarray       # ngspice, SI, NaN where failed
-    passed: np.ndarray
-    reasons: list
-
-    @property
-    def misses(self):
-        return int(np.sum(~self.passed))
-
-
-def judge_timing(cell, name, grid, reference, reasons, header):
-    ours = grid.values.reshape(-1) * header.time_unit
-    passed = np.array([bool(np.isfinite(r)) and within(o, r) for o, r in zip(ours, reference)])
-    return Judged(cell, name, "timing", grid.points(), ours, np.asarray(reference), passed, reasons)
-
-
-def judge_power(cell, name, grid, reference, cycle, reasons, header):
-    unit = header.capacitance_unit * header.voltage_unit ** 2
-    ours = grid.values.reshape(-1) * unit
-    passed = np.array([bool(np.isfinite(r)) and (within_factor(o, r) or abs(o - r) <= SMALL_EDGE * abs(c))
-                       for o, r, c in zip(ours, reference, cycle)])
-    return Judged(cell, name, "internal power", grid.points(), ours, np.asarray(reference), passed, reasons)
-
-
-def judge_values(cell, name, kind, ours, reference):
-    ours, reference = np.array([ours], dtype=float), np.array([reference], dtype=float)
-    passed = np.array([within_factor(ours[0], reference[0])])
-    return Judged(cell, name, kind, None, ours, reference, passed, [""])
-
-
-def first_point(kit, corner, cell, pin):
-    """First slew and load of the kit's delay table from an input, where input capacitance is measured."""
-    header = kit.header(corner)
-    for output in kit.cell_group(corner, cell).find("pin"):
-        for timing_group in output.find("timing"):
-            if pin in timing_group.attributes.get("related_pin", "").split():
-                for name in TIMING_TABLES:
-                    for table in timing_group.find(name):
-                        grid = grid_of(table, header.group, header, header.source, f"{cell} {name}")
-                        return grid.slew[0], grid.load[0]
-    raise CompareError(f"{header.source}: {cell} has no delay table from input {pin}")
-
-
-def compare_library(libfile, cells, netlist_dir, corner="tt", kit=None, jobs=1, progress=print):
-    """Our Liberty against ngspice on the given netlists: every timing grid point, and the power figures."""
-    kit = kit or kitmodule.Kit()
-    libfile = Path(libfile)
-    if not libfile.is_file():
-        raise CompareError(f"Liberty file {libfile} not found")
-    top = libparse.parse(libfile.read_text(), str(libfile))
-    libraries = [group for group in top.groups if group.kind == "library"]
-    if len(libraries) != 1:
-        raise CompareError(f"{libfile}: expected one library group, found {len(libraries)}")
-    library = libraries[0]
-    header = library_header(library, str(libfile))
-
-    plans, tasks = [], []
-    for cell in cells:
-        groups = library.find("cell", cell)
-        if len(groups) != 1:
-            raise CompareError(f"{libfile}: no cell {cell}")
-        cell_group = groups[0]
-        netlist = Path(netlist_dir) / f"{cell}.spice"
-        found = logic(netlist, cell, corner, kit=kit, header=header, cell_group=cell_group)
-        timings = timing_groups(cell_group, library, header, str(libfile), found)
-        powers = power_groups(cell_group, library, header, str(libfile), found)
-        first = {pin: first_point(kit, corner, cell, pin) for pin in found.inputs}
-        wanted = {}
-        for group in timings + powers:
-            points = {p for grid in group.tables.values() for p in grid.points()}
-            for arc in group.arcs:
-                wanted.setdefault(arc.name, (arc, set()))[1].update(points)
-        for arc in found.arcs:
-            wanted.setdefault(arc.name, (arc, set()))[1].add(first[arc.related])
-        for name, (arc, points) in wanted.items():
-            for k, chunk in enumerate(chunks(sorted(points), 7)):
-                tasks.append(Task((cell, name, k), str(netlist), cell, arc, chunk, corner, kit.name,
-                                  str(kit.root.parent), header, cell_group))
-        plans.append((cell, cell_group, found, timings, powers, first))
-
-    progress(f"compare-lib: {len(tasks)} ngspice sessions on {jobs} workers")
-    began = clock.perf_counter()
-    values = collect(run_tasks(tasks, jobs))
-    seconds = clock.perf_counter() - began
-
-    judged = []
-    absent = []
-    for cell, cell_group, found, timings, powers, first in plans:
-        listed = {(group.related, group.output, group.sense) for group in timings}
-        absent += [f"{cell} {arc.related}->{arc.output} {arc.sense}" for arc in found.arcs
-                   if (arc.related, arc.output, arc.sense) not in listed]
-        for group in timings:
-            for name, grid in group.tables.items():
-                quantity, edge = TABLE_QUANTITY[name]
-                reference, reasons = [], []
-                for point in grid.points():
-                    value, reason = slowest(values, group.arcs, point, quantity, edge, (cell,))
-                    reference.append(np.nan if value is None else value)
-                    reasons.append(reason)
-                title = f"{group.related}->{group.output} {group.sense} {name}"
-                judged.append(judge_timing(cell, title, grid, np.array(reference), reasons, header))
-
-        for group in powers:
-            for edge, grid in group.tables.items():
-                reference, cycle, reasons = [], [], []
-                for point in grid.points():
-                    entries = [values[((cell, arc.name), point, e)] for arc in group.arcs for e in arc.edges]
-                    failed = [entry["reason"] for entry in entries if entry["reason"]]
-                    if failed:
-                        reference.append(np.nan)
-                        cycle.append(np.nan)
-                        reasons.append(failed[0])
-                        continue
-                    own = [values[((cell, arc.name), point, edge)]["internal"] for arc in group.arcs]
-                    both = [values[((cell, arc.name), point, e)]["internal"] for arc in group.arcs for e in arc.edges]
-                    reference.append(float(np.mean(own)))
-                    cycle.append(float(np.sum(both)) / len(group.arcs))
-                    reasons.append("")
-                title = f"{group.related}->{group.output} {edge}_power"
-                judged.append(judge_power(cell, title, grid, np.array(reference), np.array(cycle), reasons, header))
-
-        for pin in found.inputs:
-            attributes = next(p for p in cell_group.find("pin") if p.name == pin).attributes
-            for edge in ("rise", "fall"):
-                text = attributes.get(f"{edge}_capacitance", attributes.get("capacitance"))
-                if text is None:
-                    raise CompareError(f"{libfile}: {cell} input {pin} has no capacitance")
-                measured = []
-                for arc in found.arcs:
-                    if arc.related != pin:
-                        continue
-                    output_edge = next(e for e in arc.edges if arc.input_edge(e) == edge)
-                    entry = values[((cell, arc.name), first[pin], output_edge)]
-                    if entry["reason"]:
-                        raise measure.MeasureError(f"capacitance of {cell} {pin}: {entry['reason']}")
-                    measured.append(entry["capacitance"])
-                judged.append(judge_values(cell, f"{pin} {edge}_capacitance", "capacitance",
-                                           float(text) * header.capacitance_unit, max(measured)))
-
-        power = leakage_of(found).power
-        states = cell_group.find("leakage_power")
-        for state in states:
-            where = f"{libfile}:{state.line}: {cell} leakage_power"
-            when = parse_when(state.attributes.get("when", ""), found.inputs, where)
-            chosen = [power[v] for v in power if matches(dict(zip(found.inputs, v)), when)]
-            if "value" not in state.attributes or not chosen:
-                raise CompareError(f"{where}: no value or no input state matches")
-            judged.append(judge_values(cell, f"leakage when {state.attributes.get('when', 'always')}", "leakage",
-                                       float(state.attributes["value"]) * header.leakage_power_unit,
-                                       float(np.mean(chosen))))
-        if "cell_leakage_power" in cell_group.attributes:
-            judged.append(judge_values(cell, "cell_leakage_power (mean of states)", "leakage",
-                                       float(cell_group.attributes["cell_leakage_power"]) * header.leakage_power_unit,
-                                       float(np.mean(list(power.values())))))
-    return judged, sorted(set(absent)), header, len(tasks), seconds
-
-
-def accuracy_report(judged, absent, command, libfile, netlist_dir, corner, header, sessions, seconds, jobs):
-    timing_rows = [j for j in judged if j.kind == "timing"]
-    other_rows = [j for j in judged if j.kind != "timing"]
-    misses = sum(j.misses for j in judged)
-    points = sum(len(j.passed) for j in timing_rows)
-    lines = ["# Liberty against ngspice", ""]
-    lines += [f"We simulate every grid point of every delay and transition table of `{libfile}` in "
-              f"{short_version()} with the foundry models of corner {corner}, on the netlists in "
-              f"`{netlist_dir}`, at {header.nom_temperature:g} C and {header.nom_voltage:g} V with the library's own "
-              "thresholds and a straight-ramp input. A table without `when` is compared with the slowest side "
-              "state at each point. Errors are the library's value less ngspice's, and a point passes when it "
-              f"lies within {100 * BOUND_RELATIVE:g}% or {BOUND_ABSOLUTE * 1e12:g} ps of ngspice, whichever is "
-              "larger.", ""]
-    verdict = "Every point passes." if misses == 0 else f"{misses} points or figures miss their bounds or failed."
-    lines += [f"{points} timing points were judged. {verdict}", ""]
-    if absent:
-        lines += ["The netlists give these arcs, which the library does not hold and which were not judged:", ""]
-        lines += [f"- {text}" for text in absent] + [""]
-
-    lines += ["## Delay and transition", ""]
-    lines += ["| Cell | Table | Points | Median error (%) | Median error (ps) | Worst error (%) | Worst error (ps) | "
-              "Worst at slew (ps) | Worst at load (fF) | Misses |",
-              "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"]
-    failures = []
-    for j in timing_rows:
-        error = j.ours - j.reference
-        finite = np.isfinite(error)
-        if not finite.all():
-            failures += [f"{j.cell} {j.item}: {r}" for r in j.reasons if r]
-        if not finite.any():
-            lines.append(f"| {j.cell} | {j.item} | {len(error)} | failed | failed | failed | failed | | | {j.misses} |")
-            continue
-        percent = 100 * error / np.abs(j.reference)
-        k = [int(i) for i in np.nonzero(finite)[0]][worst_point(error[finite], j.reference[finite])]
-        lines.append(f"| {j.cell} | {j.item} | {len(error)} | {np.median(percent[finite]):+.3g} | "
-                     f"{np.median(error[finite]) * 1e12:+.3g} | {percent[k]:+.3g} | {error[k] * 1e12:+.3g} | "
-                     f"{j.points[k][0] * 1e12:.4g} | {j.points[k][1] * 1e15:.4g} | {j.misses} |")
-    lines.append("")
-
-    lines += ["## Power and capacitance", "",
-              f"Capacitance, leakage and internal power must agree with ngspice within a factor of {POWER_FACTOR:g}. "
-              "Internal power is the energy drawn from the primary power pin over the edge's window, less the "
-              "leakage over the window and half of C_load Vdd^2, where the window runs from the start of the input "
-              f"ramp until the output stays within {100 * measure.SETTLE_FRACTION:g}% of the supply of its final rail. "
-              f"An edge also passes when the library's value differs from ngspice's by less than {100 * SMALL_EDGE:g}% "
-              "of ngspice's internal energy of the cycle (rise plus fall), because a ratio means little near zero. "
-              "Without `when`, internal power is the "
-              "mean over the side states and leakage the mean over the matching input states. Capacitance is "
-              "the charge of the input source over the swing at the first slew and load of the kit's delay table "
-              "from the pin, "
-              "the largest over its arcs.", ""]
-    lines += ["| Cell | Figure | Points | Median ratio | Worst ratio | Worst at slew (ps) | Worst at load (fF) | "
-              "Misses |",
-              "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |"]
-    for j in other_rows:
-        ratio = j.ours / j.reference
-        finite = np.isfinite(ratio)
-        if not finite.any():
-            failures += [f"{j.cell} {j.item}: {r}" for r in j.reasons if r]
-            lines.append(f"| {j.cell} | {j.item} | {len(ratio)} | failed | failed | | | {j.misses} |")
-            continue
-        spread = np.where(finite & (ratio > 0), np.abs(np.log(np.abs(ratio) + 1e-300)), np.inf)
-        k = int(np.argmax(spread))
-        where = ("", "") if j.points is None else (f"{j.points[k][0] * 1e12:.4g}", f"{j.points[k][1] * 1e15:.4g}")
-        lines.append(f"| {j.cell} | {j.item} | {len(ratio)} | {np.median(ratio[finite]):.3g} | {ratio[k]:.3g} | "
-                     f"{where[0]} | {where[1]} | {j.misses} |")
-    lines.append("")
-    if failures:
-        lines += ["## Failed points", ""] + [f"- {text}" for text in failures] + [""]
-    lines += [f"The comparison ran {sessions_text(sessions, seconds, jobs)}.", "",
-              f"Made by `{command}`.", ""]
-    return "\n".join(lines)
-
-
 # COMMANDS
 
 def jobs_of(args):
@@ -1532,28 +1209,6 @@ def run_study(args):
     return 1 if failed else 0
 
 
-def run_compare(args):
-    kit = kitmodule.Kit(args.kit)
-    jobs = jobs_of(args)
-    out = args.out or f"reports/accuracy_{args.corner}.md"
-    judged, absent, header, sessions, seconds = compare_library(args.libfile, args.cells, args.netlist_dir, args.corner,
-                                                        kit=kit, jobs=jobs)
-    words = ["basefetnet", "compare-lib", str(args.libfile), "--cells", *args.cells]
-    if args.netlist_dir != "build/extracted":
-        words += ["--netlist-dir", str(args.netlist_dir)]
-    if args.corner != "tt":
-        words += ["--corner", args.corner]
-    text = accuracy_report(judged, absent, shlex.join(words), args.libfile, args.netlist_dir, args.corner, header,
-                           sessions, seconds, jobs)
-    write_atomic(out, text)
-    misses = sum(j.misses for j in judged)
-    for j in judged:
-        if j.misses:
-            print(f"MISS {j.cell} {j.item}: {j.misses} of {len(j.passed)}")
-    print(f"wrote {out}: {misses} misses")
-    return 1 if misses else 0
-
-
 def register(subparsers):
     parser = subparsers.add_parser("study-extraction", help="ngspice on RC and C netlists against the kit's tables")
     parser.add_argument("cells", nargs="+")
@@ -1565,13 +1220,3 @@ def register(subparsers):
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--jobs", type=int, default=None, help="workers (default: every core)")
     parser.set_defaults(func=run_study)
-
-    parser = subparsers.add_parser("compare-lib", help="a Liberty file against ngspice with the foundry models")
-    parser.add_argument("libfile")
-    parser.add_argument("--cells", nargs="+", required=True)
-    parser.add_argument("--netlist-dir", default="build/extracted")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--out", default=None, help="report (default: reports/accuracy_CORNER.md)")
-    parser.add_argument("--kit", default="sky130A")
-    parser.add_argument("--jobs", type=int, default=None, help="workers (default: every core)")
-    parser.set_defaults(func=run_compare)

@@ -3,7 +3,7 @@ Design review
 
 This table keeps the project's design review. Each row gives a failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet points at its row in ``signoff/pending``.
 
-The first twelve rows come from the review of the first plan (three reviewers, each hunting one kind of failure). Rows S1 to S5 are the cases of a second review of the plan, found by reading. Rows A1 to A7 come from one reviewer who read only the requirements and the plan with its amendments (``plan_changes.rst``), and who checked four of the cases with short ngspice runs.
+The first twelve rows come from the review of the first plan (three reviewers, each hunting one kind of failure). Rows S1 to S5 are the cases of a second review of the plan, found by reading. Rows A1 to A7 come from one reviewer who read only the requirements and the plan with its amendments (``plan_changes.rst``), and who checked four of the cases with short ngspice runs. Rows B1 to B6 come from a review of the later plan changes, and rows R1 to R5 from the review of the revised plan in which signoff became the only judge of the Liberty.
 
 First plan
 ----------
@@ -34,8 +34,8 @@ First plan
      - Our proofs and signoff's arcs could simulate different netlists
      - Extraction style alone moved one xnor2_1 arc by 5% to 15%
      - high
-     - CI compares ``netlists/c/`` with ``signoff extract`` (devices, sizes, per-net capacitance within 1%)
-     - ``make extraction`` in CI (``basefetnet extract --compare``) and ``tests/test_extract.py``. The proofs that run on the ``signoff extract`` netlists are ``plan:proof:timing`` in ``signoff/pending``
+     - CI runs ``signoff extract`` once and compares ``netlists/c/`` with its netlists (devices, sizes, per-net capacitance within 0.1%, first 1%). Our own proofs run ngspice on those netlists
+     - ``make extraction`` in CI (``basefetnet extract --compare --reference``), ``tests/test_extract.py::test_net_capacitance_limit`` and ``make proofs`` in CI (``basefetnet proof power --netlists build/extract/signoff/netlists``)
    * - 4
      - The length fault has no charge table
      - a2bb2oi_1's pull-down at L = 0.30 um is a geometry that the clean sweep never saw
@@ -108,14 +108,14 @@ Second review of the plan
      - Leakage, internal power and pin capacitance are written but never compared with SPICE
      - The case held. With the first networks, clkinv_8 state A wrote 0.12 pW of leakage where ngspice gives 32.5 pW. Each off pfet_01v8_hvt carries 1.5 pA of GIDL from drain to body (ngspice, tt, 25 C), which the channel current of the network leaves out
      - high
-     - Junction diode and GIDL currents are tabulated per geometry from ngspice and added to the solver. ``accept`` compares leakage per state, internal power per edge and pin capacitance with ngspice within a factor of 2, and signoff's arcs check compares them within a factor of 1.35. The load's share is half of C_load Vdd^2 on each output edge (``plan_changes.rst``)
-     - ``tests/test_charge.py::test_off_pfet_leakage_matches_ngspice``, ``tests/test_solver.py::test_junction_currents_reach_the_operating_point_and_the_supply``, ``basefetnet accept`` in ``make`` (``reports/accuracy_tt.md``) and ``signoff run`` (arcs) in CI
+     - Junction diode and GIDL currents are tabulated per geometry from ngspice and added to the solver. signoff's arcs check compares leakage per state, pin capacitance and each pin's rise plus fall energy with ngspice within a factor of 1.35. Our split of that energy between the edges, with half of C_load Vdd^2 on each, is ``proof power``'s (``plan_changes.rst``)
+     - ``tests/test_charge.py::test_off_pfet_leakage_matches_ngspice``, ``tests/test_solver.py::test_junction_currents_reach_the_operating_point_and_the_supply``, ``signoff run`` (arcs) in CI and ``basefetnet proof power`` in CI (``tests/test_proof.py``)
    * - S2
      - A failed arc is dropped from the library before the gate that should report it
      - A commit that makes one arc fail removes it, and a proof that walks the library finds nothing to judge
      - high
-     - ``lib`` records every left-out arc in its status file. CI fails when a left-out cell or arc is not named in the committed ``signoff/pending`` and when a row there names one that is no longer left out. ``proof timing`` will walk the requested arcs
-     - ``tests/test_characterize.py::test_failed_point_leaves_the_arc_out``, ``tests/test_pending.py`` and ``basefetnet check-pending`` in CI (``make characterise``). ``proof timing`` is ``plan:proof:timing``
+     - ``lib`` records every requested arc in its status file, with the failed point and reason of an arc left without a table. ``check-pending`` walks the requested arcs and fails with "delay error" for one that has no table and no row, and on a row that names an arc with a table
+     - ``tests/test_characterize.py::test_failed_point_is_a_delay_error_without_its_row_and_listed_with_it``, ``tests/test_pending.py`` and ``make pending`` in CI
    * - S3
      - A network forced to fall with L cannot pass the factor-of-2 held-out gate
      - The case held. The kit's nfet carries 3.1 times more current at 0.30 um than at 0.15 um (W = 0.65 um, Vgs = 0.6 V, Vds = 0.05 V), and 2.06 times at W = 1 um
@@ -159,13 +159,13 @@ Review of the plan changes
      - clkinv_8 at 10 ps and 1.38 pF: each edge carries 2.238 pJ of load share, and the sum of the two edges is 0.037 pJ. Ending the rise window at 99.9% of Vdd makes the sum 12% low
      - medium
      - Windows end when the output has settled within 0.1% of its final rail, never at a threshold crossing
-     - ``tests/test_measure.py::test_energy_window_ends_when_the_output_settles`` and ``test_internal_energy_of_a_cycle_sums_to_supply_less_cv2``, and the per-edge power ratios of ``accept`` in CI. An energy row in the error budget is not written yet
+     - ``tests/test_measure.py::test_energy_window_ends_when_the_output_settles``, ``test_internal_energy_of_a_cycle_sums_to_supply_less_cv2``, ``tests/test_characterize.py::test_inverter_library`` (rise plus fall against a whole-cycle run within 1%) and ``basefetnet proof power`` in CI. An energy row in the error budget is ``plan:budget:energy``
    * - A3
      - Nothing in this slice removes a table that misses ngspice
      - A table 6% off ngspice at a point that signoff does not sample stays in the library
      - high
-     - ``basefetnet accept`` runs ngspice at every grid point of every table before the merge, sets aside a cell with a miss of 5% or 2 ps and records it, and ``check-pending`` fails CI unless ``signoff/pending`` names it with its error
-     - ``tests/test_accept.py``, ``tests/test_reference.py`` and ``make lib`` and ``make pending`` in CI
+     - First fixed by ``basefetnet accept`` at every grid point. That second judge has left the product (``plan_changes.rst``). signoff's arcs check judges each table on a grid point, between grid points and at bends, and a cell or arc that it fails is left out of the library through its row in ``signoff/pending``, which ``lib`` reads
+     - ``signoff run`` (arcs) in CI, ``tests/test_characterize.py::test_failed_point_is_a_delay_error_without_its_row_and_listed_with_it`` and ``tests/test_pending.py``
    * - A4
      - The list that the proofs trust is also written by ``lib``
      - A fault build whose points fail would list its own arc and so excuse it
@@ -211,13 +211,13 @@ One reviewer read the requirements and the plan with all its amendments, and che
      - clkinv_8 with A = 0 draws 26.4 pW at ngspice's default gmin of 1e-12 S and 0.47 pW at 1e-15 S, because BSIM4 adds gmin times the voltage to each junction. With A = 1, 99.7% of the leakage flows from VPB
      - high
      - The junction tables, the reference decks and the solver's leakage solution all use a small gmin (1e-15 S and 1e-18 S), and leakage is summed over every supply pin, VPB and VNB included. signoff reports both gmin values and accepts agreement with the small one
-     - ``tests/test_charge.py::test_off_pfet_leakage_matches_ngspice``, ``signoff run`` (arcs, leakage of both states) and the leakage rows of ``reports/accuracy_tt.md``
+     - ``tests/test_charge.py::test_off_pfet_leakage_matches_ngspice`` and ``signoff run`` (arcs, leakage of both states) in CI
    * - B2
      - ``accept`` judges grid points only and power within a factor of 2, while signoff also samples a point between grid points and judges power within 1.35
      - A table 4.5% off at every grid point passes ``accept``, and bilinear error at a cell centre can add 2%
      - medium
-     - Not changed in this slice. signoff runs whole in CI and fails the build on such a point. The grid-cell centres are the unseen points of ``proof timing``
-     - ``signoff run`` in CI and ``plan:proof:timing``
+     - ``accept`` has left the product. signoff's arcs check samples a point between grid points and judges power within 1.35, and it runs whole in CI, so such a table fails the build unless its row leaves it out
+     - ``signoff run`` (arcs, the ``between`` items) in CI
    * - B3
      - The focus planes leave out the body bias that stacked devices see
      - In the kit's a2bb2oi_1 with B1 rising, the B2 nfet starts with Vbs = -1.41 V and Vgs = 0.39 V
@@ -228,7 +228,7 @@ One reviewer read the requirements and the plan with all its amendments, and che
      - ``accept`` has no line in the time budget
      - About 1 s a point on one core, so six cells of 49 to 169 points an arc could take 8 to 28 minutes on 2 cores
      - medium
-     - Its time is printed as part of the characterisation stage. For clkinv_8 it ran 26 ngspice sessions in 17 s on 8 workers in a clean-clone run of .ci/run
+     - ``accept`` has left the product. The own proofs that remain print their own stage time (``proof power``, one ngspice session a table)
      - The stage times of ``.ci/run``
    * - B5
      - A spline through a junction current that spans fA to nA can ring between knots
@@ -242,3 +242,49 @@ One reviewer read the requirements and the plan with all its amendments, and che
      - medium
      - The rule is written into the fault's pending row: add L = 0.30 um with the cells' widths to the focus planes before the fault is built
      - ``plan:faults:a2bb2oi-length``
+
+Review of the revised plan
+--------------------------
+
+One reviewer who had no part in the revision read the requirements and the revised plan. The rows below restate its five findings. A row whose fix is not built yet names its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 7 22 25
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - CI cannot characterise a2bb2oi_1 at the solver's measured speed
+     - a2bb2oi_1 has three side states on each of four arcs, 24 edge tables, about 14 minutes on 2 cores at 0.63 s a point before any split and 46 minutes after
+     - high
+     - CI characterises a fixed sample (clkinv_8 and nor3_4, 8 edge tables), limited by a point count in the Makefile, and the budget assumes the solver at ngspice's speed
+     - Not built. ``plan:ci:sample``, ``plan:solver:speed`` and ``budget:characterisation``
+   * - R2
+     - With the Vds factor dropped, no delay is ever measured
+     - Ids even in Vds and non-zero at Vds = 0 drives Y of clkinv_8 out of the box at every operating point, so every point fails and the arc gets no table
+     - high
+     - ``check-pending`` fails with "delay error" for a requested arc with no table and no row, and names the failed point and its reason. Each catch of the fault is its own ``[[fault]]`` entry, and the review records what the patched build shows
+     - ``tests/test_pending.py::test_arc_without_table_or_row_is_a_delay_error_naming_the_point`` and ``tests/test_characterize.py::test_failed_point_is_a_delay_error_without_its_row_and_listed_with_it``. The fault is ``plan:faults:vds-factor``
+   * - R3
+     - Committed libraries can lag the networks
+     - A refit that regenerates only the sampled cells passes ``[[rebuilt]]``, while signoff passes the stale libraries of the others
+     - medium
+     - Each per-cell library carries the SHA-256 of its networks, netlist and sources in its header, and CI fails on a stamp that differs from the tree
+     - Not built. ``plan:liberty:stamps``
+   * - R4
+     - Two own checks repeated signoff's
+     - ``proof paths`` also required the Liberty to read with no warning, and CI's scan of the pending list repeated signoff's refusal of rows for missed delays, slews and medians
+     - medium
+     - ``proof paths`` will judge only the netlist, SPEF and SDF reads. The pending scan covers only our own gates, which may stand on the list only as their plan row until built and never after
+     - ``tests/test_pending.py::test_built_gate_may_not_stand_on_the_list`` and ``test_check_fails_on_a_row_naming_a_built_gate``, and ``make pending`` in CI. ``proof paths`` is ``plan:proof:paths``
+   * - R5
+     - A fault whose target is left out breaks its entry
+     - If clkinv_8 A to Y misses and is listed, ``lib --arcs`` writes no table, and the fault can no longer turn a passing item into a failing one
+     - medium
+     - ``lib`` never builds a listed arc, ``--arcs`` included, and a fault whose target is listed stands on the list by name until the target passes
+     - ``tests/test_characterize.py::test_selected_arc_that_is_listed_is_never_run``. The fault entries are ``plan:faults:*``

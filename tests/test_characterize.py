@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from basefetnet import characterize, cli, libparse, liberty
+from basefetnet import characterize, cli, libparse, liberty, measure, pending
 from basefetnet.characterize import CharacterizeError, bilinear, split, split_choice, worst_miss
 from basefetnet.kit import Kit
 
@@ -402,9 +402,16 @@ def test_inverter_library(tmp_path, small):
     assert leakage["A"] == pytest.approx(1.8 * off_pfet, rel=1e-3)
 
     power = output.one("internal_power")
-    _, _, rise = libparse.table(power.one("rise_power"))
+    slews, loads, rise = libparse.table(power.one("rise_power"))
     _, _, fall = libparse.table(power.one("fall_power"))
     assert np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))
+
+    # Rise plus fall against one whole cycle in a second run: the supply's energy from a DC state
+    # back to the same state, less C_load Vdd^2 and the leakage over the cycle
+    slew, load = slews[-1] * 1e-9, loads[-1] * 1e-12
+    energy_unit = header.capacitance_unit * header.voltage_unit ** 2
+    cycle = cycle_energy(header, slew, load, leakage)
+    assert (rise[-1][-1] + fall[-1][-1]) * energy_unit == pytest.approx(cycle, rel=0.01)
 
     status = json.loads((tmp_path / "tt" / f"{INVERTER}.status.json").read_text())
     assert status["left_out"] == []
@@ -412,16 +419,43 @@ def test_inverter_library(tmp_path, small):
     assert set(status["arcs"][0]["tables"]) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
 
 
+def cycle_energy(header, slew, load, leakage, settle=1.5e-9):
+    """Energy drawn from VPWR over one whole input cycle of the analytic inverter, less the
+    load's C Vdd^2 and the leakage over the cycle."""
+    kit = Kit()
+    vdd = header.nom_voltage
+    bench = characterize.bench_for(kit, "tt", INVERTER, CASES / "characterize_inverter.spice", INVERTER_LOGIC, "Y")
+    _, sim = characterize.simulator(bench, AnalyticModels(), vdd)
+    group = characterize.groups_of(INVERTER_LOGIC)[0]
+    edges = {edge: characterize.Edge(bench, group, {}, edge, header, vdd, {}, INVERTER_LOGIC) for edge in ("rise", "fall")}
+    up, down = edges["fall"].ramp(slew), edges["rise"].ramp(slew)
+    wave = [(0.0, 0.0), (up, vdd), (up + settle, vdd), (up + settle + down, 0.0)]
+    stop = up + settle + down + settle
+    point = {bench.source("A"): ("pwl", wave), bench.load(): load}
+    result = sim.run(stop, [point], ["a", "y"], [bench.source("VPWR")],
+                     initial=[characterize.start_state(sim, INVERTER_LOGIC, (0,))])[0]
+    assert result.ok, result.reason
+    time = np.asarray(result.time)
+    assert abs(result.v["y"][-1] - vdd) < 1e-3 * vdd
+    supply = measure.energy_from_charge(time, result.charge[bench.source("VPWR")], vdd, 0.0, stop)
+    static = (leakage["!A"] + leakage["A"]) * stop / 2
+    return supply - static - load * vdd ** 2
+
+
 class FailingSimulator:
     """The real solver, with every point at one load turned into a failed point."""
 
-    def __init__(self, sim, load):
+    def __init__(self, sim, load, runs=None):
         self.sim = sim
         self.load = load
         self.index = sim.index
+        self.runs = [] if runs is None else runs      # (ramped input, load) of every point run
 
     def run(self, tstop, batch, probes, supplies, initial=None, tstep_max=None):
         results = self.sim.run(tstop, batch, probes, supplies, initial, tstep_max)
+        for point in batch:
+            ramped = [name[1:] for name, value in point.items() if isinstance(value, tuple) and value[0] == "pwl"]
+            self.runs += [(name, point.get("cload")) for name in ramped]
         for point, result in zip(batch, results):
             if point.get("cload") == self.load and point.get("va", ("dc",))[0] == "pwl":
                 result.ok = False
@@ -474,3 +508,87 @@ def test_cell_with_every_arc_failed_writes_no_library(tmp_path, small, monkeypat
     status = json.loads((tmp_path / "tt" / f"{INVERTER}.status.json").read_text())
     assert status["library"] is None
     assert any(item["item"] == f"{INVERTER}/tt/present" for item in status["left_out"])
+
+
+def test_failed_point_is_a_delay_error_without_its_row_and_listed_with_it(tmp_path, small, monkeypatch):
+    real = characterize.simulator
+    runs = []
+
+    def failing(bench, models, vdd, options=None):
+        circuit, sim = real(bench, models, vdd, options)
+        return circuit, FailingSimulator(sim, 6e-15, runs)
+
+    monkeypatch.setattr(characterize, "simulator", failing)
+    header = Kit().header("tt")
+    listed = tmp_path / "pending"
+
+    # Without its row the arc has no table, and check-pending names the arc, the point and the reason
+    run = characterize.characterize_cell(NAND, CASES / "characterize_nand2.spice", "tt", AnalyticModels(),
+                                         logic=nand_logic(), progress=lambda line: None)
+    characterize.write_results(run, tmp_path, "tt", header, "basefetnet lib --cells test")
+    assert ("a", 6e-15) in runs
+    listed.write_text("plan:corners:ss   not built yet\n")
+    problems, _ = pending.check([NAND], "tt", tmp_path / "tt", listed)
+    assert len(problems) == 1
+    assert problems[0].startswith(f"delay error: {NAND}/tt/A->Y has no table")
+    assert "load 6.0 fF" in problems[0] and "forced failure for the test" in problems[0]
+
+    # With its row, lib never runs the arc's table and check-pending passes
+    listed.write_text(f"lib:{NAND}/tt/A->Y   forced failure at 6 fF\n")
+    runs.clear()
+    whole, arcs = pending.listed_for(pending.read_rows(listed), NAND, "tt")
+    run = characterize.characterize_cell(NAND, CASES / "characterize_nand2.spice", "tt", AnalyticModels(),
+                                         logic=nand_logic(), progress=lambda line: None, listed=arcs)
+    path = characterize.write_results(run, tmp_path, "tt", header, "basefetnet lib --cells test")
+    assert whole is None and [record["arc"] for record in run.status["arcs"]] == ["B->Y negative_unate"]
+    assert not any(load == 6e-15 and related == "a" for related, load in runs)
+    assert run.status["left_out"] == [{"item": f"{NAND}/tt/A->Y", "listed": True,
+                                       "reason": "listed in signoff/pending: forced failure at 6 fF"}]
+    cell = libparse.parse(path.read_text(), str(path)).groups[0].one("cell")
+    assert [group.attributes["related_pin"] for group in cell.one("pin", "Y").find("timing")] == ["B"]
+    assert pending.check([NAND], "tt", tmp_path / "tt", listed)[0] == []
+
+
+def test_a_listed_arc_that_the_logic_lacks_fails(small):
+    with pytest.raises(CharacterizeError, match="lists C->Y, which the cell's logic does not give"):
+        characterize.characterize_cell(NAND, CASES / "characterize_nand2.spice", "tt", AnalyticModels(),
+                                       logic=nand_logic(), progress=lambda line: None, listed={("C", "Y"): "x"})
+
+
+def test_time_step_share_of_the_budget_on_the_inverter(small):
+    # Tightening the step controls (a quarter of the truncation tolerance, half of the largest
+    # voltage change a step) moves delay and transition by less than the budget's 0.3%, or 0.3/5
+    # of 2 ps where a value is small
+    header = Kit().header("tt")
+    vdd = header.nom_voltage
+    bench = characterize.bench_for(Kit(), "tt", INVERTER, CASES / "characterize_inverter.spice", INVERTER_LOGIC, "Y")
+    group = characterize.groups_of(INVERTER_LOGIC)[0]
+    leakage = {(0,): 0.0, (1,): 0.0}
+    items = [(characterize.Edge(bench, group, {}, edge, header, vdd, leakage, INVERTER_LOGIC), slew, load)
+             for edge in ("rise", "fall") for slew in (0.01e-9, 0.5e-9) for load in (1e-15, 20e-15)]
+    found = {}
+    for name, options in (("default", None), ("tight", {"trtol": 0.25, "step_dv": 0.01})):
+        _, sim = characterize.simulator(bench, AnalyticModels(), vdd, options)
+        found[name] = characterize.run_batch(sim, items, 0.3e-9)
+    for (edge, slew, load), coarse, fine in zip(items, found["default"], found["tight"]):
+        assert coarse.ok and fine.ok
+        for quantity in ("delay", "transition"):
+            a, b = getattr(coarse, quantity), getattr(fine, quantity)
+            assert abs(a - b) <= max(0.003 * abs(b), 0.12 * PS), (edge.output_edge, slew, load, quantity, a, b)
+
+
+def test_selected_arc_that_is_listed_is_never_run(small, monkeypatch):
+    runs = []
+    real = characterize.simulator
+
+    def recording(bench, models, vdd, options=None):
+        circuit, sim = real(bench, models, vdd, options)
+        return circuit, FailingSimulator(sim, -1.0, runs)
+
+    monkeypatch.setattr(characterize, "simulator", recording)
+    run = characterize.characterize_cell(NAND, CASES / "characterize_nand2.spice", "tt", AnalyticModels(),
+                                         logic=nand_logic(), progress=lambda line: None, selected={("A", "Y")},
+                                         listed={("A", "Y"): "cell_fall 6.1% at 1.5 ns"})
+    assert runs == [] and run.library is None
+    assert [entry["item"] for entry in run.status["left_out"]] == [f"{NAND}/tt/A->Y", f"{NAND}/tt/present"]
+    assert run.status["requested"] == ["A->Y"]

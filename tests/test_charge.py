@@ -318,6 +318,27 @@ def test_check_judges_a_small_element_against_a_tenth_of_its_diagonal():
                             charge.TOLERANCE).passed
 
 
+@pytest.mark.parametrize("order", [((1, 2), (3, 0)), ((3, 0), (1, 2))])
+def test_check_names_the_element_furthest_off(order):
+    factor = np.ones((4, 4))
+    factor[order[0]] = 1.03
+    factor[order[1]] = 0.95
+    result = check_case(factor)
+    name, error = result.worst
+    assert name == "C" + charge.TERMINALS[order[1][0]] + charge.TERMINALS[order[1][1]]
+    assert error == pytest.approx(0.05)
+    assert result.miss() == f"sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0 as=0 pd=0 ps=0: {name} off by 5.00% against 2%"
+
+
+def test_check_of_a_garbled_run_fails():
+    model = synthetic_model()
+    point = (0.4, 1.4, 0.1, -0.2)
+    with pytest.raises(charge.ChargeError, match="ngspice reported no cgg"):
+        charge.judge(model, point, "point\nv(d) = 0.4\n")
+    with pytest.raises(charge.ChargeError, match="cannot read 'cgg = one'"):
+        charge.judge(model, point, "point\ncgg = one\n")
+
+
 @pytest.mark.parametrize("terminal", [0, 3])
 def test_between_share_is_half_a_percent_for_any_terminal(terminal):
     span = np.array([1.0, 3.0, 1.0, 1.4]) * 1e-15
@@ -469,12 +490,80 @@ def test_missing_and_prepare_in_parallel(library):
     assert [model.geometry.ad for model in models] == [0.25, 0.3]
 
 
-def test_between_measures_the_centres(library):
-    result = charge.between(library, "nfet_01v8", 0.42, 0.15)
-    assert result.count > 1000
-    assert np.all(result.largest > 0) and np.all(np.isfinite(result.largest))
-    assert result.error.shape == (4, result.count)
-    assert "cell centres" in result.report()
+PREPARED = [("nfet_01v8", 0.42, 0.15, 0.25, 0.15, 1.9, 1.4), ("pfet_01v8_hvt", 1.0, 0.15, 0.3, 0.4, 2.6, 2.8)]
+
+
+def test_prepare_stops_on_a_miss_and_names_the_geometry(library):
+    with pytest.raises(charge.ChargeError, match=r"capacitance miss\nsky130_fd_pr__nfet_01v8 w=0\.42 l=0\.15 "
+                                                 r"ad=0\.1134 as=0\.2 pd=1\.38 ps=2: C\w\w off by \d+\.\d\d% "
+                                                 r"against 0\.0001%"):
+        library.prepare([NFET], workers=1, tolerance=1e-6)
+
+
+def test_prepare_checks_every_geometry_and_names_every_miss(library, monkeypatch):
+    judged = []
+    honest = charge.judge
+
+    def strict_on_pfet(model, point, output, tolerance):
+        judged.append(model.device)
+        return honest(model, point, output, 1e-6 if model.polarity < 0 else tolerance)
+
+    monkeypatch.setattr(charge, "judge", strict_on_pfet)
+    with pytest.raises(charge.ChargeError) as error:
+        library.prepare(PREPARED + [PREPARED[0]], workers=2)
+    assert sorted(judged) == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]
+    lines = str(error.value).splitlines()
+    assert len(lines) == 2 and lines[1].startswith("sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.3 as=0.4 pd=2.6 ps=2.8: C")
+
+
+@pytest.mark.parametrize("workers", [None, 0, -1, 1.0, True])
+def test_prepare_needs_a_worker_count(library, workers):
+    with pytest.raises(charge.ChargeError, match="workers must be a positive whole number"):
+        library.prepare([NFET], workers=workers)
+
+
+def test_prepare_uses_no_more_workers_than_asked(library, monkeypatch):
+    asked = []
+    real = charge.joblib.Parallel
+
+    def counting(n_jobs):
+        asked.append(n_jobs)
+        return real(n_jobs=n_jobs)
+
+    monkeypatch.setattr(charge.joblib, "Parallel", counting)
+    library.prepare(PREPARED, workers=1)
+    assert asked == []
+    library.prepare(PREPARED, workers=3)
+    assert asked == [2]
+
+
+def test_prepare_gives_the_same_models_serial_and_parallel(tmp_path, monkeypatch):
+    models = {}
+    for workers in (1, 2):
+        monkeypatch.setenv("BASEFETNET_CACHE", str(tmp_path / f"cache{workers}"))
+        fresh = charge.ChargeLibrary(folder=tmp_path / f"runs{workers}", steps=COARSE)
+        assert len(fresh.missing(PREPARED)) == 2
+        models[workers] = fresh.prepare(PREPARED, workers=workers)
+    for one, two in zip(models[1], models[2]):
+        assert (one.device, one.geometry) == (two.device, two.geometry)
+        assert np.array_equal(one.table.cubic.flat, two.table.cubic.flat)
+        for name in ("drain", "source", "drain_current", "source_current"):
+            assert np.array_equal(getattr(one, name).slope, getattr(two, name).slope)
+        assert np.array_equal(one.gidl.table.flat, two.gidl.table.flat)
+
+
+@pytest.fixture(scope="module")
+def production(library):
+    return charge.ChargeLibrary(folder=library.folder)
+
+
+# Each builds a channel table at the production steps and sweeps its cell centres, about 15 s
+@pytest.mark.parametrize("device, w", [("nfet_01v8", 0.42), ("pfet_01v8_hvt", 1.0)])
+def test_between_point_error_is_within_the_charge_share(production, device, w):
+    result = charge.between(production, device, w, 0.15)
+    assert np.all(np.array(result.steps) <= np.array(charge.STEPS) + 1e-9)
+    assert result.error.shape == (4, result.count) and np.all(np.isfinite(result.error))
+    assert result.worst <= charge.SHARE, result.report()
 
 
 # COMMAND

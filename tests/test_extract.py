@@ -139,11 +139,11 @@ def test_same_circuit_matches():
     assert "  devices: 5 of 5 matched (3 sky130_fd_pr__nfet_01v8, 2 sky130_fd_pr__pfet_01v8_hvt)" in result.report
 
 
-# Net X holds 2 fF and VNB 7.1 fF, so moving the X to VNB capacitor moves X by half a
-# percent per 0.01 fF and VNB by less than a third of that.
+# Net X holds 2 fF and VNB 7.1 fF, so moving the X to VNB capacitor by 0.002 fF moves X by
+# the 0.1% limit and VNB by less than a third of that.
 @pytest.mark.parametrize("value, passes", [
-    ("1.0198e-15", True), ("1.0202e-15", False), ("0.9802e-15", True), ("0.9798e-15", False),
-    ("1.02e-15", True), ("0.98e-15", True),
+    ("1.00199e-15", True), ("1.00201e-15", False), ("0.99801e-15", True), ("0.99799e-15", False),
+    ("1.002e-15", True), ("0.998e-15", True),
 ])
 def test_net_capacitance_limit(value, passes):
     result = compared(replace_line(case("ours.spice"), "C8 ", f"C8 VNB X {value}"))
@@ -154,8 +154,8 @@ def test_net_capacitance_limit(value, passes):
 
 
 # The limit is a share of signoff's value, so the steps here are not those above
-@pytest.mark.parametrize("value, passes", [("1.0201f", True), ("1.0203f", False), ("0.9802f", True),
-                                           ("0.98f", False)])
+@pytest.mark.parametrize("value, passes", [("1.002f", True), ("1.00201f", False), ("0.99801f", True),
+                                           ("0.99799f", False)])
 def test_net_capacitance_limit_on_the_reference_side(value, passes):
     signoff = replace_line(case("signoff.spice"), "Cw2 ", f"Cw2 X VNB {value}")
     result = compared(case("ours.spice"), signoff)

@@ -220,8 +220,16 @@ def test_model_file_with_pickled_data_fails(tmp_path):
         network.load_model(tmp_path / "pickled.npz")
 
 
-def test_length_is_a_free_input():
+def test_current_may_rise_or_fall_with_length_for_random_weights():
     # The kit's nfet carries more subthreshold current at 0.30 um than at 0.15 um, which a
-    # network forced to fall with L could not follow
-    groups = dict(zip(features.NAMES, features.GROUPS))
-    assert groups == {"vgx": 1, "vbx": 1, "ve": 0, "lnl": 0, "lnw": 0}
+    # network forced to fall with L could not follow, while gate and body stay monotonic
+    signs = set()
+    for seed in range(6):
+        rng = np.random.default_rng(seed)
+        net = network.Network((5, 9, 7, 1), features.GROUPS, 0.0, 5.0)
+        device = network.Model(net, rng.normal(0.0, 2.0, net.size), SCALING, 1, "d", "tt")
+        vd, vg, vb = rng.uniform(0.1, 2.3, 200), rng.uniform(-2.3, 2.3, 200), rng.uniform(-2.3, 0.5, 200)
+        short = device.current(vd, vg, 0.0, vb, 0.65, 0.15)[0]
+        long = device.current(vd, vg, 0.0, vb, 0.65, 0.30)[0]
+        signs |= set(np.sign(long - short).tolist())
+    assert {-1.0, 1.0} <= signs

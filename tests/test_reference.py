@@ -198,10 +198,8 @@ def test_run_cut_short_is_a_failed_measure(kit):
                                {(0,): 0.0, (1,): 0.0})
 
 
-def test_capacitance_and_leakage_of_the_inverter(kit):
-    found = reference.capacitance(kit.spice, INVERTER, "A", 10 * PS, 0.5 * FF, kit=kit)
-    assert 5 * FF < found.fall < 50 * FF and 5 * FF < found.rise < 50 * FF
-    static = reference.leakage(kit.spice, INVERTER, kit=kit)
+def test_leakage_of_the_inverter(kit):
+    static = reference.leakage_of(reference.logic(kit.spice, INVERTER, kit=kit))
     assert set(static.power) == {(0,), (1,)}
     for vector, power in static.power.items():
         assert power > 0
@@ -214,44 +212,7 @@ def test_arc_that_the_logic_does_not_give_fails(kit):
         reference.timing(kit.spice, INVERTER, wrong, [(10 * PS, 1 * FF)], kit=kit)
 
 
-# JUDGING
-
-@pytest.mark.parametrize("value, passes", [
-    (105.01, False), (104.99, True), (94.99, False), (95.01, True),     # 5% of 100 ps
-    (12.01, False), (11.99, True), (7.99, False), (8.01, True),         # 2 ps of 10 ps
-])
-def test_bound_is_five_percent_or_two_picoseconds(value, passes):
-    reference_value = 100.0 if value > 50 else 10.0
-    assert reference.within(value * PS, reference_value * PS) is passes
-
-
-def test_worst_point_in_both_orders():
-    errors = [1 * PS, -6 * PS]
-    references = [10 * PS, 100 * PS]
-    # 1 ps is half of the 2 ps bound, 6 ps is 1.2 times the 5 ps bound
-    assert reference.worst_point(errors, references) == 1
-    assert reference.worst_point(errors[::-1], references[::-1]) == 0
-
-
-def test_worst_point_weighs_the_bound_not_the_error():
-    # 3 ps against a 2 ps bound uses more of it than 4 ps against a 5 ps bound
-    assert reference.worst_point([4 * PS, 3 * PS], [100 * PS, 10 * PS]) == 1
-    assert reference.worst_point([3 * PS, 4 * PS], [10 * PS, 100 * PS]) == 0
-
-
-@pytest.mark.parametrize("value, passes", [(2.01, False), (1.99, True), (0.49, False), (0.51, True), (-1.0, False)])
-def test_power_factor(value, passes):
-    assert reference.within_factor(value, 1.0) is passes
-
-
-@pytest.mark.parametrize("ours, passes", [(0.05, True), (0.109, True), (0.111, False), (-0.08, True), (-0.091, False)])
-def test_small_edge_energy_is_judged_by_difference(kit, ours, passes):
-    grid = reference.Grid([1e-11], [1e-15], np.array([[ours]]))
-    header = kit.header("tt")
-    judged = reference.judge_power("cell", "A->Y fall_power", grid, np.array([0.01e-12]), np.array([1e-12]), [""],
-                                   header)
-    assert bool(judged.passed[0]) is passes
-
+# LIBERTY TABLES
 
 def test_when_is_read_as_a_side_state():
     assert reference.parse_when("!A1_N&A2_N", ["A1_N", "A2_N", "B1"], "case") == {"A1_N": 0, "A2_N": 1}
@@ -260,35 +221,6 @@ def test_when_is_read_as_a_side_state():
 
 
 # COMMANDS
-
-def test_compare_lib_on_made_up_values(kit, tmp_path, monkeypatch, capsys):
-    cell_file(kit, INVERTER, tmp_path / "netlists")
-    out = tmp_path / "accuracy.md"
-    status = run_cli(monkeypatch, ["compare-lib", str(CASES / "compare_clkinv_8.lib"), "--cells", INVERTER,
-                                   "--netlist-dir", str(tmp_path / "netlists"), "--out", str(out), "--jobs", "1"])
-    assert status == 1
-    text = out.read_text()
-    assert "MISS sky130_fd_sc_hd__clkinv_8 A->Y negative_unate rise_transition" in capsys.readouterr().out
-    assert "| sky130_fd_sc_hd__clkinv_8 | A->Y negative_unate cell_rise | 4 |" in text
-    assert "| sky130_fd_sc_hd__clkinv_8 | A rise_capacitance | 1 |" in text
-    assert "| sky130_fd_sc_hd__clkinv_8 | leakage when A | 1 |" in text
-    assert "Made by `basefetnet compare-lib" in text
-
-
-def test_compare_lib_fails_on_missing_cell_and_garbled_file(kit, tmp_path, monkeypatch, capsys):
-    cell_file(kit, INVERTER, tmp_path / "netlists")
-    argv = ["--cells", NAND, "--netlist-dir", str(tmp_path / "netlists"), "--out", str(tmp_path / "a.md")]
-    assert run_cli(monkeypatch, ["compare-lib", str(CASES / "compare_clkinv_8.lib"), *argv]) == 2
-    assert f"no cell {NAND}" in capsys.readouterr().err
-
-    garbled = tmp_path / "garbled.lib"
-    lines = (CASES / "compare_clkinv_8.lib").read_text().splitlines()
-    lines[12] = "  nom_voltage 1.8 ;"
-    garbled.write_text("\n".join(lines) + "\n")
-    assert run_cli(monkeypatch, ["compare-lib", str(garbled), *argv]) == 2
-    assert "garbled.lib:13" in capsys.readouterr().err
-    assert not (tmp_path / "a.md").exists()
-
 
 def test_study_needs_both_netlists(tmp_path, monkeypatch, capsys):
     argv = ["study-extraction", INVERTER, "--netlists", f"c={tmp_path}/{{cell}}.spice", "--out", str(tmp_path / "s.md")]

@@ -1,17 +1,17 @@
 # basefetnet
 
-basefetnet fits neural compact models to the sky130 transistors and characterises standard cells with them. Each device is swept in ngspice with the foundry models, a small physics-informed network is trained on the sweep with our own numpy code, and our own transient solver runs the networks on Magic-extracted cells to write Liberty. The Liberty is judged against ngspice with the foundry models at every grid point and against the kit's shipped tables.
+basefetnet fits neural compact models to the sky130 transistors and characterises standard cells with them. Each device is swept in ngspice with the foundry models, a small physics-informed network is trained on the sweep with our own numpy code, and our own transient solver runs the networks on Magic-extracted cells to write Liberty. `signoff run` is the only judge of that Liberty. It reads it with OpenSTA and Yosys, simulates delay and slew in ngspice on its own extraction of the kit layout, compares pin capacitance, leakage and energy, and takes the median error against the kit's shipped tables.
 
 The first release covers `sky130_fd_sc_hd__clkinv_8` at the tt corner (25 C, 1.8 V). Everything the plan holds that is not built yet stands in `signoff/pending`, a row each.
 
 ## Set-up on a fresh machine
 
-Two commands, from the top of a clone:
+The project needs Python 3.11 with its venv module as `python3` (`make install` stops with a message on another version; `make PYTHON3=/path/to/python3.11` picks another interpreter). Two commands, from the top of a clone:
 
 | Command | What it does |
 | --- | --- |
-| `make` | the main job: installs the Python packages into `build/venv`, characterises the cells in `cells.txt` at tt from the committed networks in `models/`, judges each cell against ngspice at every grid point, and merges the cells that pass into `build/lib/basefetnet__tt_025C_1v80.lib` |
-| `make check` | installs what the tests need and runs the unit tests, the extraction checks, the network hash check, the main job, the check of `signoff/pending` and, last, `signoff run signoff/basefetnet.toml` |
+| `make` | the main job: installs the Python packages into `build/venv`, characterises the cells in `cells.txt` at tt from the committed networks in `models/`, and merges them into `build/lib/basefetnet__tt_025C_1v80.lib`. It writes only under `build/` |
+| `make check` | installs what the tests need and runs the unit tests, the extraction checks, the network hash check, the main job, `basefetnet check-pending`, `basefetnet proof power`, `signoff run signoff/basefetnet.toml` and the histograms of its report |
 
 CI runs `.ci/run`, which installs what it uses, calls `make check`, prints each stage's wall time and prints `signoff/pending`.
 
@@ -21,24 +21,24 @@ These come with the machine image and are not installed by the project. `.ci/run
 
 | Tool | Used for |
 | --- | --- |
-| ngspice (ngspice-45) | device sweeps, charge and junction tables, logic and reference timing with the foundry models |
+| ngspice (ngspice-45) | device sweeps, charge and junction tables, logic and start states, the extraction study and `proof power`, all with the foundry models |
 | Magic 8.3 | extraction of the kit layout |
-| OpenSTA (`sta`) and Yosys | reading back every written Liberty file |
-| `signoff` | the project's sign-off |
+| `signoff` | the project's sign-off, which also runs OpenSTA (`sta`) and Yosys on the Liberty |
 
 The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are pinned in `requirements.txt`. scipy is pinned at 1.17.1, the newest release the package registry serves for Python 3.11 (1.18 needs Python 3.12).
 
 ## Sign-off
 
-`signoff run signoff/basefetnet.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in `signoff/pending`, and the library is not released while that list holds a row.
+`signoff run signoff/basefetnet.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in `signoff/pending`, and the library is not released while that list holds a row. Nothing of ours simulates delay, slew, pin capacitance, leakage or a pin's energy against ngspice to judge the library, reads it back with OpenSTA or Yosys, or takes the kit median.
 
 ## How a library is made
 
 1. `basefetnet sweep DEVICE` sweeps one transistor per length and width in one ngspice session over the voltage box and caches the channel current under the hash of the deck.
 2. `basefetnet fit DEVICE` trains the network Ids = Vds W exp(NN) on the sweep with L-BFGS-B. `make models` runs four stages a device (a seeded start on a subsample, the whole sweep, and two focus stages on the bias planes where the cells work) and copies the result to `models/`. The committed networks record the command that made them and the hash of the sweep deck. They were made stage by stage with exactly these commands; `make models` has not been run end to end as one job.
-3. `basefetnet lib` characterises each cell on its capacitance-only netlist with the solver, the networks and per-geometry charge tables. Logic, timing senses and start states come from ngspice DC solutions with the foundry models.
-4. `basefetnet accept` runs ngspice with the foundry models at every grid point of every table, and compares pin capacitance, leakage and internal power. A cell that misses 5% or 2 ps anywhere is set aside (`CELL.lib.rejected`) and recorded with its worst error, and the report goes to `reports/accuracy_tt.md`.
-5. `basefetnet merge` merges the cells that passed. `basefetnet check-pending` fails when a set-aside cell or arc is not named in `signoff/pending`, or when a row there names one that passed.
+3. `basefetnet lib` characterises each cell on its capacitance-only netlist with the solver, the networks and per-geometry charge tables, each checked against BSIM4's capacitances at one bias point when it is used. Logic, timing senses and start states come from ngspice DC solutions with the foundry models. A cell or arc that `signoff/pending` names is not characterised. A point that fails in the solver leaves its arc without a table, and the cell's status file records the point and the reason.
+4. `basefetnet merge` merges the per-cell libraries. `basefetnet check-pending` fails with "delay error" for every requested arc that has no table and no row in `signoff/pending`, for a row that names an arc or cell that has a table, and for a row that names one of our own accuracy gates once it is built.
+5. `basefetnet proof power` compares our split of internal energy between the rise and fall edges with ngspice at the middle of every power table, within 10% of the cycle's energy. signoff judges only the sum of the two.
+6. `signoff run` judges the merged library, and `basefetnet histograms` draws the timing errors of its items and of the kit comparison from its `report.json`.
 
 ## Commands
 
@@ -49,12 +49,12 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 | `basefetnet check-models MODEL...` | fails when a network records another sweep deck than the current one; `--report` writes its figures |
 | `basefetnet charge DEVICE --w W --l L ...` | builds the charge table of one geometry and checks it against BSIM4's capacitances |
 | `basefetnet extract CELL [--parasitics c]` | extracts a cell from the kit GDS with Magic; `--check-committed` and `--compare` check it |
-| `basefetnet lib --cells cells.txt --corner tt` | characterises cells into `build/lib/tt/CELL.lib` |
-| `basefetnet accept --cells cells.txt` | judges each cell against ngspice at every grid point |
+| `basefetnet lib --cells cells.txt --corner tt` | characterises cells into `build/lib/tt/CELL.lib`, leaving out what `--pending` (default `signoff/pending`) names |
 | `basefetnet merge --corner tt` | merges the per-cell libraries |
-| `basefetnet check-pending` | compares the set-aside cells and arcs with `signoff/pending` |
-| `basefetnet study-extraction CELL` | ngspice on the RC and C netlists against the kit's tables |
-| `basefetnet compare-lib LIB --cells CELL` | any Liberty file against ngspice at every grid point |
+| `basefetnet check-pending` | compares the arcs without a table with `signoff/pending` |
+| `basefetnet proof power LIBERTY --cells cells.txt` | our split of internal energy between edges against ngspice |
+| `basefetnet histograms REPORT_JSON` | timing-error histograms from signoff's report, to `reports/histograms.md` and plots under `build/histograms` |
+| `basefetnet study-extraction CELL` | ngspice on the RC and C netlists against the kit's tables, figures only |
 
 ## Layout
 
@@ -64,7 +64,7 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 | `models/` | fitted networks, committed |
 | `netlists/c/`, `netlists/rc/` | extracted cell netlists, generated and committed |
 | `liberty/` | a small committed sample of the written library |
-| `reports/` | short reports, each naming the command that made it |
+| `reports/` | short reports, each naming the command that made it and written by its own make target |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs we wrote, `tests/fixtures/` files from elsewhere |
 | `doc/` | the design review table and the changes to the plan |

@@ -1,6 +1,6 @@
 # Extraction and the kit tables
 
-Liberty is characterised on the capacitance-only netlists, and signoff allows the median error of our delays and slews against the kit's tt tables to reach 10% for an extracted netlist (25% for the kit's own SPICE). This study measures how far ngspice with the foundry models already lies from those tables on each netlist, before any error of our own models.
+Liberty is characterised on the capacitance-only netlists, and signoff takes the median error of our delays and slews against the kit's tt tables. This study measures how far ngspice with the foundry models already lies from those tables on each netlist, before any error of our own models. It reports figures only and judges nothing.
 
 We simulate each cell in ngspice-45 with the foundry models of corner tt at 25 C and 1.8 V, on each of its netlists, at every grid point of the kit's shipped delay and transition tables. The input is a straight ramp whose 20% to 80% time is the table's slew, and a table without `when` takes the slowest side state at each point. Errors are ngspice's value less the kit's, over the kit's value.
 
@@ -19,9 +19,6 @@ We simulate each cell in ngspice-45 with the foundry models of corner tt at 25 C
 | sky130_fd_sc_hd__clkinv_8 | plain | 18.3 | -248 | -39 | cell_fall | 1500 | 0.5 |
 
 Over all 196 table points, the rc netlist lies a median 3.59% from the kit, the c netlist lies a median 8.72% from the kit, the plain netlist lies a median 18.3% from the kit.
-The rc netlist is within signoff's 10% median for every cell.
-The c netlist is within signoff's 10% median for every cell.
-The plain netlist is within signoff's 25% median for every cell.
 
 ## Against the c netlist
 
@@ -53,6 +50,6 @@ The same points compared between netlists, as each netlist's value less the c ne
 
 Each run limits its time step to the stop time over 1000. On the c netlist of sky130_fd_sc_hd__clkinv_8, halving that limit moved no delay or transition by more than 0.0451% at nine points that span the grid (its first, middle and last slew and load), against the 0.2% allowed.
 
-The study ran 21 ngspice sessions in 53 s on 2 workers.
+The study ran 21 ngspice sessions in 36 s on 3 workers.
 
 Made by `basefetnet study-extraction sky130_fd_sc_hd__clkinv_8 --netlists 'rc=netlists/rc/{cell}.spice' 'c=netlists/c/{cell}.spice' plain=kit`.
