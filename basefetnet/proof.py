@@ -134,36 +134,6 @@ def cell_tables(cell_group, library, header, source, found):
     return tables
 
 
-# NGSPICE RUNS
-
-@dataclass
-class Task:
-    key: tuple                  # (cell, group, side number)
-    netlist: str
-    cell: str
-    arc: object
-    points: list
-    corner: str
-    kit: str
-    root: str
-    header: object
-    cell_group: object
-    folder: str
-
-
-def run_task(task):
-    kit = kitmodule.Kit(task.kit, root=task.root)
-    return task.key, reference.energy(task.netlist, task.cell, task.arc, task.points, task.corner, kit=kit,
-                                      folder=task.folder, header=task.header, cell_group=task.cell_group)
-
-
-def run_tasks(tasks, jobs):
-    if jobs <= 1 or len(tasks) <= 1:
-        return [run_task(task) for task in tasks]
-    from joblib import Parallel, delayed
-    return Parallel(n_jobs=min(jobs, len(tasks)), backend="loky")(delayed(run_task)(task) for task in tasks)
-
-
 # PROOF
 
 @dataclass
@@ -251,15 +221,15 @@ def prove(libfile, cells, corner, netlists, kit, pending_path, jobs=1, runs=RUN_
             points = sorted({(t.slew, t.load) for t in members})
             for k, arc in enumerate(members[0].arcs):
                 folder = Path(runs) / cell / f"group{number}_side{k}"
-                tasks.append(Task((cell, number, k), str(netlist), cell, arc, points, corner, kit.name,
-                                  str(kit.root.parent), header, cell_group, str(folder)))
+                tasks.append(reference.Task((cell, number, k), str(netlist), cell, arc, points, corner, kit.name,
+                                            str(kit.root.parent), header, cell_group, folder=str(folder)))
         tables += own
     if not tables:
         raise ProofError(f"{libfile} holds no internal_power table of an output of the listed cells")
 
     progress(f"proof power: {plural(len(tasks), 'ngspice session')} on {plural(min(jobs, len(tasks)), 'worker')}")
     began = clock.perf_counter()
-    results = dict(run_tasks(tasks, jobs))
+    results = dict(reference.run_tasks(tasks, jobs))
     seconds = clock.perf_counter() - began
 
     rows = []

@@ -703,36 +703,6 @@ def check_arc(found, arc):
                          f"which is not this arc")
 
 
-# ENERGY AND CAPACITANCE
-
-@dataclass
-class EnergyResult:
-    arc: Arc
-    slew: np.ndarray
-    load: np.ndarray
-    energy: dict                # output edge -> joules from the primary power pins
-    leakage_energy: dict
-    internal: dict              # output edge -> joules
-    window: dict                # output edge -> seconds
-    ok: dict
-    reason: dict
-
-
-def energy(netlist_path, cell, arc, points, corner="tt", kit=None, folder=None, header=None, cell_group=None):
-    """Supply and internal energy of each output edge of an arc.
-
-    The window starts with the input ramp and ends when the ramp is over and the output has settled
-    within measure.SETTLE_FRACTION of the supply around its final rail. The energy is drawn from the
-    primary power pins (VPWR). Internal energy is that energy less the leakage over the window (the
-    start state's leakage up to the output's 50% crossing and the end state's after it) and less
-    half of C_load * Vdd^2.
-    """
-    result = timing(netlist_path, cell, arc, points, corner, kit=kit, folder=folder, header=header,
-                    cell_group=cell_group)
-    return EnergyResult(arc, result.slew, result.load, result.energy, result.leakage_energy, result.internal,
-                        result.window, result.ok, result.reason)
-
-
 # LIBERTY TABLES
 
 def library_header(library, source):
@@ -847,11 +817,12 @@ class Task:
     header: object
     cell_group: object
     steps: int = STEPS
+    folder: str = None          # run folder; by default one a worker
 
 
 def run_task(task):
     kit = kitmodule.Kit(task.kit, root=task.root)
-    return task.key, timing(task.netlist, task.cell, task.arc, task.points, task.corner, kit=kit,
+    return task.key, timing(task.netlist, task.cell, task.arc, task.points, task.corner, kit=kit, folder=task.folder,
                             header=task.header, cell_group=task.cell_group, steps=task.steps)
 
 
@@ -1124,36 +1095,6 @@ def study_report(tables, command, corner, header, sessions, seconds, jobs, step,
               f"The study ran {sessions_text(sessions, seconds, jobs)}.", "",
               f"Made by `{command}`.", ""]
     return "\n".join(lines)
-
-
-# LIBERTY AGAINST NGSPICE
-
-@dataclass
-class PowerGroup:
-    related: str
-    output: str
-    when: dict
-    tables: dict                # rise or fall -> Grid
-    arcs: list
-
-
-def power_groups(cell_group, library, header, source, found):
-    groups = []
-    for pin in cell_group.find("pin"):
-        for power in pin.find("internal_power"):
-            where = f"{source}:{power.line}: {cell_group.name} pin {pin.name} internal_power"
-            when = parse_when(power.attributes.get("when", ""), found.inputs, where)
-            tables = {}
-            for name, edge in (("rise_power", "rise"), ("fall_power", "fall")):
-                for table in power.find(name):
-                    tables[edge] = grid_of(table, library, header, source, f"{where} {name}")
-            for related in power.attributes.get("related_pin", "").split():
-                arcs = [arc for arc in found.arcs if arc.related == related and arc.output == pin.name
-                        and matches(arc.side, when)]
-                if not arcs:
-                    raise CompareError(f"{where}: no input state of the netlist switches {pin.name} from {related}")
-                groups.append(PowerGroup(related, pin.name, when, tables, arcs))
-    return groups
 
 
 # COMMANDS

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from basefetnet import characterize, cli, libparse, liberty, measure, pending
+from basefetnet import characterize, cli, libparse, measure, pending
 from basefetnet.characterize import CharacterizeError, bilinear, split, split_choice, worst_miss
 from basefetnet.kit import Kit
 

@@ -134,7 +134,7 @@ def test_swapped_tables_in_a_copy_of_the_sample_fail(work, capsys):
 
 
 def test_failed_ngspice_point_fails(work, capsys, monkeypatch):
-    measured = reference.energy
+    measured = reference.timing
 
     def failing(*args, **kwargs):
         result = measured(*args, **kwargs)
@@ -142,7 +142,7 @@ def test_failed_ngspice_point_fails(work, capsys, monkeypatch):
         result.reason["fall"][0] = "made to fail"
         return result
 
-    monkeypatch.setattr(reference, "energy", failing)
+    monkeypatch.setattr(reference, "timing", failing)
     status, out = run_command(power(SAMPLE), capsys)
     assert status == 1
     assert "ngspice failed: made to fail  FAIL" in out

@@ -152,7 +152,7 @@ def test_timing_is_stable_when_the_step_is_halved(kit):
 def test_rise_energy_grows_by_the_load_charge(kit):
     found = reference.logic(kit.spice, INVERTER, kit=kit)
     loads = (0.5 * FF, 50 * FF)
-    result = reference.energy(kit.spice, INVERTER, found.arcs[0], [(20 * PS, c) for c in loads], kit=kit)
+    result = reference.timing(kit.spice, INVERTER, found.arcs[0], [(20 * PS, c) for c in loads], kit=kit)
     assert result.ok["rise"].all() and result.ok["fall"].all()
     grown = result.energy["rise"][1] - result.energy["rise"][0]
     assert grown == pytest.approx((loads[1] - loads[0]) * 1.8 ** 2, rel=0.03)
