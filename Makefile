@@ -1,5 +1,6 @@
 CORNER ?= tt
 CELLS := $(shell grep -v '^\s*\#' cells.txt | grep -v '^\s*$$')
+NETLIST_CELLS := $(sort $(basename $(notdir $(wildcard netlists/c/*.spice))))
 VENV ?= build/venv
 PYTHON := $(VENV)/bin/python
 BASEFETNET := $(VENV)/bin/basefetnet
@@ -14,8 +15,8 @@ export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 export MKL_NUM_THREADS = 1
 
-.PHONY: all install models netlists lib check test extraction model-hashes pending proofs signoff histograms \
-	extraction-report models-report clean
+.PHONY: all install models netlists lib check test extraction model-hashes heldout pending proofs signoff histograms \
+	extraction-report models-report heldout-report clean
 
 all: lib
 
@@ -38,23 +39,29 @@ lib: install
 	$(BASEFETNET) merge --corner $(CORNER)
 
 # NETWORKS, WITH THE KIT SWEEPS
-# Four stages a device: a seeded start on a subsample, the whole sweep, and two focus stages
-# on the bias planes where the cells work. The paths are those the committed networks record.
-FOCUS := --focus-lengths 0.15 --focus-widths 0.42,0.65,1 --focus-body 0,-0.6,0.25 --focus-weight 10 \
-	--on-weight 3 --share 0.1 --terms log=1,linear=0.2,gate=0.2,drain=0.2,penalty=10 --precision 64
+# Two stages a device: a seeded start on the planes at L = 0.15 and 0.30 um, then the whole
+# sweep from there. A stage can end before its count when float32 rounding stalls the line
+# search. The two devices fit side by side, each on half the cores.
+DEVICES := nfet_01v8 pfet_01v8_hvt
+TERMS := log=1,linear=0.2,gate=0.2,drain=0.2,penalty=10
+HIDDEN := 64,64
+SUBSAMPLE := 46080
+STAGE1_EVALUATIONS := 5000
+STAGE2_EVALUATIONS := 13000
+FIT_THREADS ?= $(shell n=$$(( $(JOBS) / 2 )); echo $$(( n > 0 ? n : 1 )))
+STAGES := build/models
+
 models: install
-	for device in nfet_01v8 pfet_01v8_hvt; do \
-	  $(BASEFETNET) sweep $$device --corner $(CORNER) && \
-	  $(BASEFETNET) fit $$device --hidden 64,64 --subsample 48000 --evaluations 5000 --seed 1 \
-	    --out build/network/v2/$${device}_stage1.npz && \
-	  $(BASEFETNET) fit $$device --transfer-from build/network/v2/$${device}_stage1.npz --evaluations 8000 --seed 1 \
-	    --out build/network/v2/$$device.npz && \
-	  $(BASEFETNET) fit $$device --transfer-from build/network/v2/$$device.npz $(FOCUS) --evaluations 3000 --seed 1 \
-	    --out build/models/$${device}_focus.npz && \
-	  $(BASEFETNET) fit $$device --transfer-from build/models/$${device}_focus.npz $(FOCUS) --evaluations 3000 \
-	    --seed 1 --out build/models/$${device}_focus2.npz && \
-	  cp build/models/$${device}_focus2.npz models/$$device.npz || exit 1; \
-	done
+	$(MAKE) --no-print-directory -j2 $(addprefix model-,$(DEVICES))
+
+model-%: install
+	$(BASEFETNET) sweep $* --corner $(CORNER)
+	$(BASEFETNET) fit $* --hidden $(HIDDEN) --subsample $(SUBSAMPLE) --evaluations $(STAGE1_EVALUATIONS) --seed 1 \
+	  --terms $(TERMS) --threads $(FIT_THREADS) --progress --checkpoint $(STAGES)/$*_stage1.checkpoint.npz \
+	  --out $(STAGES)/$*_stage1.npz
+	$(BASEFETNET) fit $* --transfer-from $(STAGES)/$*_stage1.npz --evaluations $(STAGE2_EVALUATIONS) --seed 1 \
+	  --terms $(TERMS) --threads $(FIT_THREADS) --progress --checkpoint $(STAGES)/$*_stage2.checkpoint.npz \
+	  --out models/$*.npz
 
 # NETLISTS
 netlists: install
@@ -67,14 +74,23 @@ netlists: install
 test: install
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
-# signoff extract runs once, and the comparison and the proofs read its netlists
+# Every committed C netlist is checked, since the sweep takes its widths from all of them, and
+# both styles of the cells in cells.txt. signoff extract runs once, and the comparison and the
+# proofs read its netlists.
 extraction: install
-	$(BASEFETNET) extract --check-committed $(CELLS)
-	signoff extract signoff/basefetnet.toml $(CELLS) --to $(SIGNOFF_NETLISTS) --out build/extract/signoff/logs
-	$(BASEFETNET) extract --compare --reference $(SIGNOFF_NETLISTS) $(CELLS)
+	$(BASEFETNET) extract --check-committed --parasitics c $(NETLIST_CELLS)
+	$(BASEFETNET) extract --check-committed --parasitics rc $(CELLS)
+	signoff extract signoff/basefetnet.toml $(NETLIST_CELLS) --to $(SIGNOFF_NETLISTS) --out build/extract/signoff/logs
+	$(BASEFETNET) extract --compare --reference $(SIGNOFF_NETLISTS) $(NETLIST_CELLS)
 
 model-hashes: install
-	$(BASEFETNET) check-models models/nfet_01v8.npz models/pfet_01v8_hvt.npz
+	$(BASEFETNET) check-models $(DEVICES:%=models/%.npz)
+
+heldout: install
+	for device in $(DEVICES); do \
+	  $(BASEFETNET) heldout models/$$device.npz --pending signoff/pending --report build/heldout/$$device.md \
+	    --plots build/heldout || exit 1; \
+	done
 
 pending: install
 	$(BASEFETNET) check-pending --cells cells.txt --corner $(CORNER)
@@ -97,12 +113,19 @@ extraction-report: install
 	  plain=kit --jobs $(JOBS)
 
 models-report: install
-	$(BASEFETNET) check-models models/nfet_01v8.npz models/pfet_01v8_hvt.npz --report reports/models.md
+	$(BASEFETNET) check-models $(DEVICES:%=models/%.npz) --report reports/models.md
+
+heldout-report: install
+	for device in $(DEVICES); do \
+	  $(BASEFETNET) heldout models/$$device.npz --pending signoff/pending --report reports/heldout_$$device.md \
+	    --plots build/heldout || exit 1; \
+	done
 
 check: install
 	$(TIMED) unit-tests $(MAKE) --no-print-directory test
 	$(TIMED) extraction $(MAKE) --no-print-directory extraction
 	$(TIMED) model-hashes $(MAKE) --no-print-directory model-hashes
+	$(TIMED) heldout $(MAKE) --no-print-directory heldout
 	$(TIMED) characterisation $(MAKE) --no-print-directory lib
 	$(TIMED) pending $(MAKE) --no-print-directory pending
 	$(TIMED) proofs $(MAKE) --no-print-directory proofs

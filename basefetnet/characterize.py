@@ -259,7 +259,8 @@ class Models:
             path = Path(self.folder) / f"{kitmodule.device_short(device)}.npz"
             if path.is_file():
                 currents[device] = network.load_model(path)
-        return currents, charge.ChargeLibrary(kit=kitmodule.Kit(self.kit), corner=self.corner)
+        widths = {device: model.widths for device, model in currents.items()}
+        return currents, charge.ChargeLibrary(kit=kitmodule.Kit(self.kit), corner=self.corner, widths=widths)
 
 
 def device_geometries(circuit):

@@ -24,6 +24,7 @@ GIDL_BODY_STEP = 0.1        # volts, GIDL table along the body
 TERMINALS = ("d", "g", "s", "b")
 CHECK_POINT = (0.21, 0.77, 0.08, -0.11)     # vd, vg, vs, vb as fractions of Vdd, nfet sense
 TOLERANCE = 0.02
+WIDTH_MATCH = 1e-6          # um, as the current models match their trained widths
 SHARE = 0.005       # the charge function's share of the delay error budget
 
 
@@ -690,10 +691,11 @@ class ChargeLibrary:
 
     Every (W, L) gets one deck for its midpoint table and overlap charges. Every full
     geometry gets one small deck for its junctions. Geometry is in the kit's scale
-    (um and um^2, as in the netlists).
+    (um and um^2, as in the netlists). `widths` maps a device to the widths its current
+    model was trained at, and a device listed there is refused at any other width.
     """
 
-    def __init__(self, kit=None, corner="tt", folder=None, steps=None):
+    def __init__(self, kit=None, corner="tt", folder=None, steps=None, widths=None):
         self.kit = kit if isinstance(kit, Kit) else Kit(kit or "sky130A")
         self.corner = corner
         header = self.kit.header(corner)
@@ -705,6 +707,8 @@ class ChargeLibrary:
         self.gate = gate_axis(self.vdd)
         self.junction = junction_axis(self.vdd)
         self.gidl = gidl_axes(self.vdd)
+        self.widths = {device_from_short(device): np.asarray(values, dtype=float)
+                       for device, values in (widths or {}).items()}
         self._tables = {}
         self._models = {}
 
@@ -718,6 +722,15 @@ class ChargeLibrary:
             raise ChargeError(f"{device}: bad geometry {describe(geometry)}; w and l must be positive, "
                               "ad, as, pd and ps not negative")
         return device, geometry
+
+    def refuse_untrained(self, device, geometry):
+        """Fail on a width at which the device's current model was not trained."""
+        trained = self.widths.get(device)
+        if trained is not None and not np.any(np.abs(trained - geometry.w) <= WIDTH_MATCH):
+            values = ", ".join(f"{w:g}" for w in trained)
+            listed = f"trained widths {values} um" if values else "no trained width"
+            raise ChargeError(f"{device}: no charge model at w={geometry.w:g} um, a width at which its current "
+                              f"model was not trained ({listed})")
 
     def jobs(self, device, geometry):
         """The channel deck of (W, L) and the junction deck of the full geometry."""
@@ -741,6 +754,7 @@ class ChargeLibrary:
     def get(self, device, w, l, ad, as_, pd, ps):
         """The charge model of one geometry, from the cache or built now."""
         device, geometry = self.normalise(device, w, l, ad, as_, pd, ps)
+        self.refuse_untrained(device, geometry)
         key = (device, geometry)
         if key not in self._models:
             channel, junction = self.jobs(device, geometry)
@@ -769,10 +783,13 @@ class ChargeLibrary:
 
         The builds and then the check decks run over at most `workers` processes, each deck
         in its own run folder. A capacitance miss on any geometry fails, naming all of them.
+        A width the library refuses fails before any table is built.
         """
         if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
             raise ChargeError(f"workers must be a positive whole number, not {workers!r}")
         entries = [self.normalise(*entry) for entry in geometries]
+        for device, geometry in entries:
+            self.refuse_untrained(device, geometry)
 
         # Tables
         pending = {}

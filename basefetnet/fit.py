@@ -1,3 +1,5 @@
+import concurrent.futures
+import contextlib
 import shlex
 import sys
 import time
@@ -13,16 +15,16 @@ from . import features, kit, network
 # Loss weights of the log, linear, gate-slope and drain-slope terms, and of the Vds penalty
 TERMS = {"log": 1.0, "linear": 1.0, "gate": 1.0, "drain": 1.0, "penalty": 1.0}
 
-SHORT_LENGTH = 0.15         # um, the length every cell uses
-SHORT_WEIGHT = 4.0
-CELL_WEIGHT = 2.0           # further factor at the short length and the cell widths
-BELOW_FLOOR_WEIGHT = 0.1    # of log-term points below the floor
-CELL_WIDTHS = (0.42, 0.65, 1.0)   # um
-FLOOR = 1e-9                # A per square, below which errors are counted in decades
+CELL_LENGTH = 0.15          # um, the length every cell uses
+WEIGHTED_LENGTHS = (0.15, 0.30)   # um, the cells' length and the doubled device of the length fault
+LENGTH_WEIGHT = 1.0         # of every point at a weighted length; more left L = 0.18 um past the gross-error gate
+OFF_FRACTION = 1.0          # the loss floor as a share of the smallest off-state current per square
+FLOOR = 1e-9                # A per square, below which figures are counted in decades
 THRESHOLD_CURRENT = 1e-7    # A per square, constant-current threshold
 THRESHOLD_VDS = 0.05        # V
 PRECISION = np.float32      # of the network passes inside the fit; the model runs in float64
 CEILING_MARGIN = 12.0       # ln units above the largest target where the fit's current saturates
+HISTORY_STEP = 100          # evaluations between recorded losses
 MEMORY = 20                 # correction pairs that L-BFGS-B keeps
 VALIDATION_FRACTION = 0.1
 SPLIT_SEED = 7              # fixed for every fit, so the split never moves
@@ -47,6 +49,7 @@ class Grid:
     vgs: np.ndarray
     vds: np.ndarray
     ids: np.ndarray          # (n_l, n_w, n_vbs, n_vgs, n_vds)
+    vdd: float               # V, nominal supply of the sweep
 
     @property
     def shape(self):
@@ -83,13 +86,13 @@ def nfet_grid(sweep):
         ids = np.take(ids, order, axis=axis)
     if values[4][0] < 0:
         raise FitError(f"sweep of {sweep.device}: Vds reaches {values[4][0]:g} V against the device's polarity")
-    return Grid(*values, ids)
+    return Grid(*values, ids, float(sweep.vdd))
 
 
 def nfet_heldout(sweep):
     polarity = int(sweep.polarity)
     points = {}
-    for name in ("l", "w", "vbs", "vgs", "vds", "ids", "region"):
+    for name in ("l", "w", "vbs", "vgs", "vds", "ids", "vth", "region"):
         if name not in sweep.heldout:
             raise FitError(f"held-out points of {sweep.device} have no {name!r}")
         points[name] = np.asarray(sweep.heldout[name])
@@ -118,18 +121,16 @@ def validation_mask(shape):
     return rng.random(shape) < VALIDATION_FRACTION
 
 
-def cell_planes(grid):
-    """Planes at the short length and the cell widths."""
+def weighted_planes(grid):
+    """Planes at the weighted lengths."""
     planes = grid.plane_index()
-    short = np.isclose(grid.lengths[planes[:, 0]], SHORT_LENGTH)
-    cell = np.isin(np.round(grid.widths[planes[:, 1]], 6), np.round(CELL_WIDTHS, 6))
-    return short & cell
+    return np.isin(np.round(grid.lengths[planes[:, 0]], 6), np.round(WEIGHTED_LENGTHS, 6))
 
 
 def subsample_planes(grid, count, seed):
     """Indices of whole (l, w, vbs) planes that hold about count points, at least one.
 
-    The cell planes come first, and seeded random planes fill the rest.
+    The planes at the weighted lengths come first, and seeded random planes fill the rest.
     """
     planes = grid.plane_index()
     per_plane = grid.shape[3] * grid.shape[4]
@@ -139,69 +140,28 @@ def subsample_planes(grid, count, seed):
         raise FitError(f"--subsample {count} is below one plane of {per_plane} points")
     rng = np.random.default_rng(seed)
     order = rng.permutation(len(planes))
-    order = np.concatenate([order[cell_planes(grid)[order]], order[~cell_planes(grid)[order]]])
+    first = weighted_planes(grid)[order]
+    order = np.concatenate([order[first], order[~first]])
     return np.sort(order[:min(len(planes), count // per_plane)])
 
 
-@dataclass
-class Focus:
-    """Bias planes that a fine-tuning stage weights up, and the planes it keeps besides.
+def loss_floor(grid):
+    """Current per square below which the log term weighs little, and the off-state current it comes from.
 
-    Focus planes are the (L, W, Vbs) planes of the listed lengths, widths and body biases
-    (an empty list takes every value). Their points carry `weight`, and those at Vgs of at
-    least ON_VGS (nfet sense) carry `on_weight` more, because the cells switch there. Near
-    planes are kept at weight 1, and a seeded share of the remaining planes anchors the rest
-    of the sweep.
+    The floor is OFF_FRACTION of the smallest off-state channel current per square of the
+    cells' geometries (the cells' length at every trained width, Vgs = Vbs = 0, Vds = Vdd).
     """
-    lengths: tuple = ()
-    widths: tuple = ()
-    body: tuple = ()
-    weight: float = 1.0
-    on_weight: float = 1.0
-    near_lengths: tuple = ()
-    near_widths: tuple = ()
-    share: float = 0.0
-
-
-ON_VGS = 0.4                # V, nfet sense, where focus planes weigh on_weight more
-
-
-def member(values, chosen):
-    if not chosen:
-        return np.ones(len(values), dtype=bool)
-    return np.isin(np.round(values, 6), np.round(np.asarray(chosen, dtype=float), 6))
-
-
-def focus_planes(grid, focus, seed):
-    """Indices of the kept planes and, for each, whether it is a focus plane."""
-    planes = grid.plane_index()
-    lengths, widths, body = grid.lengths[planes[:, 0]], grid.widths[planes[:, 1]], grid.vbs[planes[:, 2]]
-    for name, chosen, axis in (("length", focus.lengths, grid.lengths), ("width", focus.widths, grid.widths),
-                               ("body bias", focus.body, grid.vbs), ("length", focus.near_lengths, grid.lengths),
-                               ("width", focus.near_widths, grid.widths)):
-        missing = [value for value in chosen if not np.any(np.isclose(axis, value))]
-        if missing:
-            raise FitError(f"focus {name} {missing[0]:g} is not a value of the sweep")
-    centre = member(lengths, focus.lengths) & member(widths, focus.widths) & member(body, focus.body)
-    near = (member(lengths, focus.near_lengths) & member(widths, focus.near_widths)
-            if focus.near_lengths or focus.near_widths else np.zeros(len(planes), dtype=bool))
-    if not 0.0 <= focus.share <= 1.0:
-        raise FitError(f"--share {focus.share:g} is not between 0 and 1")
-    rng = np.random.default_rng(seed)
-    kept = np.flatnonzero(centre | near | (rng.random(len(planes)) < focus.share))
-    return kept, centre[kept]
-
-
-def apply_focus(loss, grid, focus, centre):
-    """Scale the loss's point weights for a focus stage."""
-    on = (grid.vgs >= ON_VGS)[None, :, None]
-    scale = np.where(centre, focus.weight, 1.0)[:, None, None] * np.where(centre[:, None, None] & on,
-                                                                         focus.on_weight, 1.0)
-    scale = np.broadcast_to(scale, loss.shape)
-    loss.log_weight = loss.log_weight * scale
-    loss.linear_weight = loss.linear_weight * scale
-    loss.gate_weight = loss.gate_weight * scale[:, 1:, :]
-    loss.drain_weight = loss.drain_weight * scale[:, :, 1:]
+    length = np.flatnonzero(np.isclose(grid.lengths, CELL_LENGTH))
+    body = np.flatnonzero(np.isclose(grid.vbs, 0.0))
+    gate = np.flatnonzero(np.isclose(grid.vgs, 0.0))
+    drain = np.flatnonzero(np.isclose(grid.vds, grid.vdd))
+    for name, found in (("L = 0.15 um", length), ("Vbs = 0", body), ("Vgs = 0", gate), ("Vds = Vdd", drain)):
+        if len(found) != 1:
+            raise FitError(f"the sweep has no {name}, where the loss floor is taken")
+    off = grid.ids[length[0], :, body[0], gate[0], drain[0]] * grid.lengths[length[0]] / grid.widths
+    if np.any(off <= 0):
+        raise FitError("an off-state channel current of the sweep is not positive; the loss floor cannot be taken")
+    return OFF_FRACTION * float(off.min()), float(off.min())
 
 
 # LOSS
@@ -209,16 +169,20 @@ def apply_focus(loss, grid, focus, centre):
 class Loss:
     """The fit's loss on whole planes of the training grid, with its exact gradient.
 
-    Each of the four terms is a weighted RMSE over training points. They compare ln(Ids / (Vds W))
-    where the data is positive at Vds > 0, Ids over the largest |Ids| of its geometry, and the
-    grid differences of Ids along Vgs and along Vds over the largest such difference of the data
-    in the geometry. The penalty is the weighted RMSE of the network's negative differences
-    along Vds, over the largest |Ids| of the geometry per volt.
+    Each of the four terms is a weighted RMSE over training points. They compare ln(Ids + F)
+    where the data is positive at Vds > 0, with F the loss floor times W/L, Ids over the largest
+    |Ids| of its geometry, and the grid differences of Ids along Vgs and along Vds over the
+    largest such difference of the data in the geometry. The penalty is the weighted RMSE of the
+    network's negative differences along Vds, over the largest |Ids| of the geometry per volt.
+
+    The floor F makes the log term fade smoothly below the currents that a cell figure can
+    show, so the far tail of the box, where BSIM4 flattens out near 1e-38 A, cannot outweigh
+    the bias points that matter.
     """
 
-    def __init__(self, net, grid, scaling, planes, train, terms=None, below_floor=BELOW_FLOOR_WEIGHT,
-                 precision=PRECISION):
+    def __init__(self, net, grid, scaling, planes, train, terms=None, precision=PRECISION, pool=None):
         self.net = net
+        self.pool = pool
         self.terms = dict(TERMS if terms is None else terms)
         n_l, n_w, n_vbs, n_vgs, n_vds = grid.shape
         index = grid.plane_index()[planes]
@@ -235,8 +199,7 @@ class Loss:
         self.factor = self.vds * self.width
 
         # Point weights
-        weight = np.where(np.isclose(grid.lengths[index[:, 0]], SHORT_LENGTH), SHORT_WEIGHT, 1.0)
-        weight = weight * np.where(cell_planes(grid)[planes], CELL_WEIGHT, 1.0)
+        weight = np.where(weighted_planes(grid)[planes], LENGTH_WEIGHT, 1.0)
         weight = np.broadcast_to(weight[:, None, None], shape)
 
         # Scales per geometry
@@ -257,23 +220,29 @@ class Loss:
         if not positive.any():
             raise FitError("no training point has a positive current at Vds > 0")
         lengths = grid.lengths[index[:, 0]][:, None, None]
-        faint = ids < FLOOR * self.width / lengths
-        self.log_weight = np.where(positive, weight * np.where(faint, below_floor, 1.0), 0.0)
+        self.floor, self.off_current = loss_floor(grid)
+        self.floor_current = np.broadcast_to(self.floor * self.width / lengths, shape)
+        self.log_weight = np.where(positive, weight, 0.0)
         self.target = np.zeros(shape)
-        self.target[positive] = np.log(ids[positive] / self.factor[positive])
+        self.target[positive] = np.log(ids[positive] + self.floor_current[positive])
+        self.outputs = np.log(ids[positive] / self.factor[positive])     # ln(Ids / (Vds W)) of the data
         self.linear_weight = np.where(train, weight, 0.0)
         self.gate_step = np.diff(grid.vgs)[None, :, None]
         self.drain_step = np.diff(grid.vds)[None, None, :]
         self.gate_weight = np.where(train[:, 1:, :] & train[:, :-1, :], weight[:, 1:, :], 0.0)
         self.drain_weight = np.where(train[:, :, 1:] & train[:, :, :-1], weight[:, :, 1:], 0.0)
-        self.ceiling = self.target[positive].max() + CEILING_MARGIN
+        self.ceiling = self.outputs.max() + CEILING_MARGIN
         self.gate_data = np.diff(ids, axis=1) / self.gate_step
         self.drain_data = np.diff(ids, axis=2) / self.drain_step
         self.evaluations = 0
+        self.history = []           # (evaluation, loss) every HISTORY_STEP evaluations
         self.progress = None
+        self.best = (np.inf, None)  # lowest loss so far and its parameters
+        self.checkpoint = None      # called with (evaluations, loss, parameters) every checkpoint_every
+        self.checkpoint_every = 1
 
     def output_range(self):
-        values = self.target[self.log_weight > 0]
+        values = self.outputs
         return (values.max() + values.min()) / 2, max((values.max() - values.min()) / 2, 1.0)
 
     @staticmethod
@@ -289,7 +258,7 @@ class Loss:
 
     def parts(self, theta):
         """The loss, every term's value, and dLoss/dy of the whole loss."""
-        y = self.net.predict(theta, self.x).reshape(self.shape)
+        y = self.net.predict(theta, self.x, pool=self.pool).reshape(self.shape)
 
         # A soft ceiling keeps exp(y) finite during wild line-search steps; it moves a
         # current at the largest target by exp(-CEILING_MARGIN) relative, which is negligible
@@ -299,11 +268,11 @@ class Loss:
         terms = self.terms
         values = {}
 
-        values["log"], d_y = self._rmse(y - self.target, self.log_weight)
-        d_y = terms["log"] * d_y
+        shifted = ids + self.floor_current
+        values["log"], d_log = self._rmse(np.log(shifted) - self.target, self.log_weight)
 
         values["linear"], d_ids = self._rmse((ids - self.ids) / self.current_scale, self.linear_weight)
-        d_ids = terms["linear"] * d_ids / self.current_scale
+        d_ids = terms["linear"] * d_ids / self.current_scale + terms["log"] * d_log / shifted
 
         gate = np.diff(ids, axis=1) / self.gate_step
         values["gate"], d_gate = self._rmse((gate - self.gate_data) / self.gate_scale, self.gate_weight)
@@ -322,16 +291,22 @@ class Loss:
         d_ids[:, :-1, :] -= d_gate
         d_ids[:, :, 1:] += d_drain
         d_ids[:, :, :-1] -= d_drain
-        d_y = d_y + d_ids * ids * ceiling_slope
+        d_y = d_ids * ids * ceiling_slope
         loss = sum(terms[name] * values[name] for name in values)
         return loss, values, d_y.reshape(-1)
 
     def __call__(self, theta):
         self.evaluations += 1
         loss, _, d_y = self.parts(theta)
-        if self.progress and self.evaluations % 100 == 0:
-            self.progress(self.evaluations, loss)
-        return loss, self.net.gradient(theta, self.x, d_y)
+        if loss < self.best[0]:
+            self.best = (float(loss), np.array(theta, dtype=float))
+        if self.evaluations % HISTORY_STEP == 0:
+            self.history.append((self.evaluations, float(loss)))
+            if self.progress:
+                self.progress(self.evaluations, loss)
+        if self.checkpoint and self.evaluations % self.checkpoint_every == 0:
+            self.checkpoint(self.evaluations, *self.best)
+        return loss, self.net.gradient(theta, self.x, d_y, pool=self.pool)
 
 
 # FIGURES
@@ -430,6 +405,15 @@ def grid_figures(model, grid, mask, length=None, widths=None, above_threshold=Fa
 
 # FIT
 
+def last_tenth(history, evaluations):
+    """Relative fall of the recorded loss over the last tenth of the evaluations, or None when too short."""
+    start = [(count, value) for count, value in history if count >= 0.9 * evaluations]
+    if len(start) < 2:
+        return None
+    (first, before), (last, after) = start[0], start[-1]
+    return {"from": first, "to": last, "before": before, "after": after, "fall": (before - after) / before}
+
+
 def build(grid, hidden, seed, transfer=None):
     """Network, start parameters and scaling, from a seeded start or from a transfer source."""
     if transfer is not None:
@@ -466,50 +450,66 @@ def minimize(loss, theta, evaluations):
 
 
 def train(sweep, hidden=(32, 32), evaluations=2000, seed=1, subsample=None, transfer=None, terms=None,
-          below_floor=BELOW_FLOOR_WEIGHT, command="", progress=None, focus=None, precision=PRECISION):
-    """Fit a network to a sweep and return the model with its figures."""
+          command="", progress=None, precision=PRECISION, threads=1,
+          checkpoint=None, checkpoint_every=1000):
+    """Fit a network to a sweep and return the model with its figures.
+
+    With a checkpoint path, the parameters of the lowest loss so far are written there every
+    checkpoint_every evaluations, so a long fit can be looked at while it runs.
+    """
+    if threads < 1:
+        raise FitError("--threads must be at least 1")
+    if checkpoint_every < 1:
+        raise FitError("--checkpoint-every must be at least 1")
     grid = nfet_grid(sweep)
     points = nfet_heldout(sweep)
     net, theta, scaling = build(grid, hidden, seed, transfer)
     validation = validation_mask(grid.shape)
-    if focus is not None:
-        if subsample:
-            raise FitError("--subsample and a focus stage cannot be combined; the focus chooses the planes")
-        planes, centre = focus_planes(grid, focus, seed)
-    else:
-        planes = subsample_planes(grid, subsample, seed)
-    loss = Loss(net, grid, scaling, planes, ~validation, terms, below_floor, precision)
-    if focus is not None:
-        apply_focus(loss, grid, focus, centre)
-    if theta is None:
-        offset, scale = loss.output_range()
-        net = network.Network(net.widths, net.groups, offset, scale)
-        loss.net = net
-        theta = net.initial(seed)
+    planes = subsample_planes(grid, subsample, seed)
+    with concurrent.futures.ThreadPoolExecutor(threads) if threads > 1 else contextlib.nullcontext() as pool:
+        loss = Loss(net, grid, scaling, planes, ~validation, terms, precision, pool)
+        if theta is None:
+            offset, scale = loss.output_range()
+            net = network.Network(net.widths, net.groups, offset, scale)
+            loss.net = net
+            theta = net.initial(seed)
 
-    loss.progress = progress
-    started = time.perf_counter()
-    theta, stops = minimize(loss, theta, evaluations)
-    seconds = time.perf_counter() - started
+        loss.progress = progress
+        if checkpoint:
+            def save(evaluations, value, parameters):
+                network.Model(net, parameters, scaling, int(sweep.polarity), sweep.device, sweep.corner, seed=seed,
+                              deck_hash=sweep.deck_hash, command=f"{command} (checkpoint)",
+                              figures={"checkpoint": evaluations, "loss": value, "history": loss.history},
+                              lengths=grid.lengths, widths=grid.widths).save(checkpoint)
+
+            loss.checkpoint, loss.checkpoint_every = save, checkpoint_every
+        started = time.perf_counter()
+        theta, stops = minimize(loss, theta, evaluations)
+        seconds = time.perf_counter() - started
+        final, values, _ = loss.parts(theta)
 
     model = network.Model(net, theta, scaling, int(sweep.polarity), sweep.device, sweep.corner, seed=seed,
-                          deck_hash=sweep.deck_hash, command=command)
-    final, values, _ = loss.parts(theta)
+                          deck_hash=sweep.deck_hash, command=command, lengths=grid.lengths, widths=grid.widths)
     figures = {
         "loss": float(final),
         "terms": {name: float(value) for name, value in values.items()},
         "evaluations": int(loss.evaluations),
+        "history": loss.history,
         "stops": stops,
         "seconds": round(seconds, 1),
+        "threads": threads,
         "training_points": int(loss.linear_weight.astype(bool).sum()),
         "multiply_adds": net.multiply_adds(),
+        "loss_floor": loss.floor,
+        "off_current": loss.off_current,
     }
+    figures["last_tenth"] = last_tenth(loss.history, loss.evaluations)
     every = np.ones(grid.shape, dtype=bool)
     figures["training"] = grid_figures(model, grid, ~validation)
     figures["validation"] = grid_figures(model, grid, validation)
-    figures["cells"] = grid_figures(model, grid, every, SHORT_LENGTH, CELL_WIDTHS, above_threshold=True)
-    figures["cells_per_width"] = {f"{w:g}": grid_figures(model, grid, every, SHORT_LENGTH, [w], above_threshold=True)
-                                  for w in CELL_WIDTHS if np.any(np.isclose(grid.widths, w))}
+    figures["cells"] = grid_figures(model, grid, every, CELL_LENGTH, grid.widths, above_threshold=True)
+    figures["cells_per_width"] = {f"{w:g}": grid_figures(model, grid, every, CELL_LENGTH, [w], above_threshold=True)
+                                  for w in grid.widths}
     figures["heldout"] = heldout_figures(model, points)
     model.figures = figures
     return model
@@ -539,15 +539,6 @@ def parse_hidden(text):
     return widths
 
 
-def parse_list(text, option):
-    if text is None or text == "":
-        return ()
-    try:
-        return tuple(float(part) for part in text.split(","))
-    except ValueError:
-        raise FitError(f"{option} {text!r} is not a comma-separated list of numbers") from None
-
-
 def parse_terms(text):
     """Loss term weights from NAME=VALUE pairs; names not given keep their defaults."""
     terms = dict(TERMS)
@@ -564,21 +555,6 @@ def parse_terms(text):
     return terms
 
 
-def focus_of(args):
-    """The focus stage the options ask for, or None."""
-    given = [args.focus_lengths, args.focus_widths, args.focus_body, args.focus_weight, args.on_weight,
-             args.near_lengths, args.near_widths, args.share]
-    if all(value is None for value in given):
-        return None
-    for name, value in (("--focus-weight", args.focus_weight), ("--on-weight", args.on_weight)):
-        if value is not None and value <= 0:
-            raise FitError(f"{name} must be positive")
-    return Focus(parse_list(args.focus_lengths, "--focus-lengths"), parse_list(args.focus_widths, "--focus-widths"),
-                 parse_list(args.focus_body, "--focus-body"), args.focus_weight or 1.0, args.on_weight or 1.0,
-                 parse_list(args.near_lengths, "--near-lengths"), parse_list(args.near_widths, "--near-widths"),
-                 args.share or 0.0)
-
-
 def print_figures(figures, stream=None):
     stream = stream or sys.stdout
 
@@ -591,6 +567,10 @@ def print_figures(figures, stream=None):
 
     print(f"loss {figures['loss']:.5g} after {figures['evaluations']} evaluations in {figures['seconds']} s "
           f"({', '.join(f'{k} {v:.4g}' for k, v in figures['terms'].items())})", file=stream)
+    tenth = figures.get("last_tenth")
+    if tenth:
+        print(f"loss fell {100 * tenth['fall']:.2f}% over the last tenth of the evaluations "
+              f"({tenth['before']:.5g} at {tenth['from']}, {tenth['after']:.5g} at {tenth['to']})", file=stream)
     print(f"{'points':<24} {'above':>7} {'worst %':>8} {'median %':>8}   {'below':>7} {'worst dec':>8} "
           f"{'median dec':>8}", file=stream)
     line("training", figures["training"])
@@ -628,11 +608,8 @@ def command(args):
         words += ["--transfer-from", args.transfer_from]
     if args.subsample:
         words += ["--subsample", str(args.subsample)]
-    focus = focus_of(args)
-    for option in ("focus_lengths", "focus_widths", "focus_body", "focus_weight", "on_weight", "near_lengths",
-                   "near_widths", "share", "terms"):
-        if getattr(args, option) is not None:
-            words += ["--" + option.replace("_", "-"), str(getattr(args, option))]
+    if args.terms is not None:
+        words += ["--terms", args.terms]
     terms = parse_terms(args.terms) if args.terms else None
     if args.precision != 32:
         words += ["--precision", str(args.precision)]
@@ -643,8 +620,9 @@ def command(args):
         print(f"evaluation {count}: loss {value:.5g}", flush=True)
 
     model = train(sweep, hidden, args.evaluations, args.seed, args.subsample, transfer, terms=terms, command=text,
-                  progress=progress if args.progress else None, focus=focus,
-                  precision=np.float64 if args.precision == 64 else np.float32)
+                  progress=progress if args.progress else None,
+                  precision=np.float64 if args.precision == 64 else np.float32, threads=args.threads,
+                  checkpoint=args.checkpoint, checkpoint_every=args.checkpoint_every)
     model.save(out)
     print_figures(model.figures)
     print(f"wrote {out}")
@@ -662,16 +640,11 @@ def register(subparsers):
     parser.add_argument("--subsample", type=int, help="train on seeded whole bias planes of about this many points")
     parser.add_argument("--out", help="model file (default models/SHORT.npz)")
     parser.add_argument("--progress", action="store_true", help="print the loss every 100 evaluations")
-    focus = parser.add_argument_group("focus stage", "fine-tune on the bias planes where the cells work")
-    focus.add_argument("--focus-lengths", help="lengths of the weighted planes, um, e.g. 0.15")
-    focus.add_argument("--focus-widths", help="widths of the weighted planes, um, e.g. 0.42,0.65,1")
-    focus.add_argument("--focus-body", help="body biases of the weighted planes, V, nfet sense (default every one)")
-    focus.add_argument("--focus-weight", type=float, help="weight of the focus planes")
-    focus.add_argument("--on-weight", type=float, help=f"further weight of focus points at Vgs >= {ON_VGS} V")
-    focus.add_argument("--near-lengths", help="lengths of further planes kept at weight 1")
-    focus.add_argument("--near-widths", help="widths of further planes kept at weight 1")
-    focus.add_argument("--share", type=float, help="seeded share of the other planes kept as anchors")
     parser.add_argument("--terms", help="loss term weights, e.g. log=1,linear=0.2,gate=0.2,drain=0.2,penalty=10")
     parser.add_argument("--precision", type=int, choices=(32, 64), default=32,
                         help="float width of the network passes inside the fit")
+    parser.add_argument("--checkpoint", help="model file that holds the best parameters so far while the fit runs")
+    parser.add_argument("--checkpoint-every", type=int, default=1000, help="evaluations between checkpoints")
+    parser.add_argument("--threads", type=int, default=1,
+                        help="threads that share each loss evaluation, each running numpy with one BLAS thread")
     parser.set_defaults(func=command)

@@ -6,7 +6,7 @@ import numpy as np
 
 from . import features
 
-FORMAT = 1   # model file layout
+FORMAT = 2   # model file layout
 CHUNK = 4096   # rows per block of the fit's passes
 
 
@@ -112,21 +112,32 @@ class Network:
         y = self.output_offset + self.output_scale * (out + biases[0])
         return y, (layers, activations)
 
-    def predict(self, theta, x, chunk=CHUNK):
-        """Output y (N,) only, in row blocks that stay in cache."""
-        return np.concatenate([self.forward(theta, x[start:start + chunk])[0]
-                               for start in range(0, max(len(x), 1), chunk)])
+    def predict(self, theta, x, chunk=CHUNK, pool=None):
+        """Output y (N,) only, in row blocks that stay in cache, spread over the pool's threads if given."""
+        starts = range(0, max(len(x), 1), chunk)
 
-    def gradient(self, theta, x, upstream, chunk=CHUNK):
+        def block(start):
+            return self.forward(theta, x[start:start + chunk])[0]
+
+        return np.concatenate(list(pool.map(block, starts)) if pool else [block(start) for start in starts])
+
+    def gradient(self, theta, x, upstream, chunk=CHUNK, pool=None):
         """Gradient of a loss given dL/dy (N,), with the forward pass repeated block by block.
 
         Recomputing each block is cheaper than keeping every activation, because a block's
-        activations stay in cache between the two passes.
+        activations stay in cache between the two passes. Blocks run on the pool's threads if
+        given, and their sums are added in block order, so the result does not depend on the
+        thread count.
         """
-        total = np.zeros(self.size)
-        for start in range(0, len(x), chunk):
+        starts = range(0, len(x), chunk)
+
+        def block(start):
             _, cache = self.forward(theta, x[start:start + chunk])
-            total += self.backward(cache, upstream[start:start + chunk])
+            return self.backward(cache, upstream[start:start + chunk])
+
+        total = np.zeros(self.size)
+        for part in (pool.map(block, starts) if pool else map(block, starts)):
+            total += part
         return total
 
     @staticmethod
@@ -179,7 +190,7 @@ class Model:
     """A fitted network with its input scaling, for one device and corner."""
 
     def __init__(self, network, theta, scaling, polarity, device, corner, seed=0, deck_hash="",
-                 command="", figures=None):
+                 command="", figures=None, lengths=(), widths=()):
         self.network = network
         self.theta = np.asarray(theta, dtype=float)
         network.unpack(self.theta)
@@ -193,6 +204,15 @@ class Model:
         self.deck_hash = str(deck_hash)
         self.command = str(command)
         self.figures = figures or {}
+        self.lengths = np.asarray(lengths, dtype=float)     # um, trained
+        self.widths = np.asarray(widths, dtype=float)       # um, trained; the model is valid at these only
+        if self.lengths.ndim != 1 or self.widths.ndim != 1 or not (np.all(self.lengths > 0)
+                                                                  and np.all(self.widths > 0)):
+            raise ModelError("trained lengths and widths must be lists of positive values")
+
+    def trained_width(self, width):
+        """Whether a width (um) is one the network was trained at, to 1e-6 um."""
+        return bool(np.any(np.abs(self.widths - float(width)) <= 1e-6))
 
     def current(self, vd, vg, vs, vb, w, l):
         """Current into the drain (A) and its Jacobian d ids / d(vd, vg, vs, vb) of shape (4, N).
@@ -228,6 +248,8 @@ class Model:
             "deck_hash": np.array(self.deck_hash),
             "command": np.array(self.command),
             "figures": np.array(json.dumps(self.figures, sort_keys=True)),
+            "trained_lengths": self.lengths,
+            "trained_widths": self.widths,
         }
         result.update(self.scaling.arrays())
         for index, (weights, biases) in enumerate(layers):
@@ -281,6 +303,7 @@ def load_model(path):
         scaling = features.Scaling(take("input_offset"), take("input_scale"), float(take("vds_corner")))
         return Model(network, theta, scaling, int(take("polarity")), str(take("device")), str(take("corner")),
                      seed=int(take("seed")), deck_hash=str(take("deck_hash")), command=str(take("command")),
-                     figures=json.loads(str(take("figures"))))
+                     figures=json.loads(str(take("figures"))), lengths=take("trained_lengths"),
+                     widths=take("trained_widths"))
     except (features.FeatureError, TypeError, ValueError) as error:
         raise ModelError(f"model file {path} is garbled: {error}") from None

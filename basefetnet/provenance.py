@@ -42,7 +42,7 @@ def report(paths, command_line):
              "Each network was fitted by the command it records. The figures below were computed by that fit "
              "on the sweep it names, in the nfet sense. Relative errors are taken where the foundry current "
              "is above 1 nA per square (W/L), and errors in decades below it. The cell rows hold L = 0.15 um "
-             "and W = 0.42, 0.65 and 1 um above threshold. Held-out points come only from the held-out grid.", ""]
+             "at every trained width above threshold. Held-out points come only from the held-out grid.", ""]
     for path in paths:
         model = network.load_model(path)
         figures = model.figures
@@ -51,6 +51,12 @@ def report(paths, command_line):
         if not figures:
             lines += ["The file records no figures.", ""]
             continue
+        tenth = figures.get("last_tenth")
+        if "loss" in figures and "evaluations" in figures:
+            fall = (f", after a fall of {100 * tenth['fall']:.2f}% over the last tenth ({tenth['before']:.5g} at "
+                    f"evaluation {tenth['from']})" if tenth else "")
+            lines += [f"The last stage ended at a loss of {figures['loss']:.5g} after {figures['evaluations']} "
+                      f"evaluations{fall}.", ""]
         lines += ["| Points | Above floor | Worst % | Median % | Below floor | Worst decades | Median decades |",
                   "| --- | ---: | ---: | ---: | ---: | ---: | ---: |"]
         for label, key in (("training", "training"), ("validation", "validation"), ("cells", "cells")):

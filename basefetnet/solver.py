@@ -161,12 +161,15 @@ class Transient:
     """Transient analysis of one netlist for a batch of points stepped together.
 
     `currents` maps each device name to a model with `.current(vd, vg, vs, vb, w, l)`
-    returning the drain current (N,) and its Jacobian (4, N), and `.polarity`. `charges`
+    returning the drain current (N,) and its Jacobian (4, N), `.polarity`, and
+    `.trained_width(w)` telling whether it holds at a finger width in um; the trained
+    `.widths` are read only to name them when a device's width is refused. `charges`
     has `.get(device, w, l, ad, as_, pd, ps)` returning a model whose `.evaluate(vd, vg,
     vs, vb)` gives the terminal charges (4, N) and their derivatives (4, 4, N). A charge
     model that also has `.junction_currents(vd, vg, vs, vb)` adds those terminal currents
     (4, N) and their Jacobian (4, 4, N) to the device's channel current. Every model is
-    fetched here, so a missing device or geometry is named before any run.
+    fetched and every width checked here, so a missing device or geometry, or a width
+    the current model was not trained at, is named before any run.
     """
 
     def __init__(self, circuit, currents, charges, vdd, options=None):
@@ -196,6 +199,12 @@ class Transient:
             if device.model not in currents:
                 raise SolverError(f"{device.where}: no current model for {device.model} (instance {device.name})")
             geometry, multiplier = device.finger()
+            model = currents[device.model]
+            if not model.trained_width(geometry[0]):
+                trained = ", ".join(f"{w:g}" for w in model.widths)
+                listed = f"trained widths {trained} um" if trained else "no trained width"
+                raise SolverError(f"{device.where}: instance {device.name} of {device.model} has the finger width "
+                                  f"{geometry[0]:g} um, at which its current model was not trained ({listed})")
             terminals = [self.index[node] for node in device.nodes]
             by_current.setdefault((device.model,) + geometry[:2], []).append((device, multiplier, terminals))
             by_charge.setdefault((device.model,) + geometry, []).append((device, multiplier, terminals))

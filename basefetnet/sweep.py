@@ -17,16 +17,17 @@ CACHE_KIND = "sweep"
 
 # GRID
 EXTRA_LENGTHS = (0.30,)         # um, a doubled 0.15 um device stays inside
-CELL_WIDTHS = (0.42, 0.65, 1.0)  # um
-MAX_WIDTH = 7.0                 # um
-GATE_STEP = 0.1                 # V, fine Vgs step from the old lower edge up
-OLD_GATE_LOW = -0.5             # V, lower Vgs edge of the first plan
-DEEP_GATE_POINTS = 2            # coarse Vgs points below the old edge
+NETLISTS = Path("netlists/c")   # the cells whose widths the sweep holds
+FINE_GATE = (-0.1, 1.3)         # V, nfet sense, where the cells and their stacked devices switch
+FINE_GATE_STEP = 0.05           # V, at most
+HIGH_GATE_STEP = 0.1            # V, at most, from the fine band to the box edge
+DEEP_GATE_POINTS = 4            # below the fine band, the box edge included
 DRAIN_POINTS = 16
-SURFACE = 0.9                   # V, about twice the Fermi potential, spaces the reverse Vbs points
-REVERSE_BODY_POINTS = 4         # from 0 to the lowest Vbs
-BODY_ROUNDING = 0.05            # V
-HELDOUT_GEOMETRY = (0.22, 0.8)  # um
+STACK_BODY = (-1.4, 0.0)        # V, nfet sense, where stacked devices sit
+BODY_STEP = 0.2                 # V, at most, inside the stack band
+DEEP_BODY_POINTS = 4            # below the stack band, the box edge included
+FORWARD_BODY_POINTS = 4         # above 0 V, the box edge included
+HELDOUT_LENGTH = 0.22           # um, between two training lengths
 HELDOUT_INDEX = 1000            # first table index of the held-out grid
 DIFFUSION = 0.265               # um of unshared diffusion beyond the gate in the extracted cells
 
@@ -60,26 +61,58 @@ def lengths(device, kit):
     return exact(sorted(set(kit.length_bins(device)) | set(EXTRA_LENGTHS)))
 
 
-def widths(device, kit):
-    bins = [w for w in kit.width_bins(device) if w <= MAX_WIDTH]
-    return exact(sorted(set(bins) | set(CELL_WIDTHS)))
+def netlist_widths(folder=None, device=None):
+    """Widths (um) of the kit transistors in the committed C netlists, of one device or of all."""
+    folder = Path(folder or NETLISTS)
+    files = sorted(folder.glob("*.spice"))
+    if not files:
+        raise SweepError(f"no C netlists in {folder}; the sweep takes its widths from them")
+    found = set()
+    for path in files:
+        text = path.read_text().replace("\n+", " ")
+        count = 0
+        for line in text.splitlines():
+            words = line.split()
+            if not words or words[0][0] not in "XxMm" or not any(w.startswith("sky130_fd_pr__") for w in words):
+                continue
+            count += 1
+            if device is not None and device not in words:
+                continue
+            values = [w.split("=", 1)[1] for w in words if w.lower().startswith("w=")]
+            if len(values) != 1:
+                raise SweepError(f"{path}: transistor {words[0]} has no single w= value")
+            try:
+                found.add(round(float(values[0]), 6))
+            except ValueError:
+                raise SweepError(f"{path}: transistor {words[0]} has the width {values[0]!r}") from None
+        if not count:
+            raise SweepError(f"{path}: no kit transistor found")
+    if not found:
+        raise SweepError(f"no {device} in the C netlists of {folder}")
+    return exact(sorted(found))
+
+
+def stepped(low, high, step):
+    """From low to high in equal steps of at most step, both ends kept."""
+    return np.linspace(low, high, max(1, math.ceil((high - low) / step - 1e-9)) + 1)
 
 
 def gate_axis(vdd):
-    """Vgs in the nfet sense: 0.1 V steps from the old lower edge up, a few coarse points below."""
-    top = box.limits(vdd)["vgs"][1]
-    steps = max(1, round((top - OLD_GATE_LOW) / GATE_STEP))
-    fine = np.linspace(OLD_GATE_LOW, top, steps + 1)
-    deep = np.linspace(-top, OLD_GATE_LOW, DEEP_GATE_POINTS + 1)[:-1]
-    return exact(np.concatenate([deep, fine]))
+    """Vgs in the nfet sense: fine steps where the cells switch, coarser ones to the box edges."""
+    low, top = box.limits(vdd)["vgs"]
+    fine = stepped(*FINE_GATE, FINE_GATE_STEP)
+    high = stepped(FINE_GATE[1], top, HIGH_GATE_STEP)[1:]
+    deep = np.linspace(low, FINE_GATE[0], DEEP_GATE_POINTS + 1)[:-1]
+    return exact(np.concatenate([deep, fine, high]))
 
 
 def drain_axis(vdd):
-    """Vds in the nfet sense, denser near zero.
+    """Vds in the nfet sense, denser near zero, with Vdd itself on the axis.
 
     The points are the images of evenly spaced points under the Vds domain transform of
     the lead paper, sqrt(s^2 + g^2) - g, with g the first quartile of the Vds range.
-    The spacing grows from about 30 mV at zero to nearly even steps at the top.
+    The spacing grows from about 30 mV at zero to nearly even steps at the top. The point
+    nearest Vdd moves onto it, so that the off-state current of the loss floor is on the grid.
     """
     top = box.limits(vdd)["vds"][1]
     gamma = top / 4
@@ -87,18 +120,17 @@ def drain_axis(vdd):
     s = np.linspace(0.0, last, DRAIN_POINTS)
     values = np.sqrt(s ** 2 + gamma ** 2) - gamma
     values[-1] = top
+    values[int(np.argmin(np.abs(values - vdd)))] = vdd
     return exact(values)
 
 
 def body_axis(vdd):
-    """Vbs in the nfet sense: reverse points even in sqrt(SURFACE - Vbs), then two forward points."""
+    """Vbs in the nfet sense: even steps through the stack band, coarse ones to the box edges."""
     low, high = box.limits(vdd)["vbs"]
-    roots = np.linspace(math.sqrt(SURFACE), math.sqrt(SURFACE - low), REVERSE_BODY_POINTS)
-    reverse = SURFACE - roots ** 2
-    reverse[1:-1] = np.round(reverse[1:-1] / BODY_ROUNDING) * BODY_ROUNDING
-    reverse[0], reverse[-1] = 0.0, low
-    forward = [high / 2, high]
-    return exact(np.concatenate([np.sort(reverse), forward]))
+    deep = np.linspace(low, STACK_BODY[0], DEEP_BODY_POINTS + 1)[:-1]
+    band = stepped(*STACK_BODY, BODY_STEP)
+    forward = np.linspace(STACK_BODY[1], high, FORWARD_BODY_POINTS + 1)[1:]
+    return exact(np.concatenate([deep, band, forward]))
 
 
 def midpoints(axis):
@@ -128,15 +160,19 @@ class Plan:
         """(name, length, width, held out) of every transistor in the deck."""
         names = [(f"t{i}_{j}", length, width, False)
                  for i, length in enumerate(self.lengths) for j, width in enumerate(self.widths)]
-        length, width = HELDOUT_GEOMETRY
-        return names + [("h", length, width, True)]
+        return names + [(f"h{j}", HELDOUT_LENGTH, width, True) for j, width in enumerate(self.widths)]
 
     def inner(self, name):
         return f"@m.x{name}.m{self.device}"
 
     def region(self, vgs, vds, vbs):
-        """Label of a held-out bias point of a training geometry, in the nfet sense."""
-        extended = (vgs < OLD_GATE_LOW - 1e-9) | (vds > self.vdd + 1e-9) | (vbs < -self.vdd - 1e-9)
+        """Part of the box of a held-out bias point of a training geometry, in the nfet sense.
+
+        A point is in the extended part when a terminal lies past a rail: Vgs below the fine
+        band or above Vdd, Vds above Vdd, or Vbs outside the stack band.
+        """
+        extended = ((vgs < FINE_GATE[0] - 1e-9) | (vgs > self.vdd + 1e-9) | (vds > self.vdd + 1e-9)
+                    | (vbs < STACK_BODY[0] - 1e-9) | (vbs > STACK_BODY[1] + 1e-9))
         return np.where(extended, "extended", "midpoint")
 
 
@@ -144,22 +180,22 @@ def nearest(axis, value):
     return int(np.argmin(np.abs(axis - value)))
 
 
-def make_plan(device, corner, kit):
+def make_plan(device, corner, kit, netlists=None):
     device = device_from_short(device)
     header = kit.header(corner)
     vdd = header.nom_voltage
     vgs, vds, vbs = gate_axis(vdd), drain_axis(vdd), body_axis(vdd)
     top = box.limits(vdd)["vds"][1]
-    heldout_vbs = exact(np.concatenate([vbs, midpoints(vbs[:2])]))
+    heldout_vbs = exact(np.sort(np.concatenate([vbs, midpoints(vbs)])))
 
     # Check points at on, deep off, forward body and gate-low bias
     checks = [(nearest(vbs, 0.0), nearest(vgs, top), nearest(vds, top)),
               (0, 0, len(vds) - 1),
-              (len(vbs) - 1, nearest(vgs, OLD_GATE_LOW), 1),
+              (len(vbs) - 1, nearest(vgs, FINE_GATE[0]), 1),
               (nearest(vbs, 0.0), nearest(vgs, 0.0), len(vds) - 1)]
     return Plan(device=device, corner=corner, polarity=DEVICES[device]["polarity"], vdd=vdd,
                 temp=header.nom_temperature, models=kit.fet_model_lines(corner),
-                lengths=lengths(device, kit), widths=widths(device, kit), vbs=vbs, vgs=vgs, vds=vds,
+                lengths=lengths(device, kit), widths=netlist_widths(netlists), vbs=vbs, vgs=vgs, vds=vds,
                 mid_vgs=midpoints(vgs), mid_vds=midpoints(vds), heldout_vbs=heldout_vbs, checks=checks)
 
 
@@ -174,7 +210,7 @@ def vectors(plan, quantities, names=None):
 
 
 TRAIN_QUANTITIES = ("id", "ibd", "ibs")
-HELDOUT_QUANTITIES = ("id",)
+HELDOUT_QUANTITIES = ("id", "vth")
 CHECK_QUANTITIES = ("terminal", "id", "ibd", "isub", "igidl")
 
 
@@ -192,7 +228,9 @@ def render(plan):
         transistors.append(f"x{name} d{name} g 0 b {plan.device} l={number(length)} w={number(width)} "
                            f"ad={area} as={area} pd={perimeter} ps={perimeter}")
 
-    saved = list(dict.fromkeys(vectors(plan, TRAIN_QUANTITIES) + vectors(plan, CHECK_QUANTITIES)))
+    trained = [name for name, *_, held in plan.instances() if not held]
+    saved = list(dict.fromkeys(vectors(plan, TRAIN_QUANTITIES, trained) + vectors(plan, HELDOUT_QUANTITIES)
+                               + vectors(plan, CHECK_QUANTITIES)))
     saves = ["save " + " ".join(saved[k:k + 8]) for k in range(0, len(saved), 8)]
 
     gate = list(enumerate(sign * plan.vgs)) + [(HELDOUT_INDEX + k, sign * v) for k, v in enumerate(plan.mid_vgs)]
@@ -212,7 +250,7 @@ def render(plan):
         "drain_last": len(plan.vds) - 1, "gate_last": len(plan.vgs) - 1,
         "mid_drain_first": HELDOUT_INDEX, "mid_drain_last": HELDOUT_INDEX + len(plan.mid_vds) - 1,
         "mid_gate_first": HELDOUT_INDEX, "mid_gate_last": HELDOUT_INDEX + len(plan.mid_vgs) - 1,
-        "train_vectors": " ".join(vectors(plan, TRAIN_QUANTITIES)),
+        "train_vectors": " ".join(vectors(plan, TRAIN_QUANTITIES, trained)),
         "heldout_vectors": " ".join(vectors(plan, HELDOUT_QUANTITIES)),
         "checks": "\n".join(checks),
     }
@@ -234,9 +272,9 @@ def resolve_kit(kit):
     return kit
 
 
-def deck_text(device, corner="tt", kit=None):
+def deck_text(device, corner="tt", kit=None, netlists=None):
     """The deck of one device and corner. Deterministic, so its hash names the data."""
-    return render(make_plan(device, corner, resolve_kit(kit)))
+    return render(make_plan(device, corner, resolve_kit(kit), netlists))
 
 
 # OUTPUT
@@ -339,36 +377,31 @@ def collect(plan, folder, output):
     instances = plan.instances()
     names = [name for name, *_ in instances]
     count = len(names)
-    training = [k for k, (*_, held) in enumerate(instances) if not held]
-    geometry = [k for k, (*_, held) in enumerate(instances) if held]
+    trained = [name for name, *_, held in instances if not held]
     analyses = read_temperatures(output, plan.temp)
     expected_analyses = len(plan.vbs) + len(plan.heldout_vbs) + len(plan.checks)
     if analyses != expected_analyses:
         raise SweepError(f"ngspice ran {analyses} analyses where {expected_analyses} were expected")
 
     # Training grid
-    train_names = vectors(plan, TRAIN_QUANTITIES)
+    train_names = vectors(plan, TRAIN_QUANTITIES, trained)
     blocks = read_blocks(folder / "train.txt", train_names)
     if len(blocks) != len(plan.vbs):
         raise SweepError(f"{folder / 'train.txt'}: {len(blocks)} sweeps where {len(plan.vbs)} were expected")
     ids = np.empty((len(plan.lengths), len(plan.widths), len(plan.vbs), len(plan.vgs), len(plan.vds)))
     junction = []
-    geometry_rows = []
+    width = len(trained)
     for k, (vbs, block) in enumerate(zip(plan.vbs, blocks)):
         check_block(plan, folder / "train.txt", block, vbs, plan.vgs, plan.vds, train_names)
-        channel = block[:, 3:3 + count]
-        ids[:, :, k] = (sign * channel[:, training]).T.reshape(len(plan.lengths), len(plan.widths),
-                                                              len(plan.vgs), len(plan.vds))
-        junction.append(block[:, 3 + count:3 + 3 * count])
-        for column in geometry:
-            geometry_rows.append((column, np.full(len(block), vbs), np.repeat(plan.vgs, len(plan.vds)),
-                                  np.tile(plan.vds, len(plan.vgs)), sign * channel[:, column]))
+        channel = block[:, 3:3 + width]
+        ids[:, :, k] = (sign * channel).T.reshape(len(plan.lengths), len(plan.widths), len(plan.vgs), len(plan.vds))
+        junction.append(block[:, 3 + width:3 + 3 * width])
 
-    junction = np.stack(junction)       # (vbs, rows, ibd and ibs of every instance)
+    junction = np.stack(junction)       # (vbs, rows, ibd and ibs of every training instance)
 
     def junction_label(index):
         k, row, column = index
-        kind, instance = ("ibd", "ibs")[column // count], instances[column % count]
+        kind, instance = ("ibd", "ibs")[column // width], instances[column % width]
         g, d = divmod(row, len(plan.vds))
         return (f"{kind} of L = {number(instance[1])} um, W = {number(instance[2])} um at "
                 f"{point_text(plan, plan.vbs[k], plan.vgs[g], plan.vds[d])}")
@@ -381,19 +414,18 @@ def collect(plan, folder, output):
     if len(blocks) != len(plan.heldout_vbs):
         raise SweepError(f"{folder / 'heldout.txt'}: {len(blocks)} sweeps where {len(plan.heldout_vbs)} "
                          f"were expected")
-    parts = {key: [] for key in ("l", "w", "vbs", "vgs", "vds", "ids", "region")}
+    parts = {key: [] for key in ("l", "w", "vbs", "vgs", "vds", "ids", "vth", "region")}
 
-    def add(instance, vbs, vgs, vds, current, region):
+    def add(instance, vbs, vgs, vds, current, vth, region):
         parts["l"].append(np.full(len(vgs), instance[1]))
         parts["w"].append(np.full(len(vgs), instance[2]))
         parts["vbs"].append(sign * vbs)
         parts["vgs"].append(sign * vgs)
         parts["vds"].append(sign * vds)
         parts["ids"].append(current)
+        parts["vth"].append(vth)
         parts["region"].append(np.asarray(region, dtype="<U8"))
 
-    for column, vbs, vgs, vds, current in geometry_rows:
-        add(instances[column], vbs, vgs, vds, current, np.full(len(vgs), "geometry"))
     for vbs, block in zip(plan.heldout_vbs, blocks):
         check_block(plan, folder / "heldout.txt", block, vbs, plan.mid_vgs, plan.mid_vds, held_names)
         vgs = np.repeat(plan.mid_vgs, len(plan.mid_vds))
@@ -401,7 +433,7 @@ def collect(plan, folder, output):
         body = np.full(len(vgs), vbs)
         for column, instance in enumerate(instances):
             region = np.full(len(vgs), "geometry") if instance[3] else plan.region(vgs, vds, body)
-            add(instance, body, vgs, vds, sign * block[:, 3 + column], region)
+            add(instance, body, vgs, vds, sign * block[:, 3 + column], block[:, 3 + count + column], region)
     heldout = {key: np.concatenate(value) for key, value in parts.items()}
 
     # Terminal check
@@ -447,6 +479,9 @@ def collect(plan, folder, output):
 
 
 # DATA
+HELDOUT_NAMES = ("l", "w", "vbs", "vgs", "vds", "ids", "vth", "region")
+
+
 @dataclass
 class Sweep:
     """Channel current of one device over the voltage box.
@@ -454,7 +489,8 @@ class Sweep:
     Voltages and currents are in the device's own sign, with the source at 0 V. ids is the
     current flowing into the drain through the channel, so a conducting pfet gives negative
     values. Each voltage axis is the nfet-sense axis, ascending, times the polarity, so a
-    pfet's axes run from the box edge nearest zero toward negative values.
+    pfet's axes run from the box edge nearest zero toward negative values. The held-out vth
+    is BSIM4's threshold as ngspice prints it, which is in the nfet sense for either device.
     """
     device: str
     corner: str
@@ -466,7 +502,7 @@ class Sweep:
     junction_max: float                 # A, largest |ibd| or |ibs| on the training grid
     axes: dict                          # l, w (um), vbs, vgs, vds (V)
     ids: np.ndarray                     # A, (l, w, vbs, vgs, vds)
-    heldout: dict                       # flat l, w, vbs, vgs, vds, ids and region
+    heldout: dict                       # flat l, w, vbs, vgs, vds, ids, vth and region
     figures: dict = field(default_factory=dict)
 
     def arrays(self):
@@ -488,7 +524,7 @@ class Sweep:
                        junction_max=float(arrays["junction_max"]), ids=arrays["ids"],
                        axes={name: arrays[f"axis_{name}"] for name in ("l", "w", "vbs", "vgs", "vds")},
                        heldout={name: arrays[f"heldout_{name}"]
-                                for name in ("l", "w", "vbs", "vgs", "vds", "ids", "region")},
+                                for name in HELDOUT_NAMES},
                        figures={name[7:]: arrays[name].item() for name in arrays if name.startswith("figure_")})
         except KeyError as error:
             raise SweepError(f"{source}: sweep data has no {error}") from None
@@ -531,14 +567,15 @@ def run_sweep(plan, text, folder, log=None):
     return result
 
 
-def load_sweep(device, corner="tt", kit=None, folder=None, log=None):
+def load_sweep(device, corner="tt", kit=None, folder=None, log=None, netlists=None):
     """The sweep of a device, from the cache or from a fresh ngspice run.
 
-    folder holds the run folder and the plain copy (build/sweep unless given). A failed run
-    raises and leaves no cache entry and no plain copy.
+    folder holds the run folder and the plain copy (build/sweep unless given), and netlists
+    the C netlists whose widths are swept (netlists/c unless given). A failed run raises and
+    leaves no cache entry and no plain copy.
     """
     kit = resolve_kit(kit)
-    plan = make_plan(device, corner, kit)
+    plan = make_plan(device, corner, kit, netlists)
     text = render(plan)
     version = ngspice.version()
     digest = cache.key(text)
@@ -566,6 +603,8 @@ def register(subparsers):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--lengths", default="kit-bins", choices=["kit-bins"],
                         help="lengths to sweep: the kit's length bins plus 0.30 um")
+    parser.add_argument("--netlists", default=str(NETLISTS),
+                        help="folder of the C netlists whose transistor widths are swept")
     parser.set_defaults(func=command)
 
 
@@ -574,7 +613,7 @@ def command(args):
         print(f"sweep {args.device} {args.corner}: {text}", flush=True)
 
     start = time.perf_counter()
-    sweep = load_sweep(args.device, args.corner, log=log)
+    sweep = load_sweep(args.device, args.corner, log=log, netlists=args.netlists)
     figures = sweep.figures
     rows = [
         ("device", sweep.device),

@@ -3,7 +3,7 @@ Design review
 
 This table keeps the project's design review. Each row gives a failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet points at its row in ``signoff/pending``.
 
-The first twelve rows come from the review of the first plan (three reviewers, each hunting one kind of failure). Rows S1 to S5 are the cases of a second review of the plan, found by reading. Rows A1 to A7 come from one reviewer who read only the requirements and the plan with its amendments (``plan_changes.rst``), and who checked four of the cases with short ngspice runs. Rows B1 to B6 come from a review of the later plan changes, and rows R1 to R5 from the review of the revised plan in which signoff became the only judge of the Liberty.
+The first twelve rows come from the review of the first plan (three reviewers, each hunting one kind of failure). Rows S1 to S5 are the cases of a second review of the plan, found by reading. Rows A1 to A7 come from one reviewer who read only the requirements and the plan with its amendments (``plan_changes.rst``), and who checked four of the cases with short ngspice runs. Rows B1 to B6 come from a review of the later plan changes, rows R1 to R5 from the review of the revised plan in which signoff became the only judge of the Liberty, and rows C1 to C8 from the review of the whole-box fit.
 
 First plan
 ----------
@@ -22,8 +22,8 @@ First plan
      - A W/L prefactor makes the length-monotonic block fight the data
      - nfet_01v8, W = 0.65 um, Vgs = Vds = 1.8 V: Ids times L is 44.4, 57.6, 71.1 and 89.8 uA um at L = 0.15, 0.25, 0.5 and 8 um
      - high
-     - Ids = Vds W exp(NN), length inside the network and, after S3, in the free group. L = 0.15 um weighted highest
-     - ``tests/test_network.py::test_zero_at_zero_vds_and_odd_in_vds``, ``test_current_rises_with_gate_and_body_for_random_weights`` and ``tests/test_fit.py::test_short_length_is_weighted_highest_and_zero_vds_is_left_out_of_the_log_term``
+     - Ids = Vds W exp(NN), length inside the network and, after S3, in the free group. L = 0.15 and 0.30 um carry four times the weight of the other lengths
+     - ``tests/test_network.py::test_zero_at_zero_vds_and_odd_in_vds``, ``test_current_rises_with_gate_and_body_for_random_weights`` and ``tests/test_fit.py::test_weighted_lengths_carry_the_length_weight_and_zero_vds_is_left_out_of_the_log_term``
    * - 2
      - Extraction style decides the kit median
      - ngspice on the RC extraction lies a median 12.0% from the kit's tt tables over 164 points, the C extraction 4.9%
@@ -70,8 +70,8 @@ First plan
      - A held-out figure to reach cannot also catch a fault
      - a clean pfet_01v8_hvt that misses its figure would fail the fault check on a clean copy
      - medium
-     - Figures to reach are report lines and pending rows. A separate fixed gross-error gate fails the command
-     - ``plan:checks:heldout``
+     - Figures to reach are report lines and pending rows (``models:heldout:DEVICE:FIGURE``). A separate fixed gross-error gate fails the command with "gross error" when a held-out point of a trained geometry above 1 nA per square is off by more than a factor of 2
+     - ``tests/test_checks.py::test_gross_error_gate_just_past_and_just_inside``, ``test_command_fails_with_gross_error_and_passes_without``, ``test_gross_error_at_an_untrained_length_is_reported_not_gated``, ``test_missed_figures_need_their_rows_and_met_ones_none`` and ``make heldout`` in CI on both committed networks
    * - 10
      - A 2% split rule cannot be met where a delay crosses zero
      - kit nor3_4 C to Y fall at 1.5 ns slew runs -51.0, -42.4, -21.9 and +22.6 ps
@@ -133,7 +133,7 @@ Second review of the plan
      - The case held for the target cells too. In the kit's mux2i_1 with S = 0 and A0 = 0, the node between the A1 and S nfets sits at 1.41 V while A1 is high, so when A1 falls that nfet sees Vgs = Vbs = -1.41 V (ngspice, tt, 25 C)
      - high
      - Vgs and Vbs reach -(Vdd + 0.5 V) in the sweeps, held-out grid, charge tables and the solver's box check, before the first networks were committed
-     - ``tests/test_kit.py::test_box_edges_just_inside_and_just_past`` and ``tests/test_sweep.py::test_bias_axes_reach_the_box_edges``
+     - ``tests/test_kit.py::test_box_edges_just_inside_and_just_past``, ``tests/test_sweep.py::test_gate_axis_is_fine_where_the_cells_switch`` and ``test_body_axis_is_even_through_the_stack_band``
 
 Review of the plan changes
 --------------------------
@@ -176,8 +176,8 @@ Review of the plan changes
      - The wider box trains on BSIM4's numerical floor
      - nfet W = 0.42 um, L = 0.15 um, Vds = 0.05 V: Id is 2.5e-37 A at Vgs = Vbs = -2.3 V
      - medium
-     - Log-term points below 1 nA per square carry a tenth of the weight, and the held-out figures count them in decades
-     - ``basefetnet/fit.py`` (``BELOW_FLOOR_WEIGHT``) and ``tests/test_fit.py::test_relative_figures_floor_edge_and_bad_points``. The points stay in the fit at a tenth of the weight, so the held-out decades there remain large
+     - Log-term points below a floor of 1% of the cells' smallest off-state channel current per square carry a tenth of the weight (``plan_changes.rst``). ``heldout`` reports errors in decades below 1 nA per square down to that floor, and counts the points under it apart
+     - ``tests/test_fit.py::test_loss_floor_takes_the_smallest_off_current_per_square``, ``test_points_either_side_of_the_loss_floor`` and ``test_loss_floor_fails_without_its_bias_point``. The points stay in the fit at a tenth of the weight, so the decades under the floor remain large
    * - A6
      - A per-point sign check of dIds/dL is ill-posed
      - At W = 1 um, Vgs = 0.6 V, Vds = 0.05 V the foundry current changes the sign of its slope in L five times between 0.235 and 0.75 um, with a step at the 0.25 um bin edge
@@ -222,8 +222,8 @@ One reviewer read the requirements and the plan with all its amendments, and che
      - The focus planes leave out the body bias that stacked devices see
      - In the kit's a2bb2oi_1 with B1 rising, the B2 nfet starts with Vbs = -1.41 V and Vgs = 0.39 V
      - high
-     - Not needed for clkinv_8, whose devices sit at Vbs = 0. The rule for later cells is written into ``models:focus-planes``: weight the bias points that characterisation visits
-     - ``models:focus-planes`` in ``signoff/pending``
+     - The focus stages have left the fit. Every trained geometry is fitted over the whole box, and the sweep steps Vbs by 0.2 V from -1.4 V to 0 V
+     - ``basefetnet heldout`` per Vbs band in CI (``make heldout``) and ``reports/heldout_nfet_01v8.md``. Missed figures stand as ``models:heldout:*`` rows
    * - B4
      - ``accept`` has no line in the time budget
      - About 1 s a point on one core, so six cells of 49 to 169 points an arc could take 8 to 28 minutes on 2 cores
@@ -240,8 +240,8 @@ One reviewer read the requirements and the plan with all its amendments, and che
      - The focus stages can weaken the a2bb2oi_1 length fault
      - The doubled pull-down is at L = 0.30 um, where the focus keeps no plane, and the fault moves A1_N to Y fall by as little as 6.6%
      - medium
-     - The rule is written into the fault's pending row: add L = 0.30 um with the cells' widths to the focus planes before the fault is built
-     - ``plan:faults:a2bb2oi-length``
+     - The focus stages have left the fit. L = 0.30 um is swept at the cells' widths and carries the same weight as 0.15 um, and ``heldout`` reports it as a figure to reach
+     - ``reports/heldout_nfet_01v8.md`` (L = 0.3 um rows) and ``models:heldout:nfet_01v8:l0.3-*``. The fault itself is ``plan:faults:a2bb2oi-length``
 
 Review of the revised plan
 --------------------------
@@ -288,3 +288,67 @@ One reviewer who had no part in the revision read the requirements and the revis
      - medium
      - ``lib`` never builds a listed arc, ``--arcs`` included, and a fault whose target is listed stands on the list by name until the target passes
      - ``tests/test_characterize.py::test_selected_arc_that_is_listed_is_never_run``. The fault entries are ``plan:faults:*``
+
+Review of the whole-box fit
+---------------------------
+
+One reviewer read only the requirements and the plan with its changes for the whole-box fit (``plan_changes.rst``, from "Fit over the whole box" to "Held-out grid and its figures", as first written), and checked its cases with short ngspice runs of its own on the kit's tt models. The rows restate its eight findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 7 22 25
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The tail under the loss floor is a BSIM4 clamp, and a tenth of the weight is not small
+     - nfet_01v8, W = 0.42 um, L = 0.15 um, Vbs = -2.3 V: 6.5e-38 A at both Vgs = -2.3 and -1.75 V. A network that follows the real slope misses such a point by about five decades, which at a tenth of the weight outweighs some 600,000 points at 0.5%
+     - high
+     - The log term compares ln(Ids + F) with F the floor current times W/L, so residuals fade smoothly under the floor. Replaced before any network was committed
+     - ``tests/test_fit.py::test_log_term_is_the_rmse_of_ln_current_on_training_points``, ``test_log_term_fades_below_the_loss_floor`` and ``test_loss_gradient_matches_central_differences``
+   * - C2
+     - The moderate-inversion band of -0.1 to +0.2 V does not span IC 0.1 to 10, and what it misses has no figure
+     - pfet_01v8_hvt (slope factor 1.31) reaches IC = 0.1 at Vgs - vth = -0.43 V, so its points between 1 nA per square and IC = 2 fell in subthreshold above the floor, held to no figure
+     - medium
+     - Moderate inversion is -0.45 V to +0.2 V of Vgs - vth for both devices
+     - ``tests/test_checks.py::test_region_edges_just_inside_and_just_past`` and ``test_region_split_against_a_hand_calculation``
+   * - C3
+     - The 0.1 V Vgs steps above 1.0 V hold the moderate inversion of body-biased devices
+     - At Vbs = -1.4 V vth is 0.95 V (nfet_01v8, W = 0.42 um) and 1.04 V (pfet_01v8_hvt). In a nor3_4-sized pfet stack the device next to the output switches at Vsg = 1.14 V, Vsb = 0.66 V
+     - medium
+     - Vgs steps by 0.05 V up to 1.3 V (43 Vgs values)
+     - ``tests/test_sweep.py::test_gate_axis_is_fine_where_the_cells_switch``
+   * - C4
+     - ``make models`` has no convergence rule, and scipy's defaults can stop a stage early. The thread count could move the result
+     - The probe's loss still fell at 16,000 evaluations. scipy's default ftol and gtol end L-BFGS-B early, and blocks that depend on the thread count would change the sum
+     - medium
+     - ftol and gtol are 0 and maxiter equals the remaining count, and a stalled run restarts with fresh memory until a restart gains nothing. ``fit`` prints how far the loss fell over the last tenth of the evaluations. Blocks are 4096 rows whatever the thread count
+     - ``tests/test_fit.py::test_a_stalled_run_is_restarted_and_a_fruitless_restart_ends_the_fit``, ``test_last_tenth_takes_the_recorded_losses_past_nine_tenths``, ``test_a_thread_pool_gives_exactly_the_same_loss_and_gradient`` and ``test_thread_count_leaves_the_fit_unchanged``. The fall over the last tenth of the last stage is in ``reports/models.md``
+   * - C5
+     - pfet_01v8 and the CI refit are left out of the new chain
+     - The plan transfers pfet_01v8_hvt from pfet_01v8 and refits three devices in CI
+     - medium
+     - Not fixed here. No pfet_01v8 network is committed, so no stale deck hash stands, and the transfer chain and the CI refit are parts of their own
+     - ``plan:devices:sky130_fd_pr__pfet_01v8``, ``plan:fit:transfer`` and ``plan:ci:refit`` in ``signoff/pending``
+   * - C6
+     - The floor's stated reason does not match ngspice, and the floor sat too low
+     - An off drain junction at 1.8 V carries 1.2e-14 A at gmin 1e-15 S, more than the off channel current. A two-high off nfet stack settles at 21 mV and a three-high pfet_01v8_hvt stack within 2 mV of Vdd, so stacks leak about as much as one device
+     - low
+     - The floor is the smallest off-state channel current per square of the cells' geometries, and ``plan_changes.rst`` gives these reasons
+     - ``tests/test_fit.py::test_loss_floor_takes_the_smallest_off_current_per_square`` and ``test_loss_floor_fails_without_its_bias_point``
+   * - C7
+     - Figures are gated at widths no cell uses
+     - The pfet_01v8_hvt off current per square is 8.4e-16, 1.37e-15 and 6.9e-16 A at W = 0.42, 0.65 and 1 um, and only 1 um is in a cell
+     - low
+     - Figures to reach are measured at the widths each device has in the C netlists, and the other widths are reported
+     - ``tests/test_checks.py::test_targets_are_measured_at_the_cell_widths_only`` and ``tests/test_sweep.py::test_widths_of_one_device_in_a_folder``
+   * - C8
+     - Pending rows carry no measured value, and the RC check will flake
+     - ``models:heldout:DEVICE:FIGURE`` rows could keep a stale figure. o21ai_2's RC netlist reads 3.787e-17 or 3.788e-17 F from run to run
+     - low
+     - ``heldout --pending`` fails on a row that does not carry the measured value. The RC netlists of the five cells beyond clkinv_8 are not committed
+     - ``tests/test_checks.py::test_missed_figures_need_their_rows_and_met_ones_none``. The RC case stands as ``extract:rc-reproducible`` in ``signoff/pending``

@@ -67,10 +67,51 @@ What signoff does not judge stays ours.
 
 ``lib`` also runs the one-point capacitance check against BSIM4 for every geometry it uses, on the workers that ``--jobs`` allows, and stops naming the geometry on a miss. CI runs ``signoff extract`` once and compares its netlists with ``netlists/c/`` at the plan's 0.1% per-net capacitance, where the first slice allowed 1%.
 
-Focus stages of the fit
------------------------
+Fit over the whole box
+----------------------
 
-``make models`` ends with two focus stages. They keep the bias planes of L = 0.15 um, W = 0.42, 0.65 and 1 um and Vbs = 0, -0.6 and +0.25 V at ten times the weight, with three times more on points at Vgs of 0.4 V or more, and a seeded tenth of the other planes at weight 1. The cells' planes reach a median error of 1.1% (nfet_01v8) and 1.4% (pfet_01v8_hvt), while the held-out median over the whole sweep rises to 5.8% and 7.6% (figures that the committed networks' fits recorded, in ``reports/models.md``). That trade is listed in ``signoff/pending``.
+The focus stages have left ``fit`` and the Makefile. Every trained geometry is fitted over the whole box at the same weight. ``make models`` runs two stages a device from a seeded start: the planes at L = 0.15 and 0.30 um, then the whole sweep from there, both in float32. The two devices fit side by side, each loss evaluation spread over half the cores by a thread pool whose blocks are summed in a fixed order, so the result does not depend on the thread count. A stage can end before its count when rounding stalls the line search (pfet_01v8_hvt stopped at 14,877 of 24,000 evaluations in one trial run).
+
+The lengths 0.15 and 0.30 um carry no extra weight, although the plan allows it. In trial runs that gave them 8 times the weight of the other lengths, the network followed a smooth trend from 0.15 to 0.25 um and left the kit's 0.18 um bin, whose subthreshold current lies about twice above that trend, more than a factor of 2 off wherever it rose above 1 nA per square. For pfet_01v8_hvt (W = 1 um) that was at forward body bias (model 0.31 to 0.47 times ngspice at Vbs = +0.5 V and Vgs = 0.35 to 0.5 V, after 8,000 evaluations of the whole sweep), and for nfet_01v8 at Vbs = -2.3 V in an earlier trial. The held-out gross-error gate failed on those points and the count stopped falling, while the points at 0.15 and 0.25 um fitted within 17%. A float64 stage after the float32 one gained 0.6% of the loss in 900 evaluations at 2.4 times the time of a float32 evaluation, and was dropped.
+
+Loss floor
+----------
+
+The log term compares ln(Ids + F) of the network and of the data, where F is a floor current per square times W/L. Above F the term is the plain log error, and below it the residual fades smoothly, so the far tail of the box adds almost nothing. F is the smallest off-state channel current per square of the cells' geometries (L = 0.15 um at every trained width, Vgs = Vbs = 0, Vds = Vdd), taken from the sweep itself: 1.1e-14 A per square for nfet_01v8 (W = 0.42 um) and 6.9e-16 A per square for pfet_01v8_hvt (W = 1 um).
+
+The off-state channel current is the floor because nothing smaller shows in a cell figure.
+
+- The junction and GIDL currents of an off device, which the solver adds from its tables, are larger. In a review run (ngspice, tt) the drain junction of an off device at 1.8 V carried 1.2e-14 A at a gmin of 1e-15 S and 1.8 pA at ngspice's default gmin, against 3.1e-14 A (nfet_01v8, W = 0.42 um) and 4.6e-15 A (pfet_01v8_hvt, W = 1 um) of channel current.
+- Off stacks carry about the current of one off device. In the same review, a two-high off nfet stack (W = 0.65 um) settled its internal node at 21 mV, and a three-high pfet_01v8_hvt stack kept its internal nodes within 2 mV of Vdd.
+- Below the floor lies the far part of the negative Vgs and Vbs box, where BSIM4 flattens out near 1e-38 A (nfet_01v8, W = 0.42 um, Vbs = -2.3 V: 6.5e-38 A at both Vgs = -2.3 and -1.75 V). With a plain log term, a network that followed the real slope there would miss one such point by about five decades and outweigh hundreds of thousands of points at the accuracy the cells need.
+
+The first build of the whole-box fit gave a tenth of the weight to points under 1% of this floor and full weight above it. That left the clamped tail at a tenth of the weight (row C1 of the design review) and was replaced before any network was committed.
+
+Widths of the sweep
+-------------------
+
+The sweep takes its widths from every committed C netlist in ``netlists/c/``, the union over both devices. The C netlists of the five target cells that are not characterised yet (a2bb2oi_1, mux2i_1, xnor2_1, nor3_4 and o21ai_2) are extracted and committed ahead of them, so that the networks are trained at 0.42, 0.65 and 1 um now and need no refit when those cells join ``cells.txt``. CI checks every committed C netlist against a fresh extraction and against ``signoff extract`` (all six match, 0.000% per net), and both styles of the cells in ``cells.txt``. The RC netlists of the five cells are not committed, because Magic's RC extraction of o21ai_2 is not reproducible from run to run (one capacitor reads 3.787e-17 or 3.788e-17 F), which the committed-file check would flag. That stands in ``signoff/pending`` as ``extract:rc-reproducible``.
+
+Extraction runs one Magic session a cell. In one session an RC extraction left state that changed the RC netlist of the next cell (clkinv_8 extracted after a2bb2oi_1 gave other capacitances). Magic marks the net names it makes up with a trailing ``#``, which signoff's netlists drop, so ours drop it too and the comparison matches internal nets by name.
+
+Held-out grid and its figures
+-----------------------------
+
+The sweep steps Vgs by 0.05 V from -0.1 V up to 1.3 V, past the plan's 1.0 V, because stacked devices switch there. Vbs steps by 0.2 V from -1.4 V to 0 V as the plan asks, and by 0.225 V from -2.3 V to -1.4 V and 0.125 V from 0 to +0.5 V. The ends are denser than a first run had them (-2.3, -1.85, 0.25 and 0.5 V only), because the held-out points that stayed more than a factor of 2 off after more than 20,000 evaluations all lay there, at L = 0.18 um: pfet_01v8_hvt at Vbs = +0.5 V, where its current rises tenfold from +0.25 V, and nfet_01v8 at Vbs = -2.3 and -2.075 V. At Vbs = -1.4 V the threshold is 0.95 V (nfet_01v8, W = 0.42 um) and 1.04 V (pfet_01v8_hvt, W = 1 um), and in a nor3_4-sized three-high pfet stack the device next to the output switches at Vsg = 1.14 V and Vsb = 0.66 V (review runs, ngspice, tt).
+
+The held-out grid sits at the Vgs and Vds midpoints of the training grid, at every training Vbs and every Vbs midpoint, for every training geometry and for L = 0.22 um at every trained width. It records BSIM4's threshold vth at each point, which ngspice prints in the nfet sense for either device. ``basefetnet heldout`` splits the points by region with that threshold.
+
+==================  =========================
+Region              Vgs - vth (nfet sense)
+==================  =========================
+subthreshold        below -0.45 V
+moderate inversion  -0.45 V to +0.2 V
+strong inversion    above +0.2 V
+==================  =========================
+
+The lower edge follows the inversion coefficient IC = 0.1 of pfet_01v8_hvt, which the review found at Vgs - vth = -0.43 V from its weak-inversion gm/Id (slope factor 1.31). For nfet_01v8 (slope factor 1.44) IC = 0.1 lies at -0.22 V, so its moderate band starts a little inside weak inversion and holds more points to the stricter figures. The upper edge lies near IC = 17 (nfet_01v8) and 14 (pfet_01v8_hvt). With a lower edge at -0.1 V, as first built, the pfet points between 1 nA per square and IC = 2 would have been held to no figure at all. The Vbs bands are above -0.3 V, -0.3 to -0.9 V (both edges included) and below -0.9 V.
+
+A figure to reach must hold at every width that the device has in the cells (nfet_01v8 0.42 and 0.65 um, pfet_01v8_hvt 1 um, read from the C netlists), and the report gives the largest over those widths. The other trained widths are reported. The figure "0.05 decade below the floor" is taken as the worst error in decades between the loss floor and 1 nA per square. Each missed figure has a row ``models:heldout:DEVICE:FIGURE`` in ``signoff/pending`` whose reason carries the measured value as the report prints it, and ``heldout --pending`` fails on a missed figure without its row, on a row that does not carry the measured value, and on a row whose figure is met. The gross-error gate counts only points at a trained length, since every held-out width is a trained one, and a held-out grid that holds a width the model was not trained at stops the command.
 
 Shares of the error budget
 --------------------------
@@ -80,14 +121,14 @@ Each share of the 5% delay budget now has a test that measures it. Only the drai
 =====================================  ==========  ===========================================================  =====================================================================
 Source                                 Share       Measured                                                     Test
 =====================================  ==========  ===========================================================  =====================================================================
-drain current at the cells' biases     2%          median 2.06% (nfet_01v8) and 1.73% (pfet_01v8_hvt), worst    ``tests/test_current_share.py`` (a strict expected failure while the
-                                                   +17.95% and -13.14%, at 2000 points a device of clkinv_8     row stands)
+drain current at the cells' biases     2%          median 3.94% (nfet_01v8) and 4.41% (pfet_01v8_hvt), worst    ``tests/test_current_share.py`` (a strict expected failure while the
+                                                   +36.10% and -35.65%, at 2000 points a device of clkinv_8     row stands)
 charge function                        0.5%        largest between-point error 0.062% (nfet_01v8, W 0.42 um)    ``tests/test_charge.py::test_between_point_error_is_within_the_charge_share``
                                                    and 0.122% (pfet_01v8_hvt, W 1 um) of a charge's range
 time step and measurement              0.3%        at most 0.06% when the step controls are tightened, on the   ``tests/test_characterize.py::test_time_step_share_of_the_budget_on_the_inverter``
                                                    analytic inverter of the tests, not on the networks
 bilinear interpolation                 2%, 0.8 ps  the split rule at the centres of every grid cell             ``tests/test_characterize.py`` (split tests) and each status file
-our C netlist against signoff's        0.1%        0.000% per net on clkinv_8                                   ``make extraction`` in CI
+our C netlist against signoff's        0.1%        0.000% per net on the six target cells                       ``make extraction`` in CI
 =====================================  ==========  ===========================================================  =====================================================================
 
-The drain-current figures come from one run of ``tests/test_current_share.py`` on the committed networks. The solver ran clkinv_8 at five points of the kit's grid for each output edge, every visited bias point of each transistor was rounded to 1 mV, and ngspice gave the foundry channel current at up to 2000 distinct points a device. The largest errors sit below 0.1 V of Vds and near threshold.
+The drain-current figures come from one run of ``tests/test_current_share.py`` on the committed networks. The solver ran clkinv_8 at five points of the kit's grid for each output edge, every visited bias point of each transistor was rounded to 1 mV, and ngspice gave the foundry channel current at up to 2000 distinct points a device. The largest errors sit at low Vds and near threshold.

@@ -19,7 +19,14 @@ def sigmoid(x):
     return 0.5 * (1.0 + np.tanh(0.5 * x))
 
 
-class EkvCurrent:
+class AnyWidth:
+    """A stand-in current that holds at every width, unlike a fitted network."""
+
+    def trained_width(self, width):
+        return True
+
+
+class EkvCurrent(AnyWidth):
     def __init__(self, polarity, vt0, slope, specific):
         self.polarity = polarity
         self.vt0 = vt0
@@ -123,7 +130,7 @@ class MissingCharges(LinearCharges):
 
 
 # SPECIAL MODELS
-class NoCurrent:
+class NoCurrent(AnyWidth):
     polarity = 1
 
     def current(self, vd, vg, vs, vb, w, l):
@@ -158,7 +165,7 @@ class Junctions:
         return self.model
 
 
-class CubeRootCurrent:
+class CubeRootCurrent(AnyWidth):
     """Drain current I0 cbrt(Vds) with its exact derivative, on which Newton diverges."""
     polarity = 1
 
@@ -175,7 +182,7 @@ class CubeRootCurrent:
         return ids, jac
 
 
-class BrokenAbove:
+class BrokenAbove(AnyWidth):
     """A resistor-like current that turns NaN above a drain voltage."""
     polarity = 1
 

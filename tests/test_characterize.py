@@ -1,13 +1,15 @@
 import json
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from basefetnet import characterize, cli, libparse, measure, pending
+from basefetnet import characterize, charge, cli, features, libparse, measure, network, pending
 from basefetnet.characterize import CharacterizeError, bilinear, split, split_choice, worst_miss
-from basefetnet.kit import Kit
+from basefetnet.kit import Kit, device_short
+from basefetnet.solver import SolverError
 
 CASES = Path(__file__).resolve().parent / "cases"
 INVERTER = "sky130_fd_sc_hd__clkinv_8"
@@ -25,6 +27,9 @@ class Channel:
         self.threshold = threshold
         self.strength = strength      # amperes per square and volt squared
         self.soft = 0.05
+
+    def trained_width(self, width):
+        return True
 
     def drive(self, u):
         f = self.soft * np.logaddexp(0.0, u / self.soft)
@@ -357,6 +362,54 @@ def test_garbled_netlist_fails_on_the_command_line(tmp_path, capsys):
     assert status == 2
     error = capsys.readouterr().err
     assert f"{INVERTER}.spice:6" in error and "0.3q" in error
+
+
+# TRAINED WIDTHS
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
+
+
+def save_network(folder, device, polarity, widths):
+    """A small network with random weights, saved as the model file of a device trained at the given widths."""
+    net = network.Network((5, 4, 1), features.GROUPS, -12.0, 3.0)
+    scaling = features.Scaling.from_ranges((-2.3, 2.3), (0.0, 2.3), (-2.3, 0.5), [0.15, 0.3], widths)
+    model = network.Model(net, net.initial(1), scaling, polarity, device, "tt", lengths=[0.15, 0.3], widths=widths)
+    return model.save(Path(folder) / f"{device_short(device)}.npz")
+
+
+def test_models_hand_their_trained_widths_to_the_charge_library(tmp_path):
+    save_network(tmp_path, NFET, 1, [0.42, 1.26])
+    save_network(tmp_path, PFET_HVT, -1, [3.0])
+    currents, charges = characterize.Models(folder=tmp_path).build()
+    assert sorted(currents) == [NFET, PFET_HVT]
+    assert {device: list(widths) for device, widths in charges.widths.items()} == {NFET: [0.42, 1.26],
+                                                                                 PFET_HVT: [3.0]}
+    charges.refuse_untrained(NFET, charge.Geometry(1.26, 0.15, 0.17, 0.17, 2.1, 2.1))
+    message = (f"{NFET}: no charge model at w=0.43 um, a width at which its current model was not trained "
+               "(trained widths 0.42, 1.26 um)")
+    with pytest.raises(charge.ChargeError, match=re.escape(message)):
+        charges.get("nfet_01v8", 0.43, 0.15, 0.17, 0.17, 2.1, 2.1)
+
+
+def test_simulator_refuses_a_cell_width_the_models_were_not_trained_at(tmp_path):
+    save_network(tmp_path, NFET, 1, [0.42, 1.25])
+    save_network(tmp_path, PFET_HVT, -1, [3.0])
+    bench = characterize.bench_for(Kit(), "tt", INVERTER, CASES / "characterize_inverter.spice", INVERTER_LOGIC, "Y")
+    message = (f"instance xcell.x0 of {NFET} has the finger width 1.26 um, at which its current model was not "
+               "trained (trained widths 0.42, 1.25 um)")
+    with pytest.raises(SolverError, match=re.escape(message)):
+        characterize.simulator(bench, characterize.Models(folder=tmp_path), 1.8)
+
+
+def test_cell_at_an_untrained_width_fails_before_any_table_is_built(tmp_path, cache_folder):
+    save_network(tmp_path, NFET, 1, [1.26])
+    save_network(tmp_path, PFET_HVT, -1, [2.99])
+    with pytest.raises(charge.ChargeError, match=re.escape(f"{PFET_HVT}: no charge model at w=3 um")):
+        characterize.characterize_cell(INVERTER, CASES / "characterize_inverter.spice", "tt",
+                                       characterize.Models(folder=tmp_path), logic=INVERTER_LOGIC,
+                                       progress=lambda line: None)
+    assert not list(cache_folder.rglob("*.npz"))
 
 
 # SOLVER RUNS

@@ -284,6 +284,44 @@ def test_unknown_kit_fails():
         charge.ChargeLibrary(kit="nokit")
 
 
+# TRAINED WIDTHS
+UNTRAINED = ("sky130_fd_pr__nfet_01v8: no charge model at w=0.43 um, a width at which its current model was "
+             "not trained (trained widths 0.42, 1 um)")
+
+
+def test_library_refuses_a_width_off_the_trained_ones(cache_folder):
+    library = charge.ChargeLibrary(widths={"nfet_01v8": [0.42, 1.0]})
+    with pytest.raises(charge.ChargeError, match=re.escape(UNTRAINED)):
+        library.get("nfet_01v8", 0.43, 0.15, 0.1134, 0.2, 1.38, 2.0)
+    with pytest.raises(charge.ChargeError, match=re.escape(UNTRAINED)):
+        library.prepare([("nfet_01v8", 0.43, 0.15, 0.1134, 0.2, 1.38, 2.0)], workers=1)
+    assert not list(cache_folder.rglob("*.npz"))
+
+
+@pytest.mark.parametrize("w, trained", [(0.42, True), (0.42 + 0.9e-6, True), (0.42 - 0.9e-6, True),
+                                        (0.42 + 1.1e-6, False), (0.42 - 1.1e-6, False), (1.0, True), (0.65, False)])
+def test_trained_width_match_just_inside_and_past_its_limit(w, trained):
+    library = charge.ChargeLibrary(widths={"sky130_fd_pr__nfet_01v8": [0.42, 1.0]})
+    geometry = charge.Geometry(w, 0.15, 0, 0, 0, 0)
+    if trained:
+        library.refuse_untrained("sky130_fd_pr__nfet_01v8", geometry)
+    else:
+        with pytest.raises(charge.ChargeError, match=f"no charge model at w={w:g} um"):
+            library.refuse_untrained("sky130_fd_pr__nfet_01v8", geometry)
+
+
+def test_library_leaves_a_device_without_trained_widths_alone():
+    library = charge.ChargeLibrary(widths={"nfet_01v8": [0.42]})
+    library.refuse_untrained("sky130_fd_pr__pfet_01v8_hvt", charge.Geometry(0.43, 0.15, 0, 0, 0, 0))
+    charge.ChargeLibrary().refuse_untrained("sky130_fd_pr__nfet_01v8", charge.Geometry(0.43, 0.15, 0, 0, 0, 0))
+
+
+def test_library_with_an_empty_width_list_refuses_every_width():
+    library = charge.ChargeLibrary(widths={"nfet_01v8": []})
+    with pytest.raises(charge.ChargeError, match=r"w=0\.42 um, .*\(no trained width\)"):
+        library.refuse_untrained("sky130_fd_pr__nfet_01v8", charge.Geometry(0.42, 0.15, 0, 0, 0, 0))
+
+
 # LIMITS
 def check_case(table):
     reference = np.array([[4.0, -2.0, -1.0, -1.0], [-2.0, 6.0, -3.0, -1.0],
@@ -448,6 +486,13 @@ def test_reported_capacitances_leave_out_overlap_and_junction(library, tmp_path)
     dqb_dvb = (values["nudge b 1"]["qb"] - values["nudge b -1"]["qb"]) / 0.002
     assert dqg_dvg == pytest.approx(base["cgg"], rel=0.01)
     assert dqb_dvb == pytest.approx(base["cbb"], rel=0.01)
+
+
+def test_library_builds_a_trained_width(library):
+    trained = charge.ChargeLibrary(folder=library.folder, steps=COARSE, widths={"nfet_01v8": [0.42, 1.0]})
+    model = trained.get(*NFET)
+    assert model.geometry == charge.Geometry(0.42, 0.15, 0.1134, 0.2, 1.38, 2.0)
+    assert [entry.geometry for entry in trained.prepare([NFET], workers=1)] == [model.geometry]
 
 
 def test_failed_run_caches_nothing(library):

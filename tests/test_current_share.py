@@ -256,9 +256,9 @@ def table_text(rows):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "budget:drain-current in signoff/pending: at 2000 points a device that clkinv_8 visits in 10 transients, "
-    "712 of 1412 nfet_01v8 points and 651 of 1428 pfet_01v8_hvt points above 1 nA per square are past 2%; "
-    "median 2.06% and 1.73%, 95th percentile 7.28% and 5.97%, worst +17.95% (nfet_01v8 at Vd 0.064 V, "
-    "Vg 0.620 V, Vs 0, Vb 0) and -13.14% (pfet_01v8_hvt at Vd 1.671 V, Vg 1.028 V, Vs 1.8 V, Vb 1.8 V)"))
+    "1032 of 1414 nfet_01v8 points and 1157 of 1415 pfet_01v8_hvt points above 1 nA per square are past 2%; "
+    "median 3.94% and 4.41%, 95th percentile 12.34% and 14.42%, worst +36.10% (nfet_01v8 at Vd 0.066 V, "
+    "Vg 0.609 V, Vs 0, Vb 0) and -35.65% (pfet_01v8_hvt at Vd 1.800 V, Vg 1.309 V, Vs 2.023 V, Vb 1.800 V)"))
 def test_drain_current_share_holds_at_the_biases_clkinv_8_visits(tmp_path):
     began = clock.perf_counter()
     kit = kitmodule.Kit()

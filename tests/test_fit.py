@@ -1,3 +1,5 @@
+import concurrent.futures
+
 import numpy as np
 import pytest
 import scipy.optimize
@@ -12,12 +14,12 @@ def small_sweep(polarity=1):
     return synthetic_sweep.sweep(polarity, **SMALL)
 
 
-def small_loss(lengths=SMALL["lengths"], precision=np.float64, seed=2):
-    sweep = synthetic_sweep.sweep(1, **dict(SMALL, lengths=lengths))
-    grid = fit.nfet_grid(sweep)
+def small_loss(lengths=SMALL["lengths"], precision=np.float64, seed=2, grid=None, pool=None, **settings):
+    if grid is None:
+        grid = fit.nfet_grid(synthetic_sweep.sweep(1, **dict(SMALL, lengths=lengths, **settings)))
     net, _, scaling = fit.build(grid, (4, 3), seed)
     planes = fit.subsample_planes(grid, None, seed)
-    loss = fit.Loss(net, grid, scaling, planes, ~fit.validation_mask(grid.shape), precision=precision)
+    loss = fit.Loss(net, grid, scaling, planes, ~fit.validation_mask(grid.shape), precision=precision, pool=pool)
     offset, scale = loss.output_range()
     loss.net = network.Network(net.widths, net.groups, offset, scale)
     return loss, loss.net.initial(seed), grid, scaling
@@ -36,28 +38,54 @@ def test_loss_gradient_matches_central_differences():
 
 
 def test_log_term_is_the_rmse_of_ln_current_on_training_points():
-    loss, theta, grid, scaling = small_loss(lengths=(0.5, 2.0))
+    loss, theta, grid, scaling = small_loss(lengths=(0.15, 2.0))
     _, terms, _ = loss.parts(theta)
     model = network.Model(loss.net, theta, scaling, 1, "d", "tt")
     l, w, vbs, vgs, vds = np.meshgrid(grid.lengths, grid.widths, grid.vbs, grid.vgs, grid.vds, indexing="ij")
     chosen = ~fit.validation_mask(grid.shape) & (vds > 0)
     ids, _ = model.current(vds[chosen], vgs[chosen], 0.0, vbs[chosen], w[chosen], l[chosen])
-    weight = np.where(grid.ids[chosen] < fit.FLOOR * w[chosen] / l[chosen], fit.BELOW_FLOOR_WEIGHT, 1.0)
-    assert weight.min() < 1.0 < weight.max() + 1e-12
-    expected = np.sqrt(np.sum(weight * np.log(ids / grid.ids[chosen]) ** 2) / weight.sum())
+    floor, _ = fit.loss_floor(grid)
+    shift = floor * w[chosen] / l[chosen]
+    assert np.any(grid.ids[chosen] < shift) and not np.all(grid.ids[chosen] < shift)
+    weight = np.where(l[chosen] == 0.15, fit.LENGTH_WEIGHT, 1.0)
+    expected = np.sqrt(np.sum(weight * np.log((ids + shift) / (grid.ids[chosen] + shift)) ** 2) / weight.sum())
     assert terms["log"] == pytest.approx(expected, rel=1e-9)
 
 
-def test_short_length_is_weighted_highest_and_zero_vds_is_left_out_of_the_log_term():
-    loss, _, grid, _ = small_loss()
-    short = grid.plane_index()[:, 0] == 0
-    cell = fit.cell_planes(grid)
-    assert cell.sum() == 3 * 3 and not np.any(cell & ~short)
+def test_weighted_lengths_carry_the_length_weight_and_zero_vds_is_left_out_of_the_log_term():
+    loss, _, grid, _ = small_loss(lengths=(0.15, 0.18, 0.29, 0.3, 1.0))
+    lengths = grid.lengths[grid.plane_index()[:, 0]]
+    weighted = np.isin(lengths, (0.15, 0.3))
+    assert fit.WEIGHTED_LENGTHS == (0.15, 0.30) and fit.LENGTH_WEIGHT == 1.0
+    assert np.array_equal(fit.weighted_planes(grid), weighted)
     train = loss.linear_weight > 0
-    assert np.all(loss.linear_weight[cell][train[cell]] == fit.SHORT_WEIGHT * fit.CELL_WEIGHT)
-    assert np.all(loss.linear_weight[short & ~cell][train[short & ~cell]] == fit.SHORT_WEIGHT)
-    assert np.all(loss.linear_weight[~short][train[~short]] == 1.0)
-    assert np.all(loss.log_weight[:, :, 0] == 0) and np.all(loss.log_weight[:, :, 1:][train[:, :, 1:]] > 0)
+    assert np.all(loss.linear_weight[weighted][train[weighted]] == fit.LENGTH_WEIGHT)
+    assert np.all(loss.linear_weight[~weighted][train[~weighted]] == 1.0)
+    assert np.all(loss.gate_weight[weighted][loss.gate_weight[weighted] > 0] == fit.LENGTH_WEIGHT)
+    assert np.all(loss.drain_weight[~weighted][loss.drain_weight[~weighted] > 0] == 1.0)
+
+    # Log term
+    expected = np.broadcast_to(np.where(weighted, fit.LENGTH_WEIGHT, 1.0)[:, None, None], loss.shape)
+    used = train & (loss.vds > 0)
+    assert train[:, :, 0].any() and not used[:, :, 0].any()
+    assert np.array_equal(loss.log_weight[used], expected[used]) and np.all(loss.log_weight[~used] == 0)
+
+
+def test_log_term_fades_below_the_loss_floor():
+    # A model 10 times the data at a point 100 times under the floor moves the log residual by
+    # ln(1.09 / 1.009), a thirtieth of what the same factor costs 100 times above it
+    grid = fit.nfet_grid(small_sweep())
+    loss, _, _, _ = small_loss(grid=grid)
+    shift = loss.floor_current
+    for scale in (0.01, 100.0):
+        data = scale * shift
+        residual = np.log(10 * data + shift) - np.log(data + shift)
+        assert residual == pytest.approx(np.log((10 * scale + 1) / (scale + 1)))
+    low = np.log(10 * 0.01 + 1) - np.log(0.01 + 1)
+    high = np.log(10 * 100 + 1) - np.log(100 + 1)
+    assert 25 < high / low < 30
+    assert np.allclose(loss.target[loss.log_weight > 0],
+                       np.log(loss.ids + shift)[loss.log_weight > 0], rtol=0, atol=1e-12)
 
 
 def test_float32_loss_agrees_with_float64():
@@ -73,6 +101,89 @@ def test_wild_weights_give_a_finite_loss():
     loss, theta, _, _ = small_loss()
     value, gradient = loss(theta * 40.0)
     assert np.isfinite(value) and np.all(np.isfinite(gradient))
+
+
+# The grid holds four blocks of network rows, more than the pool has threads
+def test_a_thread_pool_gives_exactly_the_same_loss_and_gradient():
+    settings = dict(vgs_count=24, vds_count=18, precision=np.float32)
+    alone, theta, _, _ = small_loss(**settings)
+    assert len(alone.x) > 3 * network.CHUNK
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        shared, _, _, _ = small_loss(pool=pool, **settings)
+        for scale in (1.0, 3.0):
+            value, gradient = shared(scale * theta)
+            expected_value, expected_gradient = alone(scale * theta)
+            assert value == expected_value
+            assert np.array_equal(gradient, expected_gradient)
+
+
+def test_history_holds_a_row_every_history_step(monkeypatch):
+    monkeypatch.setattr(fit, "HISTORY_STEP", 3)
+    loss, theta, _, _ = small_loss()
+    reported = []
+    loss.progress = lambda count, value: reported.append((count, value))
+    values = [loss(theta * (1 + 0.01 * count))[0] for count in range(8)]
+    assert loss.history == [(3, values[2]), (6, values[5])]
+    assert reported == loss.history
+
+
+# LOSS FLOOR
+def floor_grid(off_narrow, off_wide, vgs=(-0.3, 0.0, 0.5), vds=(0.0, 0.9, 1.8), vbs=(-0.5, 0.0),
+               lengths=(0.15, 0.5)):
+    """A grid with the given off currents at L = 0.15 um and W = 0.42 and 1 um.
+
+    Points at the other length and below Vgs = 0 carry far less current, and the other
+    points far more, so a floor taken at the wrong point shows.
+    """
+    vgs, vds, vbs, lengths = (np.array(axis) for axis in (vgs, vds, vbs, lengths))
+    widths = np.array([0.42, 1.0])
+    ids = np.full((len(lengths), len(widths), len(vbs), len(vgs), len(vds)), 1e-6)
+    ids[:, :, :, :1, :] = 1e-18
+    ids[1:, :, :, :, :] = 1e-18
+    ids[0, :, 1, 1, 2] = off_narrow, off_wide
+    return fit.Grid(lengths, widths, vbs, vgs, vds, ids, vdd=1.8)
+
+
+@pytest.mark.parametrize("off_narrow, off_wide, smallest", [
+    (2e-12, 3e-12, 3e-12 * 0.15 / 1.0),
+    (1e-12, 3e-12, 1e-12 * 0.15 / 0.42),
+])
+def test_loss_floor_takes_the_smallest_off_current_per_square(off_narrow, off_wide, smallest):
+    floor, off = fit.loss_floor(floor_grid(off_narrow, off_wide))
+    assert off == pytest.approx(smallest, rel=1e-12)
+    assert floor == pytest.approx(0.01 * smallest, rel=1e-12)
+
+
+def test_loss_floor_of_the_synthetic_sweep():
+    grid = fit.nfet_grid(small_sweep(-1))
+    floor, off = fit.loss_floor(grid)
+    current = synthetic_sweep.channel_current(0.0, 1.8, 0.0, 1.0, 0.15) * 0.15 / 1.0
+    assert off == pytest.approx(current, rel=1e-9) and floor == pytest.approx(fit.OFF_FRACTION * current, rel=1e-9)
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(vgs=(-0.3, 1e-6, 0.5)), "no Vgs = 0"),
+    (dict(vds=(0.0, 0.9, 1.801)), "no Vds = Vdd"),
+    (dict(vbs=(-0.5, -1e-6)), "no Vbs = 0"),
+    (dict(lengths=(0.151, 0.5)), "no L = 0.15 um"),
+])
+def test_loss_floor_fails_without_its_bias_point(change, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.loss_floor(floor_grid(2e-12, 3e-12, **change))
+
+
+@pytest.mark.parametrize("off_narrow, off_wide", [(0.0, 3e-12), (2e-12, -1e-15)])
+def test_loss_floor_fails_on_an_off_current_that_is_not_positive(off_narrow, off_wide):
+    with pytest.raises(fit.FitError, match="off-state channel current of the sweep is not positive"):
+        fit.loss_floor(floor_grid(off_narrow, off_wide))
+
+
+def test_loss_floor_follows_the_grid_vdd():
+    grid = floor_grid(2e-12, 3e-12, vds=(0.0, 1.2, 1.8))
+    grid.vdd = 1.2
+    grid.ids[0, :, 1, 1, 1] = 5e-12, 7e-12
+    _, off = fit.loss_floor(grid)
+    assert off == pytest.approx(5e-12 * 0.15 / 0.42, rel=1e-12)
 
 
 # DATA
@@ -104,11 +215,18 @@ def test_a_current_array_of_the_wrong_shape_fails():
         fit.nfet_grid(sweep)
 
 
-def test_missing_held_out_field_fails():
+@pytest.mark.parametrize("name", ["region", "vth"])
+def test_missing_held_out_field_fails(name):
     sweep = small_sweep()
-    del sweep.heldout["region"]
-    with pytest.raises(fit.FitError, match="region"):
+    del sweep.heldout[name]
+    with pytest.raises(fit.FitError, match=f"held-out points of sky130_fd_pr__nfet_01v8 have no '{name}'"):
         fit.nfet_heldout(sweep)
+
+
+def test_grid_takes_vdd_from_the_sweep():
+    sweep = small_sweep(-1)
+    sweep.vdd = 1.2
+    assert fit.nfet_grid(sweep).vdd == 1.2
 
 
 def test_validation_split_is_fixed():
@@ -119,14 +237,16 @@ def test_validation_split_is_fixed():
 
 
 def test_subsample_takes_whole_seeded_planes():
-    grid = fit.nfet_grid(small_sweep())
+    grid = fit.nfet_grid(synthetic_sweep.sweep(1, **dict(SMALL, lengths=(0.15, 0.3, 2.0))))
     per_plane = grid.shape[3] * grid.shape[4]
+    weighted = fit.weighted_planes(grid)
+    assert weighted.sum() == 2 * 4 * 3
     chosen = fit.subsample_planes(grid, 5 * per_plane + 3, seed=4)
-    assert len(chosen) == 5 and np.all(fit.cell_planes(grid)[chosen])
+    assert len(chosen) == 5 and np.all(weighted[chosen])
     assert np.array_equal(chosen, fit.subsample_planes(grid, 5 * per_plane + 3, seed=4))
-    larger = fit.subsample_planes(grid, 12 * per_plane, seed=4)
-    assert len(larger) == 12 and fit.cell_planes(grid)[larger].sum() == 9
-    assert not np.array_equal(larger, fit.subsample_planes(grid, 12 * per_plane, seed=5))
+    larger = fit.subsample_planes(grid, 30 * per_plane, seed=4)
+    assert len(larger) == 30 and weighted[larger].sum() == 24
+    assert not np.array_equal(larger, fit.subsample_planes(grid, 30 * per_plane, seed=5))
     assert len(fit.subsample_planes(grid, 10 ** 9, seed=4)) == len(grid.plane_index())
     with pytest.raises(fit.FitError, match="below one plane"):
         fit.subsample_planes(grid, per_plane - 1, seed=4)
@@ -180,6 +300,52 @@ def test_same_seed_gives_the_same_weights():
     assert not np.array_equal(first.theta, other.theta)
 
 
+def test_thread_count_leaves_the_fit_unchanged():
+    sweep = small_sweep()
+    alone = fit.train(sweep, (4, 3), 15, seed=3)
+    shared = fit.train(sweep, (4, 3), 15, seed=3, threads=3)
+    assert np.array_equal(alone.theta, shared.theta)
+    assert (alone.figures["threads"], shared.figures["threads"]) == (1, 3)
+    with pytest.raises(fit.FitError, match="--threads must be at least 1"):
+        fit.train(sweep, (4, 3), 15, seed=3, threads=0)
+
+
+def test_train_records_the_trained_lengths_and_widths():
+    model = fit.train(small_sweep(-1), (4, 3), 5, seed=1)
+    assert np.array_equal(model.lengths, SMALL["lengths"]) and np.array_equal(model.widths, SMALL["widths"])
+    assert set(model.figures["cells_per_width"]) == {"0.42", "0.65", "1", "3"}
+    assert model.figures["loss_floor"] == fit.loss_floor(fit.nfet_grid(small_sweep(-1)))[0]
+
+
+def test_checkpoint_holds_the_lowest_loss_so_far(tmp_path, monkeypatch):
+    seen = []
+    original = fit.Loss.__call__
+
+    def record(self, theta):
+        value, gradient = original(self, theta)
+        seen.append(value)
+        return value, gradient
+
+    monkeypatch.setattr(fit.Loss, "__call__", record)
+    path = tmp_path / "checkpoint.npz"
+    fit.train(small_sweep(), (4, 3), 12, seed=3, checkpoint=path, checkpoint_every=5)
+    saved = network.load_model(path)
+    last = saved.figures["checkpoint"]
+    assert last % 5 == 0 and len(seen) - 5 < last <= len(seen)
+    assert saved.figures["loss"] == pytest.approx(min(seen[:last]), rel=1e-12)
+    assert np.array_equal(saved.widths, SMALL["widths"])
+    with pytest.raises(fit.FitError, match="--checkpoint-every must be at least 1"):
+        fit.train(small_sweep(), (4, 3), 5, seed=3, checkpoint=path, checkpoint_every=0)
+
+
+def test_last_tenth_takes_the_recorded_losses_past_nine_tenths():
+    history = [(100, 2.0), (800, 1.2), (900, 1.0), (950, 0.95), (1000, 0.9)]
+    tenth = fit.last_tenth(history, 1000)
+    assert (tenth["from"], tenth["to"]) == (900, 1000) and tenth["fall"] == pytest.approx(0.1)
+    assert fit.last_tenth([(100, 2.0), (1000, 1.0)], 1000) is None
+    assert fit.last_tenth([], 1000) is None
+
+
 def test_fit_lowers_the_loss_and_reports_figures():
     sweep = small_sweep()
     start = fit.train(sweep, (6, 4), 1, seed=1)
@@ -215,13 +381,14 @@ def synthetic(monkeypatch):
 def test_command_writes_a_model(tmp_path, synthetic, capsys):
     out = tmp_path / "nfet.npz"
     status = cli.main(["fit", "nfet_01v8", "--hidden", "4,3", "--evaluations", "8", "--seed", "2",
-                       "--subsample", "300", "--out", str(out)])
+                       "--subsample", "300", "--threads", "2", "--out", str(out)])
     assert status == 0
     model = network.load_model(out)
     assert model.device == "sky130_fd_pr__nfet_01v8" and model.polarity == 1 and model.corner == "tt"
     assert model.deck_hash == "synthetic" and model.seed == 2
     assert model.command == f"basefetnet fit nfet_01v8 --corner tt --hidden 4,3 --evaluations 8 --seed 2 --subsample 300 --out {out}"
-    assert model.figures["training_points"] < 300
+    assert model.figures["training_points"] < 300 and model.figures["threads"] == 2
+    assert np.array_equal(model.lengths, SMALL["lengths"]) and np.array_equal(model.widths, SMALL["widths"])
     assert "held-out" in capsys.readouterr().out
 
 
@@ -243,6 +410,7 @@ def test_command_fits_a_pfet_with_transfer(tmp_path, synthetic):
     (["--evaluations", "0"], "at least 1"),
     (["--transfer-from", "missing.npz"], "missing.npz not found"),
     (["--subsample", "10"], "below one plane"),
+    (["--threads", "0"], "--threads must be at least 1"),
 ])
 def test_command_bad_options_fail(tmp_path, synthetic, capsys, arguments, message):
     out = tmp_path / "m.npz"

@@ -12,10 +12,11 @@ def small_network(seed=1, hidden=(7, 6)):
     return net, net.initial(seed)
 
 
-def model(polarity=1, seed=1):
+def model(polarity=1, seed=1, lengths=(0.15, 0.3), widths=(0.42, 0.65, 1.0)):
     net, theta = small_network(seed)
     return network.Model(net, theta, SCALING, polarity, "sky130_fd_pr__nfet_01v8", "tt", seed=seed,
-                         deck_hash="abc", command="basefetnet fit nfet_01v8", figures={"loss": 1.5})
+                         deck_hash="abc", command="basefetnet fit nfet_01v8", figures={"loss": 1.5},
+                         lengths=lengths, widths=widths)
 
 
 def random_bias(count, seed=0):
@@ -182,6 +183,41 @@ def test_save_and_load_give_the_same_currents(tmp_path):
     assert loaded.seed == 1 and loaded.command == "basefetnet fit nfet_01v8" and loaded.figures == {"loss": 1.5}
     with np.load(path, allow_pickle=False) as data:
         assert "weights_0" in data.files and "input_scale" in data.files
+
+
+def test_save_and_load_keep_the_trained_lengths_and_widths(tmp_path):
+    loaded = network.load_model(model().save(tmp_path / "m.npz"))
+    assert list(loaded.lengths) == [0.15, 0.3]
+    assert list(loaded.widths) == [0.42, 0.65, 1.0]
+
+
+def test_model_file_without_trained_widths_fails(tmp_path):
+    arrays = model().arrays()
+    del arrays["trained_widths"]
+    np.savez(tmp_path / "untrained.npz", **arrays)
+    with pytest.raises(network.ModelError, match="untrained.npz has no 'trained_widths'"):
+        network.load_model(tmp_path / "untrained.npz")
+
+
+def test_model_file_of_the_first_format_fails(tmp_path):
+    arrays = model().arrays()
+    arrays["format"] = np.array(1)
+    np.savez(tmp_path / "old.npz", **arrays)
+    with pytest.raises(network.ModelError, match="old.npz has format 1, expected 2"):
+        network.load_model(tmp_path / "old.npz")
+
+
+def test_trained_width_holds_within_a_picometre():
+    device = model(widths=(0.42, 1.0))
+    assert device.trained_width(0.42) and device.trained_width(1.0)
+    assert device.trained_width(0.42 + 0.9e-6) and device.trained_width(0.42 - 0.9e-6)
+    assert not device.trained_width(0.42 + 1.1e-6) and not device.trained_width(0.42 - 1.1e-6)
+    assert not device.trained_width(0.43) and not device.trained_width(0.65)
+
+
+def test_nonpositive_trained_width_fails():
+    with pytest.raises(network.ModelError, match="trained lengths and widths"):
+        model(widths=(0.42, 0.0))
 
 
 def test_missing_model_file_fails(tmp_path):

@@ -6,7 +6,7 @@ import pytest
 from scipy.optimize import brentq
 
 import solver_devices as devices
-from basefetnet import netlist, ngspice, solver
+from basefetnet import features, netlist, network, ngspice, solver
 from basefetnet.netlist import NetlistError
 from basefetnet.solver import MeasureError, SolverError
 
@@ -262,6 +262,50 @@ def test_missing_models_are_named_before_running():
         simulator(text, {})
     with pytest.raises(SolverError, match=r"no charge model for sky130_fd_pr__nfet_01v8 w=1 l=0.3 .*\(instances x1\)"):
         simulator(text, devices.currents(), devices.MissingCharges())
+
+
+# TRAINED WIDTHS
+def network_model(widths, polarity=1, device="sky130_fd_pr__nfet_01v8"):
+    """A small fitted-form network with random weights, valid at the given widths."""
+    net = network.Network((5, 4, 1), features.GROUPS, -12.0, 3.0)
+    scaling = features.Scaling.from_ranges((-2.3, 2.3), (0.0, 2.3), (-2.3, 0.5), [0.15, 0.3], widths)
+    return network.Model(net, net.initial(1), scaling, polarity, device, "tt", lengths=[0.15, 0.3], widths=widths)
+
+
+INVERTER = """vdd vdd 0 1.8
+va a 0 pwl(0 0 10p 0 30p 1.8)
+cl y 0 2f
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+"""
+TRAINED = {"sky130_fd_pr__nfet_01v8": network_model([0.42, 1.0]),
+           "sky130_fd_pr__pfet_01v8": network_model([1.0], -1, "sky130_fd_pr__pfet_01v8")}
+
+
+@pytest.mark.parametrize("line", ["xn y a 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n",
+                                  "xn y a 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2\n"])
+def test_device_at_a_trained_width_runs(line):
+    sim = simulator(INVERTER + line, TRAINED)
+    assert sorted((group.w, group.l) for group in sim.current_groups) == [(0.42, 0.15), (1.0, 0.15)]
+    result = sim.run(50e-12, [{}], ["y"], ["vdd"])[0]
+    assert result.ok, result.reason
+
+
+@pytest.mark.parametrize("line, width", [("xn y a 0 0 sky130_fd_pr__nfet_01v8 w=0.43 l=0.15\n", "0.43"),
+                                         ("xn y a 0 0 sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 nf=2\n", "0.43"),
+                                         ("xn y a 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n", "0.65")])
+def test_device_off_its_trained_widths_is_refused(line, width):
+    message = (f"test.sp:6: instance xn of sky130_fd_pr__nfet_01v8 has the finger width {width} um, at which "
+               "its current model was not trained (trained widths 0.42, 1 um)")
+    with pytest.raises(SolverError, match=re.escape(message)):
+        simulator(INVERTER + line, TRAINED)
+
+
+def test_refusal_names_the_device_whatever_its_order():
+    nfet = "xn y a 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+    pfet = "xq y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.43 l=0.15\n"
+    for text in (INVERTER + nfet + pfet, INVERTER + pfet + nfet):
+        with pytest.raises(SolverError, match=r"instance xq of sky130_fd_pr__pfet_01v8 has the finger width 0\.43 um"):
+            simulator(text, TRAINED)
 
 
 @pytest.mark.parametrize("batch, message", [

@@ -6,12 +6,14 @@ import pytest
 
 from basefetnet import cache, ngspice, sweep
 from basefetnet.kit import Kit, KitError
-from conftest import CASES, kit_copy
+from conftest import CASES, ROOT, kit_copy
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
 LIBERTY = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 MODEL_LIBRARY = "libs.tech/combined/sky130.lib.spice"
+NETLISTS = ROOT / "netlists" / "c"
+WIDTH_CASES = CASES / "sweep_widths"
 
 
 @pytest.fixture(scope="module")
@@ -21,15 +23,20 @@ def kit():
 
 @pytest.fixture(scope="module")
 def nfet_plan(kit):
-    return sweep.make_plan(NFET, "tt", kit)
+    return sweep.make_plan(NFET, "tt", kit, NETLISTS)
 
 
 @pytest.fixture
 def small_grid(monkeypatch):
     """Two lengths, two widths and a coarse bias grid, so that a real run takes about a second."""
     monkeypatch.setattr(sweep, "lengths", lambda device, kit: sweep.exact([0.15, 0.3]))
-    monkeypatch.setattr(sweep, "widths", lambda device, kit: sweep.exact([0.42, 1.0]))
-    monkeypatch.setattr(sweep, "GATE_STEP", 0.7)
+    monkeypatch.setattr(sweep, "netlist_widths", lambda folder=None, device=None: sweep.exact([0.42, 1.0]))
+    monkeypatch.setattr(sweep, "FINE_GATE_STEP", 0.7)
+    monkeypatch.setattr(sweep, "HIGH_GATE_STEP", 1.0)
+    monkeypatch.setattr(sweep, "DEEP_GATE_POINTS", 1)
+    monkeypatch.setattr(sweep, "BODY_STEP", 1.4)
+    monkeypatch.setattr(sweep, "DEEP_BODY_POINTS", 1)
+    monkeypatch.setattr(sweep, "FORWARD_BODY_POINTS", 2)
     monkeypatch.setattr(sweep, "DRAIN_POINTS", 5)
 
 
@@ -46,60 +53,147 @@ def on_training_grid(sweep_data, index):
 
 
 # GRID
-def test_lengths_and_widths(kit, nfet_plan):
+def test_lengths_are_the_kit_bins_and_the_doubled_cell_length(kit, nfet_plan):
     assert list(nfet_plan.lengths) == [0.15, 0.18, 0.25, 0.3, 0.5, 1.0, 2.0, 4.0, 8.0]
-    assert list(nfet_plan.widths) == [0.42, 0.55, 0.65, 1.0, 3.0, 5.0, 7.0]
-    assert list(sweep.make_plan(PFET, "tt", kit).lengths) == list(nfet_plan.lengths)
+    assert list(sweep.make_plan(PFET, "tt", kit, NETLISTS).lengths) == list(nfet_plan.lengths)
 
 
-def test_bias_axes_reach_the_box_edges(nfet_plan):
-    assert (nfet_plan.vgs[0], nfet_plan.vgs[-1]) == (-2.3, 2.3)
-    assert (nfet_plan.vds[0], nfet_plan.vds[-1]) == (0.0, 2.3)
-    assert (nfet_plan.vbs[0], nfet_plan.vbs[-1]) == (-2.3, 0.5)
-    assert 0.0 in nfet_plan.vbs and -0.5 in nfet_plan.vgs and 0.0 in nfet_plan.vgs
-    assert np.allclose(np.diff(nfet_plan.vgs[2:]), 0.1)
-    points = len(nfet_plan.vbs) * len(nfet_plan.vgs) * len(nfet_plan.vds)
-    assert 2000 <= points <= 3000
+def test_widths_are_those_of_the_committed_netlists(kit, nfet_plan):
+    assert list(nfet_plan.widths) == [0.42, 0.65, 1.0]
+    assert list(sweep.make_plan(PFET, "tt", kit, NETLISTS).widths) == list(nfet_plan.widths)
 
 
-def test_drain_axis_is_densest_near_zero():
-    steps = np.diff(sweep.drain_axis(1.8))
+def test_widths_of_every_kit_transistor_in_a_folder():
+    assert list(sweep.netlist_widths(WIDTH_CASES / "two")) == [0.42, 1.0]
+
+
+def test_widths_of_one_device_in_a_folder():
+    assert list(sweep.netlist_widths(WIDTH_CASES / "two", NFET)) == [0.42]
+    assert list(sweep.netlist_widths(WIDTH_CASES / "two", PFET)) == [1.0]
+    with pytest.raises(sweep.SweepError, match="no sky130_fd_pr__pfet_01v8 in the C netlists"):
+        sweep.netlist_widths(WIDTH_CASES / "two", "sky130_fd_pr__pfet_01v8")
+
+
+def test_missing_netlist_folder_names_the_path(tmp_path):
+    with pytest.raises(sweep.SweepError, match=re.escape(f"no C netlists in {tmp_path / 'absent'}")):
+        sweep.netlist_widths(tmp_path / "absent")
+
+
+def test_empty_netlist_folder_names_the_path(tmp_path):
+    with pytest.raises(sweep.SweepError, match=re.escape(f"no C netlists in {tmp_path}")):
+        sweep.netlist_widths(tmp_path)
+    (tmp_path / "notes.txt").write_text("no netlist here\n")
+    with pytest.raises(sweep.SweepError, match=re.escape(f"no C netlists in {tmp_path}")):
+        sweep.netlist_widths(tmp_path)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_transistor", "case_rc.spice: no kit transistor found"),
+    ("garbled", "case_inv.spice: transistor X0 has the width '0.4x2'"),
+    ("no_width", "case_inv.spice: transistor X0 has no single w= value"),
+])
+def test_bad_netlist_names_the_file(case, message):
+    with pytest.raises(sweep.SweepError, match=re.escape(f"{WIDTH_CASES / case}/{message}")):
+        sweep.netlist_widths(WIDTH_CASES / case)
+
+
+def test_plan_takes_its_widths_from_the_given_folder(kit):
+    plan = sweep.make_plan(NFET, "tt", kit, WIDTH_CASES / "two")
+    assert list(plan.widths) == [0.42, 1.0]
+    with pytest.raises(sweep.SweepError, match="garbled"):
+        sweep.make_plan(NFET, "tt", kit, WIDTH_CASES / "garbled")
+
+
+def test_gate_axis_is_fine_where_the_cells_switch(nfet_plan):
+    vgs = nfet_plan.vgs
+    low, high = sweep.FINE_GATE
+    assert (low, high) == (-0.1, 1.3)
+    assert low in vgs and high in vgs
+    fine = vgs[(vgs >= low) & (vgs <= high)]
+    assert np.diff(fine).max() <= sweep.FINE_GATE_STEP + 1e-9
+    assert np.diff(vgs[vgs >= high]).max() <= sweep.HIGH_GATE_STEP + 1e-9
+    assert (vgs[0], vgs[-1]) == (-2.3, 2.3)
+    assert len(vgs[vgs < low]) == sweep.DEEP_GATE_POINTS
+    assert 0.0 in vgs and np.all(np.diff(vgs) > 0)
+
+
+def test_body_axis_is_even_through_the_stack_band(nfet_plan):
+    vbs = nfet_plan.vbs
+    low, high = sweep.STACK_BODY
+    assert (low, high) == (-1.4, 0.0)
+    assert low in vbs and high in vbs
+    band = vbs[(vbs >= low) & (vbs <= high)]
+    assert np.diff(band).max() <= sweep.BODY_STEP + 1e-9
+    assert list(vbs[vbs < low]) == [-2.3, -2.075, -1.85, -1.625]
+    assert list(vbs[vbs > high]) == [0.125, 0.25, 0.375, 0.5]
+
+
+def test_drain_axis_holds_vdd_and_is_densest_near_zero(nfet_plan):
+    vds = nfet_plan.vds
+    assert len(vds) == sweep.DRAIN_POINTS == 16
+    assert (vds[0], vds[-1]) == (0.0, 2.3)
+    assert nfet_plan.vdd == 1.8 and 1.8 in vds
+    steps = np.diff(vds[vds <= 1.8])
     assert steps[0] < 0.035
-    assert np.all(np.diff(steps) > -1e-5)
+    assert np.all(np.diff(steps[:-1]) > -1e-5)
+    assert np.all(np.diff(vds) > 0)
+
+
+def test_training_grid_size(nfet_plan):
+    points = len(nfet_plan.vbs) * len(nfet_plan.vgs) * len(nfet_plan.vds)
+    assert (len(nfet_plan.vbs), len(nfet_plan.vgs), len(nfet_plan.vds)) == (16, 43, 16)
+    assert points == 11008
 
 
 def test_heldout_grid_is_off_the_training_grid(nfet_plan):
     assert not set(nfet_plan.mid_vgs) & set(nfet_plan.vgs)
     assert not set(nfet_plan.mid_vds) & set(nfet_plan.vds)
-    length, width = sweep.HELDOUT_GEOMETRY
-    assert nfet_plan.lengths[1] < length < nfet_plan.lengths[2]
-    assert nfet_plan.widths[2] < width < nfet_plan.widths[3]
+    assert len(nfet_plan.mid_vgs) == len(nfet_plan.vgs) - 1 and len(nfet_plan.mid_vds) == len(nfet_plan.vds) - 1
+    assert set(nfet_plan.vbs) <= set(nfet_plan.heldout_vbs)
     extra = sorted(set(nfet_plan.heldout_vbs) - set(nfet_plan.vbs))
-    assert extra == [-1.85]
+    assert extra == list(sweep.midpoints(nfet_plan.vbs))
+    assert nfet_plan.lengths[1] < sweep.HELDOUT_LENGTH < nfet_plan.lengths[2]
+    assert sweep.HELDOUT_LENGTH not in nfet_plan.lengths
 
 
-def test_heldout_regions(nfet_plan):
-    vgs = np.array([-0.55, -0.45, 1.0, 1.0, 1.0, 1.0])
-    vds = np.array([1.0, 1.0, 1.81, 1.79, 1.0, 1.0])
-    vbs = np.array([0.0, 0.0, 0.0, 0.0, -1.85, -1.75])
-    assert list(nfet_plan.region(vgs, vds, vbs)) == ["extended", "midpoint", "extended", "midpoint",
-                                                     "extended", "midpoint"]
+def test_heldout_instances_are_at_every_width(nfet_plan):
+    held = [(name, length, width) for name, length, width, heldout in nfet_plan.instances() if heldout]
+    assert held == [("h0", 0.22, 0.42), ("h1", 0.22, 0.65), ("h2", 0.22, 1.0)]
+
+
+@pytest.mark.parametrize("vgs, vds, vbs, region", [
+    (-0.099, 1.0, 0.0, "midpoint"), (-0.101, 1.0, 0.0, "extended"),
+    (1.799, 1.0, 0.0, "midpoint"), (1.801, 1.0, 0.0, "extended"),
+    (1.0, 1.799, 0.0, "midpoint"), (1.0, 1.801, 0.0, "extended"),
+    (1.0, 1.0, -1.399, "midpoint"), (1.0, 1.0, -1.401, "extended"),
+    (1.0, 1.0, -0.001, "midpoint"), (1.0, 1.0, 0.001, "extended"),
+])
+def test_heldout_region_at_each_edge(nfet_plan, vgs, vds, vbs, region):
+    assert list(nfet_plan.region(np.array([vgs]), np.array([vds]), np.array([vbs]))) == [region]
 
 
 # DECK
 def test_deck_is_deterministic_and_names_the_temperature(kit):
-    first = sweep.deck_text(NFET, "tt", kit)
-    assert first == sweep.deck_text("nfet_01v8", "tt", kit)
+    first = sweep.deck_text(NFET, "tt", kit, NETLISTS)
+    assert first == sweep.deck_text("nfet_01v8", "tt", kit, NETLISTS)
     assert first.startswith("* basefetnet sweep")
     assert re.search(r"^\.temp 25$", first, re.M)
     assert "set num_threads=1" in first
-    assert len(re.findall(r"^xt\d+_\d+ ", first, re.M)) == 63
-    assert len(re.findall(r"^xh ", first, re.M)) == 1
+    assert len(re.findall(r"^xt\d+_\d+ ", first, re.M)) == 9 * 3
+    held = re.findall(r"^(xh\d+) .* l=(\S+) w=(\S+) ", first, re.M)
+    assert held == [("xh0", "0.22", "0.42"), ("xh1", "0.22", "0.65"), ("xh2", "0.22", "1")]
+
+
+def test_deck_follows_the_netlist_widths(kit):
+    deck = sweep.deck_text(NFET, "tt", kit, WIDTH_CASES / "two")
+    assert len(re.findall(r"^xt\d+_\d+ ", deck, re.M)) == 9 * 2
+    assert len(re.findall(r"^xh\d+ ", deck, re.M)) == 2
+    assert deck != sweep.deck_text(NFET, "tt", kit, NETLISTS)
 
 
 def test_pfet_deck_negates_every_voltage(kit):
-    nfet = sweep.deck_text(NFET, "tt", kit)
-    pfet = sweep.deck_text(PFET, "tt", kit)
+    nfet = sweep.deck_text(NFET, "tt", kit, NETLISTS)
+    pfet = sweep.deck_text(PFET, "tt", kit, NETLISTS)
     for source in ("bg", "bd"):
         n, p = pwl_values(nfet, source), pwl_values(pfet, source)
         assert n.keys() == p.keys()
@@ -127,12 +221,12 @@ def test_unknown_kit_names_the_folder(tmp_path, cache_folder):
 def test_missing_model_file_names_the_path(tmp_path):
     root = kit_copy(tmp_path, [LIBERTY, MODEL_LIBRARY])
     with pytest.raises(KitError, match=r"kit file missing: .*parameters_fet_tt\.spice"):
-        sweep.deck_text(NFET, "tt", Kit(root=root))
+        sweep.deck_text(NFET, "tt", Kit(root=root), NETLISTS)
 
 
 def test_unknown_device():
     with pytest.raises(KitError, match="unknown device"):
-        sweep.deck_text("nfet_09v9")
+        sweep.deck_text("nfet_09v9", netlists=NETLISTS)
 
 
 # OUTPUT PARSING
@@ -200,7 +294,7 @@ def test_missing_row_names_the_point(nfet_plan):
 
 
 def test_nan_names_the_vector_and_the_point(kit):
-    plan = sweep.make_plan(PFET, "tt", kit)
+    plan = sweep.make_plan(PFET, "tt", kit, NETLISTS)
     block, gate, drain = small_block(plan, vbs=0.5)
     block[1, 3] = np.nan
     with pytest.raises(sweep.SweepError, match=r"id is nan at Vgs = 0 V, Vds = -0\.5 V, Vbs = -0\.5 V"):
@@ -276,7 +370,7 @@ def test_terminal_check_catches_a_wrong_pfet_sign():
 def test_failed_ngspice_run_leaves_no_cache_entry(tmp_path, cache_folder, monkeypatch):
     monkeypatch.setenv("NGSPICE", str(CASES / "failing_ngspice.sh"))
     with pytest.raises(ngspice.NgspiceError, match="stand-in ngspice refuses"):
-        sweep.load_sweep(NFET, folder=tmp_path)
+        sweep.load_sweep(NFET, folder=tmp_path, netlists=NETLISTS)
     assert not list(cache_folder.rglob("*.npz"))
     assert not sweep.plain_path(NFET, "tt", tmp_path).exists()
 
@@ -284,9 +378,15 @@ def test_failed_ngspice_run_leaves_no_cache_entry(tmp_path, cache_folder, monkey
 def test_run_without_results_leaves_no_cache_entry(tmp_path, cache_folder, monkeypatch):
     monkeypatch.setenv("NGSPICE", str(CASES / "silent_ngspice.sh"))
     with pytest.raises(sweep.SweepError, match="analyses where"):
-        sweep.load_sweep(NFET, folder=tmp_path)
+        sweep.load_sweep(NFET, folder=tmp_path, netlists=NETLISTS)
     assert not list(cache_folder.rglob("*.npz"))
     assert not sweep.plain_path(NFET, "tt", tmp_path).exists()
+
+
+def test_load_sweep_takes_the_netlist_folder(tmp_path, cache_folder):
+    with pytest.raises(sweep.SweepError, match=re.escape(f"{WIDTH_CASES / 'garbled'}/case_inv.spice")):
+        sweep.load_sweep(NFET, folder=tmp_path, netlists=WIDTH_CASES / "garbled")
+    assert not list(cache_folder.rglob("*.npz"))
 
 
 # REAL RUNS
@@ -296,21 +396,29 @@ def test_small_real_sweep(device, small_grid, tmp_path, cache_folder):
     data = sweep.load_sweep(device, folder=tmp_path, log=messages.append)
     sign = data.polarity
     assert data.temp == 25.0 and data.vdd == 1.8
-    assert data.ids.shape == (2, 2, 6, 7, 5)
-    assert data.axes["vgs"][-1] == sign * 2.3 and data.axes["vds"][-1] == sign * 2.3
+    assert data.ids.shape == (2, 2, 5, 5, 5)
+    assert list(sign * data.axes["vgs"]) == [-2.3, -0.1, 0.6, 1.3, 2.3]
+    assert list(sign * data.axes["vbs"]) == [-2.3, -1.4, 0.0, 0.25, 0.5]
+    assert list(sign * data.axes["vds"])[-2:] == [1.8, 2.3]
     assert data.deck_hash == cache.key(sweep.deck_text(device))
     assert "ngspice-" in data.ngspice_version
 
     # Conducting devices carry current into the drain for an nfet and out of it for a pfet
-    assert sign * data.ids[:, :, 3, -1, -1].min() > 1e-5
+    assert sign * data.ids[:, :, 2, -1, -1].min() > 1e-5
     assert np.all(sign * data.ids[..., 1:] > 0)
     assert 1e-10 < data.junction_max < 1e-6
     assert data.figures["terminal_ratio"] < 1
 
-    regions = set(data.heldout["region"])
-    assert regions == {"midpoint", "geometry", "extended"}
-    assert not any(on_training_grid(data, k) for k in range(len(data.heldout["ids"])))
-    assert np.all(np.isfinite(data.heldout["ids"]))
+    held = data.heldout
+    assert set(held) == set(sweep.HELDOUT_NAMES)
+    count = 6 * 9 * 4 * 4       # instances, held-out Vbs, Vgs and Vds midpoints
+    assert all(len(held[name]) == count for name in sweep.HELDOUT_NAMES)
+    assert set(held["region"]) == {"midpoint", "geometry", "extended"}
+    assert set(held["l"][held["region"] == "geometry"]) == {0.22}
+    assert set(held["w"][held["region"] == "geometry"]) == {0.42, 1.0}
+    assert not any(on_training_grid(data, k) for k in range(count))
+    assert np.all(np.isfinite(held["ids"])) and np.all(np.isfinite(held["vth"]))
+    assert 0.3 < np.abs(held["vth"]).min() and np.abs(held["vth"]).max() < 1.5
 
     # A second load comes from the cache
     assert len(list(cache_folder.rglob("*.npz"))) == 1
@@ -338,6 +446,9 @@ def test_command_errors_end_with_exit_status_two(monkeypatch, capsys, tmp_path, 
     monkeypatch.chdir(tmp_path)
     assert cli.main(["sweep", "nfet_01v8", "--corner", "xx"]) == 2
     assert "basefetnet sweep: error: unknown corner 'xx'" in capsys.readouterr().err
+    assert cli.main(["sweep", "nfet_01v8"]) == 2
+    assert "basefetnet sweep: error: no C netlists in netlists/c" in capsys.readouterr().err
+    monkeypatch.setattr(sweep, "NETLISTS", NETLISTS)
     monkeypatch.setenv("NGSPICE", str(CASES / "silent_ngspice.sh"))
     assert cli.main(["sweep", "pfet_01v8_hvt"]) == 2
     assert "basefetnet sweep: error: ngspice ran 1 analyses" in capsys.readouterr().err

@@ -1,0 +1,430 @@
+import shlex
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import fit, kit, network, pending
+from .files import write_atomic
+
+FLOOR = fit.FLOOR           # A per square, relative errors above and decades below
+FACTOR = 2.0                # gross-error bound of a trained geometry above the floor
+MODERATE = (-0.45, 0.2)     # V of Vgs - vth in the nfet sense, the moderate-inversion band
+BANDS = (("above -0.3 V", -0.3, np.inf), ("-0.3 to -0.9 V", -0.9, -0.3), ("below -0.9 V", -np.inf, -0.9))
+REGIONS = ("subthreshold", "moderate", "strong")
+PERCENT_EDGES = (0.0, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0)   # each bin holds its lower edge
+DECADE_EDGES = (0.0, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0)
+MATCH = 1e-6                # um, to match a length or width
+WORST_LISTED = 5            # gross errors printed
+
+
+class CheckError(Exception):
+    pass
+
+
+ERRORS = (CheckError, network.ModelError, fit.FitError)
+
+
+@dataclass(frozen=True)
+class Target:
+    name: str
+    length: float
+    region: str             # a region, or "below" for decades between the loss floor and FLOOR
+    statistic: str          # median or worst
+    bound: float            # relative, or decades for "below"
+
+    def text(self):
+        if self.region == "below":
+            return f"L = {self.length:g} um, {self.statistic} decades below the floor, at most {self.bound:g}"
+        return (f"L = {self.length:g} um, {self.region} inversion, {self.statistic} {100 * self.bound:g}% "
+                f"at every cell width")
+
+
+TARGETS = (
+    Target("l0.15-moderate-median", 0.15, "moderate", "median", 0.005),
+    Target("l0.15-moderate-worst", 0.15, "moderate", "worst", 0.02),
+    Target("l0.15-strong-median", 0.15, "strong", "median", 0.003),
+    Target("l0.15-strong-worst", 0.15, "strong", "worst", 0.01),
+    Target("l0.15-below-worst", 0.15, "below", "worst", 0.05),
+    Target("l0.3-moderate-median", 0.30, "moderate", "median", 0.01),
+    Target("l0.3-moderate-worst", 0.30, "moderate", "worst", 0.05),
+)
+
+
+# CLASSES OF POINTS
+
+def region_of(vgs, vth):
+    """Region of each point by the foundry threshold, both in the nfet sense."""
+    overdrive = np.asarray(vgs, dtype=float) - np.asarray(vth, dtype=float)
+    return np.where(overdrive < MODERATE[0], "subthreshold", np.where(overdrive > MODERATE[1], "strong", "moderate"))
+
+
+def band_of(vbs):
+    """Vbs band of each point, nfet sense. A point on -0.3 V or -0.9 V belongs to the middle band."""
+    vbs = np.asarray(vbs, dtype=float)
+    labels = np.full(vbs.shape, BANDS[1][0], dtype=object)
+    labels[vbs > BANDS[0][1]] = BANDS[0][0]
+    labels[vbs < BANDS[2][2]] = BANDS[2][0]
+    return labels.astype(str)
+
+
+def member(values, chosen):
+    values = np.asarray(values, dtype=float)
+    return np.any(np.abs(values[:, None] - np.asarray(chosen, dtype=float)[None, :]) <= MATCH, axis=1)
+
+
+# FIGURES
+
+def compare(model_ids, data_ids):
+    """Ratio of model to data, relative error and error in decades (inf where the model is not positive)."""
+    model_ids = np.asarray(model_ids, dtype=float)
+    data_ids = np.asarray(data_ids, dtype=float)
+    ratio = model_ids / data_ids
+    with np.errstate(divide="ignore", invalid="ignore"):
+        decades = np.where(ratio > 0, np.abs(np.log10(np.where(ratio > 0, ratio, 1.0))), np.inf)
+    return ratio, np.abs(ratio - 1.0), decades
+
+
+def summary(values):
+    """Count, median, 95th percentile and largest of a set of errors; None figures when empty."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        return {"count": 0, "median": None, "p95": None, "worst": None}
+    return {"count": int(values.size), "median": float(np.median(values)),
+            "p95": float(np.percentile(values, 95)), "worst": float(values.max())}
+
+
+def histogram(values, edges):
+    """Counts per bin, each bin holding its lower edge, the last bin open upward."""
+    values = np.asarray(values, dtype=float)
+    index = np.searchsorted(np.asarray(edges, dtype=float), values, side="right") - 1
+    return [int(np.sum(index == k)) for k in range(len(edges))]
+
+
+@dataclass
+class Points:
+    """Held-out points at Vds > 0 in the nfet sense, with the model's error at each."""
+    l: np.ndarray
+    w: np.ndarray
+    vbs: np.ndarray
+    vgs: np.ndarray
+    vds: np.ndarray
+    data: np.ndarray
+    model: np.ndarray
+    ratio: np.ndarray
+    relative: np.ndarray
+    decades: np.ndarray
+    region: np.ndarray
+    band: np.ndarray
+    trained: np.ndarray        # at a trained length (every width is trained)
+    cell: np.ndarray           # at a width that the device has in a cell
+    above: np.ndarray          # data at or above FLOOR per square
+    counted: np.ndarray        # data at or above the loss floor per square
+
+    def where(self, k):
+        return (f"L = {self.l[k]:g} um, W = {self.w[k]:g} um, Vgs = {self.vgs[k]:.4g} V, Vds = {self.vds[k]:.4g} V, "
+                f"Vbs = {self.vbs[k]:.4g} V (nfet sense): model {self.model[k]:.4e} A, ngspice {self.data[k]:.4e} A")
+
+
+def evaluate(model, heldout, loss_floor, cell_widths=None):
+    """The model against the held-out points of its sweep; heldout is in the nfet sense.
+
+    cell_widths are the widths that the device has in the cells, where the figures to reach
+    are measured; without them every trained width counts.
+    """
+    keep = np.asarray(heldout["vds"], dtype=float) != 0
+    take = {name: np.asarray(value)[keep] for name, value in heldout.items()}
+    if not len(take["ids"]):
+        raise CheckError("the sweep has no held-out point at Vds > 0")
+    bad = np.flatnonzero(~(take["ids"] > 0))
+    if len(bad):
+        k = bad[0]
+        raise CheckError(f"{len(bad)} held-out currents are not positive, the first {take['ids'][k]:.4g} A at "
+                         f"L = {take['l'][k]:g} um, W = {take['w'][k]:g} um, Vgs = {take['vgs'][k]:.4g} V, "
+                         f"Vds = {take['vds'][k]:.4g} V, Vbs = {take['vbs'][k]:.4g} V")
+    untrained = sorted({float(w) for w in take["w"] if not model.trained_width(w)})
+    if untrained:
+        raise CheckError(f"the held-out grid holds the width {untrained[0]:g} um, at which the model was not trained "
+                         f"(trained: {', '.join(f'{w:g}' for w in model.widths)} um); fit it on the current sweep")
+    ids, _ = fit.model_nfet_current(model, take["vgs"], take["vds"], take["vbs"], take["w"], take["l"])
+    ratio, relative, decades = compare(ids, take["ids"])
+    squares = take["w"] / take["l"]
+    return Points(l=take["l"].astype(float), w=take["w"].astype(float), vbs=take["vbs"], vgs=take["vgs"],
+                  vds=take["vds"], data=take["ids"], model=ids, ratio=ratio, relative=relative, decades=decades,
+                  region=region_of(take["vgs"], take["vth"]), band=band_of(take["vbs"]),
+                  trained=member(take["l"], model.lengths),
+                  cell=member(take["w"], model.widths if cell_widths is None else cell_widths),
+                  above=take["ids"] >= FLOOR * squares,
+                  counted=take["ids"] >= loss_floor * squares)
+
+
+def gross_errors(points):
+    """Indices of trained-geometry points above the floor off by more than FACTOR, worst first."""
+    chosen = np.flatnonzero(points.trained & points.above & ((points.ratio > FACTOR) | (points.ratio < 1 / FACTOR)))
+    severity = np.abs(np.log(np.where(points.ratio[chosen] > 0, points.ratio[chosen], 1e-300)))
+    return chosen[np.argsort(-severity, kind="stable")]
+
+
+def measure(points, target):
+    """A target's figure at its length, the largest over the cell widths, and the width where it lies."""
+    at_length = points.trained & points.cell & member(points.l, [target.length])
+    if not at_length.any():
+        raise CheckError(f"no held-out point at L = {target.length:g} um, where a figure is to be reached")
+    worst_value, worst_width = None, None
+    for width in np.unique(points.w[at_length]):
+        chosen = at_length & member(points.w, [width])
+        if target.region == "below":
+            values = points.decades[chosen & ~points.above & points.counted]
+        else:
+            values = points.relative[chosen & points.above & (points.region == target.region)]
+        if not len(values):
+            raise CheckError(f"no held-out point for the figure {target.name} at W = {width:g} um")
+        value = float(np.median(values) if target.statistic == "median" else values.max())
+        if worst_value is None or value > worst_value:
+            worst_value, worst_width = value, float(width)
+    return worst_value, worst_width
+
+
+def figures(points):
+    """Every figure of the report: per length, per region and band, per width, histograms, targets."""
+    result = {"length": {}, "region_band": {}, "width": {}, "histogram": {}, "targets": []}
+    for length in np.unique(points.l):
+        chosen = member(points.l, [length])
+        result["length"][float(length)] = {
+            "trained": bool(points.trained[chosen].all()),
+            "above": summary(points.relative[chosen & points.above]),
+            "below": summary(points.decades[chosen & ~points.above & points.counted]),
+            "under_loss_floor": summary(points.decades[chosen & ~points.counted]),
+        }
+    scopes = [("trained lengths", points.trained)]
+    scopes += [(f"L = {length:g} um", points.trained & member(points.l, [length])) for length in (0.15, 0.30)]
+    for scope, chosen in scopes:
+        rows = {}
+        for region in REGIONS:
+            in_region = chosen & points.above & (points.region == region)
+            rows[region] = {"all": summary(points.relative[in_region])}
+            for band, *_ in BANDS:
+                rows[region][band] = summary(points.relative[in_region & (points.band == band)])
+        below = chosen & ~points.above & points.counted
+        rows["below the floor"] = {"all": summary(points.decades[below])}
+        for band, *_ in BANDS:
+            rows["below the floor"][band] = summary(points.decades[below & (points.band == band)])
+        result["region_band"][scope] = rows
+    short = points.trained & member(points.l, [0.15])
+    for width in np.unique(points.w[short]):
+        chosen = short & member(points.w, [width])
+        result["width"][float(width)] = {region: summary(points.relative[chosen & points.above &
+                                                                          (points.region == region)])
+                                         for region in REGIONS}
+    for region in REGIONS:
+        result["histogram"][region] = histogram(100 * points.relative[points.trained & points.above &
+                                                                       (points.region == region)], PERCENT_EDGES)
+    result["histogram"]["below the floor"] = histogram(points.decades[points.trained & ~points.above &
+                                                                      points.counted], DECADE_EDGES)
+    for target in TARGETS:
+        value, width = measure(points, target)
+        result["targets"].append({"target": target, "value": value, "width": width, "met": value <= target.bound})
+    return result
+
+
+# PENDING ROWS
+
+def row_key(device, target):
+    return f"models:heldout:{kit.device_short(device)}:{target.name}"
+
+
+def pending_problems(rows, device, results):
+    """Missed figures without a row, and rows under this device's prefix that name no missed figure."""
+    problems = []
+    missed = {row_key(device, entry["target"]) for entry in results if not entry["met"]}
+    for entry in results:
+        key = row_key(device, entry["target"])
+        if entry["met"]:
+            continue
+        if key not in rows:
+            problems.append(f"{key}: the figure is missed ({value_text(entry)}) and has no row in the pending list")
+        elif value_text(entry) not in rows[key]:
+            problems.append(f"{key}: the row does not carry the measured value {value_text(entry)!r}")
+    prefix = row_key(device, Target("", 0, "", "", 0))
+    for key in sorted(rows):
+        if key.startswith(prefix) and key not in missed:
+            problems.append(f"{key}: the row names no missed figure; remove it")
+    return problems
+
+
+# TEXT
+
+def value_text(entry):
+    target = entry["target"]
+    if target.region == "below":
+        return f"{entry['value']:.3g} decades at W = {entry['width']:g} um"
+    return f"{100 * entry['value']:.3g}% at W = {entry['width']:g} um"
+
+
+def percent(value):
+    return "" if value is None else f"{100 * value:.3g}"
+
+
+def decades(value):
+    return "" if value is None else f"{value:.3g}"
+
+
+def report(model, path, points, results, gross, loss_floor, command_line):
+    short = kit.device_short(model.device)
+    lines = [f"# Held-out figures of {short}", "",
+             f"The network `{path}` ({model.device}, corner {model.corner}, hidden widths "
+             f"{list(model.network.hidden)}) against ngspice with the foundry models on the held-out grid of its "
+             f"sweep. Relative errors are taken where the foundry current is at least {FLOOR:g} A per square (W/L), "
+             f"and errors in decades below it down to the fit's loss floor of {loss_floor:.3g} A per square. "
+             f"Points under the loss floor are counted apart. Regions follow the foundry threshold vth that ngspice "
+             f"reports at each point (moderate inversion is {MODERATE[0]:g} V <= Vgs - vth <= {MODERATE[1]:g} V, "
+             f"nfet sense). Points at Vds = 0 carry no current in either model and are left out.", "",
+             "## Per length", "",
+             "| L (um) | trained | above floor | median % | 95th % | worst % | below floor | median dec | worst dec | "
+             "under loss floor | median dec |",
+             "| ---: | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"]
+    for length, entry in results["length"].items():
+        above, below, under = entry["above"], entry["below"], entry["under_loss_floor"]
+        lines.append(f"| {length:g} | {'yes' if entry['trained'] else 'no, reported only'} | {above['count']} | "
+                     f"{percent(above['median'])} | {percent(above['p95'])} | {percent(above['worst'])} | "
+                     f"{below['count']} | {decades(below['median'])} | {decades(below['worst'])} | "
+                     f"{under['count']} | {decades(under['median'])} |")
+    lines += ["", "## Per region and Vbs band", "",
+              "Each cell gives the median, 95th percentile and worst relative error in percent (decades for the "
+              "points below the floor) and the point count.", ""]
+    header = "| Scope | Region | all | " + " | ".join(band for band, *_ in BANDS) + " |"
+    lines += [header, "| --- | --- | " + " | ".join("---" for _ in range(len(BANDS) + 1)) + " |"]
+    for scope, rows in results["region_band"].items():
+        for region, cells in rows.items():
+            form = decades if region == "below the floor" else percent
+            text = [f"{form(c['median'])} / {form(c['p95'])} / {form(c['worst'])} ({c['count']})" if c["count"]
+                    else "(0)" for c in cells.values()]
+            lines.append(f"| {scope} | {region} | " + " | ".join(text) + " |")
+    cells = sorted({float(w) for w in points.w[points.cell]})
+    lines += ["", "## Per width at L = 0.15 um", "",
+              f"The figures to reach are measured at the widths that {short} has in the cells "
+              f"({', '.join(f'{w:g}' for w in cells)} um). The other widths are trained and reported.", "",
+              "| W (um) | in a cell | " + " | ".join(f"{region} median % | worst %" for region in REGIONS) + " |",
+              "| ---: | --- | " + " | ".join("---: | ---:" for _ in REGIONS) + " |"]
+    for width, rows in results["width"].items():
+        used = "yes" if any(abs(width - w) <= MATCH for w in cells) else "no"
+        lines.append(f"| {width:g} | {used} | " + " | ".join(f"{percent(rows[r]['median'])} | "
+                                                              f"{percent(rows[r]['worst'])}" for r in REGIONS) + " |")
+    lines += ["", "## Histograms over the trained lengths", "",
+              "| Relative error (%) | " + " | ".join(REGIONS) + " |", "| --- | " + " | ".join("---:" for _ in REGIONS)
+              + " |"]
+    for k, edge in enumerate(PERCENT_EDGES):
+        label = f"{edge:g} to {PERCENT_EDGES[k + 1]:g}" if k + 1 < len(PERCENT_EDGES) else f"{edge:g} and above"
+        lines.append(f"| {label} | " + " | ".join(str(results["histogram"][r][k]) for r in REGIONS) + " |")
+    lines += ["", "| Error below the floor (decades) | points |", "| --- | ---: |"]
+    for k, edge in enumerate(DECADE_EDGES):
+        label = f"{edge:g} to {DECADE_EDGES[k + 1]:g}" if k + 1 < len(DECADE_EDGES) else f"{edge:g} and above"
+        lines.append(f"| {label} | {results['histogram']['below the floor'][k]} |")
+    lines += ["", "## Figures to reach", "",
+              "A missed figure stands in `signoff/pending` under the key given here.", "",
+              "| Key | Figure | Measured (largest over the cell widths) | Met |", "| --- | --- | --- | --- |"]
+    for entry in results["targets"]:
+        lines.append(f"| `{row_key(model.device, entry['target'])}` | {entry['target'].text()} | "
+                     f"{value_text(entry)} | {'yes' if entry['met'] else 'no'} |")
+    lines += ["", "## Gross-error gate", "",
+              f"Every held-out point of a trained geometry at or above the floor must lie within a factor of "
+              f"{FACTOR:g} of ngspice. {len(gross)} of {int((points.trained & points.above).sum())} such points "
+              f"do not.", ""]
+    for k in gross[:WORST_LISTED]:
+        lines.append(f"- {points.where(k)}")
+    lines += ["", f"Made by `{command_line}`.", ""]
+    return "\n".join(lines)
+
+
+def plot(points, short, folder):
+    """Histograms of the relative error per region and of the decades below the floor, as one PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    figure, axes = plt.subplots(1, len(REGIONS) + 1, figsize=(16, 3.6))
+    bins = np.logspace(-4, 1, 51)
+    for axis, region in zip(axes, REGIONS):
+        values = points.relative[points.trained & points.above & (points.region == region)]
+        axis.hist(np.clip(values, bins[0], bins[-1]), bins=bins)
+        axis.set_xscale("log")
+        axis.set_title(f"{short}, {region}")
+        axis.set_xlabel("relative error")
+    values = points.decades[points.trained & ~points.above & points.counted]
+    axes[-1].hist(np.clip(values, 1e-5, 10), bins=np.logspace(-5, 1, 49))
+    axes[-1].set_xscale("log")
+    axes[-1].set_title(f"{short}, below the floor")
+    axes[-1].set_xlabel("decades")
+    figure.tight_layout()
+    target = folder / f"heldout_{short}.png"
+    figure.savefig(target, dpi=90)
+    plt.close(figure)
+    return target
+
+
+# COMMAND
+
+def load_points(path, netlists=None):
+    from . import sweep
+
+    model = network.load_model(path)
+    data = sweep.load_sweep(model.device, model.corner, netlists=netlists)
+    if data.deck_hash != model.deck_hash:
+        print(f"note: {path} was fitted on sweep deck {model.deck_hash[:16]}, the current deck is "
+              f"{data.deck_hash[:16]}", flush=True)
+    try:
+        cell_widths = sweep.netlist_widths(netlists, model.device)
+    except sweep.SweepError:
+        cell_widths = None
+        print(f"note: no cell uses {model.device}, so its figures are measured at every trained width", flush=True)
+    loss_floor, _ = fit.loss_floor(fit.nfet_grid(data))
+    points = evaluate(model, fit.nfet_heldout(data), loss_floor, cell_widths)
+    return model, points, loss_floor
+
+
+def command(args):
+    model, points, loss_floor = load_points(args.model)
+    results = figures(points)
+    gross = gross_errors(points)
+    short = kit.device_short(model.device)
+    words = ["basefetnet", "heldout", args.model]
+    if args.pending:
+        words += ["--pending", args.pending]
+    if args.report:
+        words += ["--report", args.report]
+    text = report(model, args.model, points, results, gross, loss_floor, " ".join(shlex.quote(w) for w in words))
+    if args.report:
+        write_atomic(args.report, text)
+        print(f"wrote {args.report}")
+    else:
+        print(text)
+    if args.plots:
+        print(f"wrote {plot(points, short, args.plots)}")
+
+    failed = False
+    for entry in results["targets"]:
+        print(f"{'met' if entry['met'] else 'MISSED'} {row_key(model.device, entry['target'])}: "
+              f"{entry['target'].text()}; measured {value_text(entry)}")
+    if args.pending:
+        problems = pending_problems(pending.read_rows(args.pending), model.device, results["targets"])
+        for problem in problems:
+            print(f"pending: {problem}")
+        failed |= bool(problems)
+    if len(gross):
+        print(f"gross error: {len(gross)} held-out points of trained geometries above {FLOOR:g} A per square are "
+              f"off by more than a factor of {FACTOR:g}; the worst at {points.where(gross[0])}")
+        failed = True
+    sys.stdout.flush()
+    return 1 if failed else 0
+
+
+def register(subparsers):
+    parser = subparsers.add_parser("heldout", help="error histograms of a network on the held-out grid of its sweep")
+    parser.add_argument("model", help="model file, e.g. models/nfet_01v8.npz")
+    parser.add_argument("--report", help="write the report here instead of printing it")
+    parser.add_argument("--plots", help="folder for the histogram plot")
+    parser.add_argument("--pending", help="pending list that must name every missed figure and no other")
+    parser.set_defaults(func=command)

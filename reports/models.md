@@ -1,63 +1,67 @@
 # Committed networks
 
-Each network was fitted by the command it records. The figures below were computed by that fit on the sweep it names, in the nfet sense. Relative errors are taken where the foundry current is above 1 nA per square (W/L), and errors in decades below it. The cell rows hold L = 0.15 um and W = 0.42, 0.65 and 1 um above threshold. Held-out points come only from the held-out grid.
+Each network was fitted by the command it records. The figures below were computed by that fit on the sweep it names, in the nfet sense. Relative errors are taken where the foundry current is above 1 nA per square (W/L), and errors in decades below it. The cell rows hold L = 0.15 um at every trained width above threshold. Held-out points come only from the held-out grid.
 
 ## sky130_fd_pr__nfet_01v8
 
-File `models/nfet_01v8.npz`, hidden widths [64, 64], sweep deck b52ebe5caa266976, made by
+File `models/nfet_01v8.npz`, hidden widths [64, 64], sweep deck e98eab6724105bd3, made by
 
-    basefetnet fit nfet_01v8 --corner tt --hidden 64,64 --evaluations 3000 --seed 1 --transfer-from build/models/nfet_01v8_focus.npz --focus-lengths 0.15 --focus-widths 0.42,0.65,1 --focus-body 0,-0.6,0.25 --focus-weight 10.0 --on-weight 3.0 --share 0.1 --terms log=1,linear=0.2,gate=0.2,drain=0.2,penalty=10 --precision 64 --out build/models/nfet_01v8_focus2.npz
+    basefetnet fit nfet_01v8 --corner tt --hidden 64,64 --evaluations 13000 --seed 1 --transfer-from build/models/nfet_01v8_stage1.npz --terms log=1,linear=0.2,gate=0.2,drain=0.2,penalty=10 --out models/nfet_01v8.npz
+
+The last stage ended at a loss of 0.084239 after 13001 evaluations, after a fall of 3.18% over the last tenth (0.087009 at evaluation 11800).
 
 | Points | Above floor | Worst % | Median % | Below floor | Worst decades | Median decades |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| training | 96958 | 3.47e+03 | 5.58 | 61459 | 4.81 | 0.277 |
-| validation | 10515 | 2.76e+03 | 5.47 | 6838 | 4.31 | 0.284 |
-| cells | 4260 | 67.4 | 1.13 | 0 | |  |
-| cells, W = 0.42 um | 1410 | 67.4 | 1.2 | 0 | |  |
-| cells, W = 0.65 um | 1425 | 61.9 | 1.28 | 0 | |  |
-| cells, W = 1 um | 1425 | 54.3 | 0.957 | 0 | |  |
-| held-out | 123666 | 4.56e+03 | 5.76 | 80724 | 5.24 | 0.294 |
-| held-out, L = 0.15 um | 13297 | 488 | 3.8 | 8753 | 3.79 | 0.174 |
-| held-out, L = 0.18 um | 13151 | 2.15e+03 | 6.67 | 8899 | 5.18 | 0.537 |
-| held-out, L = 0.22 um | 3545 | 74.9 | 4.67 | 2395 | 1.73 | 0.172 |
-| held-out, L = 0.25 um | 13127 | 4.56e+03 | 5.3 | 8923 | 4.66 | 0.335 |
-| held-out, L = 0.3 um | 13206 | 2.5e+03 | 5.79 | 8844 | 5.24 | 0.46 |
-| held-out, L = 0.5 um | 13251 | 320 | 6.36 | 8799 | 4.02 | 0.369 |
-| held-out, L = 1 um | 13356 | 127 | 5.19 | 8694 | 2.42 | 0.179 |
-| held-out, L = 2 um | 13496 | 134 | 5.24 | 8554 | 2.13 | 0.144 |
-| held-out, L = 4 um | 13588 | 158 | 5.76 | 8462 | 2.62 | 0.268 |
-| held-out, L = 8 um | 13649 | 125 | 7.95 | 8401 | 3.85 | 0.598 |
-| held-out, extended | 48470 | 4.56e+03 | 6.88 | 44140 | 5.24 | 0.393 |
-| held-out, geometry | 3545 | 74.9 | 4.67 | 2395 | 1.73 | 0.172 |
-| held-out, midpoint | 71651 | 957 | 5.21 | 34189 | 3.15 | 0.225 |
+| training | 155734 | 66.6 | 2.85 | 95293 | 10.3 | 0.0695 |
+| validation | 17052 | 59.8 | 2.87 | 10561 | 10.1 | 0.0716 |
+| cells | 14835 | 49.1 | 2.84 | 0 | |  |
+| cells, W = 0.42 um | 4905 | 26.4 | 2.75 | 0 | |  |
+| cells, W = 0.65 um | 4965 | 34.9 | 2.66 | 0 | |  |
+| cells, W = 1 um | 4965 | 49.1 | 3.16 | 0 | |  |
+| held-out | 363146 | 69.3 | 2.84 | 222754 | 10.4 | 0.0732 |
+| held-out, L = 0.15 um | 35635 | 62 | 3.58 | 22955 | 9.8 | 0.0834 |
+| held-out, L = 0.18 um | 35434 | 44.5 | 3.37 | 23156 | 10.4 | 0.0987 |
+| held-out, L = 0.22 um | 35708 | 69.3 | 3.02 | 22882 | 10.2 | 0.182 |
+| held-out, L = 0.25 um | 35815 | 62.6 | 3.11 | 22775 | 10.1 | 0.0759 |
+| held-out, L = 0.3 um | 36006 | 29.4 | 2.41 | 22584 | 10.2 | 0.0598 |
+| held-out, L = 0.5 um | 35996 | 48.2 | 2.58 | 22594 | 10 | 0.0635 |
+| held-out, L = 1 um | 36740 | 25.9 | 2.77 | 21850 | 9.72 | 0.0544 |
+| held-out, L = 2 um | 37122 | 30.5 | 2.76 | 21468 | 9.34 | 0.0638 |
+| held-out, L = 4 um | 37206 | 48.7 | 2.37 | 21384 | 9.07 | 0.0627 |
+| held-out, L = 8 um | 37484 | 49.6 | 2.85 | 21106 | 8.96 | 0.0468 |
+| held-out, extended | 227006 | 62.6 | 2.75 | 139924 | 10.4 | 0.101 |
+| held-out, geometry | 35708 | 69.3 | 3.02 | 22882 | 10.2 | 0.182 |
+| held-out, midpoint | 100432 | 41.5 | 3 | 59948 | 0.57 | 0.0385 |
 
 ## sky130_fd_pr__pfet_01v8_hvt
 
-File `models/pfet_01v8_hvt.npz`, hidden widths [64, 64], sweep deck 927129ed66b994d0, made by
+File `models/pfet_01v8_hvt.npz`, hidden widths [64, 64], sweep deck 21c700aba25abd0c, made by
 
-    basefetnet fit pfet_01v8_hvt --corner tt --hidden 64,64 --evaluations 3000 --seed 1 --transfer-from build/models/pfet_01v8_hvt_focus.npz --focus-lengths 0.15 --focus-widths 0.42,0.65,1 --focus-body 0,-0.6,0.25 --focus-weight 10.0 --on-weight 3.0 --share 0.1 --terms log=1,linear=0.2,gate=0.2,drain=0.2,penalty=10 --precision 64 --out build/models/pfet_01v8_hvt_focus2.npz
+    basefetnet fit pfet_01v8_hvt --corner tt --hidden 64,64 --evaluations 13000 --seed 1 --transfer-from build/models/pfet_01v8_hvt_stage1.npz --terms log=1,linear=0.2,gate=0.2,drain=0.2,penalty=10 --out models/pfet_01v8_hvt.npz
+
+The last stage ended at a loss of 0.10383 after 13001 evaluations, after a fall of 1.54% over the last tenth (0.10546 at evaluation 11800).
 
 | Points | Above floor | Worst % | Median % | Below floor | Worst decades | Median decades |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| training | 78873 | 853 | 7.27 | 79544 | 4.91 | 0.259 |
-| validation | 8561 | 783 | 7.26 | 8792 | 3.58 | 0.262 |
-| cells | 3675 | 40.2 | 1.37 | 0 | |  |
-| cells, W = 0.42 um | 1230 | 28.3 | 1.39 | 0 | |  |
-| cells, W = 0.65 um | 1245 | 40.2 | 1.49 | 0 | |  |
-| cells, W = 1 um | 1200 | 24.1 | 1.2 | 0 | |  |
-| held-out | 99016 | 924 | 7.63 | 105374 | 4.17 | 0.274 |
-| held-out, L = 0.15 um | 12175 | 90 | 2.94 | 9875 | 2.07 | 0.211 |
-| held-out, L = 0.18 um | 11776 | 317 | 8.04 | 10274 | 3.29 | 0.273 |
-| held-out, L = 0.22 um | 3106 | 86.5 | 6.21 | 2834 | 2.13 | 0.294 |
-| held-out, L = 0.25 um | 11090 | 924 | 15.2 | 10960 | 2.86 | 0.399 |
-| held-out, L = 0.3 um | 10738 | 737 | 13.9 | 11312 | 2.42 | 0.362 |
-| held-out, L = 0.5 um | 10305 | 194 | 7.71 | 11745 | 4.17 | 0.302 |
-| held-out, L = 1 um | 10045 | 125 | 5.76 | 12005 | 2.17 | 0.206 |
-| held-out, L = 2 um | 9930 | 84.9 | 6.36 | 12120 | 3.16 | 0.23 |
-| held-out, L = 4 um | 9939 | 109 | 6.93 | 12111 | 2.9 | 0.231 |
-| held-out, L = 8 um | 9912 | 170 | 9.77 | 12138 | 3.66 | 0.313 |
-| held-out, extended | 37663 | 924 | 9.47 | 54947 | 4.17 | 0.325 |
-| held-out, geometry | 3106 | 86.5 | 6.21 | 2834 | 2.13 | 0.294 |
-| held-out, midpoint | 58247 | 660 | 6.66 | 47593 | 2.96 | 0.226 |
+| training | 117303 | 56.1 | 4.05 | 133724 | 14.4 | 0.105 |
+| validation | 12744 | 55.3 | 4.03 | 14869 | 14.4 | 0.108 |
+| cells | 11655 | 35.2 | 4.47 | 0 | |  |
+| cells, W = 0.42 um | 3915 | 33 | 4.54 | 0 | |  |
+| cells, W = 0.65 um | 3945 | 35.2 | 4.59 | 0 | |  |
+| cells, W = 1 um | 3795 | 31.2 | 4.37 | 0 | |  |
+| held-out | 274197 | 55.9 | 4.07 | 311703 | 14 | 0.0998 |
+| held-out, L = 0.15 um | 32448 | 55.3 | 6.11 | 26142 | 14 | 0.0786 |
+| held-out, L = 0.18 um | 31026 | 52.5 | 4.54 | 27564 | 13.8 | 0.0808 |
+| held-out, L = 0.22 um | 29524 | 55.9 | 3.82 | 29066 | 13.7 | 0.0978 |
+| held-out, L = 0.25 um | 28746 | 49.7 | 4.15 | 29844 | 13.5 | 0.103 |
+| held-out, L = 0.3 um | 27615 | 46.5 | 3.53 | 30975 | 13.3 | 0.0852 |
+| held-out, L = 0.5 um | 25803 | 43.3 | 3.39 | 32787 | 12.9 | 0.0909 |
+| held-out, L = 1 um | 24933 | 44 | 3.54 | 33657 | 12.8 | 0.126 |
+| held-out, L = 2 um | 24654 | 42.6 | 3.95 | 33936 | 12.8 | 0.114 |
+| held-out, L = 4 um | 24792 | 34.7 | 4.25 | 33798 | 13.3 | 0.162 |
+| held-out, L = 8 um | 24656 | 36.9 | 3.97 | 33934 | 13.4 | 0.0964 |
+| held-out, extended | 175664 | 55.3 | 3.75 | 191266 | 14 | 0.133 |
+| held-out, geometry | 29524 | 55.9 | 3.82 | 29066 | 13.7 | 0.0978 |
+| held-out, midpoint | 69009 | 50.4 | 5.16 | 91371 | 3.2 | 0.0672 |
 
 Made by `basefetnet check-models models/nfet_01v8.npz models/pfet_01v8_hvt.npz --report reports/models.md`.
