@@ -327,7 +327,7 @@ One reviewer read only the requirements and the plan with its changes for the wh
      - The probe's loss still fell at 16,000 evaluations. scipy's default ftol and gtol end L-BFGS-B early, and blocks that depend on the thread count would change the sum
      - medium
      - ftol and gtol are 0 and maxiter equals the remaining count, and a stalled run restarts with fresh memory until a restart gains nothing. ``fit`` prints how far the loss fell over the last tenth of the evaluations. Blocks are 4096 rows whatever the thread count
-     - ``tests/test_fit.py::test_a_stalled_run_is_restarted_and_a_fruitless_restart_ends_the_fit``, ``test_last_tenth_takes_the_recorded_losses_past_nine_tenths``, ``test_a_thread_pool_gives_exactly_the_same_loss_and_gradient`` and ``test_thread_count_leaves_the_fit_unchanged``. The fall over the last tenth of the last stage is in ``reports/models.md``
+     - ``tests/test_fit.py::test_a_stalled_run_is_restarted_and_a_fruitless_restart_ends_the_fit``, ``test_last_tenth_takes_the_recorded_losses_past_nine_tenths``, ``test_a_thread_pool_gives_exactly_the_same_loss_and_gradient`` and ``test_thread_count_leaves_the_fit_unchanged``. The fall over the last tenth of the last stage is in ``reports/models.md``. The committed fits had not converged (3.2% and 1.5% over the last tenth), listed as ``models:convergence``
    * - C5
      - pfet_01v8 and the CI refit are left out of the new chain
      - The plan transfers pfet_01v8_hvt from pfet_01v8 and refits three devices in CI

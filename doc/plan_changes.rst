@@ -72,7 +72,7 @@ Fit over the whole box
 
 The focus stages have left ``fit`` and the Makefile. Every trained geometry is fitted over the whole box at the same weight. ``make models`` runs two stages a device from a seeded start: the planes at L = 0.15 and 0.30 um, then the whole sweep from there, both in float32. The two devices fit side by side, each loss evaluation spread over half the cores by a thread pool whose blocks are summed in a fixed order, so the result does not depend on the thread count. A stage can end before its count when rounding stalls the line search (pfet_01v8_hvt stopped at 14,877 of 24,000 evaluations in one trial run).
 
-The lengths 0.15 and 0.30 um carry no extra weight, although the plan allows it. In trial runs that gave them 8 times the weight of the other lengths, the network followed a smooth trend from 0.15 to 0.25 um and left the kit's 0.18 um bin, whose subthreshold current lies about twice above that trend, more than a factor of 2 off wherever it rose above 1 nA per square. For pfet_01v8_hvt (W = 1 um) that was at forward body bias (model 0.31 to 0.47 times ngspice at Vbs = +0.5 V and Vgs = 0.35 to 0.5 V, after 8,000 evaluations of the whole sweep), and for nfet_01v8 at Vbs = -2.3 V in an earlier trial. The held-out gross-error gate failed on those points and the count stopped falling, while the points at 0.15 and 0.25 um fitted within 17%. A float64 stage after the float32 one gained 0.6% of the loss in 900 evaluations at 2.4 times the time of a float32 evaluation, and was dropped.
+The lengths 0.15 and 0.30 um carry no extra weight, although the plan allows it. In trial runs that gave them 8 times the weight of the other lengths, the network followed a smooth trend from 0.15 to 0.25 um and left the kit's 0.18 um bin, whose subthreshold current lies about twice above that trend, more than a factor of 2 off wherever it rose above 1 nA per square. For pfet_01v8_hvt (W = 1 um) that was at forward body bias (model 0.31 to 0.47 times ngspice at Vbs = +0.5 V and Vgs = 0.35 to 0.5 V, after 8,000 evaluations of the whole sweep), and for nfet_01v8 at Vbs = -2.3 V in an earlier trial. The held-out gross-error gate failed on those points and the count stopped falling, while the points at 0.15 and 0.25 um fitted within 17%. A float64 stage after the float32 one gained 0.6% of the loss in 900 evaluations at 2.4 times the time of a float32 evaluation, and was dropped. The evaluation counts in the Makefile are not yet large enough to converge. Over the last tenth of the whole-sweep stage the loss still fell by 3.2% (nfet_01v8) and 1.5% (pfet_01v8_hvt), which stands in ``signoff/pending`` as ``models:convergence``.
 
 Loss floor
 ----------
