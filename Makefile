@@ -86,11 +86,14 @@ extraction: install
 model-hashes: install
 	$(BASEFETNET) check-models $(DEVICES:%=models/%.npz)
 
-heldout: install
-	for device in $(DEVICES); do \
-	  $(BASEFETNET) heldout models/$$device.npz --pending signoff/pending --report build/heldout/$$device.md \
+# Both targets run heldout on each network and differ only in where the report goes
+HELDOUT = for device in $(DEVICES); do \
+	  $(BASEFETNET) heldout models/$$device.npz --pending signoff/pending --report $(1)$$device.md \
 	    --plots build/heldout || exit 1; \
 	done
+
+heldout: install
+	$(call HELDOUT,build/heldout/)
 
 pending: install
 	$(BASEFETNET) check-pending --cells cells.txt --corner $(CORNER)
@@ -116,10 +119,7 @@ models-report: install
 	$(BASEFETNET) check-models $(DEVICES:%=models/%.npz) --report reports/models.md
 
 heldout-report: install
-	for device in $(DEVICES); do \
-	  $(BASEFETNET) heldout models/$$device.npz --pending signoff/pending --report reports/heldout_$$device.md \
-	    --plots build/heldout || exit 1; \
-	done
+	$(call HELDOUT,reports/heldout_)
 
 check: install
 	$(TIMED) unit-tests $(MAKE) --no-print-directory test

@@ -10,7 +10,7 @@ import joblib
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from . import box, cache, ngspice
+from . import box, cache, network, ngspice
 from .kit import DEVICES, Kit, device_from_short
 
 TEMPLATE = Path(__file__).parent / "decks" / "charge.sp"
@@ -24,7 +24,6 @@ GIDL_BODY_STEP = 0.1        # volts, GIDL table along the body
 TERMINALS = ("d", "g", "s", "b")
 CHECK_POINT = (0.21, 0.77, 0.08, -0.11)     # vd, vg, vs, vb as fractions of Vdd, nfet sense
 TOLERANCE = 0.02
-WIDTH_MATCH = 1e-6          # um, as the current models match their trained widths
 SHARE = 0.005       # the charge function's share of the delay error budget
 
 
@@ -726,7 +725,7 @@ class ChargeLibrary:
     def refuse_untrained(self, device, geometry):
         """Fail on a width at which the device's current model was not trained."""
         trained = self.widths.get(device)
-        if trained is not None and not np.any(np.abs(trained - geometry.w) <= WIDTH_MATCH):
+        if trained is not None and not network.matches(trained, geometry.w):
             values = ", ".join(f"{w:g}" for w in trained)
             listed = f"trained widths {values} um" if values else "no trained width"
             raise ChargeError(f"{device}: no charge model at w={geometry.w:g} um, a width at which its current "

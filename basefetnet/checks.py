@@ -15,7 +15,7 @@ BANDS = (("above -0.3 V", -0.3, np.inf), ("-0.3 to -0.9 V", -0.9, -0.3), ("below
 REGIONS = ("subthreshold", "moderate", "strong")
 PERCENT_EDGES = (0.0, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0)   # each bin holds its lower edge
 DECADE_EDGES = (0.0, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0)
-MATCH = 1e-6                # um, to match a length or width
+MATCH = network.WIDTH_MATCH   # um, to match a length or width
 WORST_LISTED = 5            # gross errors printed
 
 

@@ -474,13 +474,16 @@ def train(sweep, hidden=(32, 32), evaluations=2000, seed=1, subsample=None, tran
             loss.net = net
             theta = net.initial(seed)
 
+        def model_of(parameters, text, figures=None):
+            return network.Model(loss.net, parameters, scaling, int(sweep.polarity), sweep.device, sweep.corner,
+                                 seed=seed, deck_hash=sweep.deck_hash, command=text, figures=figures,
+                                 lengths=grid.lengths, widths=grid.widths)
+
         loss.progress = progress
         if checkpoint:
             def save(evaluations, value, parameters):
-                network.Model(net, parameters, scaling, int(sweep.polarity), sweep.device, sweep.corner, seed=seed,
-                              deck_hash=sweep.deck_hash, command=f"{command} (checkpoint)",
-                              figures={"checkpoint": evaluations, "loss": value, "history": loss.history},
-                              lengths=grid.lengths, widths=grid.widths).save(checkpoint)
+                model_of(parameters, f"{command} (checkpoint)",
+                         {"checkpoint": evaluations, "loss": value, "history": loss.history}).save(checkpoint)
 
             loss.checkpoint, loss.checkpoint_every = save, checkpoint_every
         started = time.perf_counter()
@@ -488,8 +491,7 @@ def train(sweep, hidden=(32, 32), evaluations=2000, seed=1, subsample=None, tran
         seconds = time.perf_counter() - started
         final, values, _ = loss.parts(theta)
 
-    model = network.Model(net, theta, scaling, int(sweep.polarity), sweep.device, sweep.corner, seed=seed,
-                          deck_hash=sweep.deck_hash, command=command, lengths=grid.lengths, widths=grid.widths)
+    model = model_of(theta, command)
     figures = {
         "loss": float(final),
         "terms": {name: float(value) for name, value in values.items()},

@@ -8,6 +8,7 @@ from . import features
 
 FORMAT = 2   # model file layout
 CHUNK = 4096   # rows per block of the fit's passes
+WIDTH_MATCH = 1e-6   # um, within which a width or length is the trained one
 
 
 class ModelError(Exception):
@@ -186,6 +187,11 @@ class Network:
 
 # MODEL
 
+def matches(trained, value):
+    """Whether a value (um) is one of the trained values, to WIDTH_MATCH."""
+    return bool(np.any(np.abs(np.asarray(trained, dtype=float) - float(value)) <= WIDTH_MATCH))
+
+
 class Model:
     """A fitted network with its input scaling, for one device and corner."""
 
@@ -211,8 +217,8 @@ class Model:
             raise ModelError("trained lengths and widths must be lists of positive values")
 
     def trained_width(self, width):
-        """Whether a width (um) is one the network was trained at, to 1e-6 um."""
-        return bool(np.any(np.abs(self.widths - float(width)) <= 1e-6))
+        """Whether a width (um) is one the network was trained at."""
+        return matches(self.widths, width)
 
     def current(self, vd, vg, vs, vb, w, l):
         """Current into the drain (A) and its Jacobian d ids / d(vd, vg, vs, vb) of shape (4, N).

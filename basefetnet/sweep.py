@@ -414,7 +414,7 @@ def collect(plan, folder, output):
     if len(blocks) != len(plan.heldout_vbs):
         raise SweepError(f"{folder / 'heldout.txt'}: {len(blocks)} sweeps where {len(plan.heldout_vbs)} "
                          f"were expected")
-    parts = {key: [] for key in ("l", "w", "vbs", "vgs", "vds", "ids", "vth", "region")}
+    parts = {key: [] for key in HELDOUT_NAMES}
 
     def add(instance, vbs, vgs, vds, current, vth, region):
         parts["l"].append(np.full(len(vgs), instance[1]))
