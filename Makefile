@@ -16,7 +16,7 @@ export OMP_NUM_THREADS = 1
 export MKL_NUM_THREADS = 1
 
 .PHONY: all install models netlists lib check test extraction model-hashes heldout pending proofs signoff histograms \
-	extraction-report models-report heldout-report clean
+	extraction-report models-report heldout-report search-pfet_01v8 search-pfet_01v8_hvt seeded-pfet_01v8 clean
 
 all: lib
 
@@ -39,28 +39,45 @@ lib: install
 	$(BASEFETNET) merge --corner $(CORNER)
 
 # NETWORKS, WITH THE KIT SWEEPS
-# Two stages a device: a seeded start on the planes at L = 0.15 and 0.30 um, then the whole
-# sweep from there. A stage can end before its count when float32 rounding stalls the line
-# search. The two devices fit side by side, each on half the cores.
-DEVICES := nfet_01v8 pfet_01v8_hvt
+# Each device's width search trains its candidates side by side, and a final fit continues the
+# chosen candidate. The pfets start every candidate from the source device's candidate of the
+# same shape. One seeded fit of pfet_01v8 at the shape chosen for nfet_01v8 runs beside its
+# search, for the transfer report. Each final fit runs beside the next device's search on four
+# threads, and the last on every core. The thread count never changes a fit's result.
+DEVICES := nfet_01v8 pfet_01v8 pfet_01v8_hvt
 TERMS := log=1,linear=0.2,gate=0.2,drain=0.2,penalty=10
-HIDDEN := 64,64
-SUBSAMPLE := 46080
-STAGE1_EVALUATIONS := 5000
-STAGE2_EVALUATIONS := 13000
-FIT_THREADS ?= $(shell n=$$(( $(JOBS) / 2 )); echo $$(( n > 0 ? n : 1 )))
-STAGES := build/models
+SEARCH_EVALUATIONS := 6000
+FINAL_EVALUATIONS := 10000
+COST_LIMIT := 4480
+SEARCH := build/search
+FIT_THREADS ?= 4
+SEARCH_OPTIONS = --corner $(CORNER) --evaluations $(SEARCH_EVALUATIONS) --seed 1 --cost-limit $(COST_LIMIT) \
+	--terms $(TERMS) --jobs $(JOBS) --folder $(SEARCH)
 
 models: install
-	$(MAKE) --no-print-directory -j2 $(addprefix model-,$(DEVICES))
+	for device in $(DEVICES); do $(BASEFETNET) sweep $$device --corner $(CORNER) || exit 1; done
+	$(BASEFETNET) search nfet_01v8 $(SEARCH_OPTIONS) --out $(SEARCH)/nfet_01v8.npz --report reports/search_nfet_01v8.md
+	$(MAKE) --no-print-directory -j3 final-nfet_01v8 search-pfet_01v8 seeded-pfet_01v8
+	$(MAKE) --no-print-directory -j2 final-pfet_01v8 search-pfet_01v8_hvt
+	$(MAKE) --no-print-directory final-pfet_01v8_hvt FIT_THREADS=$(JOBS)
+	$(BASEFETNET) transfer-report --seeded $(SEARCH)/pfet_01v8_seeded.npz --transferred $(SEARCH)/pfet_01v8 \
+	  --report reports/transfer.md
 
-model-%: install
-	$(BASEFETNET) sweep $* --corner $(CORNER)
-	$(BASEFETNET) fit $* --hidden $(HIDDEN) --subsample $(SUBSAMPLE) --evaluations $(STAGE1_EVALUATIONS) --seed 1 \
-	  --terms $(TERMS) --threads $(FIT_THREADS) --progress --checkpoint $(STAGES)/$*_stage1.checkpoint.npz \
-	  --out $(STAGES)/$*_stage1.npz
-	$(BASEFETNET) fit $* --transfer-from $(STAGES)/$*_stage1.npz --evaluations $(STAGE2_EVALUATIONS) --seed 1 \
-	  --terms $(TERMS) --threads $(FIT_THREADS) --progress --checkpoint $(STAGES)/$*_stage2.checkpoint.npz \
+search-pfet_01v8: install
+	$(BASEFETNET) search pfet_01v8 --transfer-from nfet_01v8 $(SEARCH_OPTIONS) --out $(SEARCH)/pfet_01v8.npz \
+	  --report reports/search_pfet_01v8.md
+
+search-pfet_01v8_hvt: install
+	$(BASEFETNET) search pfet_01v8_hvt --transfer-from pfet_01v8 $(SEARCH_OPTIONS) --out $(SEARCH)/pfet_01v8_hvt.npz \
+	  --report reports/search_pfet_01v8_hvt.md
+
+seeded-pfet_01v8: install
+	$(BASEFETNET) fit pfet_01v8 --corner $(CORNER) --hidden-from $(SEARCH)/nfet_01v8.npz \
+	  --evaluations $(SEARCH_EVALUATIONS) --seed 1 --terms $(TERMS) --threads 2 --out $(SEARCH)/pfet_01v8_seeded.npz
+
+final-%: install
+	$(BASEFETNET) fit $* --corner $(CORNER) --transfer-from $(SEARCH)/$*.npz --evaluations $(FINAL_EVALUATIONS) \
+	  --seed 1 --terms $(TERMS) --threads $(FIT_THREADS) --progress --checkpoint $(SEARCH)/$*_final.checkpoint.npz \
 	  --out models/$*.npz
 
 # NETLISTS

@@ -270,7 +270,7 @@ def decades(value):
     return "" if value is None else f"{value:.3g}"
 
 
-def report(model, path, points, results, gross, loss_floor, command_line):
+def report(model, path, points, results, gross, loss_floor, command_line, in_cells=True):
     short = kit.device_short(model.device)
     lines = [f"# Held-out figures of {short}", "",
              f"The network `{path}` ({model.device}, corner {model.corner}, hidden widths "
@@ -322,7 +322,10 @@ def report(model, path, points, results, gross, loss_floor, command_line):
         label = f"{edge:g} to {DECADE_EDGES[k + 1]:g}" if k + 1 < len(DECADE_EDGES) else f"{edge:g} and above"
         lines.append(f"| {label} | {results['histogram']['below the floor'][k]} |")
     lines += ["", "## Figures to reach", "",
-              "A missed figure stands in `signoff/pending` under the key given here.", "",
+              "A missed figure stands in `signoff/pending` under the key given here."]
+    if not in_cells:
+        lines[-1] += " No cell uses this device, so every trained width counts as a cell width."
+    lines += ["",
               "| Key | Figure | Measured (largest over the cell widths) | Met |", "| --- | --- | --- | --- |"]
     for entry in results["targets"]:
         lines.append(f"| `{row_key(model.device, entry['target'])}` | {entry['target'].text()} | "
@@ -382,11 +385,11 @@ def load_points(path, netlists=None):
         print(f"note: no cell uses {model.device}, so its figures are measured at every trained width", flush=True)
     loss_floor, _ = fit.loss_floor(fit.nfet_grid(data))
     points = evaluate(model, fit.nfet_heldout(data), loss_floor, cell_widths)
-    return model, points, loss_floor
+    return model, points, loss_floor, cell_widths is not None
 
 
 def command(args):
-    model, points, loss_floor = load_points(args.model)
+    model, points, loss_floor, in_cells = load_points(args.model)
     results = figures(points)
     gross = gross_errors(points)
     short = kit.device_short(model.device)
@@ -395,7 +398,8 @@ def command(args):
         words += ["--pending", args.pending]
     if args.report:
         words += ["--report", args.report]
-    text = report(model, args.model, points, results, gross, loss_floor, " ".join(shlex.quote(w) for w in words))
+    text = report(model, args.model, points, results, gross, loss_floor, " ".join(shlex.quote(w) for w in words),
+                  in_cells)
     if args.report:
         write_atomic(args.report, text)
         print(f"wrote {args.report}")

@@ -232,10 +232,13 @@ class Loss:
         self.gate_weight = np.where(train[:, 1:, :] & train[:, :-1, :], weight[:, 1:, :], 0.0)
         self.drain_weight = np.where(train[:, :, 1:] & train[:, :, :-1], weight[:, :, 1:], 0.0)
         self.ceiling = self.outputs.max() + CEILING_MARGIN
+        self.positive = positive
         self.gate_data = np.diff(ids, axis=1) / self.gate_step
         self.drain_data = np.diff(ids, axis=2) / self.drain_step
         self.evaluations = 0
         self.history = []           # (evaluation, loss) every HISTORY_STEP evaluations
+        self.monitor = None         # called with the parameters every HISTORY_STEP evaluations
+        self.monitored = []         # (evaluation, the monitor's value)
         self.progress = None
         self.best = (np.inf, None)  # lowest loss so far and its parameters
         self.checkpoint = None      # called with (evaluations, loss, parameters) every checkpoint_every
@@ -302,6 +305,8 @@ class Loss:
             self.best = (float(loss), np.array(theta, dtype=float))
         if self.evaluations % HISTORY_STEP == 0:
             self.history.append((self.evaluations, float(loss)))
+            if self.monitor:
+                self.monitored.append((self.evaluations, float(self.monitor(theta))))
             if self.progress:
                 self.progress(self.evaluations, loss)
         if self.checkpoint and self.evaluations % self.checkpoint_every == 0:
@@ -426,6 +431,14 @@ def build(grid, hidden, seed, transfer=None):
     return network.Network(widths, features.GROUPS), None, scaling
 
 
+def centred(net, theta, loss):
+    """Parameters with the output bias moved so the mean output meets the mean of ln(Ids / (Vds W))."""
+    y = net.predict(theta, loss.x, pool=loss.pool).reshape(loss.shape)[loss.positive]
+    theta = np.array(theta, dtype=float)
+    theta[-1] += (loss.outputs.mean() - y.mean()) / net.output_scale
+    return theta
+
+
 def minimize(loss, theta, evaluations):
     """L-BFGS-B until the evaluation count is spent, restarted with fresh memory when it stalls.
 
@@ -468,11 +481,13 @@ def train(sweep, hidden=(32, 32), evaluations=2000, seed=1, subsample=None, tran
     planes = subsample_planes(grid, subsample, seed)
     with concurrent.futures.ThreadPoolExecutor(threads) if threads > 1 else contextlib.nullcontext() as pool:
         loss = Loss(net, grid, scaling, planes, ~validation, terms, precision, pool)
+        check = Loss(net, grid, scaling, np.arange(len(grid.plane_index())), validation, terms, precision, pool)
         if theta is None:
             offset, scale = loss.output_range()
             net = network.Network(net.widths, net.groups, offset, scale)
-            loss.net = net
-            theta = net.initial(seed)
+            loss.net = check.net = net
+            theta = centred(net, net.initial(seed), loss)
+        loss.monitor = lambda parameters: check.parts(parameters)[0]
 
         def model_of(parameters, text, figures=None):
             return network.Model(loss.net, parameters, scaling, int(sweep.polarity), sweep.device, sweep.corner,
@@ -490,6 +505,7 @@ def train(sweep, hidden=(32, 32), evaluations=2000, seed=1, subsample=None, tran
         theta, stops = minimize(loss, theta, evaluations)
         seconds = time.perf_counter() - started
         final, values, _ = loss.parts(theta)
+        validation_loss = check.parts(theta)[0]
 
     model = model_of(theta, command)
     figures = {
@@ -497,6 +513,10 @@ def train(sweep, hidden=(32, 32), evaluations=2000, seed=1, subsample=None, tran
         "terms": {name: float(value) for name, value in values.items()},
         "evaluations": int(loss.evaluations),
         "history": loss.history,
+        "validation_loss": float(validation_loss),
+        "transfer_source": kit.device_short(transfer.device) if transfer is not None else None,
+        "transfer_evaluations": transfer.figures.get("evaluations") if transfer is not None else None,
+        "validation_history": loss.monitored,
         "stops": stops,
         "seconds": round(seconds, 1),
         "threads": threads,
@@ -596,8 +616,12 @@ def command(args):
     transfer = None
     if args.transfer_from:
         transfer = network.load_model(resolve_model(args.transfer_from))
+    if args.hidden and args.hidden_from:
+        raise FitError("give --hidden or --hidden-from, not both")
     if args.hidden:
         hidden = parse_hidden(args.hidden)
+    elif args.hidden_from:
+        hidden = tuple(network.load_model(resolve_model(args.hidden_from)).network.hidden)
     else:
         hidden = tuple(transfer.network.hidden) if transfer else (32, 32)
     if args.evaluations < 1:
@@ -637,6 +661,7 @@ def register(subparsers):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--transfer-from", help="model file or device whose weights start the fit")
     parser.add_argument("--hidden", help="hidden layer widths, e.g. 32,32")
+    parser.add_argument("--hidden-from", help="model file or device whose hidden layer widths the fit takes")
     parser.add_argument("--evaluations", type=int, default=2000, help="loss evaluations of L-BFGS-B")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--subsample", type=int, help="train on seeded whole bias planes of about this many points")

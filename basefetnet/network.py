@@ -9,6 +9,7 @@ from . import features
 FORMAT = 2   # model file layout
 CHUNK = 4096   # rows per block of the fit's passes
 WIDTH_MATCH = 1e-6   # um, within which a width or length is the trained one
+START_OUTPUT = 0.3   # of the usual spread, for the output layer's raw weights at a seeded start
 
 
 class ModelError(Exception):
@@ -51,7 +52,12 @@ class Network:
         return sum(a * b for a, b in self.shapes)
 
     def initial(self, seed):
-        """Seeded random start."""
+        """Seeded random start.
+
+        The output layer starts with small weights, so the first outputs stay near the output
+        offset. With the usual spread, a narrow network can start with currents thousands of
+        times too large, and L-BFGS-B then stops in its first line search.
+        """
         rng = np.random.default_rng(seed)
         parts = []
         for index, (fan_in, fan_out) in enumerate(self.shapes):
@@ -59,7 +65,8 @@ class Network:
                 weights = rng.normal(0.0, 1.0, (fan_in, fan_out))
                 biases = rng.uniform(-1.0, 1.0, fan_out)
             else:
-                weights = rng.normal(0.0, 1.0 / np.sqrt(fan_in), (fan_in, fan_out))
+                spread = START_OUTPUT if index == len(self.shapes) - 1 else 1.0
+                weights = rng.normal(0.0, spread / np.sqrt(fan_in), (fan_in, fan_out))
                 biases = np.zeros(fan_out)
             parts += [weights.ravel(), biases]
         return np.concatenate(parts)

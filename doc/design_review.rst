@@ -327,13 +327,13 @@ One reviewer read only the requirements and the plan with its changes for the wh
      - The probe's loss still fell at 16,000 evaluations. scipy's default ftol and gtol end L-BFGS-B early, and blocks that depend on the thread count would change the sum
      - medium
      - ftol and gtol are 0 and maxiter equals the remaining count, and a stalled run restarts with fresh memory until a restart gains nothing. ``fit`` prints how far the loss fell over the last tenth of the evaluations. Blocks are 4096 rows whatever the thread count
-     - ``tests/test_fit.py::test_a_stalled_run_is_restarted_and_a_fruitless_restart_ends_the_fit``, ``test_last_tenth_takes_the_recorded_losses_past_nine_tenths``, ``test_a_thread_pool_gives_exactly_the_same_loss_and_gradient`` and ``test_thread_count_leaves_the_fit_unchanged``. The fall over the last tenth of the last stage is in ``reports/models.md``. The committed fits had not converged (3.2% and 1.5% over the last tenth), listed as ``models:convergence``
+     - ``tests/test_fit.py::test_a_stalled_run_is_restarted_and_a_fruitless_restart_ends_the_fit``, ``test_last_tenth_takes_the_recorded_losses_past_nine_tenths``, ``test_a_thread_pool_gives_exactly_the_same_loss_and_gradient`` and ``test_thread_count_leaves_the_fit_unchanged``. The fall over the last tenth of the last stage is in ``reports/models.md``. The committed final fits had not converged (2.28%, 2.01% and 1.14% over the last tenth), listed as ``models:convergence``
    * - C5
      - pfet_01v8 and the CI refit are left out of the new chain
      - The plan transfers pfet_01v8_hvt from pfet_01v8 and refits three devices in CI
      - medium
-     - Not fixed here. No pfet_01v8 network is committed, so no stale deck hash stands, and the transfer chain and the CI refit are parts of their own
-     - ``plan:devices:sky130_fd_pr__pfet_01v8``, ``plan:fit:transfer`` and ``plan:ci:refit`` in ``signoff/pending``
+     - The transfer chain and pfet_01v8 were built with the width search: ``make models`` searches pfet_01v8 with transfer from nfet_01v8 and pfet_01v8_hvt with transfer from pfet_01v8, and commits all three networks. The CI refit is a part of its own and is not built
+     - ``reports/search_pfet_01v8.md``, ``reports/search_pfet_01v8_hvt.md``, ``reports/transfer.md`` and ``make heldout`` in CI on the three networks; ``plan:ci:refit`` in ``signoff/pending``
    * - C6
      - The floor's stated reason does not match ngspice, and the floor sat too low
      - An off drain junction at 1.8 V carries 1.2e-14 A at gmin 1e-15 S, more than the off channel current. A two-high off nfet stack settles at 21 mV and a three-high pfet_01v8_hvt stack within 2 mV of Vdd, so stacks leak about as much as one device
@@ -352,3 +352,67 @@ One reviewer read only the requirements and the plan with its changes for the wh
      - low
      - ``heldout --pending`` fails on a row that does not carry the measured value. The RC netlists of the five cells beyond clkinv_8 are not committed
      - ``tests/test_checks.py::test_missed_figures_need_their_rows_and_met_ones_none``. The RC case stands as ``extract:rc-reproducible`` in ``signoff/pending``
+
+Review of the width search and transfer
+---------------------------------------
+
+One reviewer read only the requirements of the width search and transfer, the plan, the lead paper's Sections 2.4 and 3, and the two sections "Width search" and "Knowledge transfer" of ``plan_changes.rst`` as first written, without the code. It checked the multiply-add counts and the range arithmetic with short runs of its own. The rows restate its eight findings and what was done with each before ``make models`` made the committed networks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 7 22 25
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Candidates past the range depart from the plan and the paper, on one unconverged run, and a held-out figure shaped the search
+     - 204 held-out points past a factor of 2 for one 23 by 11 run at 6,000 evaluations cannot tell a network that is too small from a count that is too short. The paper raises the count within its range, not past it
+     - high
+     - The candidates past the range stay, because the committed network must pass the held-out gate in CI, which no pending row can excuse. ``plan_changes.rst`` no longer says the paper goes past the range, gives the validation bar of the candidates inside the range as the evidence, and says that the reports cannot separate a short count from too few neurons. The choice uses validation points only
+     - ``reports/search_nfet_01v8.md``, ``search_pfet_01v8.md`` and ``search_pfet_01v8_hvt.md`` (validation points past 2x and held-out gross errors of every candidate); ``tests/test_search.py::test_ladder_takes_multiples_of_the_range_top_within_the_cost_limit``
+   * - W2
+     - Transfer can quietly become a seeded start
+     - A missing or stale source folder, or a device whose own range rounds to other shapes (N = 14.9 gives 7 to 22 and 4 to 11), would leave every candidate seeded with only a report line to show it
+     - high
+     - A device with a transfer source trains the source's candidates, worked out from the source's own sweep, and the search fails when one is missing, unreadable, or of another corner or shape
+     - ``tests/test_search.py::test_search_fails_when_the_source_lacks_a_candidate``, ``test_search_with_a_source_candidate_of_the_wrong_shape_fails``, ``test_search_with_a_garbled_source_candidate_fails``, ``test_search_without_the_source_folder_fails`` and ``test_search_with_transfer_starts_from_the_source_candidates``
+   * - W3
+     - The CI refit with transfer has no named source
+     - ``build/search/`` is not committed, and the committed pfet_01v8 network need not share the shape of nfet_01v8's
+     - high
+     - Not fixed here, since the CI refit is a part of its own. A fit now records the transfer source's device and evaluation count, not yet the file's hash
+     - ``plan:ci:refit`` in ``signoff/pending``
+   * - W4
+     - The choice rule preferred cost to accuracy
+     - With 8 by 4 at a worst of 1.9 times and 23 by 11 at 1.1 times and a lower loss, the cheapest-first rule picks 8 by 4, while the drain-current share is already missed and the network is a small part of the solver's time
+     - medium
+     - The choice is the lowest validation loss among the candidates that meet the bar, or among all when none does, then the cheaper, then the narrower
+     - ``tests/test_search.py::test_choice_takes_the_lowest_validation_loss_at_the_bar_in_either_order``, ``test_without_a_candidate_at_the_bar_the_lowest_validation_loss_is_chosen``, ``test_equal_losses_at_the_bar_take_the_cheaper`` and ``test_the_bar_just_past_and_on_it``
+   * - W5
+     - Candidates are ranked at a fixed count that has not converged
+     - At 6,000 evaluations a 69 by 33 network is further from convergence than an 8 by 11 one, so the ranking can follow the count more than the capacity
+     - medium
+     - Not fixed. The plan fixes the count, and a count to convergence for every candidate would not fit the run. The choice's fall over the last tenth is in its report, and ``plan_changes.rst`` names the weakness
+     - ``models:convergence`` in ``signoff/pending``
+   * - W6
+     - The inputs of Equation 8 were underdefined
+     - Counting distinct Vgx values without a tolerance gives 128 against 47 at 1e-9 on a 0.05 V by 0.1 V grid, which moves N by about 0.8. The rounding of the range ends was not stated
+     - low
+     - n and corr are taken over the same points, values that agree to 1e-9 count once, and the range ends are rounded inward; ``plan_changes.rst`` says so
+     - ``tests/test_search.py::test_counts_and_correlations_of_inputs`` and ``test_centre_and_range_against_equation_8_worked_by_hand``
+   * - W7
+     - The transfer report's measure was undefined
+     - If the transferred start never reached the target loss, the report had no number, and it did not say that the source had spent evaluations of its own
+     - low
+     - The levels are the seeded start's validation loss after a quarter, a half and all of its count. A level not reached reads "not reached within N", and the source's own evaluations are given
+     - ``tests/test_search.py::test_levels_count_the_evaluations_to_the_seeded_losses`` and ``test_a_level_never_reached_is_none_and_an_empty_history_fails``
+   * - W8
+     - The final fit and the threads were underspecified
+     - A final fit on "the whole sweep" might take in the validation points, and threads in proportion to cost gave 14 threads on 8 cores
+     - low
+     - The final fit keeps the fixed validation points out, as every fit does. Each candidate takes a share of the cores in proportion to its cost, at least one thread (10 threads on 8 cores for the six candidates)
+     - ``tests/test_fit.py::test_validation_split_is_fixed`` and ``tests/test_search.py::test_threads_are_a_share_of_the_cores_in_proportion_to_cost``

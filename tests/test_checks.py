@@ -98,6 +98,21 @@ def test_command_fails_with_gross_error_and_passes_without(monkeypatch, tmp_path
         assert ("gross error: 1 held-out points" in output) is (status == 1)
 
 
+def test_a_device_in_no_cell_is_held_at_every_trained_width(monkeypatch, tmp_path, capsys):
+    model = small_model()
+    path = model.save(tmp_path / "pfet_01v8.npz")
+
+    def no_cell(folder=None, device=None):
+        raise sweep.SweepError("no cell uses the device")
+
+    monkeypatch.setattr(sweep, "netlist_widths", no_cell)
+    monkeypatch.setattr(sweep, "load_sweep", lambda *args, **kwargs: fake_sweep(model))
+    report = tmp_path / "report.md"
+    assert cli.main(["heldout", str(path), "--report", str(report)]) == 0
+    assert "so its figures are measured at every trained width" in capsys.readouterr().out
+    assert "No cell uses this device, so every trained width counts as a cell width." in report.read_text()
+
+
 # INPUTS
 def test_missing_model_file_fails(tmp_path, capsys):
     assert cli.main(["heldout", str(tmp_path / "none.npz")]) == 2

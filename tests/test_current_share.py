@@ -256,9 +256,9 @@ def table_text(rows):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "budget:drain-current in signoff/pending: at 2000 points a device that clkinv_8 visits in 10 transients, "
-    "1032 of 1414 nfet_01v8 points and 1157 of 1415 pfet_01v8_hvt points above 1 nA per square are past 2%; "
-    "median 3.94% and 4.41%, 95th percentile 12.34% and 14.42%, worst +36.10% (nfet_01v8 at Vd 0.066 V, "
-    "Vg 0.609 V, Vs 0, Vb 0) and -35.65% (pfet_01v8_hvt at Vd 1.800 V, Vg 1.309 V, Vs 2.023 V, Vb 1.800 V)"))
+    "1226 of 1417 nfet_01v8 points and 1143 of 1400 pfet_01v8_hvt points above 1 nA per square are past 2%; "
+    "median 5.67% and 3.66%, 95th percentile 22.53% and 12.93%, worst +29.41% (nfet_01v8 at Vd 0.075 V, "
+    "Vg 0.598 V, Vs 0, Vb 0) and +20.54% (pfet_01v8_hvt at Vd -0.060 V, Vg 1.272 V, Vs 1.800 V, Vb 1.800 V)"))
 def test_drain_current_share_holds_at_the_biases_clkinv_8_visits(tmp_path):
     began = clock.perf_counter()
     kit = kitmodule.Kit()

@@ -22,7 +22,7 @@ def small_loss(lengths=SMALL["lengths"], precision=np.float64, seed=2, grid=None
     loss = fit.Loss(net, grid, scaling, planes, ~fit.validation_mask(grid.shape), precision=precision, pool=pool)
     offset, scale = loss.output_range()
     loss.net = network.Network(net.widths, net.groups, offset, scale)
-    return loss, loss.net.initial(seed), grid, scaling
+    return loss, fit.centred(loss.net, loss.net.initial(seed), loss), grid, scaling
 
 
 # LOSS
@@ -473,3 +473,11 @@ def test_weights_that_are_not_finite_fail(monkeypatch):
     monkeypatch.setattr(fit.scipy.optimize, "minimize", diverging)
     with pytest.raises(fit.FitError, match="not finite after 5 evaluations"):
         fit.minimize(Counter(), np.zeros(2), 100)
+
+
+def test_centred_start_meets_the_mean_output_of_the_data():
+    loss, theta, _, _ = small_loss()
+    y = loss.net.predict(theta, loss.x).reshape(loss.shape)[loss.positive]
+    assert y.mean() == pytest.approx(loss.outputs.mean(), abs=1e-9)
+    raw = loss.net.initial(2)
+    assert np.array_equal(theta[:-1], raw[:-1]) and theta[-1] != raw[-1]

@@ -11,7 +11,7 @@ The project needs Python 3.11 with its venv module as `python3` (`make install` 
 | Command | What it does |
 | --- | --- |
 | `make` | the main job: installs the Python packages into `build/venv`, characterises the cells in `cells.txt` at tt from the committed networks in `models/`, and merges them into `build/lib/basefetnet__tt_025C_1v80.lib`. It writes only under `build/` |
-| `make check` | installs what the tests need and runs the unit tests, the extraction checks, the network hash check, `basefetnet heldout` on both networks, the main job, `basefetnet check-pending`, `basefetnet proof power`, `signoff run signoff/basefetnet.toml` and the histograms of its report |
+| `make check` | installs what the tests need and runs the unit tests, the extraction checks, the network hash check, `basefetnet heldout` on the three networks, the main job, `basefetnet check-pending`, `basefetnet proof power`, `signoff run signoff/basefetnet.toml` and the histograms of its report |
 
 CI runs `.ci/run`, which installs what it uses, calls `make check`, prints each stage's wall time and prints `signoff/pending`.
 
@@ -34,7 +34,7 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 ## How a library is made
 
 1. `basefetnet sweep DEVICE` sweeps one transistor per length and width in one ngspice session over the voltage box and caches the channel current under the hash of the deck.
-2. `basefetnet fit DEVICE` trains the network Ids = Vds W exp(NN) on the sweep with L-BFGS-B, over the whole voltage box at the widths of the committed C netlists. `make models` runs two stages a device from a seeded start (the planes at L = 0.15 and 0.30 um, then the whole sweep), the two devices side by side, and writes `models/`. Each stage writes the best parameters so far to a checkpoint under `build/models/` every 1000 evaluations, which `heldout` can read while the fit runs. The committed networks record the command that made them, the hash of the sweep deck and the widths and lengths they were trained at, and the solver and the charge tables refuse any other width.
+2. `basefetnet fit DEVICE` trains the network Ids = Vds W exp(NN) on the sweep with L-BFGS-B, over the whole voltage box at the widths of the committed C netlists, from a seeded start or, with `--transfer-from`, from the weights of another network of the same shape. `basefetnet search DEVICE` chooses the hidden widths: it computes the range of Equation 8 of the lead paper, trains candidates inside and past it side by side, and writes `reports/search_DEVICE.md`. `make models` sweeps the three devices, searches nfet_01v8 from seeded starts, pfet_01v8 with transfer from nfet_01v8 and pfet_01v8_hvt with transfer from pfet_01v8, continues each chosen candidate in a final fit, and writes `models/`, the search reports and `reports/transfer.md`. The final fit writes the best parameters so far to a checkpoint under `build/search/` every 1000 evaluations, which `heldout` can read while the fit runs. The committed networks record the command that made them, the hash of the sweep deck and the widths and lengths they were trained at, and the solver and the charge tables refuse any other width.
 3. `basefetnet heldout MODEL` compares a network with ngspice on the held-out grid of its sweep, per length, region and Vbs band. It fails with "gross error" when a held-out point of a trained geometry above 1 nA per square is off by more than a factor of 2, and with `--pending` when a missed figure to reach has no row in `signoff/pending`.
 4. `basefetnet lib` characterises each cell on its capacitance-only netlist with the solver, the networks and per-geometry charge tables, each checked against BSIM4's capacitances at one bias point when it is used. Logic, timing senses and start states come from ngspice DC solutions with the foundry models. A cell or arc that `signoff/pending` names is not characterised. A point that fails in the solver leaves its arc without a table, and the cell's status file records the point and the reason.
 5. `basefetnet merge` merges the per-cell libraries. `basefetnet check-pending` fails with "delay error" for every requested arc that has no table and no row in `signoff/pending`, for a row that names an arc or cell that has a table, and for a row that names one of our own accuracy gates once it is built.
@@ -46,7 +46,9 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 | Command | What it does |
 | --- | --- |
 | `basefetnet sweep DEVICE` | sweeps a device in ngspice and caches the bias table |
-| `basefetnet fit DEVICE` | trains a network on the sweep |
+| `basefetnet fit DEVICE` | trains a network on the sweep, from a seeded start or `--transfer-from` another network |
+| `basefetnet search DEVICE` | width search: the range of Equation 8, candidates trained side by side, the choice and `reports/search_DEVICE.md` |
+| `basefetnet transfer-report` | evaluations to the same validation loss from a seeded and a transferred start, for `reports/transfer.md` |
 | `basefetnet heldout MODEL` | held-out figures of a network, its gross-error gate, and `--report` to write them |
 | `basefetnet check-models MODEL...` | fails when a network records another sweep deck than the current one; `--report` writes its figures |
 | `basefetnet charge DEVICE --w W --l L ...` | builds the charge table of one geometry and checks it against BSIM4's capacitances |

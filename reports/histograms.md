@@ -8,26 +8,26 @@ The arcs check holds 8 delay and slew items, of which 4 lie between grid points.
 
 | Cell | Corner | Kind | Points | Median error (ps) | Median error (%) | Worst error (ps) | Worst error (%) | Worst at item |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
-| sky130_fd_sc_hd__clkinv_8 | tt | delay rise | 2 | -0.749 | -0.662 | -2.03 | -2.16 | sky130_fd_sc_hd__clkinv_8/tt/delay/A-Y/rise/between |
-| sky130_fd_sc_hd__clkinv_8 | tt | delay fall | 2 | -16.7 | -4.02 | -24.6 | -4.13 | sky130_fd_sc_hd__clkinv_8/tt/delay/A-Y/fall |
-| sky130_fd_sc_hd__clkinv_8 | tt | slew rise | 2 | -1.68 | -3.21 | -1.55 | -4.13 | sky130_fd_sc_hd__clkinv_8/tt/slew/A-Y/rise |
-| sky130_fd_sc_hd__clkinv_8 | tt | slew fall | 2 | -15.8 | -3.11 | -23.5 | -3.13 | sky130_fd_sc_hd__clkinv_8/tt/slew/A-Y/fall |
-| sky130_fd_sc_hd__clkinv_8 | tt | between | 4 | -5.07 | -2.69 | -8.82 | -3.91 | sky130_fd_sc_hd__clkinv_8/tt/delay/A-Y/fall/between |
+| sky130_fd_sc_hd__clkinv_8 | tt | delay rise | 2 | +0.173 | +0.341 | +1.1 | +1.74 | sky130_fd_sc_hd__clkinv_8/tt/delay/A-Y/rise |
+| sky130_fd_sc_hd__clkinv_8 | tt | delay fall | 2 | -16.3 | -3.93 | -24 | -4.02 | sky130_fd_sc_hd__clkinv_8/tt/delay/A-Y/fall |
+| sky130_fd_sc_hd__clkinv_8 | tt | slew rise | 2 | -0.268 | -0.704 | -0.502 | -1.34 | sky130_fd_sc_hd__clkinv_8/tt/slew/A-Y/rise |
+| sky130_fd_sc_hd__clkinv_8 | tt | slew fall | 2 | -17.2 | -3.39 | -25.5 | -3.4 | sky130_fd_sc_hd__clkinv_8/tt/slew/A-Y/fall |
+| sky130_fd_sc_hd__clkinv_8 | tt | between | 4 | -4.72 | -2.22 | -8.69 | -3.85 | sky130_fd_sc_hd__clkinv_8/tt/delay/A-Y/fall/between |
 
 ## Against the kit
 
 | Cell | Corner | Table | Points | Median error (ps) | Median error (%) | Worst error (ps) | Worst error (%) | Worst at arc and index |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
-| sky130_fd_sc_hd__clkinv_8 | tt | cell_rise | 169 | -7.58 | -8.52 | -57.4 | -19.6 | A-Y at index 0 10 |
-| sky130_fd_sc_hd__clkinv_8 | tt | cell_fall | 169 | -4.77 | -7.37 | -179 | -17.1 | A-Y at index 0 12 |
-| sky130_fd_sc_hd__clkinv_8 | tt | rise_transition | 169 | -14.6 | -12.7 | -218 | -22.1 | A-Y at index 10 11 |
-| sky130_fd_sc_hd__clkinv_8 | tt | fall_transition | 169 | -4.86 | -6.27 | -201 | -21 | A-Y at index 10 11 |
+| sky130_fd_sc_hd__clkinv_8 | tt | cell_rise | 169 | -4.41 | -6.88 | -54.9 | -18.8 | A-Y at index 0 10 |
+| sky130_fd_sc_hd__clkinv_8 | tt | cell_fall | 169 | -4.03 | -7.56 | +15.8 | +100 | A-Y at index 12 0 |
+| sky130_fd_sc_hd__clkinv_8 | tt | rise_transition | 169 | -6.31 | -9.61 | -211 | -21.5 | A-Y at index 10 11 |
+| sky130_fd_sc_hd__clkinv_8 | tt | fall_transition | 169 | -8.28 | -10.9 | -204 | -21.4 | A-Y at index 10 11 |
 
 Signoff takes the median of the magnitude of these errors over every entry of a corner and judges it itself. We copy its figure here without a limit of our own.
 
 | Corner | Netlists | Median magnitude of error (%) |
 | --- | --- | ---: |
-| tt | extracted | 8.837 |
+| tt | extracted | 9.487 |
 
 ## Histograms
 
@@ -35,17 +35,17 @@ Each column counts the errors in percent that fall in its bin, and a bin holds i
 
 | Cell | Corner | Kind | below -20 | -20 to -10 | -10 to -5 | -5 to -2 | -2 to -1 | -1 to 0 | 0 to 1 | 1 to 2 | 2 to 5 | 5 to 10 | 10 to 20 | 20 and above |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| sky130_fd_sc_hd__clkinv_8 | tt | delay rise | 0 | 0 | 0 | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__clkinv_8 | tt | delay rise | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__clkinv_8 | tt | delay fall | 0 | 0 | 0 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__clkinv_8 | tt | slew rise | 0 | 0 | 0 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__clkinv_8 | tt | slew rise | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__clkinv_8 | tt | slew fall | 0 | 0 | 0 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__clkinv_8 | tt | between | 0 | 0 | 0 | 4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__clkinv_8 | tt | between | 0 | 0 | 0 | 2 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 | Cell | Corner | Table | below -20 | -20 to -10 | -10 to -5 | -5 to -2 | -2 to -1 | -1 to 0 | 0 to 1 | 1 to 2 | 2 to 5 | 5 to 10 | 10 to 20 | 20 and above |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| sky130_fd_sc_hd__clkinv_8 | tt | cell_rise | 0 | 74 | 34 | 19 | 10 | 8 | 4 | 5 | 14 | 1 | 0 | 0 |
-| sky130_fd_sc_hd__clkinv_8 | tt | cell_fall | 0 | 64 | 48 | 36 | 4 | 7 | 7 | 1 | 2 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__clkinv_8 | tt | rise_transition | 38 | 62 | 46 | 15 | 5 | 3 | 0 | 0 | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__clkinv_8 | tt | fall_transition | 5 | 71 | 15 | 25 | 16 | 15 | 11 | 5 | 6 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__clkinv_8 | tt | cell_rise | 0 | 66 | 29 | 23 | 6 | 12 | 15 | 10 | 8 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__clkinv_8 | tt | cell_fall | 0 | 64 | 36 | 16 | 5 | 3 | 3 | 3 | 11 | 5 | 11 | 12 |
+| sky130_fd_sc_hd__clkinv_8 | tt | rise_transition | 6 | 75 | 37 | 28 | 12 | 7 | 4 | 0 | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__clkinv_8 | tt | fall_transition | 7 | 82 | 48 | 21 | 5 | 5 | 1 | 0 | 0 | 0 | 0 | 0 |
 
 Made by `basefetnet histograms build/signoff/basefetnet/report.json` from the report of `signoff run` 1.6c (verdict PASS).
