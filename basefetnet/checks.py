@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import fit, kit, network, pending
-from .files import write_atomic
+from .files import write_or_print
 
 FLOOR = fit.FLOOR           # A per square, relative errors above and decades below
 FACTOR = 2.0                # gross-error bound of a trained geometry above the floor
@@ -400,11 +400,7 @@ def command(args):
         words += ["--report", args.report]
     text = report(model, args.model, points, results, gross, loss_floor, " ".join(shlex.quote(w) for w in words),
                   in_cells)
-    if args.report:
-        write_atomic(args.report, text)
-        print(f"wrote {args.report}")
-    else:
-        print(text)
+    write_or_print(args.report, text)
     if args.plots:
         print(f"wrote {plot(points, short, args.plots)}")
 

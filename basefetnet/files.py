@@ -10,3 +10,12 @@ def write_atomic(path, text):
     partial.write_text(text)
     os.replace(partial, path)
     return path
+
+
+def write_or_print(path, text):
+    """Write a report to path, or print it when no path is given."""
+    if path:
+        write_atomic(path, text)
+        print(f"wrote {path}")
+    else:
+        print(text)

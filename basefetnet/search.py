@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import checks, features, fit, kit, network
-from .files import write_atomic
+from .files import write_or_print
 
 # EQUATION 8
 BASE = 4.0              # base factor b
@@ -115,8 +115,7 @@ def meets_bar(result):
 
 def cost(hidden):
     """Multiply-adds of one network evaluation."""
-    widths = (len(features.NAMES),) + tuple(hidden) + (1,)
-    return sum(a * b for a, b in zip(widths[:-1], widths[1:]))
+    return network.Network((len(features.NAMES),) + tuple(hidden) + (1,), features.GROUPS).multiply_adds()
 
 
 def choose(results, limit):
@@ -150,7 +149,7 @@ def candidate_path(folder, short, hidden):
 
 
 def train_candidate(device, corner, hidden, evaluations, seed, transfer_path, out, command, threads, terms):
-    """One candidate fit in its own process; returns its summary."""
+    """One candidate fit in its own process; returns the path of its model file."""
     sweep = fit.read_sweep(device, corner)
     transfer = network.load_model(transfer_path) if transfer_path else None
     label = name_of(hidden)
@@ -193,15 +192,22 @@ def summarise(path, hidden, grid_points, cell_widths):
     }
 
 
-def source_models(folder, source, shapes):
-    """The transfer source's candidate file of each shape, or None where it has none."""
-    if source is None:
-        return {shape: None for shape in shapes}
+def source_models(folder, source, shapes, corner):
+    """The transfer source's candidate file of each shape, each checked to hold that shape at the corner."""
     short = kit.device_short(kit.device_from_short(source))
     if not (Path(folder) / short).is_dir():
         raise SearchError(f"transfer source {short} has no search folder {Path(folder) / short}; run its search first")
-    return {shape: (path if path.is_file() else None)
-            for shape, path in ((shape, candidate_path(folder, short, shape)) for shape in shapes)}
+    paths = {shape: candidate_path(folder, short, shape) for shape in shapes}
+    missing = [name_of(shape) for shape, path in paths.items() if not path.is_file()]
+    if missing:
+        raise SearchError(f"transfer source {short} has no candidate {', '.join(missing)} in {Path(folder) / short}; "
+                          "run its search first")
+    for shape, path in paths.items():
+        model = network.load_model(path)
+        if model.corner != corner or tuple(model.network.hidden) != shape:
+            raise SearchError(f"transfer source {path} is a {model.corner} network of hidden widths "
+                              f"{list(model.network.hidden)}; the search needs {corner} and {list(shape)}")
+    return paths
 
 
 def threads_of(shape, shapes, jobs):
@@ -226,25 +232,13 @@ def run(device, corner, evaluations, seed, limit, jobs, folder, source, command,
     grid = fit.nfet_grid(sweep)
     short = kit.device_short(device)
     ranges = plan(grid, fit.scaling_of(grid))
-    own, skipped = shapes_of(ranges, limit)
-    sources = {shape: None for shape in own}
-    if source is not None:
-        source_device = kit.device_from_short(source)
-        source_grid = fit.nfet_grid(fit.read_sweep(source_device, corner))
-        shapes, skipped = shapes_of(plan(source_grid, fit.scaling_of(source_grid)), limit)
-        sources = source_models(folder, source, shapes)
-        missing = [name_of(shape) for shape, path in sources.items() if path is None]
-        if missing:
-            raise SearchError(f"transfer source {kit.device_short(source_device)} has no candidate "
-                              f"{', '.join(missing)} in {Path(folder) / kit.device_short(source_device)}; "
-                              "run its search first")
-        for shape, path in sources.items():
-            model = network.load_model(path)
-            if model.corner != corner or tuple(model.network.hidden) != shape:
-                raise SearchError(f"transfer source {path} is a {model.corner} network of hidden widths "
-                                  f"{list(model.network.hidden)}; the search needs {corner} and {list(shape)}")
+    if source is None:
+        shapes, skipped = shapes_of(ranges, limit)
+        sources = {shape: None for shape in shapes}
     else:
-        shapes = own
+        source_grid = fit.nfet_grid(fit.read_sweep(kit.device_from_short(source), corner))
+        shapes, skipped = shapes_of(plan(source_grid, fit.scaling_of(source_grid)), limit)
+        sources = source_models(folder, source, shapes, corner)
     if not shapes:
         raise SearchError(f"no candidate of {short} is within the cost limit of {limit} multiply-adds")
     print(f"{short}: N = {ranges['centre']:.3f}, layer one {ranges['first'][0]} to {ranges['first'][1]}, "
@@ -440,11 +434,7 @@ def transfer_command(args):
     if args.report:
         words += ["--report", args.report]
     body = transfer_report(seeded, transferred, " ".join(shlex.quote(w) for w in words))
-    if args.report:
-        write_atomic(args.report, body)
-        print(f"wrote {args.report}")
-    else:
-        print(body)
+    write_or_print(args.report, body)
     return 0
 
 
@@ -471,7 +461,9 @@ def command(args):
         words += ["--report", args.report]
     text = " ".join(shlex.quote(word) for word in words)
     started = time.perf_counter()
-    outcome = run(device, args.corner, args.evaluations, args.seed, args.cost_limit, args.jobs, Path(args.folder), args.transfer_from, text, fit.parse_terms(args.terms) if args.terms else None)
+    terms = fit.parse_terms(args.terms) if args.terms else None
+    outcome = run(device, args.corner, args.evaluations, args.seed, args.cost_limit, args.jobs, Path(args.folder),
+                  args.transfer_from, text, terms)
     choice = outcome["choice"]
     model = network.load_model(choice["path"])
     model.command = text
@@ -480,11 +472,7 @@ def command(args):
                                "second": list(outcome["ranges"]["second"]), "limit": outcome["limit"]}
     model.save(out)
     body = report(outcome, text)
-    if args.report:
-        write_atomic(args.report, body)
-        print(f"wrote {args.report}")
-    else:
-        print(body)
+    write_or_print(args.report, body)
     print(f"chose {name_of(choice['hidden'])} for {short}; wrote {out} in {time.perf_counter() - started:.0f} s")
     return 0
 
