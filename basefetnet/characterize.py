@@ -684,13 +684,6 @@ def input_capacitance(kit, corner, cell, netlist, logic, models, leakage, result
     return {name: {edge: max(values) for edge, values in edges.items()} for name, edges in found.items()}
 
 
-def left_out(status, item, reason, point=None, listed=False):
-    entry = {"item": item, "reason": reason, "listed": listed}
-    if point is not None:
-        entry["point"] = point
-    status["left_out"].append(entry)
-
-
 def characterize_cell(cell, netlist, corner, models, logic=None, kit=None, selected=None, jobs=1,
                       progress=print, folder=None, listed=None):
     """Characterise one cell. Returns a CellRun whose library is None when the cell is left out.
@@ -724,11 +717,11 @@ def characterize_cell(cell, netlist, corner, models, logic=None, kit=None, selec
         raise CharacterizeError(f"{cell}: no arc to characterise" + (f" among {sorted(selected)}" if selected else ""))
     status["requested"] = sorted({f"{group.related}->{group.output}" for group in groups})
     for pair in sorted({(group.related, group.output) for group in groups} & set(listed)):
-        left_out(status, f"{cell}/{corner}/{pair[0]}->{pair[1]}", f"listed in signoff/pending: {listed[pair]}",
+        pending.left_out(status, f"{cell}/{corner}/{pair[0]}->{pair[1]}", f"listed in signoff/pending: {listed[pair]}",
                  listed=True)
     groups = [group for group in groups if (group.related, group.output) not in listed]
     if not groups:
-        left_out(status, f"{cell}/{corner}/present", "every requested arc is listed in signoff/pending")
+        pending.left_out(status, f"{cell}/{corner}/present", "every requested arc is listed in signoff/pending")
         status["seconds"] = round(clock.perf_counter() - began, 2)
         return run
     prepare(kit, corner, cell, netlist, logic, models, jobs)
@@ -736,7 +729,7 @@ def characterize_cell(cell, netlist, corner, models, logic=None, kit=None, selec
     try:
         leakage = leakage_states(kit, corner, cell, netlist, logic, models, vdd)
     except PointFailed as error:
-        left_out(status, f"{cell}/{corner}/present", str(error), error.point)
+        pending.left_out(status, f"{cell}/{corner}/present", str(error), error.point)
         status["seconds"] = round(clock.perf_counter() - began, 2)
         return run
     progress(f"{cell}: leakage of {len(leakage)} input states solved")
@@ -754,14 +747,14 @@ def characterize_cell(cell, netlist, corner, models, logic=None, kit=None, selec
     try:
         capacitance = input_capacitance(kit, corner, cell, netlist, logic, models, leakage, results)
     except PointFailed as error:
-        left_out(status, f"{cell}/{corner}/present", str(error), error.point)
+        pending.left_out(status, f"{cell}/{corner}/present", str(error), error.point)
         status["seconds"] = round(clock.perf_counter() - began, 2)
         return run
 
     supply_pins = primary_pins(kit, corner, cell)
     pins = assemble(cell, logic, header, results, status, supply_pins, capacitance)
     if not any(pin.timing for pin in pins if pin.direction == "output"):
-        left_out(status, f"{cell}/{corner}/present", "every arc was left out")
+        pending.left_out(status, f"{cell}/{corner}/present", "every arc was left out")
         status["seconds"] = round(clock.perf_counter() - began, 2)
         return run
 
@@ -827,7 +820,7 @@ def assemble(cell, logic, header, results, status, supply_pins, capacitance):
                 f"{name} {record['tables'][name]['worst_centre_error_ps']:.3g} ps "
                 f"({record['tables'][name]['worst_centre_error_pct']:.3g}%)" for name in past)
         if failed or past:
-            left_out(status, item, record["reason"], failed[0].point if failed else None)
+            pending.left_out(status, item, record["reason"], failed[0].point if failed else None)
             continue
         record["written"] = True
 
@@ -874,23 +867,6 @@ def spread(jobs_list, jobs, progress):
 
 
 # COMMAND
-
-def read_cells(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CharacterizeError(f"cell list {path} not found")
-    cells = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.split("#", 1)[0].strip()
-        if not text:
-            continue
-        if len(text.split()) != 1:
-            raise CharacterizeError(f"{path}:{number}: expected one cell name, found {text!r}")
-        cells.append(text)
-    if not cells:
-        raise CharacterizeError(f"{path}: lists no cell")
-    return cells
-
 
 def read_arcs(texts, cells):
     selected = {}
@@ -950,14 +926,14 @@ def listed_cell(cell, corner, netlist, reason, selected):
     run = CellRun(cell)
     run.status.update(cell=cell, corner=corner, netlist=str(netlist), arcs=[], left_out=[], requested=[],
                       selected=sorted(f"{related}->{output}" for related, output in selected) if selected else "every arc")
-    left_out(run.status, f"{cell}/{corner}/present", f"listed in signoff/pending: {reason}", listed=True)
+    pending.left_out(run.status, f"{cell}/{corner}/present", f"listed in signoff/pending: {reason}", listed=True)
     return run
 
 
 def run_lib(args):
     kit = kitmodule.Kit(args.kit)
     header = kit.header(args.corner)
-    cells = read_cells(args.cells)
+    cells = pending.read_cells(args.cells)
     selected = read_arcs(args.arcs, cells)
     if selected:
         cells = [cell for cell in cells if cell in selected]

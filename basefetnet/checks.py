@@ -389,11 +389,13 @@ def load_points(path, netlists=None):
 
 
 def command(args):
-    model, points, loss_floor, in_cells = load_points(args.model)
+    model, points, loss_floor, in_cells = load_points(args.model, args.netlists)
     results = figures(points)
     gross = gross_errors(points)
     short = kit.device_short(model.device)
     words = ["basefetnet", "heldout", args.model]
+    if args.netlists:
+        words += ["--netlists", args.netlists]
     if args.pending:
         words += ["--pending", args.pending]
     if args.report:
@@ -427,4 +429,6 @@ def register(subparsers):
     parser.add_argument("--report", help="write the report here instead of printing it")
     parser.add_argument("--plots", help="folder for the histogram plot")
     parser.add_argument("--pending", help="pending list that must name every missed figure and no other")
+    parser.add_argument("--netlists", help="folder of the C netlists whose widths the sweep holds "
+                                           "(default: netlists/c under the project root)")
     parser.set_defaults(func=command)

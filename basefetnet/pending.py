@@ -8,6 +8,7 @@ ARC_ITEM = re.compile(r"^([^/\s]+)/([^/\s]+)/([^/\s>-]+)->([^/\s>-]+)$")
 # Our own accuracy gates, which may never stand on the pending list once built, by the
 # `proof` subcommand that runs each
 OWN_GATES = {"power": "internal energy per edge", "export": "the exported model", "paths": "timed paths"}
+GATES = ("power",)              # the own accuracy gates built so far, by subcommand
 
 
 class PendingError(Exception):
@@ -15,6 +16,26 @@ class PendingError(Exception):
 
 
 ERRORS = (PendingError,)
+
+
+# THE CELL LIST
+
+def read_cells(path):
+    """Cell names of a cell list, one a line; `#` starts a comment. An empty or garbled list fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"cell list {path} not found")
+    cells = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        if len(text.split()) != 1:
+            raise PendingError(f"{path}:{number}: expected one cell name, found {text!r}")
+        cells.append(text)
+    if not cells:
+        raise PendingError(f"{path}: lists no cell")
+    return cells
 
 
 # THE LIST
@@ -95,6 +116,15 @@ def own_gate_rows(rows, built):
 
 # STATUS FILES
 
+def left_out(status, item, reason, point=None, listed=False):
+    """Record in a cell's status that `lib` left an item out, with the reason, the point that failed
+    and whether signoff/pending lists it; `read_status` reads these entries back."""
+    entry = {"item": item, "reason": reason, "listed": listed}
+    if point is not None:
+        entry["point"] = point
+    status["left_out"].append(entry)
+
+
 def read_status(path):
     """A cell's status file as written by `lib`, checked for the fields that this check reads."""
     path = Path(path)
@@ -133,7 +163,7 @@ def check(cells, corner, folder, pending, built=()):
     """
     rows = read_rows(pending)
     problems = own_gate_rows(rows, built)
-    left_out = {}
+    omitted = {}
     statuses = {}
     for cell in cells:
         status = read_status(Path(folder) / f"{cell}.status.json")
@@ -141,7 +171,7 @@ def check(cells, corner, folder, pending, built=()):
         whole = row_key(f"{cell}/{corner}/present")
         for item, reason, listed, point in status["left_out"]:
             key = row_key(item)
-            left_out[key] = reason
+            omitted[key] = reason
             if key in rows or whole in rows:
                 continue
             if item.endswith("/present"):
@@ -163,20 +193,18 @@ def check(cells, corner, folder, pending, built=()):
             problems.append(f"{key}: listed in {pending} but the cell has a library; remove the row")
         elif item in status["written"]:
             problems.append(f"{key}: listed in {pending} but the arc has a table; remove the row")
-    return problems, left_out
+    return problems, omitted
 
 
 def command(args):
-    from .characterize import read_cells
-    from .proof import GATES
     cells = read_cells(args.cells)
     folder = Path(args.out) / args.corner
-    problems, left_out = check(cells, args.corner, folder, args.pending, GATES)
-    for key, reason in sorted(left_out.items()):
+    problems, omitted = check(cells, args.corner, folder, args.pending, GATES)
+    for key, reason in sorted(omitted.items()):
         print(f"left out: {key}  {reason}")
     for problem in problems:
         print(f"MISMATCH {problem}")
-    print(f"{len(cells)} cells, {len(left_out)} left out, {len(problems)} mismatches with {args.pending}")
+    print(f"{len(cells)} cells, {len(omitted)} left out, {len(problems)} mismatches with {args.pending}")
     return 1 if problems else 0
 
 

@@ -7,7 +7,7 @@ import numpy as np
 
 from . import libparse, ngspice, pending, reference
 from . import kit as kitmodule
-from .characterize import CharacterizeError, read_cells
+from .characterize import CharacterizeError
 
 SPLIT_BOUND = 0.10           # of the cycle's internal energy, ngspice rise plus fall
 RUN_ROOT = Path("build/proof/power")
@@ -20,7 +20,6 @@ class ProofError(Exception):
 
 
 ERRORS = (ProofError,)
-GATES = ("power",)              # the own accuracy gates built so far, by subcommand
 
 
 # SPLIT CHECK
@@ -302,7 +301,7 @@ def summary(proof, jobs):
 def command_power(args):
     try:
         kit = kitmodule.Kit(args.kit)
-        cells = read_cells(args.cells)
+        cells = pending.read_cells(args.cells)
         jobs = args.jobs or os.cpu_count() or 1
         proof = prove(args.liberty, cells, args.corner, args.netlists, kit, args.pending, jobs=jobs)
     except (kitmodule.KitError, CharacterizeError, libparse.LibertyError, pending.PendingError,

@@ -10,12 +10,12 @@ class ProvenanceError(Exception):
 ERRORS = (ProvenanceError, network.ModelError)
 
 
-def current_hash(device, corner):
+def current_hash(device, corner, netlists=None):
     """Hash of the sweep deck that the current code writes for a device and corner."""
-    return cache.key(sweep.deck_text(device, corner))
+    return cache.key(sweep.deck_text(device, corner, netlists=netlists))
 
 
-def check(paths):
+def check(paths, netlists=None):
     """(path, device, recorded hash, current hash) for every model file; a garbled file raises."""
     if not paths:
         raise ProvenanceError("no model file given")
@@ -24,7 +24,7 @@ def check(paths):
         model = network.load_model(path)
         if not model.deck_hash:
             raise ProvenanceError(f"model file {path} records no sweep deck hash")
-        rows.append((str(path), model.device, model.deck_hash, current_hash(model.device, model.corner)))
+        rows.append((str(path), model.device, model.deck_hash, current_hash(model.device, model.corner, netlists)))
     return rows
 
 
@@ -82,7 +82,7 @@ def command(args):
         words = ["basefetnet", "check-models", *args.models, "--report", args.report]
         Path(args.report).write_text(report(paths, " ".join(words)))
         print(f"wrote {args.report}")
-    rows = check([Path(path) for path in args.models])
+    rows = check([Path(path) for path in args.models], args.netlists)
     stale = 0
     for path, device, recorded, current in rows:
         same = recorded == current
@@ -98,4 +98,6 @@ def register(subparsers):
     parser = subparsers.add_parser("check-models", help="compare each network's sweep deck hash with the current deck")
     parser.add_argument("models", nargs="+")
     parser.add_argument("--report", help="also write a short report of the networks' recorded figures")
+    parser.add_argument("--netlists", help="folder of the C netlists whose widths the sweep holds "
+                                           f"(default: {sweep.NETLISTS} under the project root)")
     parser.set_defaults(func=command)

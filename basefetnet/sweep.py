@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import box, cache, ngspice
+from .files import project_path
 from .kit import DEVICES, Kit, device_from_short, device_short
 
 FORMAT = 1                  # bump when the arrays change without a deck change
@@ -17,7 +18,7 @@ CACHE_KIND = "sweep"
 
 # GRID
 EXTRA_LENGTHS = (0.30,)         # um, a doubled 0.15 um device stays inside
-NETLISTS = Path("netlists/c")   # the cells whose widths the sweep holds
+NETLISTS = "netlists/c"   # the cells whose widths the sweep holds, under the project root
 FINE_GATE = (-0.1, 1.3)         # V, nfet sense, where the cells and their stacked devices switch
 FINE_GATE_STEP = 0.05           # V, at most
 HIGH_GATE_STEP = 0.1            # V, at most, from the fine band to the box edge
@@ -63,7 +64,7 @@ def lengths(device, kit):
 
 def netlist_widths(folder=None, device=None):
     """Widths (um) of the kit transistors in the committed C netlists, of one device or of all."""
-    folder = Path(folder or NETLISTS)
+    folder = Path(folder) if folder else project_path(NETLISTS)
     files = sorted(folder.glob("*.spice"))
     if not files:
         raise SweepError(f"no C netlists in {folder}; the sweep takes its widths from them")
@@ -570,9 +571,9 @@ def run_sweep(plan, text, folder, log=None):
 def load_sweep(device, corner="tt", kit=None, folder=None, log=None, netlists=None):
     """The sweep of a device, from the cache or from a fresh ngspice run.
 
-    folder holds the run folder and the plain copy (build/sweep unless given), and netlists
-    the C netlists whose widths are swept (netlists/c unless given). A failed run raises and
-    leaves no cache entry and no plain copy.
+    folder holds the run folder and the plain copy (build/sweep unless given), and netlists the
+    C netlists whose widths are swept (netlists/c of the project root unless given). A failed run
+    raises and leaves no cache entry and no plain copy.
     """
     kit = resolve_kit(kit)
     plan = make_plan(device, corner, kit, netlists)
@@ -603,8 +604,8 @@ def register(subparsers):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--lengths", default="kit-bins", choices=["kit-bins"],
                         help="lengths to sweep: the kit's length bins plus 0.30 um")
-    parser.add_argument("--netlists", default=str(NETLISTS),
-                        help="folder of the C netlists whose transistor widths are swept")
+    parser.add_argument("--netlists", help="folder of the C netlists whose transistor widths are swept "
+                                           f"(default: {NETLISTS} under the project root)")
     parser.set_defaults(func=command)
 
 

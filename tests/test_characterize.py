@@ -292,20 +292,6 @@ def test_power_index_shares_near_timing_values():
 
 # INPUTS
 
-def test_cell_list_reading(tmp_path):
-    cells = tmp_path / "cells.txt"
-    cells.write_text("# cells\nsky130_fd_sc_hd__clkinv_8  # first\n\nsky130_fd_sc_hd__nand2_1\n")
-    assert characterize.read_cells(cells) == [INVERTER, NAND]
-    cells.write_text("sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nand2_1\n")
-    with pytest.raises(CharacterizeError, match="cells.txt:1"):
-        characterize.read_cells(cells)
-    cells.write_text("# nothing\n")
-    with pytest.raises(CharacterizeError, match="lists no cell"):
-        characterize.read_cells(cells)
-    with pytest.raises(CharacterizeError, match="not found"):
-        characterize.read_cells(tmp_path / "missing.txt")
-
-
 def test_arc_selection_reading():
     assert characterize.read_arcs([f"{NAND}:A:Y"], [NAND]) == {NAND: {("A", "Y")}}
     with pytest.raises(CharacterizeError, match="CELL:RELATED:OUTPUT"):

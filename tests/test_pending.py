@@ -4,12 +4,37 @@ from pathlib import Path
 import pytest
 
 from basefetnet import pending
-from basefetnet.characterize import read_cells
 from basefetnet.pending import PendingError
 
 CELL = "sky130_fd_sc_hd__clkinv_8"
 ROOT = Path(__file__).resolve().parent.parent
 POINT = {"output_edge": "fall", "side": "no side input", "slew_ps": 1500.0, "load_ff": 6.0}
+
+
+def test_cell_list_reading(tmp_path):
+    nand = "sky130_fd_sc_hd__nand2_1"
+    cells = tmp_path / "cells.txt"
+    cells.write_text(f"# cells\n{CELL}  # first\n\n{nand}\n")
+    assert pending.read_cells(cells) == [CELL, nand]
+    cells.write_text(f"{CELL} {nand}\n")
+    with pytest.raises(PendingError, match="cells.txt:1"):
+        pending.read_cells(cells)
+    cells.write_text("# nothing\n")
+    with pytest.raises(PendingError, match="lists no cell"):
+        pending.read_cells(cells)
+    with pytest.raises(PendingError, match="not found"):
+        pending.read_cells(tmp_path / "missing.txt")
+
+
+def test_left_out_entries_read_back(tmp_path):
+    status = {"cell": CELL, "left_out": [], "arcs": [], "requested": ["A->Y"], "library": None}
+    pending.left_out(status, f"{CELL}/tt/present", "no point converged", point=POINT)
+    pending.left_out(status, f"{CELL}/tt/A->Y", "listed in signoff/pending: slow", listed=True)
+    path = tmp_path / f"{CELL}.status.json"
+    path.write_text(json.dumps(status))
+    assert pending.read_status(path)["left_out"] == [
+        (f"{CELL}/tt/present", "no point converged", False, POINT),
+        (f"{CELL}/tt/A->Y", "listed in signoff/pending: slow", True, None)]
 
 
 def write_status(folder, left_out=(), written=("A->Y",), cell=CELL, library=True):
@@ -172,6 +197,6 @@ def test_row_without_reason_or_twice_fails(tmp_path):
 
 def test_committed_list_gives_lib_a_reading_for_every_cell():
     rows = pending.read_rows(ROOT / "signoff" / "pending")
-    for cell in read_cells(ROOT / "cells.txt"):
+    for cell in pending.read_cells(ROOT / "cells.txt"):
         whole, arcs = pending.listed_for(rows, cell, "tt")
         assert whole is None or whole.strip()

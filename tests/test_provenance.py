@@ -21,6 +21,7 @@ def test_current_deck_passes_and_another_fails(tmp_path, capsys):
     class Args:
         models = [str(good)]
         report = None
+        netlists = None
     assert provenance.command(Args) == 0
     Args.models = [str(stale), str(good)]
     assert provenance.command(Args) == 1
@@ -47,3 +48,27 @@ def test_report_names_each_network_and_its_command(tmp_path):
     path = small_model(provenance.current_hash(DEVICE, "tt")).save(tmp_path / "good.npz")
     text = provenance.report([path], "basefetnet check-models good.npz --report r.md")
     assert DEVICE in text and "    test" in text and "records no figures" in text
+
+
+def test_command_started_from_another_folder_reads_the_project_netlists(tmp_path, monkeypatch, capsys):
+    from basefetnet import cli, sweep
+    good = small_model(provenance.current_hash(DEVICE, "tt")).save(tmp_path / "good.npz")
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    monkeypatch.chdir(elsewhere)
+    assert not (elsewhere / sweep.NETLISTS).exists()
+    assert cli.main(["check-models", str(good)]) == 0
+    assert capsys.readouterr().out.startswith("ok ")
+    (elsewhere / "empty").mkdir()
+    assert cli.main(["check-models", str(good), "--netlists", "empty"]) == 2
+    assert "no C netlists in empty" in capsys.readouterr().err
+
+
+def test_project_root_outside_the_source_tree_fails(tmp_path, monkeypatch):
+    from basefetnet import files
+    monkeypatch.setattr(files, "PROJECT", tmp_path)
+    with pytest.raises(FileNotFoundError, match="give it as an option"):
+        files.project_path("netlists/c")
+    (tmp_path / "pyproject.toml").write_text('[project]\nname = "other"\n')
+    with pytest.raises(FileNotFoundError, match="not running from its source tree"):
+        files.project_path("netlists/c")

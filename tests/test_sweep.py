@@ -446,8 +446,9 @@ def test_command_errors_end_with_exit_status_two(monkeypatch, capsys, tmp_path, 
     monkeypatch.chdir(tmp_path)
     assert cli.main(["sweep", "nfet_01v8", "--corner", "xx"]) == 2
     assert "basefetnet sweep: error: unknown corner 'xx'" in capsys.readouterr().err
-    assert cli.main(["sweep", "nfet_01v8"]) == 2
-    assert "basefetnet sweep: error: no C netlists in netlists/c" in capsys.readouterr().err
+    (tmp_path / "empty").mkdir()
+    assert cli.main(["sweep", "nfet_01v8", "--netlists", "empty"]) == 2
+    assert "basefetnet sweep: error: no C netlists in empty" in capsys.readouterr().err
     monkeypatch.setattr(sweep, "NETLISTS", NETLISTS)
     monkeypatch.setenv("NGSPICE", str(CASES / "silent_ngspice.sh"))
     assert cli.main(["sweep", "pfet_01v8_hvt"]) == 2

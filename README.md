@@ -60,6 +60,8 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 | `basefetnet histograms REPORT_JSON` | timing-error histograms from signoff's report, to `reports/histograms.md` and plots under `build/histograms` |
 | `basefetnet study-extraction CELL` | ngspice on the RC and C netlists against the kit's tables, figures only |
 
+`sweep`, `heldout` and `check-models` take the cell widths from `netlists/c` under the project root (the folder holding `pyproject.toml`), from whatever folder they are started in, or from the folder given with `--netlists`. Their outputs and caches (`build/sweep`, `build/cache`) stay relative to the working folder, as every command's outputs do.
+
 ## Layout
 
 | Path | Contents |
