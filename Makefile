@@ -15,8 +15,8 @@ export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 export MKL_NUM_THREADS = 1
 
-.PHONY: all install models netlists lib check test extraction model-hashes heldout pending proofs signoff histograms \
-	extraction-report models-report heldout-report search-pfet_01v8 search-pfet_01v8_hvt seeded-pfet_01v8 clean
+.PHONY: all install models geometries netlists lib check test extraction model-hashes heldout rerun pending proofs \
+	signoff histograms extraction-report models-report heldout-report search-pfet_01v8 search-pfet_01v8_hvt seeded-pfet_01v8 clean
 
 all: lib
 
@@ -62,6 +62,7 @@ models: install
 	$(MAKE) --no-print-directory final-pfet_01v8_hvt FIT_THREADS=$(JOBS)
 	$(BASEFETNET) transfer-report --seeded $(SEARCH)/pfet_01v8_seeded.npz --transferred $(SEARCH)/pfet_01v8 \
 	  --report reports/transfer.md
+	$(MAKE) --no-print-directory geometries
 
 search-pfet_01v8: install
 	$(BASEFETNET) search pfet_01v8 --transfer-from nfet_01v8 $(SEARCH_OPTIONS) --out $(SEARCH)/pfet_01v8.npz \
@@ -74,6 +75,21 @@ search-pfet_01v8_hvt: install
 seeded-pfet_01v8: install
 	$(BASEFETNET) fit pfet_01v8 --corner $(CORNER) --hidden-from $(SEARCH)/nfet_01v8.npz \
 	  --evaluations $(SEARCH_EVALUATIONS) --seed 1 --terms $(TERMS) --threads 2 --out $(SEARCH)/pfet_01v8_seeded.npz
+
+# CELL-GEOMETRY NETWORKS
+# Every geometry that a committed C netlist or a fault uses gets its own sweep and a network
+# refined from its device network, one thread each, several side by side. This target is all
+# that a new cell with a new geometry needs.
+REFINE_CONFIG := whole-box-tenth
+REFINE_EVALUATIONS := 16000
+REFINE_FLOOR := 0.01
+GEOMETRY_MODELS := $(sort $(wildcard $(DEVICES:%=models/%/L*_W*.npz)))
+RERUN_MODEL := models/nfet_01v8/L0.15_W0.42.npz
+RERUN_EVALUATIONS := 1000
+
+geometries: install
+	$(BASEFETNET) refine --all --corner $(CORNER) --config $(REFINE_CONFIG) --evaluations $(REFINE_EVALUATIONS) \
+	  --floor-factor $(REFINE_FLOOR) --jobs $(JOBS) --checkpoint --out-folder models
 
 final-%: install
 	$(BASEFETNET) fit $* --corner $(CORNER) --transfer-from $(SEARCH)/$*.npz --evaluations $(FINAL_EVALUATIONS) \
@@ -101,13 +117,23 @@ extraction: install
 	$(BASEFETNET) extract --compare --reference $(SIGNOFF_NETLISTS) $(NETLIST_CELLS)
 
 model-hashes: install
-	$(BASEFETNET) check-models $(DEVICES:%=models/%.npz)
+	$(BASEFETNET) check-models $(DEVICES:%=models/%.npz) $(GEOMETRY_MODELS) --cell-geometries models \
+	  --pending signoff/pending
 
-# Both targets run heldout on each network and differ only in where the report goes
+# Both targets run heldout on each network and differ only in where the report goes. A
+# cell-geometry network is also measured against its device network on the same points.
 HELDOUT = for device in $(DEVICES); do \
 	  $(BASEFETNET) heldout models/$$device.npz --pending signoff/pending --report $(1)$$device.md \
 	    --plots build/heldout || exit 1; \
+	done; \
+	for model in $(GEOMETRY_MODELS); do \
+	  device=$$(basename $$(dirname $$model)); \
+	  $(BASEFETNET) heldout $$model --compare models/$$device.npz --pending signoff/pending \
+	    --report $(1)$${device}_$$(basename $$model .npz).md --plots build/heldout || exit 1; \
 	done
+
+rerun: install
+	$(BASEFETNET) rerun $(RERUN_MODEL) --evaluations $(RERUN_EVALUATIONS) --threads $(JOBS)
 
 heldout: install
 	$(call HELDOUT,build/heldout/)
@@ -133,7 +159,7 @@ extraction-report: install
 	  plain=kit --jobs $(JOBS)
 
 models-report: install
-	$(BASEFETNET) check-models $(DEVICES:%=models/%.npz) --report reports/models.md
+	$(BASEFETNET) check-models $(DEVICES:%=models/%.npz) $(GEOMETRY_MODELS) --report reports/models.md
 
 heldout-report: install
 	$(call HELDOUT,reports/heldout_)
@@ -143,6 +169,7 @@ check: install
 	$(TIMED) extraction $(MAKE) --no-print-directory extraction
 	$(TIMED) model-hashes $(MAKE) --no-print-directory model-hashes
 	$(TIMED) heldout $(MAKE) --no-print-directory heldout
+	$(TIMED) rerun $(MAKE) --no-print-directory rerun
 	$(TIMED) characterisation $(MAKE) --no-print-directory lib
 	$(TIMED) pending $(MAKE) --no-print-directory pending
 	$(TIMED) proofs $(MAKE) --no-print-directory proofs

@@ -1,6 +1,8 @@
 import numpy as np
 
 MARGIN = 0.5   # volts past the rails that coupling and overshoot can reach
+CELL_MARGIN = 0.1       # V past the rails that the cell box reaches
+CELL_GATE_LOW = -0.3    # V, nfet sense, the lowest gate bias of the cell box
 
 
 def limits(vdd):
@@ -27,5 +29,23 @@ def inside(vd, vg, vs, vb, polarity, vdd, slack=1e-9):
     ok = np.ones(np.shape(vgs), dtype=bool)
     for name, value in (("vgs", vgs), ("vds", vds), ("vbs", vbs)):
         low, high = bounds[name]
+        ok &= (value >= low - slack) & (value <= high + slack)
+    return ok
+
+
+def cell_limits(vdd):
+    """The cell box in the nfet sense with the drain high: every bias a cell's devices reach at a
+    timing or leakage point, except the overshoot tails and the off pass-gate corner."""
+    return {"vgs": (CELL_GATE_LOW, vdd + CELL_MARGIN), "vds": (0.0, vdd + CELL_MARGIN),
+            "vbs": (-(vdd + CELL_MARGIN), CELL_MARGIN)}
+
+
+def in_cell(vgs, vds, vbs, vdd, slack=1e-9):
+    """Whether nfet-sense bias points (drain high) lie in the cell box, its edges included."""
+    bounds = cell_limits(vdd)
+    ok = np.ones(np.broadcast(vgs, vds, vbs).shape, dtype=bool)
+    for name, value in (("vgs", vgs), ("vds", vds), ("vbs", vbs)):
+        low, high = bounds[name]
+        value = np.asarray(value, dtype=float)
         ok &= (value >= low - slack) & (value <= high + slack)
     return ok

@@ -245,6 +245,24 @@ def bench_for(kit, corner, cell, netlist, logic, output=None):
 
 # MODELS
 
+class GeometryNetworks:
+    """The cell-geometry network of each (device, W, L), read from its file on first request."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.loaded = {}            # file -> network
+
+    def get(self, device, w, l):
+        from . import network
+        path = network.geometry_path(self.folder, device, l, w)
+        if path not in self.loaded:
+            if not path.is_file():
+                raise network.ModelError(f"no cell-geometry network, {path} not found; `make geometries` "
+                                         "refines every cell geometry")
+            self.loaded[path] = network.load_geometry_model(path, device, l, w)
+        return self.loaded[path]
+
+
 @dataclass
 class Models:
     """Where the solver's device currents and charges come from, built inside each worker."""
@@ -252,15 +270,20 @@ class Models:
     corner: str = "tt"
     kit: str = "sky130A"
 
-    def build(self):
-        from . import charge, network
-        currents = {}
-        for device in kitmodule.DEVICES:
-            path = Path(self.folder) / f"{kitmodule.device_short(device)}.npz"
-            if path.is_file():
-                currents[device] = network.load_model(path)
-        widths = {device: model.widths for device, model in currents.items()}
-        return currents, charge.ChargeLibrary(kit=kitmodule.Kit(self.kit), corner=self.corner, widths=widths)
+    def build(self, circuit):
+        """The cell-geometry networks of a parsed circuit and a charge library for its geometries.
+
+        The network of every instance's geometry is read first, so an instance without one is
+        refused (solver.SolverError) before the charge library exists. The library is given
+        the widths of those geometries, and refuses any other.
+        """
+        from . import charge, solver
+        networks = GeometryNetworks(self.folder)
+        widths = {}
+        for device, w, _ in solver.current_models(circuit.devices, networks):
+            widths.setdefault(device, set()).add(w)
+        widths = {device: sorted(values) for device, values in widths.items()}
+        return networks, charge.ChargeLibrary(kit=kitmodule.Kit(self.kit), corner=self.corner, widths=widths)
 
 
 def device_geometries(circuit):
@@ -269,13 +292,11 @@ def device_geometries(circuit):
 
 
 def simulator(bench, models, vdd, options=None):
-    """The parsed bench and a solver for it. Every charge table the bench needs is built or loaded here."""
+    """The parsed bench and a solver for it. The network of every geometry is read, and every
+    charge table the bench needs is built or loaded, here."""
     from . import netlist, solver
     circuit = netlist.parse(bench.text(), source=f"bench of {bench.cell}")
-    currents, charges = models.build()
-    missing = sorted({device.model for device in circuit.devices} - set(currents))
-    if missing:
-        raise CharacterizeError(f"no device model for {', '.join(missing)} (looked in {models.folder})")
+    currents, charges = models.build(circuit)
     return circuit, solver.Transient(circuit, currents, charges, vdd, options)
 
 
@@ -606,11 +627,12 @@ class CellRun:
 
 
 def prepare(kit, corner, cell, netlist, logic, models, jobs=1):
-    """Build and check the charge tables of every device geometry of the cell before the workers start."""
+    """Check that every device geometry of the cell has its network, then build and check its
+    charge tables, before the workers start."""
     from . import netlist as netlists
     bench = bench_for(kit, corner, cell, netlist, logic)
     circuit = netlists.parse(bench.text(), source=f"bench of {cell}")
-    _, charges = models.build()
+    _, charges = models.build(circuit)
     if hasattr(charges, "prepare"):
         charges.prepare(device_geometries(circuit), workers=jobs)
 
@@ -880,16 +902,20 @@ def read_arcs(texts, cells):
     return selected
 
 
-def cell_devices(cell, netlist):
-    """Device names of a cell netlist, from an instance of it alone."""
+def check_networks(cell, netlist, networks):
+    """Read the network of every device geometry of a cell netlist, from an instance of it alone.
+
+    An instance whose geometry has no network, or a garbled one, raises solver.SolverError.
+    """
     from . import netlist as netlists
+    from . import solver
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CharacterizeError(f"netlist {netlist} not found")
     ports = subckt_ports(netlist, cell)
     circuit = netlists.parse(f"* devices of {cell}\n.include {netlist.resolve()}\nxcell {' '.join(ports)} {cell}\n.end\n",
                              source=str(netlist))
-    return sorted({device.model for device in circuit.devices})
+    return solver.current_models(circuit.devices, networks)
 
 
 def command_line(args):
@@ -938,12 +964,9 @@ def run_lib(args):
     if selected:
         cells = [cell for cell in cells if cell in selected]
     models = Models(Path(args.models), args.corner, args.kit)
+    networks = GeometryNetworks(args.models)
     for cell in cells:
-        netlist = Path(args.netlists) / f"{cell}.spice"
-        missing = [device for device in cell_devices(cell, netlist)
-                   if not (Path(args.models) / f"{kitmodule.device_short(device)}.npz").is_file()]
-        if missing:
-            raise CharacterizeError(f"no model file for {', '.join(missing)} of {cell} in {args.models}")
+        check_networks(cell, Path(args.netlists) / f"{cell}.spice", networks)
     rows = pending.read_rows(args.pending)
     listing = {cell: pending.listed_for(rows, cell, args.corner) for cell in cells}
     command = command_line(args)
@@ -976,7 +999,8 @@ def register(subparsers):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--arcs", nargs="+", metavar="CELL:RELATED:OUTPUT", help="characterise only these arcs")
     parser.add_argument("--out", default="build/lib")
-    parser.add_argument("--models", default="models", help="folder of the fitted networks")
+    parser.add_argument("--models", default="models",
+                        help="folder of the networks; cells take the cell-geometry networks DEVICE/L*_W*.npz in it")
     parser.add_argument("--netlists", default="netlists/c", help="folder of the capacitance-only cell netlists")
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--pending", default="signoff/pending",

@@ -690,8 +690,9 @@ class ChargeLibrary:
 
     Every (W, L) gets one deck for its midpoint table and overlap charges. Every full
     geometry gets one small deck for its junctions. Geometry is in the kit's scale
-    (um and um^2, as in the netlists). `widths` maps a device to the widths its current
-    model was trained at, and a device listed there is refused at any other width.
+    (um and um^2, as in the netlists). `widths` maps a device to the widths at which it has
+    a current model (characterisation gives the widths of the geometries whose cell-geometry
+    networks it has read), and a device listed there is refused at any other width.
     """
 
     def __init__(self, kit=None, corner="tt", folder=None, steps=None, widths=None):
@@ -723,13 +724,13 @@ class ChargeLibrary:
         return device, geometry
 
     def refuse_untrained(self, device, geometry):
-        """Fail on a width at which the device's current model was not trained."""
+        """Fail on a width at which the device has no current model."""
         trained = self.widths.get(device)
         if trained is not None and not network.matches(trained, geometry.w):
             values = ", ".join(f"{w:g}" for w in trained)
-            listed = f"trained widths {values} um" if values else "no trained width"
-            raise ChargeError(f"{device}: no charge model at w={geometry.w:g} um, a width at which its current "
-                              f"model was not trained ({listed})")
+            listed = f"current models at widths {values} um" if values else "no current model at any width"
+            raise ChargeError(f"{device}: no charge model at w={geometry.w:g} um, a width that has no current "
+                              f"model ({listed})")
 
     def jobs(self, device, geometry):
         """The channel deck of (W, L) and the junction deck of the full geometry."""

@@ -1,3 +1,4 @@
+import re
 import shlex
 import sys
 from dataclasses import dataclass
@@ -5,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, kit, network, pending
+from . import box, fit, kit, network, pending
 from .files import write_or_print
 
 FLOOR = fit.FLOOR           # A per square, relative errors above and decades below
@@ -17,6 +18,10 @@ PERCENT_EDGES = (0.0, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0)   # each bin 
 DECADE_EDGES = (0.0, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0)
 MATCH = network.WIDTH_MATCH   # um, to match a length or width
 WORST_LISTED = 5            # gross errors printed
+LOW_VDS = 0.12              # V, below which a cell-box figure is also taken on its own
+OFF_GATE = (box.CELL_GATE_LOW, 0.0)   # V of Vgs, nfet sense, the off-state class, both edges included
+SLACK = 1e-9                # V, as the cell box's own edges
+GEOMETRY_SEGMENT = re.compile(r"^L[0-9.]+_W[0-9.]+$")    # the key segment of a cell-geometry network
 
 
 class CheckError(Exception):
@@ -248,9 +253,15 @@ def pending_problems(rows, device, results):
             problems.append(f"{key}: the row does not carry the measured value {value_text(entry)!r}")
     prefix = row_key(device, Target("", 0, "", "", 0))
     for key in sorted(rows):
-        if key.startswith(prefix) and key not in missed:
+        if key.startswith(prefix) and not geometry_row(key[len(prefix):]) and key not in missed:
             problems.append(f"{key}: the row names no missed figure; remove it")
     return problems
+
+
+def geometry_row(rest):
+    """Whether the part of a key after the device prefix names a cell-geometry network's figure."""
+    head, colon, _ = rest.partition(":")
+    return bool(colon) and bool(GEOMETRY_SEGMENT.match(head))
 
 
 # TEXT
@@ -368,12 +379,326 @@ def plot(points, short, folder):
     return target
 
 
-# COMMAND
+# CELL-GEOMETRY NETWORKS
 
-def load_points(path, netlists=None):
+CLASSES = REGIONS + ("off-state",)
+CLASS_TEXT = {"subthreshold": "subthreshold", "moderate": "moderate inversion", "strong": "strong inversion",
+              "off-state": "off-state current", "below the floor": "below the floor"}
+
+
+@dataclass(frozen=True)
+class CellTarget:
+    name: str
+    region: str             # moderate, strong or off-state
+    statistic: str          # median or worst
+    bound: float            # relative
+    low_vds: bool           # taken over the points below LOW_VDS alone
+
+    def text(self):
+        scope = f"inside the cell box at Vds below {LOW_VDS:g} V" if self.low_vds else "inside the cell box"
+        return f"{scope}, {CLASS_TEXT[self.region]}, {self.statistic} {100 * self.bound:g}%"
+
+
+CELL_BOUNDS = (("moderate", 0.005, 0.02), ("strong", 0.003, 0.01), ("off-state", 0.02, 0.05))
+CELL_CLASSES = tuple(region for region, *_ in CELL_BOUNDS)
+CELL_TARGETS = tuple(CellTarget(f"{'low-vds-' if low else ''}{region}-{statistic}", region, statistic, bound, low)
+                     for low in (False, True) for region, median, worst in CELL_BOUNDS
+                     for statistic, bound in (("median", median), ("worst", worst)))
+
+
+def off_gate(vgs):
+    vgs = np.asarray(vgs, dtype=float)
+    return (vgs >= OFF_GATE[0] - SLACK) & (vgs <= OFF_GATE[1] + SLACK)
+
+
+def cell_classes(points, vdd):
+    """Masks of the cell box, of Vds below LOW_VDS and of every class of point, nfet sense.
+
+    The points must come from evaluate with the network's floor F as the loss floor, since the
+    off-state class takes the points at or above F per square.
+    """
+    classes = {"inside": box.in_cell(points.vgs, points.vds, points.vbs, vdd),
+               "low": np.asarray(points.vds, dtype=float) < LOW_VDS}
+    for region in REGIONS:
+        classes[region] = points.trained & points.above & (points.region == region)
+    classes["off-state"] = points.trained & off_gate(points.vgs) & points.counted
+    classes["below the floor"] = points.trained & ~points.above & points.counted
+    return classes
+
+
+def measure_cell(points, classes, target, relative=None):
+    """A cell-box figure over its class, with the point count and the index of the worst point."""
+    chosen = classes["inside"] & classes[target.region]
+    if target.low_vds:
+        chosen &= classes["low"]
+    index = np.flatnonzero(chosen)
+    if not len(index):
+        return {"target": target, "value": None, "count": 0, "index": None, "met": False}
+    values = (points.relative if relative is None else np.asarray(relative, dtype=float))[index]
+    if target.statistic == "median":
+        value, worst = float(np.median(values)), None
+    else:
+        worst = int(index[np.argmax(values)])
+        value = float(values.max())
+    return {"target": target, "value": value, "count": int(len(index)), "index": worst,
+            "met": bool(value <= target.bound)}
+
+
+def cell_table(points, classes, scope):
+    """Errors per class in one part of the box, over all points, below LOW_VDS and per Vbs band."""
+    rows = {}
+    for name in CLASSES + ("below the floor",):
+        values = points.decades if name == "below the floor" else points.relative
+        chosen = scope & classes[name]
+        rows[name] = {"all": summary(values[chosen]), "low": summary(values[chosen & classes["low"]])}
+        for band, *_ in BANDS:
+            rows[name][band] = summary(values[chosen & (points.band == band)])
+    return rows
+
+
+def cell_figures(points, classes, compared=None):
+    """Tables inside and outside the cell box, the figures to reach, and the compared network's."""
+    result = {"inside": cell_table(points, classes, classes["inside"]),
+              "outside": cell_table(points, classes, ~classes["inside"]),
+              "targets": [measure_cell(points, classes, target) for target in CELL_TARGETS],
+              "compared": None}
+    if compared is not None:
+        result["compared"] = [measure_cell(points, classes, target, compared.relative) for target in CELL_TARGETS]
+    return result
+
+
+def geometry_key(device, geometry, target):
+    return f"models:heldout:{kit.device_short(device)}:{network.geometry_name(*geometry)}:{target.name}"
+
+
+def cell_value_text(entry):
+    """A figure's measured value; a class without a held-out point is a figure that cannot be met."""
+    if entry["value"] is None:
+        return "no held-out point in the class"
+    return f"{100 * entry['value']:.3g}% over {entry['count']} points"
+
+
+def carries(reason, text):
+    """Whether a row's reason holds the value text as a whole number, so '0.8%' is not found in '10.8%'."""
+    return re.search(r"(?<![0-9.])" + re.escape(text), reason) is not None
+
+
+def geometry_pending_problems(rows, device, geometry, results):
+    """Missed cell-box figures without a row, and rows under this geometry's prefix that name none."""
+    problems = []
+    missed = set()
+    for entry in results:
+        if entry["met"]:
+            continue
+        key = geometry_key(device, geometry, entry["target"])
+        missed.add(key)
+        if key not in rows:
+            problems.append(f"{key}: the figure is missed ({cell_value_text(entry)}) and has no row in the "
+                            f"pending list")
+        elif not carries(rows[key], cell_value_text(entry)):
+            problems.append(f"{key}: the row does not carry the measured value {cell_value_text(entry)!r}")
+    prefix = geometry_key(device, geometry, CellTarget("", "", "", 0, False))
+    for key in sorted(rows):
+        if key.startswith(prefix) and key not in missed:
+            problems.append(f"{key}: the row names no missed figure; remove it")
+    return problems
+
+
+def cell_row(entry):
+    return " | ".join(percent(entry[column]) for column in ("median", "p95", "worst")) + f" | {entry['count']}"
+
+
+def geometry_report(model, path, points, classes, results, gross, floor, vdd, command_line, compared=None):
+    short = kit.device_short(model.device)
+    length, width = model.geometry
+    limits = box.cell_limits(vdd)
+    inside = classes["inside"]
+    lines = [f"# Held-out figures of {short} at L = {length:g} um, W = {width:g} um", "",
+             f"The cell-geometry network `{path}` ({model.device}, corner {model.corner}, hidden widths "
+             f"{list(model.network.hidden)}) against ngspice with the foundry models on the held-out grid of its "
+             f"own geometry sweep. The grid holds {len(points.data)} points at Vds > 0, of which "
+             f"{int(inside.sum())} lie inside the cell box (Vgs from {limits['vgs'][0]:g} to {limits['vgs'][1]:g} V, "
+             f"Vds from {limits['vds'][0]:g} to {limits['vds'][1]:g} V and Vbs from {limits['vbs'][0]:g} to "
+             f"{limits['vbs'][1]:g} V, nfet sense with the drain high). Points at Vds = 0 carry no current in "
+             f"either model and are left out.", "",
+             f"Relative errors are taken where the foundry current is at least {FLOOR:g} A per square (W/L), and "
+             f"errors in decades below it down to the network's floor F of {floor:.3g} A per square. Regions follow "
+             f"the foundry threshold vth that ngspice reports at each point (moderate inversion is "
+             f"{MODERATE[0]:g} V <= Vgs - vth <= {MODERATE[1]:g} V). The off-state class holds the points with Vgs "
+             f"from {OFF_GATE[0]:g} V to {OFF_GATE[1]:g} V and a foundry current of at least F per square, with "
+             f"its relative error. Each figure is also taken over the points below Vds = {LOW_VDS:g} V alone.", ""]
+    for title, part in (("Inside the cell box", "inside"), ("Outside the cell box", "outside")):
+        lines += [f"## {title}", "",
+                  "Each cell gives the median, 95th percentile and worst relative error in percent (decades for "
+                  "the points below the floor) and the point count.", "",
+                  f"| Class | all | Vds below {LOW_VDS:g} V | " + " | ".join(band for band, *_ in BANDS) + " |",
+                  "| --- | " + " | ".join("---" for _ in range(len(BANDS) + 2)) + " |"]
+        for name, cells in results[part].items():
+            form = decades if name == "below the floor" else percent
+            text = [f"{form(c['median'])} / {form(c['p95'])} / {form(c['worst'])} ({c['count']})" if c["count"]
+                    else "(0)" for c in cells.values()]
+            lines.append(f"| {CLASS_TEXT[name]} | " + " | ".join(text) + " |")
+        lines.append("")
+    lines += ["## Figures to reach", "",
+              "The figures hold inside the cell box. A missed figure stands in `signoff/pending` under the key "
+              "given here, with the measured value as this table prints it."]
+    header = "| Key | Figure | Measured | Met |"
+    rule = "| --- | --- | --- | --- |"
+    if compared is not None:
+        lines[-1] += (f" The network `{compared[0]}` is measured on the same points beside it and is never "
+                      f"gated.")
+        header += f" `{compared[0]}` |"
+        rule += " --- |"
+    lines += ["", header, rule]
+    for k, entry in enumerate(results["targets"]):
+        row = (f"| `{geometry_key(model.device, model.geometry, entry['target'])}` | {entry['target'].text()} | "
+               f"{cell_value_text(entry)} | {'yes' if entry['met'] else 'no'} |")
+        if compared is not None:
+            other = results["compared"][k]
+            row += f" {cell_value_text(other)} ({'met' if other['met'] else 'missed'}) |"
+        lines.append(row)
+    lines += ["", "The worst point of each worst figure:", ""]
+    for entry in results["targets"]:
+        if entry["index"] is not None:
+            lines.append(f"- {entry['target'].name}: {100 * entry['value']:.3g}% at {points.where(entry['index'])}")
+    gated = points.trained & points.above
+    lines += ["", "## Gross-error gate", "",
+              f"Every held-out point of a trained geometry at or above {FLOOR:g} A per square, inside the cell box "
+              f"and outside it, must lie within a factor of {FACTOR:g} of ngspice. {len(gross)} of "
+              f"{int(gated.sum())} such points do not, {int(inside[gross].sum())} of "
+              f"{int((gated & inside).sum())} inside the cell box and {int((~inside)[gross].sum())} of "
+              f"{int((gated & ~inside).sum())} outside it."]
+    if compared is not None:
+        lines[-1] += (f" The network `{compared[0]}` has {compared[1]} such points on the same grid, which are "
+                      f"reported and not gated.")
+    if len(gross):
+        lines += [""] + [f"- {points.where(k)}" for k in gross[:WORST_LISTED]]
+    lines += ["", f"Made by `{command_line}`.", ""]
+    return "\n".join(lines)
+
+
+def geometry_plot(points, classes, short, geometry, folder):
+    """Histograms of the relative error per gated class inside the cell box, and of every region outside it."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = network.geometry_name(*geometry)
+    shown = [f"{region} in the cell box" for region in CELL_CLASSES] + ["outside the cell box"]
+    figure, axes = plt.subplots(1, len(shown), figsize=(16, 3.8))
+    bins = np.logspace(-5, 1, 55)
+    outside = ~classes["inside"] & (classes["subthreshold"] | classes["moderate"] | classes["strong"])
+    masks = [classes["inside"] & classes[region] for region in CELL_CLASSES] + [outside]
+    for axis, title, chosen in zip(axes, shown, masks):
+        axis.hist(np.clip(points.relative[chosen], bins[0], bins[-1]), bins=bins)
+        axis.set_xscale("log")
+        axis.set_title(title)
+        axis.set_xlabel("relative error")
+    figure.suptitle(f"{short} at L = {geometry[0]:g} um, W = {geometry[1]:g} um")
+    figure.tight_layout()
+    target = folder / f"heldout_{short}_{name}.png"
+    figure.savefig(target, dpi=90)
+    plt.close(figure)
+    return target
+
+
+def geometry_floor(model, path):
+    """The floor F (A per square) that a cell-geometry network was fitted with."""
+    value = model.figures.get("loss_floor")
+    try:
+        floor = float(value)
+    except (TypeError, ValueError):
+        raise CheckError(f"model file {path} holds no figure 'loss_floor' (found {value!r}), the floor F of the "
+                         f"off-state figure") from None
+    if not (np.isfinite(floor) and floor > 0):
+        raise CheckError(f"model file {path} holds the loss floor {floor!r}, which is not a positive current")
+    return floor
+
+
+def load_geometry_points(model, path, netlists=None, compare=None):
+    """The cell-geometry network, and the compared network if any, on its own geometry's held-out grid."""
     from . import sweep
 
-    model = network.load_model(path)
+    floor = geometry_floor(model, path)
+    length, width = model.geometry
+    data = sweep.load_sweep(model.device, model.corner, netlists=netlists, geometry=model.geometry)
+    for axis, value in (("l", length), ("w", width)):
+        swept = np.asarray(data.axes[axis], dtype=float)
+        if len(swept) != 1 or abs(swept[0] - value) > MATCH:
+            raise CheckError(f"the geometry sweep of {path} has {axis.upper()} = "
+                             f"{', '.join(f'{v:g}' for v in swept)} um, not {value:g} um")
+    if data.deck_hash != model.deck_hash:
+        print(f"note: {path} was refined on sweep deck {model.deck_hash[:16]}, the current deck is "
+              f"{data.deck_hash[:16]}", flush=True)
+    vdd = float(data.vdd)
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise CheckError(f"the geometry sweep of {path} has the supply {vdd!r} V")
+    heldout = fit.nfet_heldout(data)
+    elsewhere = ~(member(heldout["l"], [length]) & member(heldout["w"], [width]))
+    if elsewhere.any():
+        k = int(np.flatnonzero(elsewhere)[0])
+        raise CheckError(f"the geometry sweep of {path} holds {int(elsewhere.sum())} held-out points at another "
+                         f"geometry, the first at L = {heldout['l'][k]:g} um, W = {heldout['w'][k]:g} um")
+    points = evaluate(model, heldout, floor, cell_widths=[width])
+
+    compared = None
+    if compare:
+        other = network.load_model(compare)
+        if other.device != model.device:
+            raise CheckError(f"the compared network {compare} holds {other.device}, not {model.device}")
+        if not other.trained_geometry(width, length):
+            raise CheckError(f"the compared network {compare} was not trained at L = {length:g} um, "
+                             f"W = {width:g} um")
+        compared = evaluate(other, heldout, floor, cell_widths=[width])
+    return points, compared, floor, vdd
+
+
+def geometry_command(args, model):
+    points, compared, floor, vdd = load_geometry_points(model, args.model, args.netlists, args.compare)
+    classes = cell_classes(points, vdd)
+    results = cell_figures(points, classes, compared)
+    gross = gross_errors(points)
+    short = kit.device_short(model.device)
+    beside = None if compared is None else (args.compare, len(gross_errors(compared)))
+    text = geometry_report(model, args.model, points, classes, results, gross, floor, vdd, command_line(args),
+                           beside)
+    write_or_print(args.report, text)
+    if args.plots:
+        print(f"wrote {geometry_plot(points, classes, short, model.geometry, args.plots)}")
+
+    failed = False
+    for k, entry in enumerate(results["targets"]):
+        line = (f"{'met' if entry['met'] else 'MISSED'} {geometry_key(model.device, model.geometry, entry['target'])}: "
+                f"{entry['target'].text()}; measured {cell_value_text(entry)}")
+        if compared is not None:
+            other = results["compared"][k]
+            line += f"; {args.compare} {cell_value_text(other)} ({'met' if other['met'] else 'missed'})"
+        print(line)
+    if args.pending:
+        problems = geometry_pending_problems(pending.read_rows(args.pending), model.device, model.geometry,
+                                             results["targets"])
+        for problem in problems:
+            print(f"pending: {problem}")
+        failed |= bool(problems)
+    if len(gross):
+        inside = int(classes["inside"][gross].sum())
+        print(f"gross error: {len(gross)} held-out points of trained geometries above {FLOOR:g} A per square are "
+              f"off by more than a factor of {FACTOR:g} ({inside} inside the cell box); the worst at "
+              f"{points.where(gross[0])}")
+        failed = True
+    sys.stdout.flush()
+    return 1 if failed else 0
+
+
+# COMMAND
+
+def load_points(path, netlists=None, model=None):
+    from . import sweep
+
+    if model is None:
+        model = network.load_model(path)
     data = sweep.load_sweep(model.device, model.corner, netlists=netlists)
     if data.deck_hash != model.deck_hash:
         print(f"note: {path} was fitted on sweep deck {model.deck_hash[:16]}, the current deck is "
@@ -388,20 +713,27 @@ def load_points(path, netlists=None):
     return model, points, loss_floor, cell_widths is not None
 
 
+def command_line(args):
+    words = ["basefetnet", "heldout", args.model]
+    for option in ("netlists", "pending", "report", "compare"):
+        if getattr(args, option, None):
+            words += [f"--{option}", getattr(args, option)]
+    return " ".join(shlex.quote(w) for w in words)
+
+
 def command(args):
-    model, points, loss_floor, in_cells = load_points(args.model, args.netlists)
+    model = network.load_model(args.model)
+    if model.geometry is not None:
+        return geometry_command(args, model)
+    if getattr(args, "compare", None):
+        raise CheckError(f"{args.model} is a device network; --compare takes a cell-geometry network's held-out "
+                         f"points and applies only to one")
+
+    model, points, loss_floor, in_cells = load_points(args.model, args.netlists, model)
     results = figures(points)
     gross = gross_errors(points)
     short = kit.device_short(model.device)
-    words = ["basefetnet", "heldout", args.model]
-    if args.netlists:
-        words += ["--netlists", args.netlists]
-    if args.pending:
-        words += ["--pending", args.pending]
-    if args.report:
-        words += ["--report", args.report]
-    text = report(model, args.model, points, results, gross, loss_floor, " ".join(shlex.quote(w) for w in words),
-                  in_cells)
+    text = report(model, args.model, points, results, gross, loss_floor, command_line(args), in_cells)
     write_or_print(args.report, text)
     if args.plots:
         print(f"wrote {plot(points, short, args.plots)}")
@@ -425,10 +757,13 @@ def command(args):
 
 def register(subparsers):
     parser = subparsers.add_parser("heldout", help="error histograms of a network on the held-out grid of its sweep")
-    parser.add_argument("model", help="model file, e.g. models/nfet_01v8.npz")
+    parser.add_argument("model", help="model file, e.g. models/nfet_01v8.npz or models/nfet_01v8/L0.15_W0.65.npz")
     parser.add_argument("--report", help="write the report here instead of printing it")
     parser.add_argument("--plots", help="folder for the histogram plot")
     parser.add_argument("--pending", help="pending list that must name every missed figure and no other")
     parser.add_argument("--netlists", help="folder of the C netlists whose widths the sweep holds "
                                            "(default: netlists/c under the project root)")
+    parser.add_argument("--compare", metavar="DEVICE_MODEL",
+                        help="with a cell-geometry network, another network (the device network) measured on the "
+                             "same held-out points and reported beside it, never gated")
     parser.set_defaults(func=command)

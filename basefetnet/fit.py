@@ -180,7 +180,8 @@ class Loss:
     the bias points that matter.
     """
 
-    def __init__(self, net, grid, scaling, planes, train, terms=None, precision=PRECISION, pool=None):
+    def __init__(self, net, grid, scaling, planes, train, terms=None, precision=PRECISION, pool=None,
+                 point_weight=None, floor=None):
         self.net = net
         self.pool = pool
         self.terms = dict(TERMS if terms is None else terms)
@@ -201,6 +202,12 @@ class Loss:
         # Point weights
         weight = np.where(weighted_planes(grid)[planes], LENGTH_WEIGHT, 1.0)
         weight = np.broadcast_to(weight[:, None, None], shape)
+        if point_weight is not None:
+            point_weight = np.asarray(point_weight, dtype=float)
+            if point_weight.shape != grid.shape or np.any(point_weight < 0):
+                raise FitError(f"point weights of shape {point_weight.shape} do not fit the grid {grid.shape} "
+                               f"or are negative")
+            weight = weight * point_weight.reshape(-1, n_vgs, n_vds)[planes]
 
         # Scales per geometry
         geometry = index[:, 0] * n_w + index[:, 1]
@@ -220,7 +227,12 @@ class Loss:
         if not positive.any():
             raise FitError("no training point has a positive current at Vds > 0")
         lengths = grid.lengths[index[:, 0]][:, None, None]
-        self.floor, self.off_current = loss_floor(grid)
+        if floor is None:
+            self.floor, self.off_current = loss_floor(grid)
+        elif floor > 0:
+            self.floor, self.off_current = float(floor), None
+        else:
+            raise FitError(f"the loss floor {floor!r} is not positive")
         self.floor_current = np.broadcast_to(self.floor * self.width / lengths, shape)
         self.log_weight = np.where(positive, weight, 0.0)
         self.target = np.zeros(shape)
@@ -259,9 +271,17 @@ class Loss:
             return 0.0, np.zeros_like(residual)
         return value, weight * residual / (total * value)
 
-    def parts(self, theta):
-        """The loss, every term's value, and dLoss/dy of the whole loss."""
-        y = self.net.predict(theta, self.x, pool=self.pool).reshape(self.shape)
+    def parts(self, theta, caches=None):
+        """The loss, every term's value, and dLoss/dy of the whole loss.
+
+        With a list for caches, the network's block caches are put in it for the gradient.
+        """
+        if caches is None:
+            y = self.net.predict(theta, self.x, pool=self.pool)
+        else:
+            y, kept = self.net.forward_blocks(theta, self.x, pool=self.pool)
+            caches.extend(kept)
+        y = y.reshape(self.shape)
 
         # A soft ceiling keeps exp(y) finite during wild line-search steps; it moves a
         # current at the largest target by exp(-CEILING_MARGIN) relative, which is negligible
@@ -300,7 +320,8 @@ class Loss:
 
     def __call__(self, theta):
         self.evaluations += 1
-        loss, _, d_y = self.parts(theta)
+        caches = []
+        loss, _, d_y = self.parts(theta, caches)
         if loss < self.best[0]:
             self.best = (float(loss), np.array(theta, dtype=float))
         if self.evaluations % HISTORY_STEP == 0:
@@ -311,7 +332,7 @@ class Loss:
                 self.progress(self.evaluations, loss)
         if self.checkpoint and self.evaluations % self.checkpoint_every == 0:
             self.checkpoint(self.evaluations, *self.best)
-        return loss, self.net.gradient(theta, self.x, d_y, pool=self.pool)
+        return loss, self.net.backward_blocks(caches, d_y, pool=self.pool)
 
 
 # FIGURES

@@ -129,6 +129,26 @@ class Network:
 
         return np.concatenate(list(pool.map(block, starts)) if pool else [block(start) for start in starts])
 
+    def forward_blocks(self, theta, x, chunk=CHUNK, pool=None):
+        """Output y (N,) and each row block's cache, for one backward_blocks call after it."""
+        starts = range(0, max(len(x), 1), chunk)
+
+        def block(start):
+            return self.forward(theta, x[start:start + chunk])
+
+        results = list(pool.map(block, starts)) if pool else [block(start) for start in starts]
+        return np.concatenate([y for y, _ in results]), [cache for _, cache in results]
+
+    def backward_blocks(self, caches, upstream, chunk=CHUNK, pool=None):
+        """Gradient from the caches of forward_blocks, summed in block order like gradient."""
+        def block(index):
+            return self.backward(caches[index], upstream[index * chunk:(index + 1) * chunk])
+
+        total = np.zeros(self.size)
+        for part in (pool.map(block, range(len(caches))) if pool else map(block, range(len(caches)))):
+            total += part
+        return total
+
     def gradient(self, theta, x, upstream, chunk=CHUNK, pool=None):
         """Gradient of a loss given dL/dy (N,), with the forward pass repeated block by block.
 
@@ -203,7 +223,7 @@ class Model:
     """A fitted network with its input scaling, for one device and corner."""
 
     def __init__(self, network, theta, scaling, polarity, device, corner, seed=0, deck_hash="",
-                 command="", figures=None, lengths=(), widths=()):
+                 command="", figures=None, lengths=(), widths=(), start=None, start_source=""):
         self.network = network
         self.theta = np.asarray(theta, dtype=float)
         network.unpack(self.theta)
@@ -222,6 +242,21 @@ class Model:
         if self.lengths.ndim != 1 or self.widths.ndim != 1 or not (np.all(self.lengths > 0)
                                                                   and np.all(self.widths > 0)):
             raise ModelError("trained lengths and widths must be lists of positive values")
+        self.start = None if start is None else np.asarray(start, dtype=float)    # a refinement's first parameters
+        if self.start is not None:
+            network.unpack(self.start)
+        self.start_source = str(start_source)      # the network and file hash the refinement started from
+
+    @property
+    def geometry(self):
+        """(L, W) in um of a cell-geometry network, None for a device network."""
+        if self.start is None or len(self.lengths) != 1 or len(self.widths) != 1:
+            return None
+        return float(self.lengths[0]), float(self.widths[0])
+
+    def trained_geometry(self, width, length):
+        """Whether a finger of this width and length (um) is one the network was trained at."""
+        return matches(self.widths, width) and matches(self.lengths, length)
 
     def trained_width(self, width):
         """Whether a width (um) is one the network was trained at."""
@@ -264,6 +299,9 @@ class Model:
             "trained_lengths": self.lengths,
             "trained_widths": self.widths,
         }
+        if self.start is not None:
+            result["start_theta"] = self.start
+            result["start_source"] = np.array(self.start_source)
         result.update(self.scaling.arrays())
         for index, (weights, biases) in enumerate(layers):
             result[f"weights_{index}"] = weights.copy()
@@ -314,9 +352,39 @@ def load_model(path):
         if not np.all(np.isfinite(theta)):
             raise ModelError(f"model file {path} holds weights that are not finite")
         scaling = features.Scaling(take("input_offset"), take("input_scale"), float(take("vds_corner")))
+        start = arrays.get("start_theta")
+        if start is not None and (start.shape != theta.shape or not np.all(np.isfinite(start))):
+            raise ModelError(f"model file {path} holds start parameters of shape {start.shape} or not finite")
         return Model(network, theta, scaling, int(take("polarity")), str(take("device")), str(take("corner")),
                      seed=int(take("seed")), deck_hash=str(take("deck_hash")), command=str(take("command")),
                      figures=json.loads(str(take("figures"))), lengths=take("trained_lengths"),
-                     widths=take("trained_widths"))
+                     widths=take("trained_widths"), start=start,
+                     start_source=str(arrays["start_source"]) if "start_source" in arrays else "")
     except (features.FeatureError, TypeError, ValueError) as error:
         raise ModelError(f"model file {path} is garbled: {error}") from None
+
+
+# CELL-GEOMETRY NETWORKS
+
+def geometry_name(length, width):
+    return f"L{float(length):g}_W{float(width):g}"
+
+
+def geometry_path(folder, device, length, width):
+    """File of the cell-geometry network of a device at one length and width (um)."""
+    from .kit import device_from_short, device_short
+    return Path(folder) / device_short(device_from_short(device)) / f"{geometry_name(length, width)}.npz"
+
+
+def load_geometry_model(path, device=None, length=None, width=None):
+    """Read a cell-geometry network; a device network or one of another geometry raises ModelError."""
+    model = load_model(path)
+    if model.geometry is None:
+        raise ModelError(f"model file {path} is not a cell-geometry network: it holds no start parameters "
+                         f"or more than one length and width")
+    if device is not None and model.device != device:
+        raise ModelError(f"model file {path} holds {model.device}, not {device}")
+    if length is not None and not model.trained_geometry(width, length):
+        raise ModelError(f"model file {path} holds L = {model.geometry[0]:g} um, W = {model.geometry[1]:g} um, "
+                         f"not L = {length:g} um, W = {width:g} um")
+    return model

@@ -156,20 +156,44 @@ def interpolate(times, values, t):
     return v0 + fraction * (v1 - v0)
 
 
+# CURRENT MODELS
+def current_models(devices, currents):
+    """The current model of each (device name, finger W, finger L) of the devices, from
+    `currents.get(device, w, l)`, asked once per geometry in the order the devices come.
+
+    A geometry that the lookup refuses raises SolverError naming its instances, the device,
+    the geometry and the lookup's own message.
+    """
+    members = {}
+    for device in devices:
+        geometry, _ = device.finger()
+        members.setdefault((device.model,) + geometry[:2], []).append(device)
+    found = {}
+    for (name, w, l), group in members.items():
+        try:
+            found[name, w, l] = currents.get(name, w, l)
+        except Exception as error:
+            instances = ", ".join(device.name for device in group)
+            label = "instance" if len(group) == 1 else "instances"
+            raise SolverError(f"{group[0].where}: no current model for {name} at L = {l:g} um, W = {w:g} um "
+                              f"({label} {instances}): {error}") from error
+    return found
+
+
 # SOLVER
 class Transient:
     """Transient analysis of one netlist for a batch of points stepped together.
 
-    `currents` maps each device name to a model with `.current(vd, vg, vs, vb, w, l)`
-    returning the drain current (N,) and its Jacobian (4, N), `.polarity`, and
-    `.trained_width(w)` telling whether it holds at a finger width in um; the trained
-    `.widths` are read only to name them when a device's width is refused. `charges`
+    `currents` has `.get(device, w, l)` returning the current model of one finger geometry
+    (w and l in um): its `.current(vd, vg, vs, vb, w, l)` gives the drain current (N,) and
+    its Jacobian (4, N), and its `.polarity` orients the voltage box. Devices are grouped
+    by (device, W, L), and each group evaluates the model of its own geometry. `charges`
     has `.get(device, w, l, ad, as_, pd, ps)` returning a model whose `.evaluate(vd, vg,
     vs, vb)` gives the terminal charges (4, N) and their derivatives (4, 4, N). A charge
     model that also has `.junction_currents(vd, vg, vs, vb)` adds those terminal currents
-    (4, N) and their Jacobian (4, 4, N) to the device's channel current. Every model is
-    fetched and every width checked here, so a missing device or geometry, or a width
-    the current model was not trained at, is named before any run.
+    (4, N) and their Jacobian (4, 4, N) to the device's channel current. Every current
+    model is fetched before any charge model, so a geometry that has no current model is
+    named, with its instances, before any charge table is built or run.
     """
 
     def __init__(self, circuit, currents, charges, vdd, options=None):
@@ -194,24 +218,19 @@ class Transient:
         self.elements = {element.name: element for element in circuit.elements}
 
         # Device groups
-        by_current, by_charge = {}, {}
+        models = current_models(self.devices, currents)
+        by_current, by_charge, polarity = {}, {}, []
         for device in self.devices:
-            if device.model not in currents:
-                raise SolverError(f"{device.where}: no current model for {device.model} (instance {device.name})")
             geometry, multiplier = device.finger()
-            model = currents[device.model]
-            if not model.trained_width(geometry[0]):
-                trained = ", ".join(f"{w:g}" for w in model.widths)
-                listed = f"trained widths {trained} um" if trained else "no trained width"
-                raise SolverError(f"{device.where}: instance {device.name} of {device.model} has the finger width "
-                                  f"{geometry[0]:g} um, at which its current model was not trained ({listed})")
+            polarity.append(models[(device.model,) + geometry[:2]].polarity)
             terminals = [self.index[node] for node in device.nodes]
             by_current.setdefault((device.model,) + geometry[:2], []).append((device, multiplier, terminals))
             by_charge.setdefault((device.model,) + geometry, []).append((device, multiplier, terminals))
         self.current_groups = []
         for (model, w, l), members in by_current.items():
             devices, multipliers, terminals = zip(*members)
-            self.current_groups.append(CurrentGroup(currents[model], w, l, devices, multipliers, terminals, self.size))
+            self.current_groups.append(CurrentGroup(models[model, w, l], w, l, devices, multipliers, terminals,
+                                                    self.size))
         self.charge_groups = []
         for key, members in by_charge.items():
             devices, multipliers, terminals = zip(*members)
@@ -228,7 +247,7 @@ class Transient:
         # Voltage box of every device
         self.box_nodes = np.array([[self.index[node] for node in device.nodes] for device in self.devices],
                                   dtype=int).reshape(-1, 4)
-        self.box_polarity = np.array([currents[device.model].polarity for device in self.devices], dtype=float)
+        self.box_polarity = np.array(polarity, dtype=float)
 
     # SETUP
     def overrides(self, batch):

@@ -32,10 +32,18 @@ HELDOUT_LENGTH = 0.22           # um, between two training lengths
 HELDOUT_INDEX = 1000            # first table index of the held-out grid
 DIFFUSION = 0.265               # um of unshared diffusion beyond the gate in the extracted cells
 
+# CELL GEOMETRIES
+CELL_DRAIN_DENSE = 0.3          # V, below which a geometry sweep steps Vds finely
+CELL_DRAIN_STEP = 0.01          # V, at most, below CELL_DRAIN_DENSE
+CELL_GATE_STEP = 0.025          # V, at most, across the cell box
+CELL_BODY_STEP = 0.1            # V, at most, across the cell box
+FAULT_GEOMETRIES = (("sky130_fd_pr__nfet_01v8", 0.30, 0.65),)    # the length fault's doubled pull-down
+
 # CHECKS
 BIAS_TOLERANCE = 1e-6           # V between the asked and the printed bias
 TERMINAL_RELATIVE = 1e-5
 TERMINAL_ABSOLUTE = 1e-15       # A
+CHECK_ABSTOL = 1e-16            # A, ngspice's current tolerance at the check points of a geometry deck
 
 
 class SweepError(Exception):
@@ -62,34 +70,46 @@ def lengths(device, kit):
     return exact(sorted(set(kit.length_bins(device)) | set(EXTRA_LENGTHS)))
 
 
-def netlist_widths(folder=None, device=None):
-    """Widths (um) of the kit transistors in the committed C netlists, of one device or of all."""
+def netlist_transistors(folder=None, purpose="the sweep takes its widths from them"):
+    """(device, L, W) of every kit transistor in the C netlists of a folder, L and W in um.
+
+    A file without a kit transistor, or a transistor without a single readable w= or l=, fails
+    naming the file.
+    """
     folder = Path(folder) if folder else project_path(NETLISTS)
     files = sorted(folder.glob("*.spice"))
     if not files:
-        raise SweepError(f"no C netlists in {folder}; the sweep takes its widths from them")
-    found = set()
+        raise SweepError(f"no C netlists in {folder}; {purpose}")
+    found = []
     for path in files:
         text = path.read_text().replace("\n+", " ")
         count = 0
         for line in text.splitlines():
             words = line.split()
-            if not words or words[0][0] not in "XxMm" or not any(w.startswith("sky130_fd_pr__") for w in words):
+            models = [w for w in words if w.startswith("sky130_fd_pr__")]
+            if not words or words[0][0] not in "XxMm" or not models:
                 continue
             count += 1
-            if device is not None and device not in words:
-                continue
-            values = [w.split("=", 1)[1] for w in words if w.lower().startswith("w=")]
-            if len(values) != 1:
-                raise SweepError(f"{path}: transistor {words[0]} has no single w= value")
-            try:
-                found.add(round(float(values[0]), 6))
-            except ValueError:
-                raise SweepError(f"{path}: transistor {words[0]} has the width {values[0]!r}") from None
+            sizes = {}
+            for key, name in (("w", "width"), ("l", "length")):
+                values = [w.split("=", 1)[1] for w in words if w.lower().startswith(f"{key}=")]
+                if len(values) != 1:
+                    raise SweepError(f"{path}: transistor {words[0]} has no single {key}= value")
+                try:
+                    sizes[key] = round(float(values[0]), 6)
+                except ValueError:
+                    raise SweepError(f"{path}: transistor {words[0]} has the {name} {values[0]!r}") from None
+            found.append((models[0], sizes["l"], sizes["w"]))
         if not count:
             raise SweepError(f"{path}: no kit transistor found")
+    return found
+
+
+def netlist_widths(folder=None, device=None):
+    """Widths (um) of the kit transistors in the committed C netlists, of one device or of all."""
+    found = {width for name, _, width in netlist_transistors(folder) if device is None or name == device}
     if not found:
-        raise SweepError(f"no {device} in the C netlists of {folder}")
+        raise SweepError(f"no {device} in the C netlists of {Path(folder) if folder else project_path(NETLISTS)}")
     return exact(sorted(found))
 
 
@@ -156,11 +176,14 @@ class Plan:
     mid_vds: np.ndarray
     heldout_vbs: np.ndarray
     checks: list = field(default_factory=list)     # (vbs, vgs, vds) indices into the training axes
+    geometry: tuple = None      # (L, W) in um of a cell-geometry sweep, which has no held-out length
 
     def instances(self):
         """(name, length, width, held out) of every transistor in the deck."""
         names = [(f"t{i}_{j}", length, width, False)
                  for i, length in enumerate(self.lengths) for j, width in enumerate(self.widths)]
+        if self.geometry is not None:
+            return names
         return names + [(f"h{j}", HELDOUT_LENGTH, width, True) for j, width in enumerate(self.widths)]
 
     def inner(self, name):
@@ -181,11 +204,76 @@ def nearest(axis, value):
     return int(np.argmin(np.abs(axis - value)))
 
 
-def make_plan(device, corner, kit, netlists=None):
+def refined(axis, low, high, step):
+    """Steps of at most step from low to high, and the values of axis outside that span."""
+    outside = axis[(axis < low - 1e-9) | (axis > high + 1e-9)]
+    return exact(np.sort(np.concatenate([stepped(low, high, step), outside])))
+
+
+def cell_axes(vdd):
+    """Vgs, Vds and Vbs of a cell-geometry sweep: the device sweep's axes, with the cell box stepped
+    finely (Vds below CELL_DRAIN_DENSE, Vgs and Vbs across the whole cell box)."""
+    cell = box.cell_limits(vdd)
+    vgs = refined(gate_axis(vdd), *cell["vgs"], CELL_GATE_STEP)
+    vds = refined(drain_axis(vdd), 0.0, CELL_DRAIN_DENSE, CELL_DRAIN_STEP)
+    vbs = refined(body_axis(vdd), *cell["vbs"], CELL_BODY_STEP)
+    check_cell_steps(vgs, vds, vbs, vdd)
+    return vgs, vds, vbs
+
+
+def largest_step(axis, low, high):
+    """Largest step between neighbouring values of an axis that covers low to high, both included."""
+    inside = axis[(axis >= low - 1e-9) & (axis <= high + 1e-9)]
+    if len(inside) < 2 or inside[0] > low + 1e-9 or inside[-1] < high - 1e-9:
+        raise SweepError(f"the axis does not reach from {number(low)} V to {number(high)} V")
+    return float(np.diff(inside).max())
+
+
+def check_cell_steps(vgs, vds, vbs, vdd):
+    """Refuse cell-geometry axes whose steps inside the cell box are coarser than the limits."""
+    cell = box.cell_limits(vdd)
+    for name, axis, (low, high), limit in (("Vgs", vgs, cell["vgs"], CELL_GATE_STEP),
+                                           ("Vds", vds, (0.0, CELL_DRAIN_DENSE), CELL_DRAIN_STEP),
+                                           ("Vbs", vbs, cell["vbs"], CELL_BODY_STEP)):
+        step = largest_step(np.asarray(axis, dtype=float), low, high)
+        if step > limit + 1e-9:
+            raise SweepError(f"{name} steps by {1000 * step:.4g} mV between {number(low)} V and {number(high)} V, "
+                             f"past the cell box limit of {1000 * limit:g} mV")
+
+
+def netlist_geometries(folder=None):
+    """(device, L, W) of every kit transistor in the committed C netlists, L and W in um."""
+    return sorted(set(netlist_transistors(folder, "the cell geometries come from them")))
+
+
+def cell_geometries(folder=None):
+    """Every geometry that needs a cell-geometry network: the netlists' and the faults'."""
+    return sorted(set(netlist_geometries(folder)) | {(d, round(l, 6), round(w, 6)) for d, l, w in FAULT_GEOMETRIES})
+
+
+def parse_geometry(text):
+    """(L, W) in um from 'L,W'."""
+    parts = str(text).split(",")
+    try:
+        length, width = (float(part) for part in parts)
+    except ValueError:
+        raise SweepError(f"geometry {text!r}: expected L,W in um, e.g. 0.15,0.65") from None
+    if not (length > 0 and width > 0):
+        raise SweepError(f"geometry {text!r}: L and W must be positive")
+    return round(length, 6), round(width, 6)
+
+
+def make_plan(device, corner, kit, netlists=None, geometry=None):
     device = device_from_short(device)
     header = kit.header(corner)
     vdd = header.nom_voltage
-    vgs, vds, vbs = gate_axis(vdd), drain_axis(vdd), body_axis(vdd)
+    models = kit.fet_model_lines(corner)
+    if geometry is None:
+        vgs, vds, vbs = gate_axis(vdd), drain_axis(vdd), body_axis(vdd)
+        sizes = {"lengths": lengths(device, kit), "widths": netlist_widths(netlists)}
+    else:
+        vgs, vds, vbs = cell_axes(vdd)
+        sizes = {"lengths": exact([geometry[0]]), "widths": exact([geometry[1]])}
     top = box.limits(vdd)["vds"][1]
     heldout_vbs = exact(np.sort(np.concatenate([vbs, midpoints(vbs)])))
 
@@ -195,9 +283,9 @@ def make_plan(device, corner, kit, netlists=None):
               (len(vbs) - 1, nearest(vgs, FINE_GATE[0]), 1),
               (nearest(vbs, 0.0), nearest(vgs, 0.0), len(vds) - 1)]
     return Plan(device=device, corner=corner, polarity=DEVICES[device]["polarity"], vdd=vdd,
-                temp=header.nom_temperature, models=kit.fet_model_lines(corner),
-                lengths=lengths(device, kit), widths=netlist_widths(netlists), vbs=vbs, vgs=vgs, vds=vds,
-                mid_vgs=midpoints(vgs), mid_vds=midpoints(vds), heldout_vbs=heldout_vbs, checks=checks)
+                temp=header.nom_temperature, models=models, vbs=vbs, vgs=vgs, vds=vds,
+                mid_vgs=midpoints(vgs), mid_vds=midpoints(vds), heldout_vbs=heldout_vbs, checks=checks,
+                geometry=None if geometry is None else tuple(float(v) for v in geometry), **sizes)
 
 
 # DECK
@@ -237,7 +325,10 @@ def render(plan):
     gate = list(enumerate(sign * plan.vgs)) + [(HELDOUT_INDEX + k, sign * v) for k, v in enumerate(plan.mid_vgs)]
     drain = list(enumerate(sign * plan.vds)) + [(HELDOUT_INDEX + k, sign * v) for k, v in enumerate(plan.mid_vds)]
 
-    checks = []
+    # A cell-geometry deck solves its check points to a current tolerance below the check's own,
+    # because ngspice's default of 1 pA can leave a picoampere channel current out of the
+    # terminal current at the off corner
+    checks = [f"option abstol={number(CHECK_ABSTOL * 1e15)}e-15"] if plan.geometry is not None else []
     for body, gate_index, drain_index in plan.checks:
         checks += [f"alter vb dc={number(sign * plan.vbs[body])}", f"alter vgi dc={gate_index}",
                    f"alter vdi dc={drain_index}", "op", "wrdata check.txt " + " ".join(vectors(plan, CHECK_QUANTITIES))]
@@ -273,9 +364,9 @@ def resolve_kit(kit):
     return kit
 
 
-def deck_text(device, corner="tt", kit=None, netlists=None):
-    """The deck of one device and corner. Deterministic, so its hash names the data."""
-    return render(make_plan(device, corner, resolve_kit(kit), netlists))
+def deck_text(device, corner="tt", kit=None, netlists=None, geometry=None):
+    """The deck of one device and corner, or of one cell geometry. Deterministic, so its hash names the data."""
+    return render(make_plan(device, corner, resolve_kit(kit), netlists, geometry))
 
 
 # OUTPUT
@@ -531,12 +622,13 @@ class Sweep:
             raise SweepError(f"{source}: sweep data has no {error}") from None
 
 
-def plain_path(device, corner, folder=None):
-    return Path(folder or "build/sweep") / f"{device_short(device)}_{corner}.npz"
+def plain_path(device, corner, folder=None, geometry=None):
+    suffix = "" if geometry is None else f"_L{geometry[0]:g}_W{geometry[1]:g}"
+    return Path(folder or "build/sweep") / f"{device_short(device)}_{corner}{suffix}.npz"
 
 
-def write_plain(sweep, folder=None):
-    target = plain_path(sweep.device, sweep.corner, folder)
+def write_plain(sweep, folder=None, geometry=None):
+    target = plain_path(sweep.device, sweep.corner, folder, geometry)
     if target.is_file():
         with np.load(target, allow_pickle=False) as data:
             if "deck_hash" in data.files and str(data["deck_hash"]) == sweep.deck_hash:
@@ -568,15 +660,15 @@ def run_sweep(plan, text, folder, log=None):
     return result
 
 
-def load_sweep(device, corner="tt", kit=None, folder=None, log=None, netlists=None):
-    """The sweep of a device, from the cache or from a fresh ngspice run.
+def load_sweep(device, corner="tt", kit=None, folder=None, log=None, netlists=None, geometry=None):
+    """The sweep of a device, or of one cell geometry (L, W), from the cache or a fresh ngspice run.
 
     folder holds the run folder and the plain copy (build/sweep unless given), and netlists the
     C netlists whose widths are swept (netlists/c of the project root unless given). A failed run
     raises and leaves no cache entry and no plain copy.
     """
     kit = resolve_kit(kit)
-    plan = make_plan(device, corner, kit, netlists)
+    plan = make_plan(device, corner, kit, netlists, geometry)
     text = render(plan)
     version = ngspice.version()
     digest = cache.key(text)
@@ -587,13 +679,13 @@ def load_sweep(device, corner="tt", kit=None, folder=None, log=None, netlists=No
         sweep = Sweep.from_arrays(arrays, cache.path(CACHE_KIND, digest))
     else:
         base = Path(folder or "build/sweep")
-        result = run_sweep(plan, text, base / "run" / f"{device_short(plan.device)}_{corner}", log)
+        result = run_sweep(plan, text, base / "run" / plain_path(plan.device, corner, ".", plan.geometry).stem, log)
         sweep = Sweep(device=plan.device, corner=corner, temp=plan.temp, vdd=plan.vdd, polarity=plan.polarity,
                       deck_hash=digest, ngspice_version=version, **result)
         target = cache.store(CACHE_KIND, digest, sweep.arrays())
         if log:
             log(f"stored {target}")
-    write_plain(sweep, folder)
+    write_plain(sweep, folder, plan.geometry)
     return sweep
 
 
@@ -606,6 +698,7 @@ def register(subparsers):
                         help="lengths to sweep: the kit's length bins plus 0.30 um")
     parser.add_argument("--netlists", help="folder of the C netlists whose transistor widths are swept "
                                            f"(default: {NETLISTS} under the project root)")
+    parser.add_argument("--geometry", help="L,W in um: sweep one cell geometry, with the cell box stepped finely")
     parser.set_defaults(func=command)
 
 
@@ -614,7 +707,8 @@ def command(args):
         print(f"sweep {args.device} {args.corner}: {text}", flush=True)
 
     start = time.perf_counter()
-    sweep = load_sweep(args.device, args.corner, log=log, netlists=args.netlists)
+    geometry = parse_geometry(args.geometry) if args.geometry else None
+    sweep = load_sweep(args.device, args.corner, log=log, netlists=args.netlists, geometry=geometry)
     figures = sweep.figures
     rows = [
         ("device", sweep.device),
@@ -636,7 +730,7 @@ def command(args):
                            f"({figures['terminal_ratio']:.3f} of the allowed)"),
         ("ngspice run", f"{figures['ngspice_seconds']} s"),
         ("deck hash", sweep.deck_hash),
-        ("plain copy", str(plain_path(sweep.device, sweep.corner))),
+        ("plain copy", str(plain_path(sweep.device, sweep.corner, geometry=geometry))),
         ("wall time", f"{time.perf_counter() - start:.1f} s"),
     ]
     width = max(len(name) for name, _ in rows)

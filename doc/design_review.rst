@@ -3,7 +3,7 @@ Design review
 
 This table keeps the project's design review. Each row gives a failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet points at its row in ``signoff/pending``.
 
-The first twelve rows come from the review of the first plan (three reviewers, each hunting one kind of failure). Rows S1 to S5 are the cases of a second review of the plan, found by reading. Rows A1 to A7 come from one reviewer who read only the requirements and the plan with its amendments (``plan_changes.rst``), and who checked four of the cases with short ngspice runs. Rows B1 to B6 come from a review of the later plan changes, rows R1 to R5 from the review of the revised plan in which signoff became the only judge of the Liberty, and rows C1 to C8 from the review of the whole-box fit.
+The first twelve rows come from the review of the first plan (three reviewers, each hunting one kind of failure). Rows S1 to S5 are the cases of a second review of the plan, found by reading. Rows A1 to A7 come from one reviewer who read only the requirements and the plan with its amendments (``plan_changes.rst``), and who checked four of the cases with short ngspice runs. Rows B1 to B6 come from a review of the later plan changes, rows R1 to R5 from the review of the revised plan in which signoff became the only judge of the Liberty, rows C1 to C8 from the review of the whole-box fit, rows W1 to W8 from the review of the width search, rows G1 to G4 from the review of the cell-geometry networks in the plan, and rows H1 to H8 from the review of how they were built.
 
 First plan
 ----------
@@ -416,3 +416,107 @@ One reviewer read only the requirements of the width search and transfer, the pl
      - low
      - The final fit keeps the fixed validation points out, as every fit does. Each candidate takes a share of the cores in proportion to its cost, at least one thread (10 threads on 8 cores for the six candidates)
      - ``tests/test_fit.py::test_validation_split_is_fixed`` and ``tests/test_search.py::test_threads_are_a_share_of_the_cores_in_proportion_to_cost``
+
+Review of the cell-geometry networks
+------------------------------------
+
+The plan's own review of the cell-geometry networks found four faults. The rows restate them with what the build did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 7 22 25
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The refined networks still miss near threshold at low Vds, where stacks switch
+     - Held-out points below Vds = 0.12 V in moderate inversion missed by a median 2.5 to 2.9% and a worst 16.6% (pfet_01v8_hvt, W = 1 um, Vds = 15 mV), between the device sweep's Vds values of 0, 30, 112 and 230 mV
+     - high
+     - Each cell geometry has its own sweep with 10 mV Vds steps below 0.3 V, 25 mV Vgs steps and 0.1 V Vbs steps through the cell box, and its held-out grid at the midpoints. ``heldout`` gives every cell-box figure again for Vds below 0.12 V alone. The drain-current share is measured at the biases clkinv_8 visits, with the networks of its geometries
+     - ``tests/test_sweep.py::test_cell_geometry_axes_step_finely_inside_the_cell_box``, ``test_a_step_just_past_the_cell_box_limit_is_refused``, the ``low-vds-*`` figures of ``reports/heldout_*_L*_W*.md`` and ``tests/test_current_share.py``
+   * - G2
+     - The planned refinement was not the one measured
+     - The probe fitted the log term alone on the cell box in float64 at the floor F. The whole-box run cost 2.5 times as much an evaluation and the floor of F/100 was unmeasured
+     - high
+     - The probe's configuration was the start. The whole box at a tenth and the five-term loss were measured against it on every geometry at 2,000 evaluations, and the floor F/100 against F at 3,000, with both sets of figures in ``plan_changes.rst`` ("Cell-geometry networks" and "Floor")
+     - The comparison runs of 2026-12-20 named in ``plan_changes.rst``; ``tests/test_refine.py::test_each_edge_of_the_cell_box_gives_its_weight`` and ``test_cell_box_configuration_keeps_only_the_points_inside``
+   * - G3
+     - One file per device turns every new geometry into a full rebuild
+     - A new width changes the device deck, so every cell-geometry network sharing that file would be refined again and every library stamp would change
+     - medium
+     - Each cell-geometry network has its own file, its own sweep and deck hash, and its start parameters with the hash of the device network they came from. A new width still needs the device sweep and fit first (H6). Library stamps are not built yet
+     - ``tests/test_refine.py::test_refinement_file_holds_its_start_geometry_and_history``, ``tests/test_sweep.py::test_geometry_decks_differ_by_geometry_and_keep_the_device_deck``; ``plan:liberty:stamps`` in ``signoff/pending``
+   * - G4
+     - The CI refinement either overruns its line or proves nothing
+     - 15,000 whole-box evaluations take about 12 minutes, and 3,000 print a median that neither confirms nor refutes the committed network
+     - medium
+     - CI reruns the first 1,000 evaluations of one cell-geometry network from the start parameters in its file, on two threads, and fails unless every recorded loss equals the stored one exactly. The stage misses its 1-minute line (H1)
+     - ``tests/test_refine.py::test_rerun_command_fails_on_a_stored_history_changed_in_one_entry``, ``test_rerun_on_threads_gives_exactly_the_same_history`` and the ``rerun`` stage of ``.ci/run``
+
+Review of the cell-geometry build
+---------------------------------
+
+One reviewer who had no part in the build read only the requirements, the plan with its earlier reviews, and the section "Cell-geometry networks" of ``plan_changes.rst`` as first written, before the floor was chosen, without the code. It found its cases by reading and by arithmetic. The rows restate its eight findings and what was done with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 7 22 25
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The CI rerun cannot fit its 1-minute line
+     - 1,000 evaluations at about 0.38 s each take 380 s on one thread, and the geometry's sweep comes first. An exact match could also break if CI's BLAS picked another kernel than the run that stored the history
+     - high
+     - Not fixed within the line. The rerun keeps the required 1,000 evaluations and runs on two threads, which never changes a loss. The stage time is in ``budget:ci:rerun`` and the whole of ``.ci/run`` stays well inside 60 minutes. numpy runs with one BLAS thread in both runs, on the same machine
+     - ``budget:ci:rerun`` in ``signoff/pending`` and the ``rerun`` stage of ``.ci/run``
+   * - H2
+     - "A refinement of minutes on one core" is no longer true, and 16,000 evaluations do not converge
+     - The probe's median still fell from 1.05% to 0.54% between 15,000 and 50,000 evaluations, so the 0.5% rule on the loss's last tenth needs far more than 16,000
+     - high
+     - Not fixed. The count of 16,000 was set by the time this build had, and ``plan_changes.rst`` gives the measured wall time. Each refinement that still falls by 0.5% or more over its last tenth stands in ``signoff/pending`` with its fall. A refinement starts from the device network, not from the previous cell-geometry network
+     - ``models:convergence:*`` rows in ``signoff/pending``, checked by ``basefetnet check-models --pending`` in CI
+   * - H3
+     - The configuration choice does not follow the rule, and 2,000 evaluations cannot carry it
+     - No configuration meets the cell-box figures at 2,000 evaluations, the chosen one is worse below Vds = 0.12 V on all four geometries, and the comparison was at equal count, not equal cost
+     - high
+     - Written as a plan change: the choice fell back to the gross-error gate, which only the whole box at a tenth met on every geometry, and the low-Vds cost is stated. A cheaper sample of the outside was not measured
+     - ``plan_changes.rst``, "Cell-geometry networks"
+   * - H4
+     - The floor, the off-state class and the deepest stacks miss each other
+     - nand2_1 with both inputs low leaks about 0.25 F per square, below the class at or above F. At F/100 the L = 0.30 um floor is 2.3e-16 A, close to the 1e-16 A tolerance of the check points
+     - medium
+     - The floor went to F/100 for every geometry, so the off-state class now reaches F/100. The training currents are BSIM4's channel currents at source-driven biases and do not depend on ngspice's current tolerance, which only the check points use. Leakage of the characterised cell is judged by signoff
+     - ``plan_changes.rst``, "Floor"; ``signoff run`` (leakage) in CI
+   * - H5
+     - The held-out grid chose the configuration and the floor
+     - Both choices read held-out figures, which breaks the plan's rule that held-out points serve neither training nor search
+     - medium
+     - Not fixed. ``plan_changes.rst`` says so twice, so no held-out figure of the committed networks is claimed to be unseen by the choices. Choosing on the training-Vbs planes of the held-out grid and reporting on the midpoint planes was not built
+     - ``plan_changes.rst``
+   * - H6
+     - A new width needs more than the new target
+     - A cell at W = 0.55 um starts from a device network never trained there, about 1.8 times off near threshold
+     - medium
+     - ``refine`` refuses a geometry its device network was not trained at, and names ``make models``. The claim that ``make geometries`` is all a new cell needs holds only for a geometry whose width and length the device sweep already holds
+     - ``tests/test_refine.py::test_refinement_refuses_a_geometry_the_device_network_lacks``
+   * - H7
+     - The evaluation times were estimates
+     - 0.25 s and 0.38 s an evaluation were read from a lone benchmark and the multiply-add count
+     - low
+     - ``plan_changes.rst`` gives the seconds the refinements themselves recorded, with how many ran side by side
+     - ``plan_changes.rst``, "Cell-geometry networks"
+   * - H8
+     - Plan text and stage lines are left behind
+     - ``export-spice`` writes the cell-geometry networks from one model file, and CI's geometry sweeps have no stage line
+     - low
+     - The export is not built yet and will take the geometry files. The geometry sweeps run inside the ``heldout`` stage, whose time ``.ci/run`` prints
+     - ``plan:export:export-spice`` in ``signoff/pending``; the ``heldout`` stage of ``.ci/run``

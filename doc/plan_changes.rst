@@ -116,6 +116,94 @@ pfet_01v8 is searched with transfer from nfet_01v8, and pfet_01v8_hvt with trans
 
 ``reports/transfer.md`` compares two fits of pfet_01v8 at the shape chosen for nfet_01v8, one from a seeded start and the candidate of its search, which started from nfet_01v8's candidate. For the seeded start's validation loss after a quarter, a half and all of its evaluations, it gives the evaluations that each start needed to reach it, or says that the transferred start did not reach it within its count. It also gives the evaluations that the source candidate had itself taken.
 
+Cell-geometry networks
+----------------------
+
+Cells are characterised only with cell-geometry networks. Each geometry (device, L, W) that a committed C netlist uses, and the doubled pull-down of the length fault, has a sweep of its own and a network refined from its device network. The four geometries are nfet_01v8 at L = 0.15 um with W = 0.42 and 0.65 um, nfet_01v8 at L = 0.30 um with W = 0.65 um (the fault), and pfet_01v8_hvt at L = 0.15 um with W = 1 um.
+
+The sweep of a geometry (``basefetnet sweep DEVICE --geometry L,W``) keeps the device sweep's axes outside the cell box and steps the cell box finely. The table gives the axes in the nfet sense.
+
+====  ==========================================  ==============================  ======
+Bias  Inside the cell box                         Outside                         Values
+====  ==========================================  ==============================  ======
+Vgs   25 mV steps from -0.3 V to 1.9 V            the device sweep's values       97
+Vds   10 mV steps from 0 to 0.3 V, then the       the device sweep's values       43
+      device sweep's values up to 1.9 V
+Vbs   0.1 V steps from -1.9 V to +0.1 V           the device sweep's values       27
+====  ==========================================  ==============================  ======
+
+That is 112,617 training points, 74,760 of them inside the cell box, and 213,696 held-out points at the midpoints (every training Vbs and every Vbs midpoint). One sweep takes 6 to 10 s of ngspice. The sweep refuses axes whose steps inside the cell box are coarser than 10 mV (Vds below 0.3 V), 25 mV (Vgs) or 0.1 V (Vbs). Its four terminal-current check points are solved with ngspice's current tolerance at 1e-16 A. At the default of 1 pA, the L = 0.30 um check at Vgs = 0, Vds = 2.3 V converged with the 0.15 pA channel current missing from the terminal current, and the check stopped the sweep. The device decks are unchanged, so the committed device networks keep their deck hashes.
+
+The grid holds 16 times the points of the device sweep's cell box for one geometry, on which the review probe timed its refinement. A forward pass of the 69 by 33 network costs 198.5 million multiply-adds on the cell box and 299.0 million on the whole grid. The committed refinements recorded 7,167 to 7,213 s for 16,001 evaluations each (0.45 s an evaluation, with eight refinements side by side on the eight cores for the first 3,000 evaluations and four after that). A refinement therefore takes about two hours on one core, not minutes, and so does a new cell geometry.
+
+``basefetnet refine DEVICE --geometry L,W`` starts from the device network's weights and input scaling (transfer), trains every point of the geometry's grid in float64 with the floor F of the device network (1.08e-14 A per square for nfet_01v8), and writes ``models/DEVICE/L{L}_W{W}.npz``. The file holds the weights, the geometry, the sweep's deck hash, the start parameters with the path and SHA-256 of the device network they came from, the configuration, the evaluation count and the loss every 100 evaluations. ``make geometries`` refines every geometry on its own worker of one thread.
+
+Three configurations were measured on every geometry, each for 2,000 evaluations from the committed device network, and then compared on the geometry's held-out grid with ``basefetnet heldout --compare`` (run of 2026-12-20). The first is the configuration the review probe measured (the log term alone on the cell box). The second adds the rest of the whole box at a tenth of the weight, and the third uses the device fit's five-term loss on the cell box. The figures are medians and worst relative errors inside the cell box, in percent, and the gross count is over the whole box.
+
+===================  ===================  ===============  =============  =============  =====
+Configuration        Geometry             Moderate median  Moderate       Strong median  Gross
+                                          / worst          below 0.12 V   / worst        count
+===================  ===================  ===============  =============  =============  =====
+cell box, log term   nfet 0.15 / 0.42     2.83 / 16.9      3.01 / 11.4    0.98 / 9.28    11
+cell box, log term   nfet 0.15 / 0.65     2.97 / 15.3      3.56 / 11.8    0.955 / 7.71   1
+cell box, log term   nfet 0.30 / 0.65     1.98 / 11.2      2.65 / 11.2    0.663 / 6.82   0
+cell box, log term   pfet_hvt 0.15 / 1    2.62 / 20.2      1.93 / 20.2    0.95 / 6.81    0
+whole box at 0.1     nfet 0.15 / 0.42     3.28 / 15.8      3.45 / 10.4    0.929 / 8.57   0
+whole box at 0.1     nfet 0.15 / 0.65     3.07 / 15.6      3.72 / 10.9    0.949 / 6.47   0
+whole box at 0.1     nfet 0.30 / 0.65     2.2 / 11.8       2.76 / 10.3    0.678 / 6.79   0
+whole box at 0.1     pfet_hvt 0.15 / 1    2.43 / 19.1      2.19 / 19.1    0.711 / 5.34   0
+five terms           nfet 0.15 / 0.42     3.1 / 18.8       3.32 / 10      0.994 / 7.67   0
+five terms           nfet 0.15 / 0.65     3.08 / 16.2      3.86 / 10.9    0.784 / 6.39   2
+five terms           nfet 0.30 / 0.65     2.15 / 10.8      3.18 / 10.8    0.53 / 7.6     0
+five terms           pfet_hvt 0.15 / 1    2.33 / 19.8      2.38 / 19.8    0.689 / 5.01   0
+===================  ===================  ===============  =============  =============  =====
+
+No configuration meets the cell-box figures at this count, and their moderate-inversion medians lie within half a percent of each other. Only the whole box at a tenth meets the gross-error gate on every geometry. The cell box alone left 11 points past a factor of 2 at W = 0.42 um (the review probe also counted 11 there) and one at W = 0.65 um, all outside the cell box at Vbs = +0.5 V, and the five-term loss left two at W = 0.65 um. The refinement therefore uses the whole box at a tenth, at 1.5 times the cost of an evaluation. These held-out figures chose the configuration, so the held-out figures of the committed cell-geometry networks are not figures of a configuration chosen without them.
+
+The requirement keeps the configuration that meets both the cell-box figures and the gate at the lower cost. Since none meets the figures at 2,000 evaluations, the choice fell back to the gate and then to cost, which is a change of its own. The whole box at a tenth pays for it with a moderate-inversion median below Vds = 0.12 V that is a little worse than the cell box alone on all four geometries (3.45% against 3.01% at W = 0.42 um). A cheaper way to hold the outside, such as a sample of one outside point in ten at full weight, was not measured. The comparison was made at an equal evaluation count, not at equal cost or at convergence.
+
+The tenth is a weight per point. Every point of the grid is evaluated, the 1,869 points at Vds = 0 inside the cell box included, although the log term leaves them out. The training currents are BSIM4's channel currents at the swept biases. Every terminal is driven by a source, so they do not depend on ngspice's current tolerance, which only the check points' terminal currents do. The step check allows 1e-9 V of rounding. A file name prints L and W in the shortest form (``L0.3_W0.65.npz``), and the solver looks a netlist finger up by its W and L to within 1e-6 um.
+
+Evaluation count
+----------------
+
+The count in the Makefile is 16,000 evaluations, set by the time this build had, not by the convergence rule. None of the four refinements meets the rule. Their loss still fell by 5.52% (nfet, W = 0.42 um), 4.1% (nfet, W = 0.65 um), 3.26% (nfet, L = 0.30 um) and 1.48% (pfet_01v8_hvt) over the last tenth, and each fall stands in ``signoff/pending`` as ``models:convergence:DEVICE:GEOMETRY``. ``basefetnet check-models --pending`` fails in CI on a refinement that falls by 0.5% or more without its row, and on a row whose refinement has converged.
+
+Figures of the committed networks
+---------------------------------
+
+``basefetnet heldout`` measured each committed cell-geometry network inside the cell box, and the device network on the same held-out points with ``--compare`` (``reports/heldout_DEVICE_L*_W*.md``, run of 2026-12-20). The table gives medians and worst errors in percent over every Vds, with the device network's in parentheses. The off-state class holds the points at or above the network's floor of F/100. No point anywhere in the box is off by a factor of 2.
+
+===================  =====================  =====================  =====================
+Geometry             Moderate inversion     Strong inversion       Off-state current
+===================  =====================  =====================  =====================
+nfet 0.15 / 0.42     1.88 / 9.85 (10.3)     0.759 / 6.54 (2.99)    1.66 / 8.71 (70.1)
+nfet 0.15 / 0.65     1.82 / 8.67 (7.64)     0.698 / 5.43 (1.93)    1.07 / 9.48 (77.4)
+nfet 0.30 / 0.65     1.42 / 8.28 (4.26)     0.59 / 6.19 (3)        1.4 / 9.5 (16.5)
+pfet_hvt 0.15 / 1    1.71 / 17.6 (5.36)     0.435 / 3.4 (3.94)     1.2 / 9.68 (39.3)
+===================  =====================  =====================  =====================
+
+The off-state medians meet their figure of 2%. Every other figure is missed and stands in ``signoff/pending`` with its value.
+
+Floor
+-----
+
+The off-state figure counts the held-out points with Vgs from -0.3 V to 0 V whose foundry current is at least the network's floor per square. With the device floor F (1.08e-14 A per square for nfet_01v8 and 6.86e-16 A per square for pfet_01v8_hvt, the smallest off current of a cell geometry at Vgs = Vbs = 0 and Vds = Vdd), that class holds 5 to 28 points at Vds above 0.12 V and none below, because the points lie below Vgs = 0. So the figure cannot be met at F, and the refinement was repeated at F/100, from the device network and at the same cost. The deepest off stacks also lie below F (nand2_1 with both inputs low leaks about a quarter of F per square).
+
+Both floors ran side by side, and their best parameters after 3,000 evaluations were compared on the held-out points of the F/100 class (run of 2026-12-20, ``heldout`` on the F/100 network with ``--compare`` on the F network). The table gives medians and worst errors in percent.
+
+===================  ======================  ======================  =================
+Geometry             Off-state at F/100      Off-state at F          Moderate median
+                     floor (median / worst)  floor (median / worst)  F/100 and F
+===================  ======================  ======================  =================
+nfet 0.15 / 0.42     4.49 / 28.9             11 / 52.9               3.12 and 2.98
+nfet 0.15 / 0.65     4.78 / 21.8             20.7 / 69.8             3.08 and 2.84
+nfet 0.30 / 0.65     2.96 / 15.4             9.56 / 52.8             2.15 and 1.9
+pfet_hvt 0.15 / 1    4.18 / 22.8             24.3 / 74.7             2.24 and 2.09
+===================  ======================  ======================  =================
+
+Neither floor meets the off-state figure (median 2%, worst 5%). The rule keeps the floor that meets it with the better moderate-inversion figure, and does not say what to do when neither does. We keep F/100 for every geometry, because its off-state errors are two to five times smaller and the off-state figure is what the floor decides, at a cost of 0.15 to 0.25 points of moderate-inversion median at this count. The refinements at F were stopped after 3,000 evaluations, and only the F/100 refinements ran to the full count. Their files were written under ``build/refine/floor/`` by the command each records and copied into ``models/``, and ``make geometries`` with ``REFINE_FLOOR = 0.01`` writes them there directly.
+
 Held-out grid and its figures
 -----------------------------
 
@@ -143,8 +231,8 @@ Each share of the 5% delay budget now has a test that measures it. Only the drai
 =====================================  ==========  ===========================================================  =====================================================================
 Source                                 Share       Measured                                                     Test
 =====================================  ==========  ===========================================================  =====================================================================
-drain current at the cells' biases     2%          median 5.67% (nfet_01v8) and 3.66% (pfet_01v8_hvt), worst    ``tests/test_current_share.py`` (a strict expected failure while the
-                                                   +29.41% and +20.54%, at 2000 points a device of clkinv_8     row stands)
+drain current at the cells' biases     2%          median 1.18% (nfet_01v8) and 1.27% (pfet_01v8_hvt), worst    ``tests/test_current_share.py`` (a strict expected failure while the
+                                                   -7.98% and +11.71%, at 2000 points a device of clkinv_8      row stands)
 charge function                        0.5%        largest between-point error 0.062% (nfet_01v8, W 0.42 um)    ``tests/test_charge.py::test_between_point_error_is_within_the_charge_share``
                                                    and 0.122% (pfet_01v8_hvt, W 1 um) of a charge's range
 time step and measurement              0.3%        at most 0.06% when the step controls are tightened, on the   ``tests/test_characterize.py::test_time_step_share_of_the_budget_on_the_inverter``
@@ -153,4 +241,4 @@ bilinear interpolation                 2%, 0.8 ps  the split rule at the centres
 our C netlist against signoff's        0.1%        0.000% per net on the six target cells                       ``make extraction`` in CI
 =====================================  ==========  ===========================================================  =====================================================================
 
-The drain-current figures come from one run of ``tests/test_current_share.py`` on the committed networks. The solver ran clkinv_8 at five points of the kit's grid for each output edge, every visited bias point of each transistor was rounded to 1 mV, and ngspice gave the foundry channel current at up to 2000 distinct points a device. The largest errors sit at low Vds and near threshold.
+The drain-current figures come from one run of ``tests/test_current_share.py`` on the committed cell-geometry networks (2026-12-20). With the device networks the same test gave a median of 5.67% and 3.66% and a worst of +29.41% and +20.54%. The solver ran clkinv_8 at five points of the kit's grid for each output edge, every visited bias point of each transistor was rounded to 1 mV, and ngspice gave the foundry channel current at up to 2000 distinct points a device. The largest errors sit near threshold (nfet_01v8 at Vds = 1.2 V, pfet_01v8_hvt at Vds = -3 mV).

@@ -19,14 +19,7 @@ def sigmoid(x):
     return 0.5 * (1.0 + np.tanh(0.5 * x))
 
 
-class AnyWidth:
-    """A stand-in current that holds at every width, unlike a fitted network."""
-
-    def trained_width(self, width):
-        return True
-
-
-class EkvCurrent(AnyWidth):
+class EkvCurrent:
     def __init__(self, polarity, vt0, slope, specific):
         self.polarity = polarity
         self.vt0 = vt0
@@ -75,6 +68,34 @@ class EkvCurrent(AnyWidth):
 
 def currents():
     return {name: EkvCurrent(**values) for name, values in PARAMETERS.items()}
+
+
+# CURRENT LOOKUPS
+class ByDevice:
+    """The solver's current lookup with one stand-in model a device, whatever the geometry."""
+
+    def __init__(self, models):
+        self.models = dict(models)
+        self.requests = []
+
+    def get(self, device, w, l):
+        self.requests.append((device, w, l))
+        return self.models[device]
+
+
+class ByGeometry:
+    """The solver's current lookup with one model a (device, W, L); any other geometry is refused."""
+
+    def __init__(self, models):
+        self.models = dict(models)
+        self.requests = []
+
+    def get(self, device, w, l):
+        self.requests.append((device, w, l))
+        for (name, width, length), model in self.models.items():
+            if name == device and abs(width - w) <= 1e-6 and abs(length - l) <= 1e-6:
+                return model
+        raise LookupError("no network at this geometry")
 
 
 # ANALYTIC CHARGES
@@ -130,7 +151,7 @@ class MissingCharges(LinearCharges):
 
 
 # SPECIAL MODELS
-class NoCurrent(AnyWidth):
+class NoCurrent:
     polarity = 1
 
     def current(self, vd, vg, vs, vb, w, l):
@@ -165,7 +186,7 @@ class Junctions:
         return self.model
 
 
-class CubeRootCurrent(AnyWidth):
+class CubeRootCurrent:
     """Drain current I0 cbrt(Vds) with its exact derivative, on which Newton diverges."""
     polarity = 1
 
@@ -182,7 +203,7 @@ class CubeRootCurrent(AnyWidth):
         return ids, jac
 
 
-class BrokenAbove(AnyWidth):
+class BrokenAbove:
     """A resistor-like current that turns NaN above a drain voltage."""
     polarity = 1
 

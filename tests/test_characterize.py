@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from basefetnet import characterize, charge, cli, features, libparse, measure, network, pending
+from basefetnet import characterize, charge, cli, features, libparse, measure, netlist, network, pending, solver
 from basefetnet.characterize import CharacterizeError, bilinear, split, split_choice, worst_miss
-from basefetnet.kit import Kit, device_short
+from basefetnet.kit import Kit
 from basefetnet.solver import SolverError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -27,9 +27,6 @@ class Channel:
         self.threshold = threshold
         self.strength = strength      # amperes per square and volt squared
         self.soft = 0.05
-
-    def trained_width(self, width):
-        return True
 
     def drive(self, u):
         f = self.soft * np.logaddexp(0.0, u / self.soft)
@@ -73,14 +70,26 @@ class FixedCharges:
         return FixedCharge(GATE_PER_UM * w, JUNCTION_PER_UM2 * ad)
 
 
+def channels():
+    return {"sky130_fd_pr__nfet_01v8": Channel(1, 0.45, 60e-6), "sky130_fd_pr__pfet_01v8_hvt": Channel(-1, 0.5, 25e-6)}
+
+
+class AnalyticCurrents:
+    """The solver's current lookup with one analytic channel a device, whatever the geometry."""
+
+    def __init__(self):
+        self.channels = channels()
+
+    def get(self, device, w, l):
+        return self.channels[device]
+
+
 @dataclass
 class AnalyticModels:
     folder: str = "analytic models in tests/test_characterize.py"
 
-    def build(self):
-        currents = {"sky130_fd_pr__nfet_01v8": Channel(1, 0.45, 60e-6),
-                    "sky130_fd_pr__pfet_01v8_hvt": Channel(-1, 0.5, 25e-6)}
-        return currents, FixedCharges()
+    def build(self, circuit):
+        return AnalyticCurrents(), FixedCharges()
 
 
 # LOGIC
@@ -324,17 +333,21 @@ def test_unknown_kit_fails_on_the_command_line(tmp_path, capsys):
     assert "kit 'nokit' not found" in capsys.readouterr().err
 
 
-def test_missing_models_fail_on_the_command_line(tmp_path, capsys):
+def test_missing_networks_fail_on_the_command_line(tmp_path, capsys):
     cells = tmp_path / "cells.txt"
     cells.write_text(INVERTER + "\n")
     netlists = tmp_path / "netlists"
     netlists.mkdir()
     (netlists / f"{INVERTER}.spice").write_text((CASES / "characterize_inverter.spice").read_text())
+    save_geometry(tmp_path, PFET_HVT, -1, 0.15, 3.0)
     status = cli.main(["lib", "--cells", str(cells), "--models", str(tmp_path), "--netlists", str(netlists),
                        "--out", str(tmp_path / "lib")])
     assert status == 2
-    assert f"no model file for sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt of {INVERTER}" \
-        in capsys.readouterr().err
+    error = capsys.readouterr().err
+    assert (f"{INVERTER}.spice:3: no current model for {NFET} at L = 0.15 um, W = 1.26 um (instance xcell.x0): "
+            f"no cell-geometry network, {tmp_path / 'nfet_01v8' / 'L0.15_W1.26.npz'} not found; "
+            "`make geometries` refines every cell geometry") in error
+    assert not (tmp_path / "lib").exists()
 
 
 def test_garbled_netlist_fails_on_the_command_line(tmp_path, capsys):
@@ -350,52 +363,137 @@ def test_garbled_netlist_fails_on_the_command_line(tmp_path, capsys):
     assert f"{INVERTER}.spice:6" in error and "0.3q" in error
 
 
-# TRAINED WIDTHS
+# CELL-GEOMETRY NETWORKS
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
 
 
-def save_network(folder, device, polarity, widths):
-    """A small network with random weights, saved as the model file of a device trained at the given widths."""
-    net = network.Network((5, 4, 1), features.GROUPS, -12.0, 3.0)
-    scaling = features.Scaling.from_ranges((-2.3, 2.3), (0.0, 2.3), (-2.3, 0.5), [0.15, 0.3], widths)
-    model = network.Model(net, net.initial(1), scaling, polarity, device, "tt", lengths=[0.15, 0.3], widths=widths)
-    return model.save(Path(folder) / f"{device_short(device)}.npz")
+def geometry_model(device, polarity, length, width, offset=-12.0):
+    """A small cell-geometry network with random weights; `offset` sets its current's scale."""
+    net = network.Network((5, 4, 1), features.GROUPS, offset, 3.0)
+    scaling = features.Scaling.from_ranges((-2.3, 2.3), (0.0, 2.3), (-2.3, 0.5), [length], [width])
+    theta = net.initial(1)
+    return network.Model(net, theta, scaling, polarity, device, "tt", lengths=[length], widths=[width], start=theta)
 
 
-def test_models_hand_their_trained_widths_to_the_charge_library(tmp_path):
-    save_network(tmp_path, NFET, 1, [0.42, 1.26])
-    save_network(tmp_path, PFET_HVT, -1, [3.0])
-    currents, charges = characterize.Models(folder=tmp_path).build()
-    assert sorted(currents) == [NFET, PFET_HVT]
-    assert {device: list(widths) for device, widths in charges.widths.items()} == {NFET: [0.42, 1.26],
-                                                                                 PFET_HVT: [3.0]}
-    charges.refuse_untrained(NFET, charge.Geometry(1.26, 0.15, 0.17, 0.17, 2.1, 2.1))
-    message = (f"{NFET}: no charge model at w=0.43 um, a width at which its current model was not trained "
-               "(trained widths 0.42, 1.26 um)")
-    with pytest.raises(charge.ChargeError, match=re.escape(message)):
-        charges.get("nfet_01v8", 0.43, 0.15, 0.17, 0.17, 2.1, 2.1)
+def save_geometry(folder, device, polarity, length, width, offset=-12.0):
+    return geometry_model(device, polarity, length, width, offset).save(
+        network.geometry_path(folder, device, length, width))
 
 
-def test_simulator_refuses_a_cell_width_the_models_were_not_trained_at(tmp_path):
-    save_network(tmp_path, NFET, 1, [0.42, 1.25])
-    save_network(tmp_path, PFET_HVT, -1, [3.0])
+def inverter_circuit():
     bench = characterize.bench_for(Kit(), "tt", INVERTER, CASES / "characterize_inverter.spice", INVERTER_LOGIC, "Y")
-    message = (f"instance xcell.x0 of {NFET} has the finger width 1.26 um, at which its current model was not "
-               "trained (trained widths 0.42, 1.25 um)")
+    return netlist.parse(bench.text(), source="bench")
+
+
+def test_models_hand_the_widths_of_the_cell_geometries_to_the_charge_library(tmp_path):
+    save_geometry(tmp_path, NFET, 1, 0.15, 1.26)
+    save_geometry(tmp_path, NFET, 1, 0.15, 0.42)
+    save_geometry(tmp_path, PFET_HVT, -1, 0.15, 3.0)
+    currents, charges = characterize.Models(folder=tmp_path).build(inverter_circuit())
+    assert sorted(path.name for path in currents.loaded) == ["L0.15_W1.26.npz", "L0.15_W3.npz"]
+    assert currents.get(NFET, 1.26, 0.15).geometry == (0.15, 1.26)
+    assert {device: list(widths) for device, widths in charges.widths.items()} == {NFET: [1.26], PFET_HVT: [3.0]}
+    charges.refuse_untrained(NFET, charge.Geometry(1.26, 0.15, 0.17, 0.17, 2.1, 2.1))
+    message = (f"{NFET}: no charge model at w=0.42 um, a width that has no current model "
+               "(current models at widths 1.26 um)")
+    with pytest.raises(charge.ChargeError, match=re.escape(message)):
+        charges.get("nfet_01v8", 0.42, 0.15, 0.17, 0.17, 2.1, 2.1)
+
+
+def test_instance_without_a_geometry_network_fails_before_any_table_is_built(tmp_path, cache_folder, monkeypatch):
+    calls = []
+    for name in ("get", "prepare"):
+        monkeypatch.setattr(charge.ChargeLibrary, name, lambda self, *args, name=name, **kw: calls.append(name))
+    save_geometry(tmp_path, NFET, 1, 0.15, 0.65)       # another width of the same device
+    save_geometry(tmp_path, NFET, 1, 0.30, 1.26)       # another length
+    save_geometry(tmp_path, PFET_HVT, -1, 0.15, 3.0)
+    missing = tmp_path / "nfet_01v8" / "L0.15_W1.26.npz"
+    message = (f"characterize_inverter.spice:3: no current model for {NFET} at L = 0.15 um, W = 1.26 um "
+               f"(instance xcell.x0): no cell-geometry network, {missing} not found; `make geometries` refines "
+               "every cell geometry")
     with pytest.raises(SolverError, match=re.escape(message)):
-        characterize.simulator(bench, characterize.Models(folder=tmp_path), 1.8)
-
-
-def test_cell_at_an_untrained_width_fails_before_any_table_is_built(tmp_path, cache_folder):
-    save_network(tmp_path, NFET, 1, [1.26])
-    save_network(tmp_path, PFET_HVT, -1, [2.99])
-    with pytest.raises(charge.ChargeError, match=re.escape(f"{PFET_HVT}: no charge model at w=3 um")):
         characterize.characterize_cell(INVERTER, CASES / "characterize_inverter.spice", "tt",
                                        characterize.Models(folder=tmp_path), logic=INVERTER_LOGIC,
                                        progress=lambda line: None)
+    bench = characterize.bench_for(Kit(), "tt", INVERTER, CASES / "characterize_inverter.spice", INVERTER_LOGIC, "Y")
+    with pytest.raises(SolverError, match=re.escape(message)):
+        characterize.simulator(bench, characterize.Models(folder=tmp_path), 1.8)
+    assert calls == []
     assert not list(cache_folder.rglob("*.npz"))
+
+
+def format_one(path):
+    with np.load(path) as data:
+        arrays = {name: data[name] for name in data.files}
+    arrays["format"] = np.array(1)
+    np.savez(path, **arrays)
+
+
+def device_network(path):
+    net = network.Network((5, 4, 1), features.GROUPS, -12.0, 3.0)
+    scaling = features.Scaling.from_ranges((-2.3, 2.3), (0.0, 2.3), (-2.3, 0.5), [0.15], [1.26])
+    network.Model(net, net.initial(1), scaling, 1, NFET, "tt", lengths=[0.15], widths=[1.26]).save(path)
+
+
+def other_geometry(path):
+    geometry_model(NFET, 1, 0.15, 0.65).save(path)
+
+
+def garbled(path):
+    path.write_bytes(b"not a model file\n")
+
+
+@pytest.mark.parametrize("spoil, reason", [
+    (lambda path: path.unlink(), "no cell-geometry network, {path} not found; `make geometries` refines"),
+    (garbled, "model file {path} cannot be read"),
+    (format_one, "model file {path} has format 1, expected 2"),
+    (device_network, "model file {path} is not a cell-geometry network"),
+    (other_geometry, "model file {path} holds L = 0.15 um, W = 0.65 um, not L = 0.15 um, W = 1.26 um"),
+])
+def test_bad_geometry_network_file_fails_with_its_message(tmp_path, spoil, reason):
+    path = save_geometry(tmp_path, NFET, 1, 0.15, 1.26)
+    save_geometry(tmp_path, PFET_HVT, -1, 0.15, 3.0)
+    spoil(path)
+    message = (f"no current model for {NFET} at L = 0.15 um, W = 1.26 um (instance xcell.x0): "
+               + reason.format(path=path))
+    with pytest.raises(SolverError, match=re.escape(message)):
+        characterize.Models(folder=tmp_path).build(inverter_circuit())
+
+
+TWO_WIDTHS = """* two widths of one device
+vd1 d1 0 1.0
+vd2 d2 0 1.0
+vg g 0 1.0
+xa d1 g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xb d2 g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+xc d2 g 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2
+"""
+
+
+@pytest.mark.parametrize("offsets", [(-12.0, -9.0), (-9.0, -12.0)])
+def test_each_geometry_of_a_device_evaluates_its_own_network(tmp_path, monkeypatch, offsets):
+    save_geometry(tmp_path, NFET, 1, 0.15, 0.42, offsets[0])
+    save_geometry(tmp_path, NFET, 1, 0.15, 0.65, offsets[1])
+    reads = []
+    real = network.load_geometry_model
+    monkeypatch.setattr(network, "load_geometry_model", lambda path, *args: reads.append(path) or real(path, *args))
+    circuit = netlist.parse(TWO_WIDTHS, source="two widths")
+    currents, charges = characterize.Models(folder=tmp_path).build(circuit)
+    sim = solver.Transient(circuit, currents, FixedCharges(), 1.8)
+    assert sorted(path.name for path in reads) == ["L0.15_W0.42.npz", "L0.15_W0.65.npz"]
+    assert {device: list(widths) for device, widths in charges.widths.items()} == {NFET: [0.42, 0.65]}
+    by_width = {group.w: group.model for group in sim.current_groups}
+    assert by_width[0.42].geometry == (0.15, 0.42) and by_width[0.65].geometry == (0.15, 0.65)
+
+    result = sim.run(1e-12, [{}], ["d1"], ["vd1", "vd2"])[0]
+    assert result.ok, result.reason
+    narrow = real(tmp_path / "nfet_01v8" / "L0.15_W0.42.npz").current(1.0, 1.0, 0.0, 0.0, 0.42, 0.15)[0]
+    wide = real(tmp_path / "nfet_01v8" / "L0.15_W0.65.npz").current(1.0, 1.0, 0.0, 0.0, 0.65, 0.15)[0]
+    assert abs(np.log(narrow[0] / 0.42) - np.log(wide[0] / 0.65)) > 2.5      # the offsets set them apart
+    assert result.i["vd1"][0] == pytest.approx(-narrow[0], rel=1e-9)
+    assert result.i["vd2"][0] == pytest.approx(-3 * wide[0], rel=1e-9)
 
 
 # SOLVER RUNS
@@ -433,8 +531,7 @@ def test_inverter_library(tmp_path, small):
     # Leakage is the off device's channel current times the supply, which a gmin of 1 pS would swamp
     leakage = {group.attributes["when"]: float(group.attributes["value"]) * 1e-9
                for group in cell.find("leakage_power")}
-    currents, _ = AnalyticModels().build()
-    nfet, pfet = currents["sky130_fd_pr__nfet_01v8"], currents["sky130_fd_pr__pfet_01v8_hvt"]
+    nfet, pfet = channels()["sky130_fd_pr__nfet_01v8"], channels()["sky130_fd_pr__pfet_01v8_hvt"]
     off_nfet = nfet.current(1.8, 0.0, 0.0, 0.0, 1.26, 0.15)[0]
     off_pfet = -pfet.current(0.0, 1.8, 1.8, 1.8, 3.0, 0.15)[0]
     assert leakage["!A"] == pytest.approx(1.8 * off_nfet, rel=1e-3)

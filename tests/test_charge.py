@@ -284,12 +284,12 @@ def test_unknown_kit_fails():
         charge.ChargeLibrary(kit="nokit")
 
 
-# TRAINED WIDTHS
-UNTRAINED = ("sky130_fd_pr__nfet_01v8: no charge model at w=0.43 um, a width at which its current model was "
-             "not trained (trained widths 0.42, 1 um)")
+# WIDTHS WITH CURRENT MODELS
+UNTRAINED = ("sky130_fd_pr__nfet_01v8: no charge model at w=0.43 um, a width that has no current model "
+             "(current models at widths 0.42, 1 um)")
 
 
-def test_library_refuses_a_width_off_the_trained_ones(cache_folder):
+def test_library_refuses_a_width_without_a_current_model(cache_folder):
     library = charge.ChargeLibrary(widths={"nfet_01v8": [0.42, 1.0]})
     with pytest.raises(charge.ChargeError, match=re.escape(UNTRAINED)):
         library.get("nfet_01v8", 0.43, 0.15, 0.1134, 0.2, 1.38, 2.0)
@@ -300,7 +300,7 @@ def test_library_refuses_a_width_off_the_trained_ones(cache_folder):
 
 @pytest.mark.parametrize("w, trained", [(0.42, True), (0.42 + 0.9e-6, True), (0.42 - 0.9e-6, True),
                                         (0.42 + 1.1e-6, False), (0.42 - 1.1e-6, False), (1.0, True), (0.65, False)])
-def test_trained_width_match_just_inside_and_past_its_limit(w, trained):
+def test_width_match_just_inside_and_past_its_limit(w, trained):
     library = charge.ChargeLibrary(widths={"sky130_fd_pr__nfet_01v8": [0.42, 1.0]})
     geometry = charge.Geometry(w, 0.15, 0, 0, 0, 0)
     if trained:
@@ -310,7 +310,7 @@ def test_trained_width_match_just_inside_and_past_its_limit(w, trained):
             library.refuse_untrained("sky130_fd_pr__nfet_01v8", geometry)
 
 
-def test_library_leaves_a_device_without_trained_widths_alone():
+def test_library_leaves_a_device_without_listed_widths_alone():
     library = charge.ChargeLibrary(widths={"nfet_01v8": [0.42]})
     library.refuse_untrained("sky130_fd_pr__pfet_01v8_hvt", charge.Geometry(0.43, 0.15, 0, 0, 0, 0))
     charge.ChargeLibrary().refuse_untrained("sky130_fd_pr__nfet_01v8", charge.Geometry(0.43, 0.15, 0, 0, 0, 0))
@@ -318,7 +318,7 @@ def test_library_leaves_a_device_without_trained_widths_alone():
 
 def test_library_with_an_empty_width_list_refuses_every_width():
     library = charge.ChargeLibrary(widths={"nfet_01v8": []})
-    with pytest.raises(charge.ChargeError, match=r"w=0\.42 um, .*\(no trained width\)"):
+    with pytest.raises(charge.ChargeError, match=r"w=0\.42 um, .*\(no current model at any width\)"):
         library.refuse_untrained("sky130_fd_pr__nfet_01v8", charge.Geometry(0.42, 0.15, 0, 0, 0, 0))
 
 
@@ -488,7 +488,7 @@ def test_reported_capacitances_leave_out_overlap_and_junction(library, tmp_path)
     assert dqb_dvb == pytest.approx(base["cbb"], rel=0.01)
 
 
-def test_library_builds_a_trained_width(library):
+def test_library_builds_a_width_with_a_current_model(library):
     trained = charge.ChargeLibrary(folder=library.folder, steps=COARSE, widths={"nfet_01v8": [0.42, 1.0]})
     model = trained.get(*NFET)
     assert model.geometry == charge.Geometry(0.42, 0.15, 0.1134, 0.2, 1.38, 2.0)

@@ -255,10 +255,10 @@ def table_text(rows):
 # TESTS
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "budget:drain-current in signoff/pending: at 2000 points a device that clkinv_8 visits in 10 transients, "
-    "1226 of 1417 nfet_01v8 points and 1143 of 1400 pfet_01v8_hvt points above 1 nA per square are past 2%; "
-    "median 5.67% and 3.66%, 95th percentile 22.53% and 12.93%, worst +29.41% (nfet_01v8 at Vd 0.075 V, "
-    "Vg 0.598 V, Vs 0, Vb 0) and +20.54% (pfet_01v8_hvt at Vd -0.060 V, Vg 1.272 V, Vs 1.800 V, Vb 1.800 V)"))
+    "budget:drain-current in signoff/pending: at 2000 points a device that clkinv_8 visits in 10 transients, with the "
+    "cell-geometry networks, 466 of 1434 nfet_01v8 points and 342 of 1403 pfet_01v8_hvt points above 1 nA per square "
+    "are past 2%; median 1.18% and 1.27%, 95th percentile 5.62% and 4.52%, worst -7.98% (nfet_01v8 at Vd 1.203 V, "
+    "Vg 0.633 V, Vs 0, Vb 0) and +11.71% (pfet_01v8_hvt at Vd 1.800 V, Vg 1.030 V, Vs 1.803 V, Vb 1.800 V)"))
 def test_drain_current_share_holds_at_the_biases_clkinv_8_visits(tmp_path):
     began = clock.perf_counter()
     kit = kitmodule.Kit()
@@ -298,7 +298,7 @@ def test_drain_current_share_holds_at_the_biases_clkinv_8_visits(tmp_path):
     rows = []
     for key, points in groups.items():
         device, w, l = key
-        model = network.load_model(ROOT / "models" / f"{kitmodule.device_short(device)}.npz")
+        model = network.load_geometry_model(network.geometry_path(ROOT / "models", device, l, w), device, l, w)
         current, _ = model.current(*points.T, w, l)
         rows.append((key, visited[key], error_figures(current, foundry[key], np.full(len(points), w / l)), points))
     print(f"\n{CELL}: drain current at {len(items)} transients, {sum(len(r.time) for r in results)} time steps; "

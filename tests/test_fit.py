@@ -117,6 +117,15 @@ def test_a_thread_pool_gives_exactly_the_same_loss_and_gradient():
             assert np.array_equal(gradient, expected_gradient)
 
 
+def test_kept_block_caches_give_exactly_the_recomputed_gradient():
+    loss, theta, _, _ = small_loss(vgs_count=24, vds_count=18)
+    assert len(loss.x) > network.CHUNK
+    value, gradient = loss(theta)
+    again, _, d_y = loss.parts(theta)
+    assert value == again
+    assert np.array_equal(gradient, loss.net.gradient(theta, loss.x, d_y))
+
+
 def test_history_holds_a_row_every_history_step(monkeypatch):
     monkeypatch.setattr(fit, "HISTORY_STEP", 3)
     loss, theta, _, _ = small_loss()

@@ -22,6 +22,8 @@ def test_current_deck_passes_and_another_fails(tmp_path, capsys):
         models = [str(good)]
         report = None
         netlists = None
+        pending = None
+        cell_geometries = None
     assert provenance.command(Args) == 0
     Args.models = [str(stale), str(good)]
     assert provenance.command(Args) == 1
@@ -72,3 +74,51 @@ def test_project_root_outside_the_source_tree_fails(tmp_path, monkeypatch):
     (tmp_path / "pyproject.toml").write_text('[project]\nname = "other"\n')
     with pytest.raises(FileNotFoundError, match="not running from its source tree"):
         files.project_path("netlists/c")
+
+
+def geometry_model(fall, start=1000):
+    model = small_model("0" * 64)
+    model.lengths, model.widths = np.array([0.15]), np.array([0.65])
+    model.start = model.theta.copy()
+    model.figures = {"last_tenth": {"from": start, "to": start + 100, "before": 1.0, "after": 1.0 - fall,
+                                    "fall": fall}}
+    return model
+
+
+def test_convergence_rows_just_past_and_below_the_limit():
+    key = "models:convergence:nfet_01v8:L0.15_W0.65"
+    below = geometry_model(0.00499)
+    at = geometry_model(0.005)
+    assert provenance.convergence_problems([("a.npz", below)], {}) == []
+    problems = provenance.convergence_problems([("a.npz", at)], {})
+    assert len(problems) == 1 and problems[0].startswith(key) and "has no row" in problems[0]
+    text = provenance.fall_text(at.figures["last_tenth"])
+    assert text == "0.5% over evaluations 1000 to 1100"
+    assert provenance.convergence_problems([("a.npz", at)], {key: f"unmet: fell {text}"}) == []
+    problems = provenance.convergence_problems([("a.npz", at)], {key: "unmet: fell 0.7%"})
+    assert len(problems) == 1 and "does not carry" in problems[0]
+    problems = provenance.convergence_problems([("a.npz", below)], {key: "unmet"})
+    assert len(problems) == 1 and "remove the row" in problems[0]
+    other = "models:convergence:nfet_01v8:L0.15_W0.42"
+    problems = provenance.convergence_problems([("a.npz", below)], {other: "unmet", "models:convergence": "device"})
+    assert len(problems) == 1 and problems[0].startswith(other)
+
+
+def test_device_networks_need_no_convergence_row_and_a_missing_fall_fails():
+    assert provenance.convergence_problems([("d.npz", small_model("0" * 64))], {}) == []
+    model = geometry_model(0.001)
+    model.figures = {}
+    problems = provenance.convergence_problems([("a.npz", model)], {})
+    assert len(problems) == 1 and "records no loss fall" in problems[0]
+
+
+def test_geometry_deck_hash_differs_from_the_device_deck():
+    assert provenance.current_hash(DEVICE, "tt", geometry=(0.15, 0.65)) != provenance.current_hash(DEVICE, "tt")
+
+
+def test_missing_cell_geometry_network_is_named(tmp_path, monkeypatch, capsys):
+    from basefetnet import cli, sweep
+    monkeypatch.setattr(sweep, "cell_geometries", lambda folder=None: [(DEVICE, 0.15, 0.65)])
+    good = small_model(provenance.current_hash(DEVICE, "tt")).save(tmp_path / "good.npz")
+    assert cli.main(["check-models", str(good), "--cell-geometries", str(tmp_path)]) == 1
+    assert "nfet_01v8/L0.15_W0.65.npz: nfet_01v8 at L = 0.15 um, W = 0.65 um" in capsys.readouterr().out

@@ -15,8 +15,11 @@ VDD = 1.8
 
 
 def simulator(text, currents=None, charges=None, options=None):
+    """A solver of a deck; `currents` is a lookup, or a dict of one stand-in model a device."""
     circuit = netlist.parse("title\n" + text, source="test.sp", folder=HERE / "cases")
-    return solver.Transient(circuit, currents or {}, charges or devices.LinearCharges(), VDD, options)
+    if currents is None or isinstance(currents, dict):
+        currents = devices.ByDevice(currents or {})
+    return solver.Transient(circuit, currents, charges or devices.LinearCharges(), VDD, options)
 
 
 # HAND CALCULATIONS
@@ -148,7 +151,7 @@ def ngspice_reference(folder):
 
 
 def our_measures(circuit, options, tstep_max=None):
-    sim = solver.Transient(circuit, devices.currents(), devices.LinearCharges(), VDD, options)
+    sim = solver.Transient(circuit, devices.ByDevice(devices.currents()), devices.LinearCharges(), VDD, options)
     result = sim.run(300e-12, [{}], ["a", "y"], ["vpwr"], initial=[{"y": VDD}], tstep_max=tstep_max)[0]
     assert result.ok, result.reason
     values = {measure.name: solver.measure(result, measure) for measure in circuit.measures}
@@ -258,18 +261,24 @@ def test_unparsable_deck_line_names_the_line():
 
 def test_missing_models_are_named_before_running():
     text = "x1 d g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.3\nvd d 0 1\nvg g 0 1\n"
-    with pytest.raises(SolverError, match=r"test.sp:2: no current model for sky130_fd_pr__nfet_01v8 \(instance x1\)"):
+    with pytest.raises(SolverError, match=r"test.sp:2: no current model for sky130_fd_pr__nfet_01v8 at L = 0.3 um, "
+                                          r"W = 1 um \(instance x1\)"):
         simulator(text, {})
     with pytest.raises(SolverError, match=r"no charge model for sky130_fd_pr__nfet_01v8 w=1 l=0.3 .*\(instances x1\)"):
         simulator(text, devices.currents(), devices.MissingCharges())
 
 
-# TRAINED WIDTHS
-def network_model(widths, polarity=1, device="sky130_fd_pr__nfet_01v8"):
-    """A small fitted-form network with random weights, valid at the given widths."""
+# GEOMETRIES
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+
+def geometry_model(length, width, polarity=1, device=NFET):
+    """A small cell-geometry network with random weights, of one length and width."""
     net = network.Network((5, 4, 1), features.GROUPS, -12.0, 3.0)
-    scaling = features.Scaling.from_ranges((-2.3, 2.3), (0.0, 2.3), (-2.3, 0.5), [0.15, 0.3], widths)
-    return network.Model(net, net.initial(1), scaling, polarity, device, "tt", lengths=[0.15, 0.3], widths=widths)
+    scaling = features.Scaling.from_ranges((-2.3, 2.3), (0.0, 2.3), (-2.3, 0.5), [length], [width])
+    theta = net.initial(1)
+    return network.Model(net, theta, scaling, polarity, device, "tt", lengths=[length], widths=[width], start=theta)
 
 
 INVERTER = """vdd vdd 0 1.8
@@ -277,15 +286,16 @@ va a 0 pwl(0 0 10p 0 30p 1.8)
 cl y 0 2f
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 """
-TRAINED = {"sky130_fd_pr__nfet_01v8": network_model([0.42, 1.0]),
-           "sky130_fd_pr__pfet_01v8": network_model([1.0], -1, "sky130_fd_pr__pfet_01v8")}
+GEOMETRIES = {(NFET, 0.42, 0.15): geometry_model(0.15, 0.42), (NFET, 1.0, 0.15): geometry_model(0.15, 1.0),
+              (PFET, 1.0, 0.15): geometry_model(0.15, 1.0, -1, PFET)}
 
 
 @pytest.mark.parametrize("line", ["xn y a 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n",
                                   "xn y a 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2\n"])
-def test_device_at_a_trained_width_runs(line):
-    sim = simulator(INVERTER + line, TRAINED)
+def test_device_at_a_geometry_with_a_network_runs(line):
+    sim = simulator(INVERTER + line, devices.ByGeometry(GEOMETRIES))
     assert sorted((group.w, group.l) for group in sim.current_groups) == [(0.42, 0.15), (1.0, 0.15)]
+    assert sim.current_groups[1].model is GEOMETRIES[NFET, 0.42, 0.15]
     result = sim.run(50e-12, [{}], ["y"], ["vdd"])[0]
     assert result.ok, result.reason
 
@@ -293,19 +303,62 @@ def test_device_at_a_trained_width_runs(line):
 @pytest.mark.parametrize("line, width", [("xn y a 0 0 sky130_fd_pr__nfet_01v8 w=0.43 l=0.15\n", "0.43"),
                                          ("xn y a 0 0 sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 nf=2\n", "0.43"),
                                          ("xn y a 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n", "0.65")])
-def test_device_off_its_trained_widths_is_refused(line, width):
-    message = (f"test.sp:6: instance xn of sky130_fd_pr__nfet_01v8 has the finger width {width} um, at which "
-               "its current model was not trained (trained widths 0.42, 1 um)")
+def test_geometry_without_a_network_is_refused_before_any_charge_model(line, width):
+    charges = devices.LinearCharges()
+    message = (f"test.sp:6: no current model for {NFET} at L = 0.15 um, W = {width} um (instance xn): "
+               "no network at this geometry")
     with pytest.raises(SolverError, match=re.escape(message)):
-        simulator(INVERTER + line, TRAINED)
+        simulator(INVERTER + line, devices.ByGeometry(GEOMETRIES), charges)
+    assert charges.requests == []
 
 
 def test_refusal_names_the_device_whatever_its_order():
     nfet = "xn y a 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
     pfet = "xq y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.43 l=0.15\n"
     for text in (INVERTER + nfet + pfet, INVERTER + pfet + nfet):
-        with pytest.raises(SolverError, match=r"instance xq of sky130_fd_pr__pfet_01v8 has the finger width 0\.43 um"):
-            simulator(text, TRAINED)
+        with pytest.raises(SolverError, match=rf"no current model for {PFET} at L = 0\.15 um, W = 0\.43 um "
+                                              r"\(instance xq\)"):
+            simulator(text, devices.ByGeometry(GEOMETRIES))
+
+
+def test_every_instance_of_a_refused_geometry_is_named():
+    text = INVERTER + "".join(f"x{k} y a 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15\n" for k in (1, 2))
+    with pytest.raises(SolverError, match=r"test\.sp:6: .* W = 0\.5 um \(instances x1, x2\)"):
+        simulator(text, devices.ByGeometry(GEOMETRIES))
+
+
+TWO_WIDTHS = """vd1 d1 0 1.0
+vd2 d2 0 1.0
+vg g 0 1.0
+xa d1 g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xb d2 g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+xc d1 g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+"""
+
+
+@pytest.mark.parametrize("strengths", [(3.5e-7, 1.0e-6), (1.0e-6, 3.5e-7)])
+def test_two_widths_of_one_device_each_evaluate_their_own_model(strengths):
+    narrow, wide = (devices.EkvCurrent(1, 0.45, 1.3, strength) for strength in strengths)
+    lookup = devices.ByGeometry({(NFET, 0.42, 0.15): narrow, (NFET, 0.65, 0.15): wide})
+    sim = simulator(TWO_WIDTHS, lookup)
+    assert sorted(lookup.requests) == [(NFET, 0.42, 0.15), (NFET, 0.65, 0.15)]
+    assert {(group.w, group.names[0]): group.model for group in sim.current_groups} == {(0.42, "xa"): narrow,
+                                                                                       (0.65, "xb"): wide}
+    result = sim.run(1e-12, [{}], ["d1"], ["vd1", "vd2"])[0]
+    assert result.ok, result.reason
+    assert narrow.calls > 0 and wide.calls > 0
+
+    # The current into each source's + terminal is minus its own devices' drain current
+    one = narrow.current(1.0, 1.0, 0.0, 0.0, 0.42, 0.15)[0]
+    other = wide.current(1.0, 1.0, 0.0, 0.0, 0.65, 0.15)[0]
+    assert result.i["vd1"][0] == pytest.approx(-2 * one, rel=1e-9)
+    assert result.i["vd2"][0] == pytest.approx(-other, rel=1e-9)
+
+
+def test_box_polarity_comes_from_the_model_of_each_geometry():
+    lookup = devices.ByGeometry({(NFET, 0.42, 0.15): geometry_model(0.15, 0.42),
+                                 (NFET, 0.65, 0.15): geometry_model(0.15, 0.65, polarity=-1)})
+    assert simulator(TWO_WIDTHS, lookup).box_polarity.tolist() == [1.0, -1.0, 1.0]
 
 
 @pytest.mark.parametrize("batch, message", [

@@ -453,3 +453,78 @@ def test_command_errors_end_with_exit_status_two(monkeypatch, capsys, tmp_path, 
     monkeypatch.setenv("NGSPICE", str(CASES / "silent_ngspice.sh"))
     assert cli.main(["sweep", "pfet_01v8_hvt"]) == 2
     assert "basefetnet sweep: error: ngspice ran 1 analyses" in capsys.readouterr().err
+
+
+# CELL-GEOMETRY SWEEPS
+
+def test_cell_geometry_axes_step_finely_inside_the_cell_box(kit):
+    plan = sweep.make_plan(NFET, "tt", kit, NETLISTS, geometry=(0.15, 0.65))
+    assert plan.geometry == (0.15, 0.65) and plan.lengths.tolist() == [0.15] and plan.widths.tolist() == [0.65]
+    assert [name for name, *_ in plan.instances()] == ["t0_0"]
+    for axis, low, high, limit in ((plan.vgs, -0.3, 1.9, 0.025), (plan.vds, 0.0, 0.3, 0.01),
+                                   (plan.vbs, -1.9, 0.1, 0.1)):
+        assert sweep.largest_step(axis, low, high) <= limit + 1e-9
+    device = sweep.make_plan(NFET, "tt", kit, NETLISTS)
+    for name in ("vgs", "vds", "vbs"):
+        assert getattr(plan, name)[0] == getattr(device, name)[0] and getattr(plan, name)[-1] == getattr(device, name)[-1]
+    assert 1.8 in plan.vds.tolist() and 0.0 in plan.vgs.tolist() and 0.0 in plan.vbs.tolist()
+    assert sweep.midpoints(plan.vds)[:2].tolist() == [0.005, 0.015]
+
+
+@pytest.mark.parametrize("name, step, message", [
+    ("vds", 0.01, None), ("vds", 0.010001, "Vds steps by 10 mV"), ("vgs", 0.025, None),
+    ("vgs", 0.025001, "Vgs steps by 25 mV"), ("vbs", 0.1, None), ("vbs", 0.100001, "Vbs steps by 100 mV")])
+def test_a_step_just_past_the_cell_box_limit_is_refused(name, step, message):
+    axes = {"vgs": sweep.stepped(-0.3, 1.9, 0.025), "vds": sweep.stepped(0.0, 0.3, 0.01),
+            "vbs": sweep.stepped(-1.9, 0.1, 0.1)}
+    low = axes[name][0]
+    axes[name] = np.concatenate([[low, low + step], axes[name][axes[name] > low + step + 1e-12]])
+    if message is None:
+        sweep.check_cell_steps(axes["vgs"], axes["vds"], axes["vbs"], 1.8)
+    else:
+        with pytest.raises(sweep.SweepError, match=message):
+            sweep.check_cell_steps(axes["vgs"], axes["vds"], axes["vbs"], 1.8)
+
+
+def test_an_axis_that_does_not_span_the_cell_box_is_refused():
+    with pytest.raises(sweep.SweepError, match="does not reach from -0.3 V to 1.9 V"):
+        sweep.check_cell_steps(sweep.stepped(-0.2, 1.9, 0.025), sweep.stepped(0.0, 0.3, 0.01),
+                               sweep.stepped(-1.9, 0.1, 0.1), 1.8)
+
+
+def test_geometry_decks_differ_by_geometry_and_keep_the_device_deck(kit):
+    device = sweep.deck_text(NFET, "tt", kit, NETLISTS)
+    narrow = sweep.deck_text(NFET, "tt", kit, NETLISTS, geometry=(0.15, 0.42))
+    wide = sweep.deck_text(NFET, "tt", kit, NETLISTS, geometry=(0.15, 0.65))
+    assert len({device, narrow, wide}) == 3
+    assert "option abstol" not in device and "option abstol=0.1e-15" in narrow
+    assert " l=0.15 w=0.42 " in narrow and " l=0.15 w=0.65 " not in narrow
+
+
+def test_cell_geometries_come_from_the_netlists_and_the_faults(tmp_path):
+    folder = tmp_path / "c"
+    folder.mkdir()
+    (folder / "a.spice").write_text(".subckt a A Y VGND VNB VPB VPWR\n"
+                                    "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                                    "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1\n+ l=0.15\n.ends\n")
+    assert sweep.netlist_geometries(folder) == [(NFET, 0.15, 0.42), (PFET, 0.15, 1.0)]
+    assert sweep.cell_geometries(folder) == [(NFET, 0.15, 0.42), (NFET, 0.3, 0.65), (PFET, 0.15, 1.0)]
+    assert (NFET, 0.15, 0.65) in sweep.cell_geometries()
+    (folder / "a.spice").write_text("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42\n")
+    with pytest.raises(sweep.SweepError, match="no single l= value"):
+        sweep.netlist_geometries(folder)
+    (folder / "a.spice").write_text("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=x\n")
+    with pytest.raises(sweep.SweepError, match="has the length 'x'"):
+        sweep.netlist_geometries(folder)
+    with pytest.raises(sweep.SweepError, match="no C netlists"):
+        sweep.netlist_geometries(tmp_path / "none")
+
+
+@pytest.mark.parametrize("text, expected", [("0.15,0.65", (0.15, 0.65)), ("0.3, 1", (0.3, 1.0)),
+                                            ("0.15", None), ("a,b", None), ("0,1", None)])
+def test_geometry_option_is_parsed_or_refused(text, expected):
+    if expected is None:
+        with pytest.raises(sweep.SweepError, match="geometry"):
+            sweep.parse_geometry(text)
+    else:
+        assert sweep.parse_geometry(text) == expected

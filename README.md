@@ -10,8 +10,8 @@ The project needs Python 3.11 with its venv module as `python3` (`make install` 
 
 | Command | What it does |
 | --- | --- |
-| `make` | the main job: installs the Python packages into `build/venv`, characterises the cells in `cells.txt` at tt from the committed networks in `models/`, and merges them into `build/lib/basefetnet__tt_025C_1v80.lib`. It writes only under `build/` |
-| `make check` | installs what the tests need and runs the unit tests, the extraction checks, the network hash check, `basefetnet heldout` on the three networks, the main job, `basefetnet check-pending`, `basefetnet proof power`, `signoff run signoff/basefetnet.toml` and the histograms of its report |
+| `make` | the main job: installs the Python packages into `build/venv`, characterises the cells in `cells.txt` at tt from the committed cell-geometry networks in `models/`, and merges them into `build/lib/basefetnet__tt_025C_1v80.lib`. It writes only under `build/` |
+| `make check` | installs what the tests need and runs the unit tests, the extraction checks, the network hash check, `basefetnet heldout` on every network, the rerun of one refinement, the main job, `basefetnet check-pending`, `basefetnet proof power`, `signoff run signoff/basefetnet.toml` and the histograms of its report |
 
 CI runs `.ci/run`, which installs what it uses, calls `make check`, prints each stage's wall time and prints `signoff/pending`.
 
@@ -35,11 +35,12 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 
 1. `basefetnet sweep DEVICE` sweeps one transistor per length and width in one ngspice session over the voltage box and caches the channel current under the hash of the deck.
 2. `basefetnet fit DEVICE` trains the network Ids = Vds W exp(NN) on the sweep with L-BFGS-B, over the whole voltage box at the widths of the committed C netlists, from a seeded start or, with `--transfer-from`, from the weights of another network of the same shape. `basefetnet search DEVICE` chooses the hidden widths: it computes the range of Equation 8 of the lead paper, trains candidates inside and past it side by side, and writes `reports/search_DEVICE.md`. `make models` sweeps the three devices, searches nfet_01v8 from seeded starts, pfet_01v8 with transfer from nfet_01v8 and pfet_01v8_hvt with transfer from pfet_01v8, continues each chosen candidate in a final fit, and writes `models/`, the search reports and `reports/transfer.md`. The final fit writes the best parameters so far to a checkpoint under `build/search/` every 1000 evaluations, which `heldout` can read while the fit runs. The committed networks record the command that made them, the hash of the sweep deck and the widths and lengths they were trained at, and the solver and the charge tables refuse any other width.
-3. `basefetnet heldout MODEL` compares a network with ngspice on the held-out grid of its sweep, per length, region and Vbs band. It fails with "gross error" when a held-out point of a trained geometry above 1 nA per square is off by more than a factor of 2, and with `--pending` when a missed figure to reach has no row in `signoff/pending`.
-4. `basefetnet lib` characterises each cell on its capacitance-only netlist with the solver, the networks and per-geometry charge tables, each checked against BSIM4's capacitances at one bias point when it is used. Logic, timing senses and start states come from ngspice DC solutions with the foundry models. A cell or arc that `signoff/pending` names is not characterised. A point that fails in the solver leaves its arc without a table, and the cell's status file records the point and the reason.
-5. `basefetnet merge` merges the per-cell libraries. `basefetnet check-pending` fails with "delay error" for every requested arc that has no table and no row in `signoff/pending`, for a row that names an arc or cell that has a table, and for a row that names one of our own accuracy gates once it is built.
-6. `basefetnet proof power` compares our split of internal energy between the rise and fall edges with ngspice at the middle of every power table, within 10% of the cycle's energy. signoff judges only the sum of the two.
-7. `signoff run` judges the merged library, and `basefetnet histograms` draws the timing errors of its items and of the kit comparison from its `report.json`.
+3. `basefetnet refine DEVICE --geometry L,W` refines the device network on the sweep of one cell geometry (`basefetnet sweep DEVICE --geometry L,W`, which steps the cell box finely) and writes `models/DEVICE/L{L}_W{W}.npz` with its start parameters and loss history. `make geometries` refines every geometry that a committed C netlist or a fault uses, one thread each, several side by side, without refitting the devices, and `make models` runs it after the device fits. `basefetnet rerun MODEL` repeats a refinement's first evaluations from the start parameters in its file and fails unless the loss history matches the stored one.
+4. `basefetnet heldout MODEL` compares a network with ngspice on the held-out grid of its sweep, per length, region and Vbs band. It fails with "gross error" when a held-out point of a trained geometry above 1 nA per square is off by more than a factor of 2, and with `--pending` when a missed figure to reach has no row in `signoff/pending`.
+5. `basefetnet lib` characterises each cell on its capacitance-only netlist with the solver, the cell-geometry network of each instance's geometry and per-geometry charge tables, each checked against BSIM4's capacitances at one bias point when it is used. Logic, timing senses and start states come from ngspice DC solutions with the foundry models. A cell or arc that `signoff/pending` names is not characterised. A point that fails in the solver leaves its arc without a table, and the cell's status file records the point and the reason.
+6. `basefetnet merge` merges the per-cell libraries. `basefetnet check-pending` fails with "delay error" for every requested arc that has no table and no row in `signoff/pending`, for a row that names an arc or cell that has a table, and for a row that names one of our own accuracy gates once it is built.
+7. `basefetnet proof power` compares our split of internal energy between the rise and fall edges with ngspice at the middle of every power table, within 10% of the cycle's energy. signoff judges only the sum of the two.
+8. `signoff run` judges the merged library, and `basefetnet histograms` draws the timing errors of its items and of the kit comparison from its `report.json`.
 
 ## Commands
 
@@ -49,7 +50,9 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 | `basefetnet fit DEVICE` | trains a network on the sweep, from a seeded start or `--transfer-from` another network |
 | `basefetnet search DEVICE` | width search: the range of Equation 8, candidates trained side by side, the choice and `reports/search_DEVICE.md` |
 | `basefetnet transfer-report` | evaluations to the same validation loss from a seeded and a transferred start, for `reports/transfer.md` |
-| `basefetnet heldout MODEL` | held-out figures of a network, its gross-error gate, and `--report` to write them |
+| `basefetnet refine DEVICE --geometry L,W` | refines the device network on one cell geometry's sweep; `--all` refines every cell geometry |
+| `basefetnet rerun MODEL` | reruns a refinement's first evaluations and compares the loss history with the stored one |
+| `basefetnet heldout MODEL` | held-out figures of a network, its gross-error gate, and `--report` to write them; a cell-geometry network is measured inside and outside the cell box, and `--compare` measures another network on the same points |
 | `basefetnet check-models MODEL...` | fails when a network records another sweep deck than the current one; `--report` writes its figures |
 | `basefetnet charge DEVICE --w W --l L ...` | builds the charge table of one geometry and checks it against BSIM4's capacitances |
 | `basefetnet extract CELL [--parasitics c]` | extracts a cell from the kit GDS with Magic; `--check-committed` and `--compare` check it |
@@ -67,7 +70,7 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 | Path | Contents |
 | --- | --- |
 | `basefetnet/` | the package, with SPICE deck and Magic Tcl templates in `basefetnet/decks/` |
-| `models/` | fitted networks, committed |
+| `models/` | fitted networks, committed: `models/DEVICE.npz` for each device and `models/DEVICE/L*_W*.npz` for each cell geometry |
 | `netlists/c/`, `netlists/rc/` | extracted cell netlists, generated and committed |
 | `liberty/` | a small committed sample of the written library |
 | `reports/` | short reports, each naming the command that made it and written by its own make target |

@@ -95,4 +95,44 @@ The last stage ended at a loss of 0.072711 after 10001 evaluations, after a fall
 | held-out, geometry | 29524 | 36.6 | 3.1 | 29066 | 13.5 | 0.14 |
 | held-out, midpoint | 69009 | 45.8 | 3.83 | 91371 | 5.02 | 0.0632 |
 
-Made by `basefetnet check-models models/nfet_01v8.npz models/pfet_01v8.npz models/pfet_01v8_hvt.npz --report reports/models.md`.
+## sky130_fd_pr__nfet_01v8 at L = 0.15 um, W = 0.42 um
+
+File `models/nfet_01v8/L0.15_W0.42.npz`, hidden widths [69, 33], sweep deck 6741fc45352e87c1, made by
+
+    basefetnet refine nfet_01v8 --geometry 0.15,0.42 --corner tt --config whole-box-tenth --evaluations 16000 --source-folder models --out build/refine/floor/nfet_01v8/L0.15_W0.42.npz --floor-factor 0.01
+
+The last stage ended at a loss of 0.018728 after 16001 evaluations, after a fall of 5.52% over the last tenth (0.019822 at evaluation 14500).
+
+A cell-geometry network at L = 0.15 um, W = 0.42 um, refined from `models/nfet_01v8.npz sha256 978ec8e4382809c5b0635699aa49bfc3cca31623c6aac08a69abf0cd66c94b0f` with the whole-box-tenth configuration (loss terms {'drain': 0.0, 'gate': 0.0, 'linear': 0.0, 'log': 1.0, 'penalty': 0.0}, points outside the cell box at weight 0.1) and a floor of 1.08e-16 A per square, on 109998 points. Its held-out figures are in its heldout report.
+
+## sky130_fd_pr__nfet_01v8 at L = 0.15 um, W = 0.65 um
+
+File `models/nfet_01v8/L0.15_W0.65.npz`, hidden widths [69, 33], sweep deck dea674453aa98f67, made by
+
+    basefetnet refine nfet_01v8 --geometry 0.15,0.65 --corner tt --config whole-box-tenth --evaluations 16000 --source-folder models --out build/refine/floor/nfet_01v8/L0.15_W0.65.npz --floor-factor 0.01
+
+The last stage ended at a loss of 0.017801 after 16001 evaluations, after a fall of 4.10% over the last tenth (0.018563 at evaluation 14500).
+
+A cell-geometry network at L = 0.15 um, W = 0.65 um, refined from `models/nfet_01v8.npz sha256 978ec8e4382809c5b0635699aa49bfc3cca31623c6aac08a69abf0cd66c94b0f` with the whole-box-tenth configuration (loss terms {'drain': 0.0, 'gate': 0.0, 'linear': 0.0, 'log': 1.0, 'penalty': 0.0}, points outside the cell box at weight 0.1) and a floor of 1.08e-16 A per square, on 109998 points. Its held-out figures are in its heldout report.
+
+## sky130_fd_pr__nfet_01v8 at L = 0.3 um, W = 0.65 um
+
+File `models/nfet_01v8/L0.3_W0.65.npz`, hidden widths [69, 33], sweep deck c05d4c84b8ea1483, made by
+
+    basefetnet refine nfet_01v8 --geometry 0.3,0.65 --corner tt --config whole-box-tenth --evaluations 16000 --source-folder models --out build/refine/floor/nfet_01v8/L0.3_W0.65.npz --floor-factor 0.01
+
+The last stage ended at a loss of 0.015636 after 16001 evaluations, after a fall of 3.26% over the last tenth (0.016163 at evaluation 14500).
+
+A cell-geometry network at L = 0.3 um, W = 0.65 um, refined from `models/nfet_01v8.npz sha256 978ec8e4382809c5b0635699aa49bfc3cca31623c6aac08a69abf0cd66c94b0f` with the whole-box-tenth configuration (loss terms {'drain': 0.0, 'gate': 0.0, 'linear': 0.0, 'log': 1.0, 'penalty': 0.0}, points outside the cell box at weight 0.1) and a floor of 1.08e-16 A per square, on 109998 points. Its held-out figures are in its heldout report.
+
+## sky130_fd_pr__pfet_01v8_hvt at L = 0.15 um, W = 1 um
+
+File `models/pfet_01v8_hvt/L0.15_W1.npz`, hidden widths [69, 33], sweep deck f411331d5a911785, made by
+
+    basefetnet refine pfet_01v8_hvt --geometry 0.15,1 --corner tt --config whole-box-tenth --evaluations 16000 --source-folder models --out build/refine/floor/pfet_01v8_hvt/L0.15_W1.npz --floor-factor 0.01
+
+The last stage ended at a loss of 0.022193 after 16001 evaluations, after a fall of 1.48% over the last tenth (0.022527 at evaluation 14500).
+
+A cell-geometry network at L = 0.15 um, W = 1 um, refined from `models/pfet_01v8_hvt.npz sha256 b819c701208130c351a9aeb0fb3bfbdb16d061bbf9ea2ad8f3e1acacd792a700` with the whole-box-tenth configuration (loss terms {'drain': 0.0, 'gate': 0.0, 'linear': 0.0, 'log': 1.0, 'penalty': 0.0}, points outside the cell box at weight 0.1) and a floor of 6.86e-18 A per square, on 109998 points. Its held-out figures are in its heldout report.
+
+Made by `basefetnet check-models models/nfet_01v8.npz models/pfet_01v8.npz models/pfet_01v8_hvt.npz models/nfet_01v8/L0.15_W0.42.npz models/nfet_01v8/L0.15_W0.65.npz models/nfet_01v8/L0.3_W0.65.npz models/pfet_01v8_hvt/L0.15_W1.npz --report reports/models.md`.
