@@ -476,7 +476,7 @@ One reviewer who had no part in the build read only the requirements, the plan w
      - The CI rerun cannot fit its 1-minute line
      - 1,000 evaluations at about 0.38 s each take 380 s on one thread, and the geometry's sweep comes first. An exact match could also break if CI's BLAS picked another kernel than the run that stored the history
      - high
-     - Not fixed within the line. The rerun keeps the required 1,000 evaluations and runs on two threads, which never changes a loss. The stage time is in ``budget:ci:rerun`` and the whole of ``.ci/run`` stays well inside 60 minutes. numpy runs with one BLAS thread in both runs, on the same machine
+     - Not fixed within the line. The rerun keeps the required 1,000 evaluations and runs on two threads, which never changes a loss. It took 167 s in a clean-clone ``.ci/run`` on 2 cores, which stands in ``budget:ci:rerun``, and the whole run took 727 s. numpy runs with one BLAS thread in both runs, on the same machine
      - ``budget:ci:rerun`` in ``signoff/pending`` and the ``rerun`` stage of ``.ci/run``
    * - H2
      - "A refinement of minutes on one core" is no longer true, and 16,000 evaluations do not converge
