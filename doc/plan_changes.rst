@@ -136,9 +136,9 @@ That is 112,617 training points, 74,760 of them inside the cell box, and 213,696
 
 The grid holds 16 times the points of the device sweep's cell box for one geometry, on which the review probe timed its refinement. A forward pass of the 69 by 33 network costs 198.5 million multiply-adds on the cell box and 299.0 million on the whole grid. The committed refinements recorded 7,167 to 7,213 s for 16,001 evaluations each (0.45 s an evaluation, with eight refinements side by side on the eight cores for the first 3,000 evaluations and four after that). A refinement therefore takes about two hours on one core, not minutes, and so does a new cell geometry.
 
-``basefetnet refine DEVICE --geometry L,W`` starts from the device network's weights and input scaling (transfer), trains every point of the geometry's grid in float64 with the floor F of the device network (1.08e-14 A per square for nfet_01v8), and writes ``models/DEVICE/L{L}_W{W}.npz``. The file holds the weights, the geometry, the sweep's deck hash, the start parameters with the path and SHA-256 of the device network they came from, the configuration, the evaluation count and the loss every 100 evaluations. ``make geometries`` refines every geometry on its own worker of one thread.
+``basefetnet refine DEVICE --geometry L,W`` starts from the device network's weights and input scaling (transfer), trains every point of the geometry's grid in float64 with a floor that is a fixed multiple of the device network's floor F (F/100 for the committed networks, see Floor), and writes ``models/DEVICE/L{L}_W{W}.npz``. The file holds the weights, the geometry, the sweep's deck hash, the start parameters with the path and SHA-256 of the device network they came from, the configuration, the evaluation count and the loss every 100 evaluations. ``make geometries`` refines every geometry on its own worker of one thread.
 
-Three configurations were measured on every geometry, each for 2,000 evaluations from the committed device network, and then compared on the geometry's held-out grid with ``basefetnet heldout --compare`` (run of 2026-12-20). The first is the configuration the review probe measured (the log term alone on the cell box). The second adds the rest of the whole box at a tenth of the weight, and the third uses the device fit's five-term loss on the cell box. The figures are medians and worst relative errors inside the cell box, in percent, and the gross count is over the whole box.
+Three configurations were measured on every geometry, each for 2,000 evaluations from the committed device network at the floor F, and then compared on the geometry's held-out grid with ``basefetnet heldout --compare`` (run of 2026-12-20). The first is the configuration the review probe measured (the log term alone on the cell box). The second adds the rest of the whole box at a tenth of the weight, and the third uses the device fit's five-term loss on the cell box. The figures are medians and worst relative errors inside the cell box, in percent, and the gross count is over the whole box.
 
 ===================  ===================  ===============  =============  =============  =====
 Configuration        Geometry             Moderate median  Moderate       Strong median  Gross
