@@ -134,7 +134,7 @@ Vbs   0.1 V steps from -1.9 V to +0.1 V           the device sweep's values     
 
 That is 112,617 training points, 74,760 of them inside the cell box, and 213,696 held-out points at the midpoints (every training Vbs and every Vbs midpoint). One sweep takes 6 to 10 s of ngspice. The sweep refuses axes whose steps inside the cell box are coarser than 10 mV (Vds below 0.3 V), 25 mV (Vgs) or 0.1 V (Vbs). Its four terminal-current check points are solved with ngspice's current tolerance at 1e-16 A. At the default of 1 pA, the L = 0.30 um check at Vgs = 0, Vds = 2.3 V converged with the 0.15 pA channel current missing from the terminal current, and the check stopped the sweep. The device decks are unchanged, so the committed device networks keep their deck hashes.
 
-The grid holds 16 times the points of the device sweep's cell box for one geometry, on which the review probe timed its refinement. A forward pass of the 69 by 33 network costs 198.5 million multiply-adds on the cell box and 299.0 million on the whole grid. The committed refinements recorded 7,167 to 7,213 s for 16,001 evaluations each (0.45 s an evaluation, with eight refinements side by side on the eight cores for the first 3,000 evaluations and four after that). A refinement therefore takes about two hours on one core, not minutes, and so does a new cell geometry.
+The grid holds 16 times the points of the device sweep's cell box for one geometry, on which the review probe timed its refinement. A forward pass of the 69 by 33 network costs 198.5 million multiply-adds on the cell box and 299.0 million on the whole grid. The committed refinements recorded 7,167 to 7,213 s for 16,001 evaluations each (0.45 s an evaluation, with up to 14 refinements side by side on the eight cores for the first 3,000 evaluations and four after that). A refinement therefore takes about two hours on one core, not minutes, and so does a new cell geometry.
 
 ``basefetnet refine DEVICE --geometry L,W`` starts from the device network's weights and input scaling (transfer), trains every point of the geometry's grid in float64 with a floor that is a fixed multiple of the device network's floor F (F/100 for the committed networks, see Floor), and writes ``models/DEVICE/L{L}_W{W}.npz``. The file holds the weights, the geometry, the sweep's deck hash, the start parameters with the path and SHA-256 of the device network they came from, the configuration, the evaluation count and the loss every 100 evaluations. ``make geometries`` refines every geometry on its own worker of one thread.
 
@@ -188,7 +188,7 @@ The off-state medians meet their figure of 2%. Every other figure is missed and 
 Floor
 -----
 
-The off-state figure counts the held-out points with Vgs from -0.3 V to 0 V whose foundry current is at least the network's floor per square. With the device floor F (1.08e-14 A per square for nfet_01v8 and 6.86e-16 A per square for pfet_01v8_hvt, the smallest off current of a cell geometry at Vgs = Vbs = 0 and Vds = Vdd), that class holds 5 to 28 points at Vds above 0.12 V and none below, because the points lie below Vgs = 0. So the figure cannot be met at F, and the refinement was repeated at F/100, from the device network and at the same cost. The deepest off stacks also lie below F (nand2_1 with both inputs low leaks about a quarter of F per square).
+The off-state figure counts the held-out points with Vgs from -0.3 V to 0 V whose foundry current is at least the network's floor per square. With the device floor F (1.08e-14 A per square for nfet_01v8 and 6.86e-16 A per square for pfet_01v8_hvt, the smallest off current of a cell geometry at Vgs = Vbs = 0 and Vds = Vdd), that class holds only 5 to 28 points at the three L = 0.15 um geometries and none of them below Vds = 0.12 V, because the points lie below Vgs = 0 (the L = 0.30 um geometry, whose current per square is larger, holds 234 and 44). So the figure cannot be met at F on three geometries, and the refinement was repeated at F/100 on all four, from the device network and at the same cost. The deepest off stacks also lie below F (nand2_1 with both inputs low leaks about a quarter of F per square).
 
 Both floors ran side by side, and their best parameters after 3,000 evaluations were compared on the held-out points of the F/100 class (run of 2026-12-20, ``heldout`` on the F/100 network with ``--compare`` on the F network). The table gives medians and worst errors in percent.
 
