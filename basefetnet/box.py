@@ -23,14 +23,18 @@ def oriented(vd, vg, vs, vb, polarity):
     return vg - low, high - low, vb - low
 
 
-def inside(vd, vg, vs, vb, polarity, vdd, slack=1e-9):
-    bounds = limits(vdd)
-    vgs, vds, vbs = oriented(vd, vg, vs, vb, polarity)
-    ok = np.ones(np.shape(vgs), dtype=bool)
+def within(bounds, vgs, vds, vbs, slack):
+    """Whether nfet-sense bias points lie inside bounds (as limits gives them), edges included."""
+    ok = np.ones(np.broadcast(vgs, vds, vbs).shape, dtype=bool)
     for name, value in (("vgs", vgs), ("vds", vds), ("vbs", vbs)):
         low, high = bounds[name]
+        value = np.asarray(value, dtype=float)
         ok &= (value >= low - slack) & (value <= high + slack)
     return ok
+
+
+def inside(vd, vg, vs, vb, polarity, vdd, slack=1e-9):
+    return within(limits(vdd), *oriented(vd, vg, vs, vb, polarity), slack)
 
 
 def cell_limits(vdd):
@@ -42,10 +46,4 @@ def cell_limits(vdd):
 
 def in_cell(vgs, vds, vbs, vdd, slack=1e-9):
     """Whether nfet-sense bias points (drain high) lie in the cell box, its edges included."""
-    bounds = cell_limits(vdd)
-    ok = np.ones(np.broadcast(vgs, vds, vbs).shape, dtype=bool)
-    for name, value in (("vgs", vgs), ("vds", vds), ("vbs", vbs)):
-        low, high = bounds[name]
-        value = np.asarray(value, dtype=float)
-        ok &= (value >= low - slack) & (value <= high + slack)
-    return ok
+    return within(cell_limits(vdd), vgs, vds, vbs, slack)

@@ -478,6 +478,11 @@ def cell_value_text(entry):
     return f"{100 * entry['value']:.3g}% over {entry['count']} points"
 
 
+def compared_text(entry):
+    """A compared network's figure, which is reported and never gated."""
+    return f"{cell_value_text(entry)} ({'met' if entry['met'] else 'missed'})"
+
+
 def carries(reason, text):
     """Whether a row's reason holds the value text as a whole number, so '0.8%' is not found in '10.8%'."""
     return re.search(r"(?<![0-9.])" + re.escape(text), reason) is not None
@@ -554,8 +559,7 @@ def geometry_report(model, path, points, classes, results, gross, floor, vdd, co
         row = (f"| `{geometry_key(model.device, model.geometry, entry['target'])}` | {entry['target'].text()} | "
                f"{cell_value_text(entry)} | {'yes' if entry['met'] else 'no'} |")
         if compared is not None:
-            other = results["compared"][k]
-            row += f" {cell_value_text(other)} ({'met' if other['met'] else 'missed'}) |"
+            row += f" {compared_text(results['compared'][k])} |"
         lines.append(row)
     lines += ["", "The worst point of each worst figure:", ""]
     for entry in results["targets"]:
@@ -673,8 +677,7 @@ def geometry_command(args, model):
         line = (f"{'met' if entry['met'] else 'MISSED'} {geometry_key(model.device, model.geometry, entry['target'])}: "
                 f"{entry['target'].text()}; measured {cell_value_text(entry)}")
         if compared is not None:
-            other = results["compared"][k]
-            line += f"; {args.compare} {cell_value_text(other)} ({'met' if other['met'] else 'missed'})"
+            line += f"; {args.compare} {compared_text(results['compared'][k])}"
         print(line)
     if args.pending:
         problems = geometry_pending_problems(pending.read_rows(args.pending), model.device, model.geometry,

@@ -179,7 +179,7 @@ def rerun(model, sweep, evaluations, threads=1):
 
     Returns (stored, rerun) loss histories over those evaluations.
     """
-    if model.geometry is None or model.start is None:
+    if model.geometry is None:
         raise RefineError("the model file is not a cell-geometry network with start parameters")
     figures = model.figures
     for name in ("config", "loss_floor", "history", "evaluations"):
