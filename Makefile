@@ -3,7 +3,9 @@ CELLS := $(shell grep -v '^\s*\#' cells.txt | grep -v '^\s*$$')
 NETLIST_CELLS := $(sort $(basename $(notdir $(wildcard netlists/c/*.spice))))
 VENV ?= build/venv
 PYTHON := $(VENV)/bin/python
-BASEFETNET := $(VENV)/bin/basefetnet
+# The package is run from the working tree, never through the editable install's fixed path, so
+# that a copy of the project (signoff's fault builds) runs its own patched sources
+BASEFETNET := $(PYTHON) -m basefetnet
 TIMED := scripts/timed
 LIBRARY := build/lib/basefetnet__$(CORNER)_025C_1v80.lib
 SIGNOFF_NETLISTS := build/extract/signoff/netlists
@@ -15,7 +17,8 @@ export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 export MKL_NUM_THREADS = 1
 
-.PHONY: all install models geometries netlists lib check test extraction model-hashes heldout rerun pending proofs \
+.PHONY: all install models geometries netlists lib check test extraction model-hashes refit heldout rerun \
+	network-checks network-checks-report pending proofs \
 	signoff histograms extraction-report models-report heldout-report search-pfet_01v8 search-pfet_01v8_hvt seeded-pfet_01v8 clean
 
 all: lib
@@ -96,6 +99,27 @@ final-%: install
 	  --seed 1 --terms $(TERMS) --threads $(FIT_THREADS) --progress --checkpoint $(SEARCH)/$*_final.checkpoint.npz \
 	  --out models/$*.npz
 
+# CI REFIT
+# CI sweeps each device again and refits it at the committed shape and seed on a fixed subsample,
+# the pfets transferred from the refit of their source device as in make models. The figures are
+# printed beside the committed network's and never gated; characterisation uses the committed
+# networks.
+REFIT := build/refit
+REFIT_SUBSAMPLE := 30000
+REFIT_EVALUATIONS := 2000
+REFIT_OPTIONS = --corner $(CORNER) --seed 1 --subsample $(REFIT_SUBSAMPLE) --evaluations $(REFIT_EVALUATIONS) \
+	--terms $(TERMS) --threads $(JOBS)
+
+refit: install
+	for device in $(DEVICES); do $(BASEFETNET) sweep $$device --corner $(CORNER) || exit 1; done
+	$(BASEFETNET) fit nfet_01v8 --hidden-from models/nfet_01v8.npz $(REFIT_OPTIONS) --out $(REFIT)/nfet_01v8.npz
+	$(BASEFETNET) fit pfet_01v8 --transfer-from $(REFIT)/nfet_01v8.npz $(REFIT_OPTIONS) --out $(REFIT)/pfet_01v8.npz
+	$(BASEFETNET) fit pfet_01v8_hvt --transfer-from $(REFIT)/pfet_01v8.npz $(REFIT_OPTIONS) \
+	  --out $(REFIT)/pfet_01v8_hvt.npz
+	for device in $(DEVICES); do \
+	  $(BASEFETNET) refit-figures $(REFIT)/$$device.npz --committed models/$$device.npz || exit 1; \
+	done
+
 # NETLISTS
 netlists: install
 	for cell in $(CELLS); do \
@@ -131,6 +155,24 @@ HELDOUT = for device in $(DEVICES); do \
 	  $(BASEFETNET) heldout $$model --compare models/$$device.npz --pending signoff/pending \
 	    --report $(1)$${device}_$$(basename $$model .npz).md --plots build/heldout || exit 1; \
 	done
+
+# gummel and monotonic on every network, one network a worker. The two targets differ only in
+# where the monotonic reports go, and the gummel reports and plots stay under build/.
+NETWORKS = $(DEVICES:%=models/%.npz) $(GEOMETRY_MODELS)
+MONOTONIC_REPORTS ?= build/monotonic/
+
+check-network/%: install
+	@model=$*; case $$model in models/*/*) name=$$(basename $$(dirname $$model))_$$(basename $$model .npz);; \
+	  *) name=$$(basename $$model .npz);; esac; \
+	  $(BASEFETNET) gummel $$model --report build/gummel/gummel_$$name.md --plots build/gummel && \
+	  $(BASEFETNET) monotonic $$model --pending signoff/pending --report $(MONOTONIC_REPORTS)monotonic_$$name.md
+
+network-checks: install
+	mkdir -p build/gummel build/monotonic
+	$(MAKE) --no-print-directory -j$(JOBS) --output-sync=target $(NETWORKS:%=check-network/%)
+
+network-checks-report: install
+	$(MAKE) --no-print-directory network-checks MONOTONIC_REPORTS=reports/
 
 rerun: install
 	$(BASEFETNET) rerun $(RERUN_MODEL) --evaluations $(RERUN_EVALUATIONS) --threads $(JOBS)
@@ -168,8 +210,10 @@ check: install
 	$(TIMED) unit-tests $(MAKE) --no-print-directory test
 	$(TIMED) extraction $(MAKE) --no-print-directory extraction
 	$(TIMED) model-hashes $(MAKE) --no-print-directory model-hashes
+	$(TIMED) refit $(MAKE) --no-print-directory refit
 	$(TIMED) heldout $(MAKE) --no-print-directory heldout
 	$(TIMED) rerun $(MAKE) --no-print-directory rerun
+	$(TIMED) network-checks $(MAKE) --no-print-directory network-checks
 	$(TIMED) characterisation $(MAKE) --no-print-directory lib
 	$(TIMED) pending $(MAKE) --no-print-directory pending
 	$(TIMED) proofs $(MAKE) --no-print-directory proofs

@@ -525,10 +525,12 @@ def run_edge(job, progress=print):
         owners = [k for k in range(len(edges)) for _ in needed]
         items = [(edge, slew, load) for edge in edges for slew, load in needed]
         found = run_batch(sim, items, settle[0])
+        failed = [(edge, slew, load, point) for (edge, slew, load), point in zip(items, found) if not point.ok]
+        if failed:
+            edge, slew, load, point = failed[0]
+            raise PointFailed(f"output {edge.output_edge}, side {edge.when()}, {point.reason}; {len(failed)} of "
+                              f"{len(items)} points of round {result.rounds} failed", point.where(edge, slew, load))
         for k, (edge, slew, load), point in zip(owners, items, found):
-            if not point.ok:
-                raise PointFailed(f"output {edge.output_edge}, side {edge.when()}, {point.reason}",
-                                  point.where(edge, slew, load))
             settle[0] = max(settle[0], SETTLE_MARGIN * point.settle)
             solved[k][(slew, load)] = point
         result.points += len(items)
@@ -769,7 +771,11 @@ def characterize_cell(cell, netlist, corner, models, logic=None, kit=None, selec
     try:
         capacitance = input_capacitance(kit, corner, cell, netlist, logic, models, leakage, results)
     except PointFailed as error:
-        pending.left_out(status, f"{cell}/{corner}/present", str(error), error.point)
+        # Name the failed edges first, since their points are what the capacitance reran
+        failed = [f"{r.group.related}->{r.group.output} {r.output_edge} edge failed: {r.reason}"
+                  for r in results if not r.ok]
+        reason = "; ".join(failed + [f"and the {error}" if failed else str(error)])
+        pending.left_out(status, f"{cell}/{corner}/present", reason, error.point)
         status["seconds"] = round(clock.perf_counter() - began, 2)
         return run
 

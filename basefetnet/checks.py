@@ -695,6 +695,688 @@ def geometry_command(args, model):
     return 1 if failed else 0
 
 
+# GUMMEL
+
+GUMMEL_STEP = 0.005             # V between the points of the Vx sweep
+GUMMEL_POINTS = 100             # steps on each side of zero, so Vx runs from -0.5 V to +0.5 V
+# Each D1 sample carries the network's rounding, a few 1e-15 of D1, which the one-sided slope
+# amplifies by 1/SIDE_STEP, while the fit's truncation grows as SIDE_STEP^5. 1 mV balances the two.
+SIDE_STEP = 1e-3                # V between the one-sided samples of D1
+SIDE_POINTS = 6                 # samples on each side of Vx = 0
+SYMMETRY_BOUND = 1e-9           # of the largest |Ids| of a sweep
+JUMP_BOUND = 1e-6               # of the largest |D1| or |D2| of a sweep
+GATE_FRACTIONS = (0.0, 0.25, 0.5, 0.75, 1.0)    # of Vdd, for Vgx
+BODY_FRACTIONS = (0.0, -0.5)    # of Vdd, for Vbx
+ON_PAIR = GATE_FRACTIONS.index(1.0)     # Vgx = Vdd, Vbx = 0 among the bias pairs
+GUMMEL_FIGURES = (
+    ("symmetry", "symmetry error", SYMMETRY_BOUND,
+     "odd symmetry: Ids(Vx) + Ids(-Vx) reaches {} of the largest current"),
+    ("d1_jump", "D1 jump at Vx = 0", JUMP_BOUND, "derivative jump: D1 jumps by {} of its largest value"),
+    ("d2_jump", "D2 jump at Vx = 0", JUMP_BOUND, "derivative jump: D2 jumps by {} of its largest value"),
+)
+
+
+def bias_pairs(vdd):
+    """(Vgx, Vbx) of every sweep in V, nfet sense."""
+    return [(gate * vdd, body * vdd) for body in BODY_FRACTIONS for gate in GATE_FRACTIONS]
+
+
+def gummel_sweep():
+    """Vx of the sweep as integers times the step, so the point at -x is exactly the negation of x."""
+    return np.arange(-GUMMEL_POINTS, GUMMEL_POINTS + 1) * GUMMEL_STEP
+
+
+def side_weights(count=SIDE_POINTS):
+    """Weights that take samples at 1..count steps from zero to the value and the slope (per step) at zero
+    of the polynomial through them."""
+    nodes = range(1, count + 1)
+    value, slope = [], []
+    for k in nodes:
+        others = [j for j in nodes if j != k]
+        denominator = int(np.prod([k - j for j in others]))
+        value.append(int(np.prod([-j for j in others])) / denominator)
+        slope.append(sum(int(np.prod([-j for j in others if j != i])) for i in others) / denominator)
+    return np.array(value), np.array(slope)
+
+
+def one_sided(samples, step):
+    """Value and slope at zero from samples at 1..K steps away, step being signed.
+
+    The weights act on the differences to the nearest sample, so equal samples give exactly
+    their value and a slope of exactly zero.
+    """
+    value_weights, slope_weights = side_weights(len(samples))
+    offsets = samples - samples[0]
+    return samples[0] + value_weights @ offsets, (slope_weights @ offsets) / step
+
+
+def relative_to(difference, largest):
+    if largest == 0:
+        return 0.0 if difference == 0 else np.inf
+    return float(difference / largest)
+
+
+def gummel_figures(current, where):
+    """Figures of one sweep, from current(vx) -> (ids, d1) in the nfet sense with d1 = dIds/dVx."""
+    vx = gummel_sweep()
+    side = np.arange(1, SIDE_POINTS + 1) * SIDE_STEP
+    points = np.concatenate([vx, side, -side])
+    ids, d1 = (np.asarray(part, dtype=float) for part in current(points))
+    if ids.shape != points.shape or d1.shape != points.shape:
+        raise CheckError(f"the current at {where} has the shapes {ids.shape} and {d1.shape}, expected "
+                         f"{points.shape}")
+    bad = np.flatnonzero(~(np.isfinite(ids) & np.isfinite(d1)))
+    if len(bad):
+        k = bad[0]
+        raise CheckError(f"the current is not finite at {where}, Vx = {points[k]:.4g} V: Ids = {ids[k]!r} A, "
+                         f"dIds/dVx = {d1[k]!r} S")
+
+    count = len(vx)
+    sweep_ids, sweep_d1 = ids[:count], d1[:count]
+    d1_right, d2_right = one_sided(d1[count:count + SIDE_POINTS], SIDE_STEP)
+    d1_left, d2_left = one_sided(d1[count + SIDE_POINTS:], -SIDE_STEP)
+    d2 = (sweep_d1[2:] - sweep_d1[:-2]) / (2 * GUMMEL_STEP)
+    largest_d1 = max(np.abs(d1).max(), abs(d1_right), abs(d1_left))
+    largest_d2 = max(np.abs(d2).max(), abs(d2_right), abs(d2_left))
+    result = {"symmetry": relative_to(np.abs(sweep_ids + sweep_ids[::-1]).max(), np.abs(sweep_ids).max()),
+              "d1_jump": relative_to(abs(d1_right - d1_left), largest_d1),
+              "d2_jump": relative_to(abs(d2_right - d2_left), largest_d2),
+              "d1_zero": float(sweep_d1[GUMMEL_POINTS]),
+              "d1_sides": (float(d1_left), float(d1_right)), "d2_sides": (float(d2_left), float(d2_right)),
+              "vx": vx, "ids": sweep_ids, "d1": sweep_d1, "d2": d2}
+    for name, title, *_ in GUMMEL_FIGURES:
+        if np.isnan(result[name]):
+            raise CheckError(f"the {title} at {where} cannot be computed, the current overflows")
+    return result
+
+
+def model_current(model, vgx, vbx, width, length):
+    """current(vx) of a network at one bias pair and geometry, in the nfet sense, for gummel_figures."""
+    sense = model.polarity
+
+    def current(vx):
+        half = sense * np.asarray(vx, dtype=float) / 2
+        ids, jac = model.current(half, sense * vgx, -half, sense * vbx, width, length)
+        return sense * ids, 0.5 * (jac[0] - jac[2])
+
+    return current
+
+
+def model_currents(model, vdd):
+    """Every trained geometry of a network with the current of each bias pair."""
+    return [((float(length), float(width)),
+             [(pair, model_current(model, *pair, float(width), float(length))) for pair in bias_pairs(vdd)])
+            for length in model.lengths for width in model.widths]
+
+
+def pair_text(pair):
+    return f"Vgx = {pair[0]:g} V, Vbx = {pair[1]:g} V"
+
+
+def place_text(geometry, pair):
+    return f"L = {geometry[0]:g} um, W = {geometry[1]:g} um, {pair_text(pair)}"
+
+
+def severity(sweep):
+    """The largest ratio of a sweep's figures to their bounds."""
+    return max(sweep[name] / bound for name, _, bound, _ in GUMMEL_FIGURES)
+
+
+def greatest(values):
+    """Index of the greatest value, the first of equal ones."""
+    best = 0
+    for k, value in enumerate(values):
+        if value > values[best]:
+            best = k
+    return best
+
+
+def gummel_measure(geometries):
+    """Figures per geometry from [((L, W), [((Vgx, Vbx), current), ...]), ...], with the worst bias pair
+    of each figure and the pair of the largest figure against its bound."""
+    results = []
+    for geometry, currents in geometries:
+        pairs = [pair for pair, _ in currents]
+        sweeps = [gummel_figures(current, place_text(geometry, pair)) for pair, current in currents]
+        worst = {name: greatest([sweep[name] for sweep in sweeps]) for name, *_ in GUMMEL_FIGURES}
+        results.append({"geometry": geometry, "pairs": pairs, "sweeps": sweeps, "worst": worst,
+                        "worst_pair": greatest([severity(sweep) for sweep in sweeps])})
+    return results
+
+
+def figure_of(entry, name):
+    return entry["sweeps"][entry["worst"][name]][name]
+
+
+def worst_geometry(results, name=None):
+    """Index of the geometry with the greatest figure, or with the greatest figure against its bound."""
+    if name is None:
+        return greatest([severity(entry["sweeps"][entry["worst_pair"]]) for entry in results])
+    return greatest([figure_of(entry, name) for entry in results])
+
+
+def gummel_summary(results):
+    """One printed line per figure, with its worst value and bound, and D1(0) at the worst pair."""
+    lines = []
+    for name, title, bound, _ in GUMMEL_FIGURES:
+        entry = results[worst_geometry(results, name)]
+        value = figure_of(entry, name)
+        lines.append(f"{'met' if value < bound else 'MISSED'} {title}: worst {value:.3g} at "
+                     f"{place_text(entry['geometry'], entry['pairs'][entry['worst'][name]])}, bound below {bound:g}")
+    entry = results[worst_geometry(results)]
+    pair = entry["worst_pair"]
+    lines.append(f"D1(0) = {entry['sweeps'][pair]['d1_zero']:.6e} S at the worst bias pair, "
+                 f"{place_text(entry['geometry'], entry['pairs'][pair])}")
+    return lines
+
+
+def gummel_failures(results):
+    """A line for each figure past its bound, at its worst geometry and bias pair."""
+    lines = []
+    for name, _, bound, failure in GUMMEL_FIGURES:
+        failing = [entry for entry in results if not figure_of(entry, name) < bound]
+        if failing:
+            entry = failing[worst_geometry(failing, name)]
+            lines.append(failure.format(f"{figure_of(entry, name):.3g}") + f", bound below {bound:g}, at "
+                         f"{place_text(entry['geometry'], entry['pairs'][entry['worst'][name]])} "
+                         f"({len(failing)} of {len(results)} geometries fail)")
+    return lines
+
+
+def gummel_report(model, path, vdd, results, command_line):
+    short = kit.device_short(model.device)
+    lines = [f"# Gummel symmetry of {short}", "",
+             f"The network `{path}` ({model.device}, corner {model.corner}) is swept in Vx from "
+             f"{-GUMMEL_POINTS * GUMMEL_STEP:g} V to {GUMMEL_POINTS * GUMMEL_STEP:g} V in {1e3 * GUMMEL_STEP:g} mV "
+             f"steps, with Vd = Vx/2, Vs = -Vx/2 and the gate and body held at Vgx and Vbx against the channel "
+             f"midpoint. Every trained geometry is swept at each pair of Vgx in "
+             f"{{{', '.join(f'{g:g}' for g in GATE_FRACTIONS)}}} Vdd and Vbx in "
+             f"{{{', '.join(f'{b:g}' for b in BODY_FRACTIONS)}}} Vdd, with Vdd = {vdd:g} V from the corner's "
+             f"Liberty header. Voltages and currents are in the nfet sense.", "",
+             f"D1 is dIds/dVx from the network's analytic Jacobian. Its one-sided limits at Vx = 0 come from "
+             f"{SIDE_POINTS} samples on each side, {1e3 * SIDE_STEP:g} mV apart, through which a polynomial is "
+             f"evaluated and differentiated at zero. That gives D1(0+), D1(0-), D2(0+) and D2(0-). D2 over the "
+             f"sweep is taken by central differences of D1.", "",
+             "| Figure | Definition | Bound |", "| --- | --- | --- |",
+             f"| symmetry error | largest magnitude of Ids(Vx) + Ids(-Vx) over the largest magnitude of Ids | "
+             f"below {SYMMETRY_BOUND:g} |",
+             f"| D1 jump | magnitude of D1(0+) - D1(0-) over the largest magnitude of D1 | below {JUMP_BOUND:g} |",
+             f"| D2 jump | magnitude of D2(0+) - D2(0-) over the largest magnitude of D2 | below {JUMP_BOUND:g} |",
+             "",
+             "## Per geometry", "",
+             "Each figure is the worst over the bias pairs, given with the pair (Vgx, Vbx in V) where it lies. "
+             "The worst pair of a geometry is the one whose largest figure stands highest against its bound, "
+             "and D1(0) is the conductance at Vds = 0 there.", "",
+             "| L (um) | W (um) | symmetry error | at | D1 jump | at | D2 jump | at | worst pair | D1(0) (S) | met |",
+             "| ---: | ---: | ---: | --- | ---: | --- | ---: | --- | --- | ---: | --- |"]
+    for entry in results:
+        cells = []
+        for name, *_ in GUMMEL_FIGURES:
+            pair = entry["pairs"][entry["worst"][name]]
+            cells += [f"{figure_of(entry, name):.3g}", f"{pair[0]:g}, {pair[1]:g}"]
+        pair = entry["worst_pair"]
+        met = all(figure_of(entry, name) < bound for name, _, bound, _ in GUMMEL_FIGURES)
+        lines.append(f"| {entry['geometry'][0]:g} | {entry['geometry'][1]:g} | " + " | ".join(cells) +
+                     f" | {entry['pairs'][pair][0]:g}, {entry['pairs'][pair][1]:g} | "
+                     f"{entry['sweeps'][pair]['d1_zero']:.6e} | {'yes' if met else 'no'} |")
+    failures = gummel_failures(results)
+    lines += ["", "## Result", ""]
+    lines += [f"- {line}" for line in gummel_summary(results) + failures]
+    if not failures:
+        lines += ["", "Every figure of every geometry is below its bound."]
+    lines += ["", f"Made by `{command_line}`.", ""]
+    return "\n".join(lines)
+
+
+def gummel_plot(results, title, name, folder):
+    """Ids, D1 and D2 against Vx at the worst pair of the worst geometry and at its on-state pair."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    entry = results[worst_geometry(results)]
+    shown = [entry["worst_pair"]] + ([ON_PAIR] if ON_PAIR != entry["worst_pair"] and ON_PAIR < len(entry["pairs"])
+                                     else [])
+    figure, axes = plt.subplots(1, 3, figsize=(14, 3.8))
+    for k in shown:
+        sweep = entry["sweeps"][k]
+        label = ("worst, " if k == entry["worst_pair"] else "") + pair_text(entry["pairs"][k])
+        axes[0].plot(sweep["vx"], sweep["ids"], label=label)
+        axes[1].plot(sweep["vx"], sweep["d1"], label=label)
+        axes[2].plot(sweep["vx"][1:-1], sweep["d2"], label=label)
+    for axis, quantity in zip(axes, ("Ids (A)", "D1 = dIds/dVx (S)", "D2 = d2Ids/dVx2 (A/V^2)")):
+        axis.set_xlabel("Vx (V)")
+        axis.set_ylabel(quantity)
+        axis.legend(fontsize=7)
+    figure.suptitle(f"{title} at L = {entry['geometry'][0]:g} um, W = {entry['geometry'][1]:g} um")
+    figure.tight_layout()
+    target = folder / f"gummel_{name}.png"
+    figure.savefig(target, dpi=90)
+    plt.close(figure)
+    return target
+
+
+def gummel_command_line(args):
+    words = ["basefetnet", "gummel", args.model]
+    for option in ("report", "plots"):
+        if getattr(args, option, None):
+            words += [f"--{option}", getattr(args, option)]
+    return " ".join(shlex.quote(w) for w in words)
+
+
+def gummel_command(args):
+    model = network.load_model(args.model)
+    vdd = float(kit.Kit().header(model.corner).nom_voltage)
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise CheckError(f"the Liberty header of corner {model.corner} gives the supply {vdd!r} V")
+    try:
+        results = gummel_measure(model_currents(model, vdd))
+    except CheckError as error:
+        raise CheckError(f"{args.model}: {error}") from None
+
+    short = kit.device_short(model.device)
+    name = short if model.geometry is None else f"{short}_{network.geometry_name(*model.geometry)}"
+    write_or_print(args.report, gummel_report(model, args.model, vdd, results, gummel_command_line(args)))
+    print(f"wrote {gummel_plot(results, short, name, args.plots)}")
+    failures = gummel_failures(results)
+    for line in gummel_summary(results) + failures:
+        print(line)
+    sys.stdout.flush()
+    return 1 if failures else 0
+
+
+def register_gummel(subparsers):
+    parser = subparsers.add_parser("gummel", help="odd symmetry of a network's current in Vds and the jumps of its "
+                                                  "derivatives at Vds = 0")
+    parser.add_argument("model", help="model file, e.g. models/nfet_01v8.npz or models/nfet_01v8/L0.15_W0.65.npz")
+    parser.add_argument("--report", help="write the report here instead of printing it")
+    parser.add_argument("--plots", default="build/gummel", help="folder for the plot (default: build/gummel)")
+    parser.set_defaults(func=gummel_command)
+
+
+# MONOTONIC
+
+DENSE_STEPS = 4             # intervals of the dense grid in every interval of the sweep's voltage axes
+LENGTH_STEPS = 3            # lengths taken between neighbouring sweep lengths, evenly spaced in ln L
+SIGN_FRACTION = 0.01        # of the larger foundry current, up to which a length pair's sign is not compared
+LENGTH_APART = 0.1          # a length pair is compared only inside one kit bin and this far apart, relative
+MONOTONIC_CHUNK = 65536     # points per model evaluation
+FIRST_LISTED = 5            # violating points listed per count
+LOW_VDS_TEXT = (f"Vds below {LOW_VDS:g} V", f"Vds at or above {LOW_VDS:g} V")
+FLOOR_TEXT = (f"Ids below {FLOOR:g} A per square", f"Ids at or above {FLOOR:g} A per square")
+
+
+class Tally:
+    """Violations of one kind and the points where they were looked for, per row (a length or a pair of
+    lengths), width, Vbs band, side of LOW_VDS and side of FLOOR (0 below, 1 at or above)."""
+
+    def __init__(self, rows, widths):
+        self.bad = np.zeros((rows, widths, len(BANDS), 2, 2), dtype=np.int64)
+        self.total = np.zeros_like(self.bad)
+        self.zero = 0               # violations where the derivative is exactly zero
+        self.skipped = 0            # points not compared, for the length count
+        self.pairs = {}             # row of each length pair that is not compared, and why
+        self.first = []             # the first violating points in grid order, as texts
+        self.first_above = []       # the same at or above FLOOR
+
+    def add(self, row, width, part, violated, slope, texts):
+        """One block of points in grid order.
+
+        part is 4 * band + 2 * side of LOW_VDS + side of FLOOR for each point, violated a mask, slope
+        the derivative, and texts(k) describes the k-th point.
+        """
+        cells = (len(BANDS), 2, 2)
+        self.total[row, width] += np.bincount(part, minlength=np.prod(cells)).reshape(cells)
+        self.bad[row, width] += np.bincount(part[violated], minlength=np.prod(cells)).reshape(cells)
+        self.zero += int(np.sum(slope[violated] == 0))
+        for listed, chosen in ((self.first, violated), (self.first_above, violated & (part % 2 == 1))):
+            listed += [texts(k) for k in np.flatnonzero(chosen)[:FIRST_LISTED - len(listed)]]
+
+    def text(self, chosen=(Ellipsis,)):
+        return f"{int(self.bad[chosen].sum())} of {int(self.total[chosen].sum())} points"
+
+
+def in_bounds(values, bounds):
+    return (values >= bounds[0] - SLACK) & (values <= bounds[1] + SLACK)
+
+
+def dense_axis(values, bounds):
+    """A sweep axis with evenly spaced values inserted between neighbours, the values outside bounds left out."""
+    values = np.asarray(values, dtype=float)
+    parts = [np.linspace(low, high, DENSE_STEPS + 1)[:-1] for low, high in zip(values[:-1], values[1:])]
+    dense = np.concatenate(parts + [values[-1:]])
+    return dense[in_bounds(dense, bounds)]
+
+
+def lengths_between(low, high):
+    """LENGTH_STEPS lengths strictly between two lengths, evenly spaced in ln L."""
+    share = np.arange(1, LENGTH_STEPS + 1) / (LENGTH_STEPS + 1)
+    return np.exp(np.log(low) + share * np.log(high / low))
+
+
+def band_index(vbs):
+    labels = band_of(vbs)
+    names = [band for band, *_ in BANDS]
+    return np.array([names.index(label) for label in labels], dtype=np.int64)
+
+
+def monotonic_grid(model, path, netlists=None):
+    """The training grid of the network's own sweep in the nfet sense, every geometry of it trained."""
+    from . import sweep
+
+    data = sweep.load_sweep(model.device, model.corner, netlists=netlists, geometry=model.geometry)
+    if data.deck_hash != model.deck_hash:
+        print(f"note: {path} was trained on sweep deck {model.deck_hash[:16]}, the current deck is "
+              f"{data.deck_hash[:16]}", flush=True)
+    grid = fit.nfet_grid(data)
+    if not (np.isfinite(grid.vdd) and grid.vdd > 0):
+        raise CheckError(f"the sweep of {path} has the supply {grid.vdd!r} V")
+    for length in grid.lengths:
+        for width in grid.widths:
+            if not model.trained_geometry(width, length):
+                raise CheckError(f"the sweep of {path} holds L = {length:g} um, W = {width:g} um, at which the "
+                                 f"network was not trained (lengths {', '.join(f'{v:g}' for v in model.lengths)} "
+                                 f"um, widths {', '.join(f'{v:g}' for v in model.widths)} um)")
+    return grid
+
+
+def dense_axes(grid):
+    limits = box.limits(grid.vdd)
+    axes = {name: dense_axis(getattr(grid, name), limits[name]) for name in ("vgs", "vds", "vbs")}
+    for name, values in axes.items():
+        if not len(values):
+            raise CheckError(f"the sweep's {name} axis has no value inside the voltage box "
+                             f"({limits[name][0]:g} to {limits[name][1]:g} V)")
+    return axes
+
+
+def bias_text(length, width, vgs, vds, vbs):
+    return (f"L = {length:.4g} um, W = {width:g} um, Vgs = {vgs:.4g} V, Vds = {vds:.4g} V, Vbs = {vbs:.4g} V "
+            f"(nfet sense)")
+
+
+def voltage_counts(model, grid, axes):
+    """Points where dIds/dVgs <= 0 at Vds > 0, and where dIds/dVds <= 0, on the dense grid."""
+    vgs, vds, vbs = axes["vgs"], axes["vds"], axes["vbs"]
+    shape = (len(vbs), len(vgs), len(vds))
+    size = int(np.prod(shape))
+    band = band_index(vbs)
+    side = (vds >= LOW_VDS).astype(np.int64)
+    floor = FLOOR * grid.widths[None, :] / grid.lengths[:, None]
+    tallies = {kind: Tally(len(grid.lengths), len(grid.widths)) for kind in ("vgs", "vds")}
+    for row, length in enumerate(grid.lengths):
+        for column, width in enumerate(grid.widths):
+            for start in range(0, size, MONOTONIC_CHUNK):
+                b, g, d = np.unravel_index(np.arange(start, min(start + MONOTONIC_CHUNK, size)), shape)
+                ids, jac = fit.model_nfet_current(model, vgs[g], vds[d], vbs[b], width, length)
+                part = 4 * band[b] + 2 * side[d] + (ids >= floor[row, column])
+                for kind, derivative, chosen, name in (("vgs", jac[1], np.flatnonzero(vds[d] > 0), "dIds/dVgs"),
+                                                       ("vds", jac[0], np.arange(len(d)), "dIds/dVds")):
+                    slope = derivative[chosen]
+
+                    def texts(k):
+                        i = chosen[k]
+                        return (f"{bias_text(length, width, vgs[g[i]], vds[d[i]], vbs[b[i]])}: {name} = "
+                                f"{slope[k]:.4g} S, Ids = {ids[i]:.4g} A")
+
+                    tallies[kind].add(row, column, part[chosen], ~(slope > 0), slope, texts)
+    return tallies
+
+
+def length_slope(model, vgs, vds, vbs, width, length):
+    """dIds/dL (A per um) and Ids in the nfet sense at source 0 V, through the network's ln L input."""
+    from . import features
+
+    ids, _ = fit.model_nfet_current(model, vgs, vds, vbs, width, length)
+    p = model.polarity
+    x, _, _ = features.features(p * np.asarray(vds), p * np.asarray(vgs), 0.0, p * np.asarray(vbs), width, length,
+                                p, model.scaling)
+    _, cache = model.network.forward(model.theta, x)
+    column = features.NAMES.index("lnl")
+    return ids * model.network.input_jacobian(cache)[:, column] * model.scaling.scale[column] / length, ids
+
+
+def bin_of(length, bins):
+    """Index of the kit length bin (by lower edges in um) that holds a length."""
+    return int(np.searchsorted(np.asarray(bins, dtype=float), length + MATCH, side="right")) - 1
+
+
+def pair_reason(shorter, longer, bins):
+    """Why a pair of neighbouring sweep lengths is not compared, or None when it is.
+
+    The kit's current steps at every bin edge and its slope in L changes sign inside a bin, so
+    only lengths of one bin that lie more than LENGTH_APART apart are compared.
+    """
+    if bin_of(shorter, bins) != bin_of(longer, bins):
+        return "the lengths lie in different kit bins"
+    if longer <= shorter * (1 + LENGTH_APART):
+        return f"the lengths lie within {100 * LENGTH_APART:g}% of each other"
+    return None
+
+
+def length_counts(model, grid, bins):
+    """Dense-length points where the sign of dIds/dL differs from the foundry sweep's between two lengths
+    of one kit bin (bins are the lower edges in um)."""
+    limits = box.limits(grid.vdd)
+    kept = [in_bounds(grid.vbs, limits["vbs"]), in_bounds(grid.vgs, limits["vgs"]),
+            in_bounds(grid.vds, limits["vds"]) & (grid.vds > 0)]
+    chosen = np.ix_(*kept)
+    vbs, vgs, vds = (values[chosen].ravel() for values in np.meshgrid(grid.vbs, grid.vgs, grid.vds, indexing="ij"))
+    part = 4 * band_index(vbs) + 2 * (vds >= LOW_VDS)
+    tally = Tally(len(grid.lengths) - 1, len(grid.widths))
+    for row, (shorter, longer) in enumerate(zip(grid.lengths[:-1], grid.lengths[1:])):
+        reason = pair_reason(shorter, longer, bins)
+        if reason is not None:
+            tally.pairs[row] = reason
+            continue
+        for length in lengths_between(shorter, longer):
+            for column, width in enumerate(grid.widths):
+                before = grid.ids[row, column][chosen].ravel()
+                after = grid.ids[row + 1, column][chosen].ravel()
+                compared = np.abs(after - before) > SIGN_FRACTION * np.maximum(np.abs(before), np.abs(after))
+                tally.skipped += int(np.sum(~compared))
+                index = np.flatnonzero(compared)
+                slope, ids = length_slope(model, vgs[index], vds[index], vbs[index], width, length)
+
+                def texts(k):
+                    i = index[k]
+                    return (f"{bias_text(length, width, vgs[i], vds[i], vbs[i])}: dIds/dL = {slope[k]:.4g} A/um, "
+                            f"Ids = {ids[k]:.4g} A; ngspice {before[i]:.4g} A at L = {shorter:g} um and "
+                            f"{after[i]:.4g} A at L = {longer:g} um")
+
+                violated = ~(np.sign(slope) == np.sign(after - before)[index])
+                above = ids >= FLOOR * width / length
+                tally.add(row, column, part[index] + above, violated, slope, texts)
+    if not tally.total.sum():
+        raise CheckError(f"no pair of neighbouring sweep lengths of one kit bin, more than "
+                         f"{100 * LENGTH_APART:g}% apart, has foundry currents that differ by more than "
+                         f"{100 * SIGN_FRACTION:g}% at any bias point, so the length count compares nothing")
+    return tally
+
+
+def monotonic_counts(model, grid, bins):
+    axes = dense_axes(grid)
+    tallies = voltage_counts(model, grid, axes)
+    tallies["length"] = length_counts(model, grid, bins) if model.geometry is None else None
+    return axes, tallies
+
+
+# MONOTONIC PENDING ROWS
+
+def monotonic_key(model, kind):
+    words = ["models", "monotonic", kit.device_short(model.device)]
+    if model.geometry is not None:
+        words.append(network.geometry_name(*model.geometry))
+    return ":".join(words + [kind])
+
+
+def monotonic_pending_problems(rows, model, tallies):
+    """Non-zero Vds and length counts without a row carrying them, and this network's rows that stand for none."""
+    problems = []
+    counted = set()
+    for kind in ("vds", "length"):
+        tally = tallies.get(kind)
+        key = monotonic_key(model, kind)
+        if tally is None or not tally.bad.sum():
+            continue
+        counted.add(key)
+        if key not in rows:
+            problems.append(f"{key}: the {kind} count is {tally.text()} and has no row in the pending list")
+        elif not carries(rows[key], tally.text()):
+            problems.append(f"{key}: the row does not carry the measured count {tally.text()!r}")
+    prefix = monotonic_key(model, "")
+    for key in sorted(rows):
+        kind = key[len(prefix):]
+        if not key.startswith(prefix) or key in counted or (model.geometry is None and geometry_row(kind)):
+            continue
+        if kind == "vgs":
+            problems.append(f"{key}: a Vgs violation fails the command and never stands in the pending list; "
+                            f"remove it")
+        elif tallies.get(kind) is not None:
+            problems.append(f"{key}: the {kind} count is {tallies[kind].text()}, so the row stands for nothing; "
+                            f"remove it")
+        else:
+            problems.append(f"{key}: the row names no count of this network; remove it")
+    return problems
+
+
+# MONOTONIC REPORT
+
+MONOTONIC_TEXT = {"vgs": ("Vgs", "dIds/dVgs <= 0 at Vds > 0", "must be zero"),
+                  "vds": ("Vds", "dIds/dVds <= 0, Vds = 0 included", "counted"),
+                  "length": ("Length", "sign of dIds/dL differs from the foundry sweep's", "counted")}
+
+
+def monotonic_command_line(args):
+    words = ["basefetnet", "monotonic", args.model]
+    for option in ("netlists", "pending", "report"):
+        if getattr(args, option, None):
+            words += [f"--{option}", getattr(args, option)]
+    return " ".join(shlex.quote(w) for w in words)
+
+
+def monotonic_report(model, path, grid, axes, tallies, command_line, bins=()):
+    short = kit.device_short(model.device)
+    limits = box.limits(grid.vdd)
+    sizes = ", ".join(f"{name.capitalize()} {len(getattr(grid, name))} to {len(axes[name])} values"
+                      for name in ("vgs", "vds", "vbs"))
+    title = f"# Monotonic counts of {short}"
+    source = "the training grid of its sweep"
+    if model.geometry is not None:
+        title += f" at L = {model.geometry[0]:g} um, W = {model.geometry[1]:g} um"
+        source = "the training grid of its own geometry sweep"
+    points = len(grid.lengths) * len(grid.widths) * len(axes["vgs"]) * len(axes["vds"]) * len(axes["vbs"])
+    lines = [title, "",
+             f"The network `{path}` ({model.device}, corner {model.corner}, hidden widths "
+             f"{list(model.network.hidden)}) is evaluated on a grid {DENSE_STEPS} times denser than {source}, in the "
+             f"nfet sense with the source at 0 V. Each voltage axis of the sweep has {DENSE_STEPS - 1} evenly spaced "
+             f"values inserted between neighbours and is kept inside the voltage box (Vgs from {limits['vgs'][0]:g} "
+             f"to {limits['vgs'][1]:g} V, Vds from {limits['vds'][0]:g} to {limits['vds'][1]:g} V, Vbs from "
+             f"{limits['vbs'][0]:g} to {limits['vbs'][1]:g} V). This takes {sizes}. The grid is taken at every "
+             f"trained length ({', '.join(f'{v:g}' for v in grid.lengths)} um) and width "
+             f"({', '.join(f'{v:g}' for v in grid.widths)} um), {points} points in all. The derivatives are the "
+             f"analytic Jacobian of the model.", ""]
+    if tallies["length"] is not None:
+        lines += [f"A pair of neighbouring sweep lengths is compared only when both lie in one of the kit's length "
+                  f"bins ({', '.join(f'{v:g}' for v in bins)} um at their lower edges) and more than "
+                  f"{100 * LENGTH_APART:g}% apart, because the kit's current steps at each bin edge. For each such "
+                  f"pair, the foundry sign of dIds/dL is the sign of "
+                  f"I(longer) - I(shorter) at every bias point of the sweep with Vds > 0 and every trained width. "
+                  f"Where the two currents differ by no more than {100 * SIGN_FRACTION:g}% of the larger, the "
+                  f"sign is not compared. The model's dIds/dL is taken from the network's ln L input at "
+                  f"{LENGTH_STEPS} lengths evenly spaced in ln L strictly between the two, and "
+                  f"{tallies['length'].skipped} points at those lengths were not compared.", ""]
+    lines += ["| Count | Violation | Points | Exactly zero | Rule | Pending key |",
+              "| --- | --- | ---: | ---: | --- | --- |"]
+    for kind, (name, violation, rule) in MONOTONIC_TEXT.items():
+        tally = tallies[kind]
+        if tally is None:
+            lines.append(f"| {name} | {violation} | not applicable, a cell-geometry network has one trained "
+                         f"length | | | |")
+            continue
+        key = "" if kind == "vgs" else f"`{monotonic_key(model, kind)}`"
+        lines.append(f"| {name} | {violation} | {tally.text()} | {tally.zero} | {rule} | {key} |")
+    lines += ["", "A non-zero Vgs count fails the command. A non-zero Vds or length count stands in "
+              "`signoff/pending` under its key, with the count as this table prints it.", ""]
+
+    kinds = [kind for kind in MONOTONIC_TEXT if tallies[kind] is not None]
+    header = "| " + " | ".join(MONOTONIC_TEXT[kind][0] for kind in kinds) + " |"
+    rule = " | ".join("---:" for _ in kinds) + " |"
+    lines += ["## Per region", "", "| Part | " + header[2:], "| --- | " + rule]
+    parts = [(text, (Ellipsis, side, slice(None))) for side, text in enumerate(LOW_VDS_TEXT)]
+    parts += [(f"Vbs {band}", (slice(None), slice(None), k)) for k, (band, *_) in enumerate(BANDS)]
+    parts += [(text, (Ellipsis, above)) for above, text in enumerate(FLOOR_TEXT)]
+    for text, chosen in parts:
+        lines.append(f"| {text} | " + " | ".join(tallies[kind].text(chosen) for kind in kinds) + " |")
+    if len(grid.lengths) > 1:
+        lines += ["", "## Per length", "", "| L (um) | Vgs | Vds |", "| ---: | ---: | ---: |"]
+        for row, length in enumerate(grid.lengths):
+            lines.append(f"| {length:g} | {tallies['vgs'].text((row,))} | {tallies['vds'].text((row,))} |")
+    if tallies["length"] is not None:
+        lines += ["", "| Lengths (um) | Length |", "| --- | ---: |"]
+        for row, (shorter, longer) in enumerate(zip(grid.lengths[:-1], grid.lengths[1:])):
+            lines.append(f"| {shorter:g} to {longer:g} | "
+                         f"{tallies['length'].pairs.get(row, tallies['length'].text((row,)))} |")
+    if len(grid.widths) > 1:
+        lines += ["", "## Per width", "", "| W (um) | " + header[2:], "| ---: | " + rule]
+        for column, width in enumerate(grid.widths):
+            lines.append(f"| {width:g} | " + " | ".join(tallies[kind].text((slice(None), column))
+                                                        for kind in kinds) + " |")
+    lines += ["", "## First violating points", "",
+              f"Points are taken in the order of L, W, Vbs, Vgs and Vds, each ascending, first over the whole grid "
+              f"and then where the model's Ids is at least {FLOOR:g} A per square."]
+    for kind in kinds:
+        for listed, scope in ((tallies[kind].first, ""), (tallies[kind].first_above, f", Ids at or above {FLOOR:g} "
+                                                                                       f"A per square")):
+            lines += ["", f"{MONOTONIC_TEXT[kind][0]}{scope}:", ""]
+            lines += [f"- {text}" for text in listed] or ["- none"]
+    lines += ["", f"Made by `{command_line}`.", ""]
+    return "\n".join(lines)
+
+
+def monotonic_command(args):
+    model = network.load_model(args.model)
+    grid = monotonic_grid(model, args.model, args.netlists)
+    bins = kit.Kit().length_bins(model.device)
+    axes, tallies = monotonic_counts(model, grid, bins)
+    text = monotonic_report(model, args.model, grid, axes, tallies, monotonic_command_line(args), bins)
+    write_or_print(args.report, text)
+
+    failed = False
+    for kind, (name, violation, _) in MONOTONIC_TEXT.items():
+        tally = tallies[kind]
+        if tally is None:
+            print(f"{kind}: not applicable, a cell-geometry network has one trained length")
+        else:
+            line = f"{kind}: {tally.text()} with {violation} ({tally.zero} exactly zero)"
+            print(line if kind == "vgs" else f"{line}, {monotonic_key(model, kind)}")
+    if args.pending:
+        problems = monotonic_pending_problems(pending.read_rows(args.pending), model, tallies)
+        for problem in problems:
+            print(f"pending: {problem}")
+        failed |= bool(problems)
+    if tallies["vgs"].bad.sum():
+        print(f"monotonic: {tallies['vgs'].text()} with Vds > 0 have dIds/dVgs <= 0 "
+              f"({tallies['vgs'].zero} exactly zero); the first at {tallies['vgs'].first[0]}")
+        failed = True
+    sys.stdout.flush()
+    return 1 if failed else 0
+
+
+def register_monotonic(subparsers):
+    parser = subparsers.add_parser("monotonic", help="count the points where a network's current falls with Vgs "
+                                                     "or Vds, or leaves the foundry sweep's sign of dIds/dL")
+    parser.add_argument("model", help="model file, e.g. models/nfet_01v8.npz or models/nfet_01v8/L0.15_W0.65.npz")
+    parser.add_argument("--report", help="write the report here instead of printing it")
+    parser.add_argument("--pending", help="pending list that must carry every non-zero Vds and length count "
+                                          "and no other of this network")
+    parser.add_argument("--netlists", help="folder of the C netlists whose widths the sweep holds "
+                                           "(default: netlists/c under the project root)")
+    parser.set_defaults(func=monotonic_command)
+
+
 # COMMAND
 
 def load_points(path, netlists=None, model=None):
@@ -770,3 +1452,5 @@ def register(subparsers):
                         help="with a cell-geometry network, another network (the device network) measured on the "
                              "same held-out points and reported beside it, never gated")
     parser.set_defaults(func=command)
+    register_gummel(subparsers)
+    register_monotonic(subparsers)

@@ -676,7 +676,70 @@ def command(args):
     return 0
 
 
+# CI REFIT
+
+def refit_problems(refit, committed):
+    """Ways in which a refit differs from the committed network in device, corner, shape or seed."""
+    problems = []
+    for what, ours, theirs in (("device", refit.device, committed.device), ("corner", refit.corner, committed.corner),
+                               ("hidden widths", list(refit.network.hidden), list(committed.network.hidden)),
+                               ("seed", refit.seed, committed.seed)):
+        if ours != theirs:
+            problems.append(f"{what} {ours} against the committed {theirs}")
+    if committed.geometry is not None:
+        problems.append("the committed file is a cell-geometry network, which CI reruns instead of refitting")
+    return problems
+
+
+def figure_rows(figures):
+    rows = [("held-out, every point", figures["all"])]
+    rows += [(f"  L = {length} um", entry) for length, entry in figures["length"].items()]
+    rows += [(f"  {region}", entry) for region, entry in figures["region"].items()]
+    return rows
+
+
+def figure_cells(entry):
+    if "worst_relative" not in entry:
+        return f"{'-':>8} {'-':>8} {'-':>7}"
+    return (f"{100 * entry['median_relative']:8.3f} {100 * entry['worst_relative']:8.2f} "
+            f"{entry['outside_factor_two']:7d}")
+
+
+def refit_command(args):
+    refit = network.load_model(args.refit)
+    committed = network.load_model(args.committed)
+    problems = refit_problems(refit, committed)
+    if problems:
+        raise FitError(f"{args.refit} is not a refit of {args.committed}: " + "; ".join(problems))
+    sweep = read_sweep(committed.device, committed.corner)
+    if refit.deck_hash != sweep.deck_hash:
+        raise FitError(f"{args.refit} was fitted on sweep deck {refit.deck_hash[:16]}, the current deck is "
+                       f"{sweep.deck_hash[:16]}")
+    points = nfet_heldout(sweep)
+    ours, theirs = heldout_figures(refit, points), heldout_figures(committed, points)
+
+    figures = refit.figures
+    source = figures.get("transfer_source") or "a seeded start"
+    print(f"refit {args.refit}: {figures.get('evaluations')} evaluations on {figures.get('training_points')} "
+          f"training points from {source}, loss {figures.get('loss', float('nan')):.5g}")
+    print(f"committed {args.committed}: {committed.figures.get('evaluations')} evaluations, "
+          f"loss {committed.figures.get('loss', float('nan')):.5g}")
+    print(f"held-out points above {FLOOR:g} A per square: median and worst error in %, and the count outside a "
+          f"factor of 2")
+    print(f"{'':<24} {'refit':>25}   {'committed':>25}")
+    print(f"{'points':<24} {'median':>8} {'worst':>8} {'x2':>7}   {'median':>8} {'worst':>8} {'x2':>7}")
+    for (label, entry), (_, other) in zip(figure_rows(ours), figure_rows(theirs)):
+        print(f"{label:<24} {figure_cells(entry)}   {figure_cells(other)}")
+    return 0
+
+
 def register(subparsers):
+    parser = subparsers.add_parser("refit-figures",
+                                   help="held-out figures of a CI refit beside the committed network's, never gated")
+    parser.add_argument("refit", help="model file of the refit, e.g. build/refit/nfet_01v8.npz")
+    parser.add_argument("--committed", required=True, help="the committed device network, e.g. models/nfet_01v8.npz")
+    parser.set_defaults(func=refit_command)
+
     parser = subparsers.add_parser("fit", help="fit a network to a device sweep")
     parser.add_argument("device", help="device name, long or short (nfet_01v8)")
     parser.add_argument("--corner", default="tt")

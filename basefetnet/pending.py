@@ -1,5 +1,7 @@
 import json
 import re
+import shlex
+import tomllib
 from pathlib import Path
 
 SIGNOFF_NAME = "basefetnet"
@@ -114,6 +116,64 @@ def own_gate_rows(rows, built):
     return problems
 
 
+# FAULTS
+
+def fault_targets(config):
+    """{fault name: [(cell, corner, related, output)]}, the arcs that each [[fault]] build of a signoff
+    configuration characterises with `lib --arcs`. A fault without a name is named by its patch."""
+    config = Path(config)
+    if not config.is_file():
+        raise PendingError(f"{config}: no signoff configuration")
+    try:
+        entries = tomllib.loads(config.read_text()).get("fault", [])
+    except tomllib.TOMLDecodeError as error:
+        raise PendingError(f"{config}: garbled configuration ({error})") from None
+    targets = {}
+    for number, entry in enumerate(entries, 1):
+        if not isinstance(entry, dict):
+            raise PendingError(f"{config}: fault entry {number} is not a table")
+        name = entry.get("name") or (Path(entry["patch"]).stem if entry.get("patch") else None)
+        if not name:
+            raise PendingError(f"{config}: fault entry {number} has neither a name nor a patch")
+        try:
+            words = shlex.split(str(entry.get("build", "")))
+        except ValueError as error:
+            raise PendingError(f"{config}: fault {name}: garbled build command ({error})") from None
+        corner = words[words.index("--corner") + 1] if "--corner" in words[:-1] else "tt"
+        arcs = []
+        for k, word in enumerate(words):
+            if word != "--arcs":
+                continue
+            for text in words[k + 1:]:
+                if text.startswith("--") or text in ("&&", ";", "||"):
+                    break
+                parts = text.split(":")
+                if len(parts) != 3 or not all(parts):
+                    raise PendingError(f"{config}: fault {name}: --arcs {text!r} is not CELL:RELATED:OUTPUT")
+                arcs.append((parts[0], corner, parts[1], parts[2]))
+        targets.setdefault(name, []).extend(arcs)
+    return targets
+
+
+def fault_key(name):
+    return f"{SIGNOFF_NAME}:faults:{name}"
+
+
+def listed_fault_problems(rows, targets, pending):
+    """A fault whose target arc (or the target's cell) is listed cannot be caught, because `lib` never
+    builds a listed arc, so the fault must stand on the list by name until its target passes."""
+    problems = []
+    for name, arcs in sorted(targets.items()):
+        listed = [f"{cell}/{corner}/{related}->{output}" for cell, corner, related, output in arcs
+                  if row_key(f"{cell}/{corner}/{related}->{output}") in rows
+                  or row_key(f"{cell}/{corner}/present") in rows]
+        if listed and fault_key(name) not in rows:
+            problems.append(f"{fault_key(name)}: the fault's target {', '.join(listed)} is listed in {pending}, "
+                            "so its build writes no table for it; the fault must stand on the list by name until "
+                            "its target passes")
+    return problems
+
+
 # STATUS FILES
 
 def left_out(status, item, reason, point=None, listed=False):
@@ -155,14 +215,17 @@ def point_text(point):
 
 # CHECK
 
-def check(cells, corner, folder, pending, built=()):
+def check(cells, corner, folder, pending, built=(), config=None):
     """Problems (strings) between what `lib` left out and the committed pending list.
 
     Every requested arc with no table needs a row, the cell's own or the arc's, and is a delay
-    error without one. A row must not name an arc or cell that has a table or a library.
+    error without one. A row must not name an arc or cell that has a table or a library. With a
+    signoff configuration, a fault whose target is listed needs its own row.
     """
     rows = read_rows(pending)
     problems = own_gate_rows(rows, built)
+    if config is not None:
+        problems += listed_fault_problems(rows, fault_targets(config), pending)
     omitted = {}
     statuses = {}
     for cell in cells:
@@ -199,7 +262,7 @@ def check(cells, corner, folder, pending, built=()):
 def command(args):
     cells = read_cells(args.cells)
     folder = Path(args.out) / args.corner
-    problems, omitted = check(cells, args.corner, folder, args.pending, GATES)
+    problems, omitted = check(cells, args.corner, folder, args.pending, GATES, args.config)
     for key, reason in sorted(omitted.items()):
         print(f"left out: {key}  {reason}")
     for problem in problems:
@@ -214,4 +277,6 @@ def register(subparsers):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--config", default="signoff/basefetnet.toml",
+                        help="signoff configuration whose [[fault]] builds name their target arcs")
     parser.set_defaults(func=command)

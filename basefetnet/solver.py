@@ -484,6 +484,7 @@ class _Run:
         self.newton = np.zeros(count, dtype=int)
         self.active = np.zeros(count, dtype=bool)
         self.reasons = [None] * count
+        self.left_box = [None] * count                  # how a Newton iterate of the last attempt left the box
         self.dc = [None] * count
         self.probe_index = [transient.index.get(name, transient.index[GROUND]) for name in probes]
         self.supply_index = [transient.source_row[name] for name in supplies]
@@ -603,7 +604,10 @@ class _Run:
         slope = self.x[selected] - self.previous_x[selected]
         guess = self.x[selected] + np.where(extrapolate, ratio[:, None] * slope, 0.0)
         guess[:, -1] = 0.0
-        state, new_charge, done = self.iterate(selected, guess, self.drive(selected, new_t), a, rest)
+        state, new_charge, done, outside = self.iterate(selected, guess, self.drive(selected, new_t), a, rest)
+        for r, problem in enumerate(outside):
+            if problem is not None:
+                self.fail(selected[r], f"at t={new_t[r]:.6g} s {problem}")
         current = a[:, None] * new_charge + rest
 
         # Truncation error of the charges
@@ -620,11 +624,16 @@ class _Run:
         # Rejected attempts
         for r in np.flatnonzero(~accept):
             p = selected[r]
+            if outside[r] is not None:
+                continue
             self.rejected[p] += 1
             self.h[p] = step[r] * (min(factor[r], 0.9) if done[r] else 0.125)
             if self.h[p] < options["min_step"]:
-                what = "truncation error stays above tolerance" if done[r] else "Newton iteration does not converge"
-                self.fail(p, f"{what} at t={self.t[p]:.6g} s with the step cut to {self.h[p]:.3g} s")
+                what = ("truncation error stays above tolerance" if done[r] else
+                        "Newton iterates leave the voltage box" if self.left_box[p] else
+                        "Newton iteration does not converge")
+                where = f" ({self.left_box[p]})" if self.left_box[p] and not done[r] else ""
+                self.fail(p, f"{what} at t={self.t[p]:.6g} s with the step cut to {self.h[p]:.3g} s{where}")
 
         # Accepted steps
         rows = np.flatnonzero(accept)
@@ -667,13 +676,28 @@ class _Run:
             self.h[p] = min(options["restart_step"] * self.h[p], options["first_step"] * (following - self.t[p]))
 
     def iterate(self, selected, guess, drive, a, rest):
-        """Newton iteration of one step; returns states, node charges and which points converged."""
+        """Newton iteration of one step; returns states, node charges, which points converged and, per
+        point, the box problem of a converged state outside the voltage box (else None).
+
+        An iterate outside the voltage box stops that point's iteration, because the charge
+        tables end at the box, and the step is tried again shorter.
+        """
         transient = self.transient
         state = guess
         done = np.zeros(len(selected), dtype=bool)
         broken = np.zeros(len(selected), dtype=bool)
+        for p in selected:
+            self.left_box[p] = None
         for iteration in range(self.options["max_newton"]):
             work = np.flatnonzero(~done & ~broken)
+            if not len(work):
+                break
+            problems = transient.outside(state[work])
+            outside = np.array([problem is not None for problem in problems], dtype=bool)
+            for r, problem in zip(work[outside], np.array(problems, dtype=object)[outside]):
+                self.left_box[selected[r]] = problem
+            broken[work[outside]] = True
+            work = work[~outside]
             if not len(work):
                 break
             points = selected[work]
@@ -686,12 +710,19 @@ class _Run:
             good = work[~bad]
             state[good], done[good] = transient.newton_step(state[good], update[~bad])
         charge = np.zeros(guess.shape)
+        problems = [None] * len(selected)
         rows = np.flatnonzero(done)
+        if len(rows):
+            for r, problem in zip(rows, transient.outside(state[rows])):
+                if problem is not None:
+                    problems[r] = problem
+                    done[r] = False
+            rows = rows[[problems[r] is None for r in rows]]
         if len(rows):
             charge[rows] = transient.charges_at(state[rows], self.capacitance[selected[rows]])
             finite = np.isfinite(charge[rows]).all(axis=1)
             done[rows[~finite]] = False
-        return state, charge, done
+        return state, charge, done, problems
 
     def truncation(self, points, new_t, new_charge, step, order, current):
         """Largest ratio of the local truncation error of a node charge to its tolerance.

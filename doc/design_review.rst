@@ -47,19 +47,19 @@ First plan
      - clkinv_8 with A = 1: eight on-nfets carry about 0.43 mA each at Vds = 0
      - high
      - Logic and start states from ngspice DC with foundry models. The solver returns failed points with a reason
-     - ``tests/test_solver.py::test_newton_failure_at_the_operating_point_is_a_failed_point``, ``test_newton_failure_in_a_step_is_a_failed_point`` and the logic tests of ``tests/test_reference.py``. The fault is ``plan:faults:vds-factor``
+     - ``tests/test_solver.py::test_newton_failure_at_the_operating_point_is_a_failed_point``, ``test_newton_failure_in_a_step_is_a_failed_point``, ``test_transient_leaving_the_box_is_a_failed_point`` and the logic tests of ``tests/test_reference.py``. The fault entries ``vds_factor_gummel`` and ``vds_factor_delay`` of ``signoff/basefetnet.toml`` run in ``signoff run``, and their patched build finishes with every point of clkinv_8 A to Y failed and ``lib`` exiting 0
    * - 6
      - Sweeps and fits take about 115 minutes in CI
      - 139k points a device, 0.35 s a loss pass, about 2,200 evaluations a fit, six search candidates, three devices
      - high
      - The width search runs in ``make models`` and its networks are committed. CI refits once a device on a subsample
-     - CI checks the committed networks' deck hashes (``make model-hashes``). The refit is ``plan:ci:refit``
+     - CI checks the committed networks' deck hashes (``make model-hashes``) and runs ``make refit`` (2,000 evaluations on 30,000 points a device, 4 min 39 s on two threads), which prints each refit's held-out figures beside the committed network's. ``tests/test_fit.py::test_refit_figures_are_printed_beside_the_committed_ones`` and ``test_refit_at_another_seed_or_shape_fails``
    * - 7
      - Each fault build re-characterises every cell
      - three builds of about 11 minutes each
      - high
      - Each fault build characterises only its target arcs (``lib --arcs``)
-     - ``tests/test_characterize.py::test_arc_selection_reading``. The fault entries are ``plan:faults:*``
+     - ``tests/test_characterize.py::test_arc_selection_reading``. The four entries of the two network faults each build clkinv_8 A to Y alone, 35 to 146 s a build on this machine. The length fault is ``plan:faults:a2bb2oi-length``
    * - 8
      - Overshoot leaves the trained box
      - clkinv_8 at 10 ps and 0.5 fF: Y peaks at 2.24 V and dips to -0.35 V
@@ -71,7 +71,7 @@ First plan
      - a clean pfet_01v8_hvt that misses its figure would fail the fault check on a clean copy
      - medium
      - Figures to reach are report lines and pending rows (``models:heldout:DEVICE:FIGURE``). A separate fixed gross-error gate fails the command with "gross error" when a held-out point of a trained geometry above 1 nA per square is off by more than a factor of 2
-     - ``tests/test_checks.py::test_gross_error_gate_just_past_and_just_inside``, ``test_command_fails_with_gross_error_and_passes_without``, ``test_gross_error_at_an_untrained_length_is_reported_not_gated``, ``test_missed_figures_need_their_rows_and_met_ones_none`` and ``make heldout`` in CI on both committed networks
+     - ``tests/test_checks.py::test_gross_error_gate_just_past_and_just_inside``, ``test_command_fails_with_gross_error_and_passes_without``, ``test_gross_error_at_an_untrained_length_is_reported_not_gated``, ``test_missed_figures_need_their_rows_and_met_ones_none``, ``make heldout`` in CI on every committed network, and the fault entry ``swapped_inputs_heldout``, which the gate catches while the clean copy passes
    * - 10
      - A 2% split rule cannot be met where a delay crosses zero
      - kit nor3_4 C to Y fall at 1.5 ns slew runs -51.0, -42.4, -21.9 and +22.6 ps
@@ -121,7 +121,7 @@ Second review of the plan
      - The case held. The kit's nfet carries 3.1 times more current at 0.30 um than at 0.15 um (W = 0.65 um, Vgs = 0.6 V, Vds = 0.05 V), and 2.06 times at W = 1 um
      - high
      - ln L is in the free group of the network
-     - ``tests/test_network.py::test_length_is_a_free_input``. The sign check that replaces it is ``plan:checks:monotonic``
+     - ``tests/test_network.py::test_length_is_a_free_input``. The sign check that replaces it is ``basefetnet monotonic`` (row A6), run by ``make network-checks`` in CI
    * - S4
      - Charge tables have no valid data for negative Vds when AD and AS differ
      - Swapping drain and source for Vds < 0 also swaps AD with AS, so both terminal charges jump by the difference in junction charge
@@ -182,8 +182,8 @@ Review of the plan changes
      - A per-point sign check of dIds/dL is ill-posed
      - At W = 1 um, Vgs = 0.6 V, Vds = 0.05 V the foundry current changes the sign of its slope in L five times between 0.235 and 0.75 um, with a step at the 0.25 um bin edge
      - low
-     - The rule for ``monotonic`` is written into its pending row: compare signs only between sweep lengths of one bin that differ by more than 10%, and report a count
-     - ``plan:checks:monotonic``
+     - ``monotonic`` compares signs only between neighbouring sweep lengths of one kit bin that lie more than 10% apart, and only where their foundry currents differ by more than 1%, and reports a count. With the kit bins of the three devices that leaves the pair 0.25 and 0.30 um, where the committed device networks differ from the foundry sign at 5,997 to 10,198 of about 92,000 points (``models:monotonic:*:length``)
+     - ``tests/test_monotonic.py::test_pairs_are_compared_only_inside_one_bin_and_far_enough_apart``, ``test_pairs_across_a_bin_edge_are_reported_not_compared``, ``test_length_compare_threshold_just_past_and_just_inside`` and ``make network-checks`` in CI
    * - A7
      - Power on input edges that do not switch the output is undefined
      - The kit's mux2i_1 carries input power tables on A0, A1 and S
@@ -268,8 +268,8 @@ One reviewer who had no part in the revision read the requirements and the revis
      - With the Vds factor dropped, no delay is ever measured
      - Ids even in Vds and non-zero at Vds = 0 drives Y of clkinv_8 out of the box at every operating point, so every point fails and the arc gets no table
      - high
-     - ``check-pending`` fails with "delay error" for a requested arc with no table and no row, and names the failed point and its reason. Each catch of the fault is its own ``[[fault]]`` entry, and the review records what the patched build shows
-     - ``tests/test_pending.py::test_arc_without_table_or_row_is_a_delay_error_naming_the_point`` and ``tests/test_characterize.py::test_failed_point_is_a_delay_error_without_its_row_and_listed_with_it``. The fault is ``plan:faults:vds-factor``
+     - ``check-pending`` fails with "delay error" for a requested arc with no table and no row, and names the failed point and its reason. Each catch of the fault is its own ``[[fault]]`` entry. The patched build (2026-12-20) did not fail at the operating point as the review expected. Both leakage states and every operating point solved inside the box, and all 85 points of each edge failed in the transient (the rising output left the box at 14.8 ps, the falling output never crossed 0.9 V). A Newton iterate outside the box used to stop ``lib`` with an error from the charge tables, and is now a step cut and, if it persists, a failed point. The cell's row then names both failed edges with their counts of failed points before the input capacitance that failed with them (``plan_changes.rst``, Fault builds)
+     - ``tests/test_pending.py::test_arc_without_table_or_row_is_a_delay_error_naming_the_point``, ``tests/test_characterize.py::test_failed_point_is_a_delay_error_without_its_row_and_listed_with_it`` and ``test_cell_with_every_arc_failed_writes_no_library``, ``tests/test_solver.py::test_transient_leaving_the_box_is_a_failed_point``, and the fault entries ``vds_factor_gummel`` ("odd symmetry") and ``vds_factor_delay`` ("delay error") in ``signoff run``
    * - R3
      - Committed libraries can lag the networks
      - A refit that regenerates only the sampled cells passes ``[[rebuilt]]``, while signoff passes the stale libraries of the others
@@ -286,8 +286,8 @@ One reviewer who had no part in the revision read the requirements and the revis
      - A fault whose target is left out breaks its entry
      - If clkinv_8 A to Y misses and is listed, ``lib --arcs`` writes no table, and the fault can no longer turn a passing item into a failing one
      - medium
-     - ``lib`` never builds a listed arc, ``--arcs`` included, and a fault whose target is listed stands on the list by name until the target passes
-     - ``tests/test_characterize.py::test_selected_arc_that_is_listed_is_never_run``. The fault entries are ``plan:faults:*``
+     - ``lib`` never builds a listed arc, ``--arcs`` included, and a fault whose target is listed stands on the list by name until the target passes. ``check-pending`` reads the target arcs from the ``--arcs`` of each ``[[fault]]`` build in ``signoff/basefetnet.toml`` and fails when a target (or its cell) is listed and the row ``basefetnet:faults:NAME`` is not
+     - ``tests/test_characterize.py::test_selected_arc_that_is_listed_is_never_run``, ``tests/test_pending.py::test_listed_target_needs_its_fault_row``, ``test_listed_cell_covers_the_target_arc_and_an_unlisted_target_needs_no_row`` and ``test_missing_or_garbled_configuration_fails``, and ``make pending`` in CI
 
 Review of the whole-box fit
 ---------------------------
@@ -333,7 +333,7 @@ One reviewer read only the requirements and the plan with its changes for the wh
      - The plan transfers pfet_01v8_hvt from pfet_01v8 and refits three devices in CI
      - medium
      - The transfer chain and pfet_01v8 were built with the width search: ``make models`` searches pfet_01v8 with transfer from nfet_01v8 and pfet_01v8_hvt with transfer from pfet_01v8, and commits all three networks. The CI refit is a part of its own and is not built
-     - ``reports/search_pfet_01v8.md``, ``reports/search_pfet_01v8_hvt.md``, ``reports/transfer.md`` and ``make heldout`` in CI on the three networks; ``plan:ci:refit`` in ``signoff/pending``
+     - ``reports/search_pfet_01v8.md``, ``reports/search_pfet_01v8_hvt.md``, ``reports/transfer.md`` and ``make heldout`` in CI on the three networks, and ``make refit`` in CI, which refits the three devices along the same chain
    * - C6
      - The floor's stated reason does not match ngspice, and the floor sat too low
      - An off drain junction at 1.8 V carries 1.2e-14 A at gmin 1e-15 S, more than the off channel current. A two-high off nfet stack settles at 21 mV and a three-high pfet_01v8_hvt stack within 2 mV of Vdd, so stacks leak about as much as one device
@@ -384,8 +384,8 @@ One reviewer read only the requirements of the width search and transfer, the pl
      - The CI refit with transfer has no named source
      - ``build/search/`` is not committed, and the committed pfet_01v8 network need not share the shape of nfet_01v8's
      - high
-     - Not fixed here, since the CI refit is a part of its own. A fit now records the transfer source's device and evaluation count, not yet the file's hash
-     - ``plan:ci:refit`` in ``signoff/pending``
+     - The CI refit transfers each pfet from CI's own refit of its source device, made in the same run at the committed shape, so it needs nothing from ``build/search/``. The three committed networks share one shape (69 and 33 hidden neurons). Were a pfet's committed shape to differ from its source's, ``fit`` would stop the refit with "transfer source has hidden widths", and ``refit-figures`` refuses a refit of another shape or seed than the committed network's
+     - ``make refit`` in CI, ``tests/test_fit.py::test_command_transfer_with_other_widths_fails`` and ``test_refit_at_another_seed_or_shape_fails``
    * - W4
      - The choice rule preferred cost to accuracy
      - With 8 by 4 at a worst of 1.9 times and 23 by 11 at 1.1 times and a lower loss, the cheapest-first rule picks 8 by 4, while the drain-current share is already missed and the network is a small part of the solver's time

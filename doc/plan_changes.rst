@@ -242,3 +242,63 @@ our C netlist against signoff's        0.1%        0.000% per net on the six tar
 =====================================  ==========  ===========================================================  =====================================================================
 
 The drain-current figures come from one run of ``tests/test_current_share.py`` on the committed cell-geometry networks (2026-12-20). With the device networks the same test gave a median of 5.67% and 3.66% and a worst of +29.41% and +20.54%. The solver ran clkinv_8 at five points of the kit's grid for each output edge, every visited bias point of each transistor was rounded to 1 mV, and ngspice gave the foundry channel current at up to 2000 distinct points a device. The largest errors sit near threshold (nfet_01v8 at Vds = 1.2 V, pfet_01v8_hvt at Vds = -3 mV).
+
+Gummel check
+------------
+
+``basefetnet gummel MODEL`` drives the drain to +Vx/2 and the source to -Vx/2, so the channel midpoint stays at 0 V while Vx runs from -0.5 V to +0.5 V in 5 mV steps. The gate and body are held at Vgx of 0, Vdd/4, Vdd/2, 3Vdd/4 and Vdd with Vbx of 0 and -Vdd/2, ten bias pairs, at every trained length and width of the network. The plan gives the bounds but not what the derivative jumps are relative to, so the check defines them as follows.
+
+========================  =================================================================  ========
+Figure                    Definition                                                         Bound
+========================  =================================================================  ========
+symmetry error            largest \|Ids(Vx) + Ids(-Vx)\| over the largest \|Ids\| of a sweep  1e-9
+D1 jump                   \|D1(0+) - D1(0-)\| over the largest \|D1\| of the sweep           1e-6
+D2 jump                   \|D2(0+) - D2(0-)\| over the largest \|D2\| of the sweep           1e-6
+========================  =================================================================  ========
+
+D1 is dIds/dVx from the network's analytic Jacobian. Its one-sided limits at zero, and the one-sided D2, come from an exact polynomial through six samples of D1 at 1 mV spacing on each side, and D2 over the sweep from central differences of D1. The symmetry error is exactly 0 on every committed network, because -Vx is the exact negation of Vx and the network sees Vds only through an even function. The D2 jump of a smooth network is rounding and the fit's truncation, 2e-9 to 4e-8 on the committed networks and up to 3e-7 on a nearly linear random test network, which is why the bound is not tightened. The passing output never prints the words of the failure lines, because the fault entries search for them.
+
+CI refit
+--------
+
+``make refit`` sweeps the three devices again and refits each once at the committed shape (69 and 33 hidden neurons) and seed 1, with the device fit's five-term loss, on a fixed subsample of 30,000 points for 2,000 evaluations. nfet_01v8 starts from the seeded start, pfet_01v8 from the refit of nfet_01v8 and pfet_01v8_hvt from the refit of pfet_01v8, as in ``make models``. ``basefetnet refit-figures`` prints the refit's held-out figures beside the committed network's on the same points, and fails only when the refit is of another device, shape, seed or sweep deck, or when a file cannot be read.
+
+The subsample takes whole bias planes at the weighted lengths first (``fit.subsample_planes``), so 30,000 points are 43 planes at L = 0.15 um and 0.30 um (29,584 points, 26,712 of them outside the validation split) and no plane at any other length. At those two lengths the refits reach held-out medians of 4.2% to 6.2% against 2.5% to 5.0% for the committed networks, and at 1 um and longer its current is essentially zero (run of 2026-12-20 on this machine). The figures are a score, so the gross-error gate of ``heldout`` is not applied to the refit, which no cell uses. The refit and its figures took 4 min 39 s on two threads on this machine.
+
+Fault builds
+------------
+
+Each fault entry builds clkinv_8 A to Y alone (``lib --arcs``) from the committed networks, and each catch is its own ``[[fault]]`` entry. signoff applies the patch to a copy of the project, but the console script of the editable install imports the package from the folder it was installed from, so a build through ``build/venv/bin/basefetnet`` would run the unpatched sources. The entries and the Makefile therefore run ``build/venv/bin/python -m basefetnet`` from the project's own folder.
+
+The patched builds were run first (2026-12-20), and both left the cell without a library, so each delay catch is ``check-pending`` with "delay error".
+
+================================  ===================================================================================
+Fault                             What the patched build of clkinv_8 A to Y showed
+================================  ===================================================================================
+Vds factor dropped                Both leakage states and every operating point solved inside the box. All 85 points
+                                  of each edge failed in the transient: on the rising output Newton's iterates left
+                                  the box at 14.8 ps (vgs 0.704 V, vds 0.5 V, vbs 0.5 V, nfet sense), and the falling
+                                  output never fell through 0.9 V (it stayed between 0.022 V and 1.13 V)
+Vgs and Vds swapped at the input  2 of 85 rising points (the rising output never reached 1.44 V at 651 ps and
+                                  1382 fF) and 4 of 85 falling points (Newton's iterates left the box at vds = 2.3 V)
+                                  failed, and each failed point leaves its arc without a table
+================================  ===================================================================================
+
+Before this build, a Newton iterate outside the voltage box made the charge tables raise an error and stopped ``lib``. The solver now stops the iteration of a point whose iterate leaves the box and tries the step again shorter. A point whose steps keep leaving the box fails with "Newton iterates leave the voltage box", naming the device and its biases, and a converged state outside the box fails the point at once. A cell that is left out because its input capacitance could not be measured names the failed edges first, each with its count of failed points.
+
+Monotonic check
+---------------
+
+``basefetnet monotonic MODEL`` counts three kinds of violation in the nfet sense with the source at 0 V. The voltage grid is the network's own sweep with three evenly spaced values inserted between neighbours on the Vgs, Vds and Vbs axes, inside the voltage box, at every trained length and width (16.7 million points for a device network, 6.8 million for a cell-geometry network). The derivatives are the model's analytic Jacobian.
+
+=======  =============================================================  ============================================
+Count    Violation                                                      Outcome
+=======  =============================================================  ============================================
+Vgs      dIds/dVgs <= 0 at Vds > 0                                      must be zero, else the command fails
+Vds      dIds/dVds <= 0, Vds = 0 included                               counted, a row ``models:monotonic:*:vds``
+Length   the sign of dIds/dL differs from the foundry sweep's           counted, a row ``models:monotonic:*:length``
+=======  =============================================================  ============================================
+
+The length count follows the rule of row A6 of the review. A pair of neighbouring sweep lengths is compared only when both lie in one of the kit's length bins and more than 10% apart, and only at the bias points where the two foundry currents differ by more than 1% of the larger. The model's dIds/dL is taken from the ln L input at three lengths evenly spaced in ln L between the two. The kit's bins start at every sweep length except the fault's 0.30 um, so the only pair compared is 0.25 and 0.30 um. A cell-geometry network has one trained length and no length count.
+
+On the committed networks (run of 2026-12-20, ``make network-checks-report``) the Vgs count is zero everywhere, with no derivative exactly zero. dIds/dVds falls at 6.7% (nfet_01v8) to 15.4% (pfet_01v8_hvt) of the device networks' points and at 0.07% to 1.3% of the cell-geometry networks' points, mostly where the current is below 1 nA per square. pfet_01v8_hvt at L = 0.15 um, W = 1 um has no such point above 1 nA per square. The counts and the points where they lie are in ``reports/monotonic_*.md``.

@@ -143,6 +143,32 @@ class LinearCharges:
                 f"csb s b {{{self.area}*as+{self.perimeter}*ps}}\n")
 
 
+class BoxedCharge(LinearCharge):
+    """A linear charge that, like the charge tables, refuses any bias outside the voltage box."""
+
+    def __init__(self, polarity, vdd, *values):
+        super().__init__(*values)
+        self.polarity = polarity
+        self.vdd = vdd
+
+    def evaluate(self, vd, vg, vs, vb):
+        from basefetnet import box
+        if not np.all(box.inside(vd, vg, vs, vb, self.polarity, self.vdd)):
+            raise ValueError("charge evaluated outside the voltage box")
+        return super().evaluate(vd, vg, vs, vb)
+
+
+class BoxedCharges(LinearCharges):
+    def __init__(self, vdd, **kwargs):
+        super().__init__(**kwargs)
+        self.vdd = vdd
+
+    def get(self, device, w, l, ad, as_, pd, ps):
+        self.requests.append((device, w, l, ad, as_, pd, ps))
+        polarity = PARAMETERS[device]["polarity"]
+        return BoxedCharge(polarity, self.vdd, *self.capacitances(w, l, ad, as_, pd, ps))
+
+
 class MissingCharges(LinearCharges):
     def get(self, device, w, l, ad, as_, pd, ps):
         if l > 0.2:

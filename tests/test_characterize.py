@@ -645,6 +645,12 @@ def test_cell_with_every_arc_failed_writes_no_library(tmp_path, small, monkeypat
     assert status["library"] is None
     assert any(item["item"] == f"{INVERTER}/tt/present" for item in status["left_out"])
 
+    # The reason names each failed edge with its count of failed points, then the capacitance
+    reason = next(item["reason"] for item in status["left_out"] if item["item"] == f"{INVERTER}/tt/present")
+    assert re.fullmatch(r"A->Y rise edge failed: output rise, side no side input, slew 10 ps, load 1 fF: solver "
+                        r"failed: forced failure for the test; 2 of 5 points of round 1 failed; A->Y fall edge "
+                        r"failed: .*; 2 of 5 points of round 1 failed; and the input capacitance of A .*", reason)
+
 
 def test_failed_point_is_a_delay_error_without_its_row_and_listed_with_it(tmp_path, small, monkeypatch):
     real = characterize.simulator

@@ -490,3 +490,60 @@ def test_centred_start_meets_the_mean_output_of_the_data():
     assert y.mean() == pytest.approx(loss.outputs.mean(), abs=1e-9)
     raw = loss.net.initial(2)
     assert np.array_equal(theta[:-1], raw[:-1]) and theta[-1] != raw[-1]
+
+
+# CI REFIT
+def two_fits(tmp_path):
+    committed = tmp_path / "committed.npz"
+    refit = tmp_path / "refit.npz"
+    assert cli.main(["fit", "nfet_01v8", "--hidden", "4,3", "--evaluations", "6", "--seed", "2",
+                     "--out", str(committed)]) == 0
+    assert cli.main(["fit", "nfet_01v8", "--hidden", "4,3", "--evaluations", "3", "--seed", "2",
+                     "--subsample", "300", "--out", str(refit)]) == 0
+    return refit, committed
+
+
+def test_refit_figures_are_printed_beside_the_committed_ones(tmp_path, synthetic, capsys):
+    refit, committed = two_fits(tmp_path)
+    capsys.readouterr()
+    assert cli.main(["refit-figures", str(refit), "--committed", str(committed)]) == 0
+    output = capsys.readouterr().out
+    assert f"refit {refit}: " in output and "training points from a seeded start" in output
+    points = fit.nfet_heldout(synthetic_sweep.sweep(1, **SMALL))
+    ours = fit.heldout_figures(network.load_model(refit), points)["all"]
+    theirs = fit.heldout_figures(network.load_model(committed), points)["all"]
+    row = next(line for line in output.splitlines() if line.startswith("held-out, every point"))
+    values = [float(word) for word in row.split()[3:]]
+    assert values == pytest.approx([100 * ours["median_relative"], 100 * ours["worst_relative"],
+                                    ours["outside_factor_two"], 100 * theirs["median_relative"],
+                                    100 * theirs["worst_relative"], theirs["outside_factor_two"]], rel=1e-3)
+
+
+@pytest.mark.parametrize("options, message", [(["--seed", "3"], "seed 3 against the committed 2"),
+                                              (["--hidden", "5,3"], "hidden widths [5, 3] against the committed [4, 3]")])
+def test_refit_at_another_seed_or_shape_fails(tmp_path, synthetic, capsys, options, message):
+    refit, committed = tmp_path / "refit.npz", tmp_path / "committed.npz"
+    assert cli.main(["fit", "nfet_01v8", "--hidden", "4,3", "--evaluations", "3", "--seed", "2",
+                     "--out", str(committed)]) == 0
+    arguments = ["fit", "nfet_01v8", "--hidden", "4,3", "--evaluations", "3", "--seed", "2", "--out", str(refit)]
+    for option, value in zip(options[::2], options[1::2]):
+        arguments[arguments.index(option) + 1] = value
+    assert cli.main(arguments) == 0
+    capsys.readouterr()
+    assert cli.main(["refit-figures", str(refit), "--committed", str(committed)]) == 2
+    assert message in capsys.readouterr().err
+
+
+def test_refit_of_another_deck_or_unreadable_file_fails(tmp_path, synthetic, capsys):
+    refit, committed = two_fits(tmp_path)
+    model = network.load_model(refit)
+    model.deck_hash = "older"
+    model.save(refit)
+    capsys.readouterr()
+    assert cli.main(["refit-figures", str(refit), "--committed", str(committed)]) == 2
+    assert "fitted on sweep deck older" in capsys.readouterr().err
+    assert cli.main(["refit-figures", str(tmp_path / "none.npz"), "--committed", str(committed)]) == 2
+    assert "not found" in capsys.readouterr().err
+    (tmp_path / "garbled.npz").write_bytes(b"not a zip file")
+    assert cli.main(["refit-figures", str(tmp_path / "garbled.npz"), "--committed", str(committed)]) == 2
+    assert "cannot be read" in capsys.readouterr().err

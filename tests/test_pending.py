@@ -163,6 +163,70 @@ def test_check_fails_on_a_row_naming_a_built_gate(tmp_path):
     assert len(problems) == 1 and "our own gate 'proof power'" in problems[0]
 
 
+# FAULTS WHOSE TARGET IS LISTED
+
+BUILD = f"build/venv/bin/python -m basefetnet lib --cells cells.txt --corner tt --arcs {CELL}:A:Y --jobs 2"
+
+
+def write_config(path, build=BUILD, name='name = "vds_factor_delay"\n'):
+    path.write_text('include = "signoff/basefetnet.limits.toml"\n\n[[fault]]\n' + name +
+                    'patch = "tests/faults/vds_factor_dropped.patch"\n'
+                    f'build = "{build}"\ncommand = "make pending"\nsays = "delay error"\n')
+    return path
+
+
+def test_fault_targets_come_from_the_builds_arcs(tmp_path):
+    config = write_config(tmp_path / "basefetnet.toml")
+    assert pending.fault_targets(config) == {"vds_factor_delay": [(CELL, "tt", "A", "Y")]}
+    build = BUILD.replace("--corner tt", "--corner ss").replace(f"{CELL}:A:Y", f"{CELL}:A:Y {CELL}:B:Y")
+    write_config(config, name="", build=f"{build} && true")
+    assert pending.fault_targets(config) == {"vds_factor_dropped": [(CELL, "ss", "A", "Y"), (CELL, "ss", "B", "Y")]}
+
+
+def test_listed_target_needs_its_fault_row(tmp_path):
+    write_status(tmp_path / "tt", [failed_arc(listed=True)], written=())
+    config = write_config(tmp_path / "basefetnet.toml")
+    arc_row = (f"lib:{CELL}/tt/A->Y", "solver fails at 1.5 ns and 6 fF")
+    listed = write_pending(tmp_path / "pending", [arc_row])
+    problems, _ = pending.check([CELL], "tt", tmp_path / "tt", listed, config=config)
+    assert problems == [f"basefetnet:faults:vds_factor_delay: the fault's target {CELL}/tt/A->Y is listed in "
+                        f"{listed}, so its build writes no table for it; the fault must stand on the list by name "
+                        "until its target passes"]
+
+    write_pending(listed, [arc_row, ("basefetnet:faults:vds_factor_delay", "its target A->Y is listed")])
+    assert pending.check([CELL], "tt", tmp_path / "tt", listed, config=config)[0] == []
+
+
+def test_listed_cell_covers_the_target_arc_and_an_unlisted_target_needs_no_row():
+    targets = {"vds_factor_delay": [(CELL, "tt", "A", "Y")]}
+    cell_row = {f"basefetnet:liberty:{CELL}/tt/present": "leakage DC fails"}
+    assert len(pending.listed_fault_problems(cell_row, targets, "pending")) == 1
+    assert pending.listed_fault_problems({f"basefetnet:liberty:{CELL}/ss/present": "x"}, targets, "pending") == []
+    assert pending.listed_fault_problems({f"lib:{CELL}/tt/B->Y": "x"}, targets, "pending") == []
+
+
+def test_missing_or_garbled_configuration_fails(tmp_path):
+    with pytest.raises(PendingError, match="no signoff configuration"):
+        pending.fault_targets(tmp_path / "none.toml")
+    config = tmp_path / "basefetnet.toml"
+    config.write_text("[[fault]\n")
+    with pytest.raises(PendingError, match="garbled configuration"):
+        pending.fault_targets(config)
+    write_config(config, build=BUILD.replace(f"{CELL}:A:Y", f"{CELL}:A"))
+    with pytest.raises(PendingError, match="is not CELL:RELATED:OUTPUT"):
+        pending.fault_targets(config)
+    config.write_text('[[fault]]\ncommand = "make pending"\n')
+    with pytest.raises(PendingError, match="neither a name nor a patch"):
+        pending.fault_targets(config)
+
+
+def test_committed_configuration_names_each_faults_targets():
+    targets = pending.fault_targets(ROOT / "signoff" / "basefetnet.toml")
+    cells = pending.read_cells(ROOT / "cells.txt")
+    assert targets and all(arcs for arcs in targets.values())
+    assert all(cell in cells for arcs in targets.values() for cell, *_ in arcs)
+
+
 # INPUTS
 
 def test_missing_or_garbled_status_fails(tmp_path):

@@ -219,15 +219,20 @@ def test_operating_point_just_past_the_box(past, ok):
                                  "(vgs=0.000 V, vds=2.300 V, vbs=0.000 V in the nfet sense)")
 
 
-def test_transient_leaving_the_box_is_a_failed_point():
+@pytest.mark.parametrize("charges", [devices.LinearCharges(), devices.BoxedCharges(VDD)],
+                         ids=["linear charges", "charges that refuse a bias outside the box"])
+def test_transient_leaving_the_box_is_a_failed_point(charges):
+    # A step whose Newton iterates leave the box is cut, because the charge tables end at the box,
+    # and a drain driven past the box fails the point with its reason instead of raising
     sim = simulator("vd d 0 pwl(0 0 100p 2.4)\nvg g 0 0\nxn d g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n",
-                    devices.currents())
+                    devices.currents(), charges)
     inside, outside = sim.run(200e-12, [{"vd": ("pwl", [(0, 0), (100e-12, 2.2)])}, {}], ["d"], [])
     assert inside.ok, inside.reason
     assert not outside.ok
-    assert re.fullmatch(r"point 1: at t=\S+ s xn leaves the voltage box \(vgs=0\.000 V, vds=2\.3\d\d V, "
-                        r"vbs=0\.000 V in the nfet sense\)", outside.reason)
-    assert 95.8e-12 < outside.time[-1] < 97e-12     # 2.3 V is reached at 95.83 ps
+    assert re.fullmatch(r"point 1: Newton iterates leave the voltage box at t=\S+ s with the step cut to \S+ s "
+                        r"\(xn leaves the voltage box \(vgs=0\.000 V, vds=2\.3\d\d V, vbs=0\.000 V in the nfet "
+                        r"sense\)\)", outside.reason)
+    assert 95.7e-12 < outside.time[-1] <= 95.84e-12     # 2.3 V is reached at 95.83 ps
 
 
 def test_step_count_limit_just_past_its_value():

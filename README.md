@@ -11,7 +11,7 @@ The project needs Python 3.11 with its venv module as `python3` (`make install` 
 | Command | What it does |
 | --- | --- |
 | `make` | the main job: installs the Python packages into `build/venv`, characterises the cells in `cells.txt` at tt from the committed cell-geometry networks in `models/`, and merges them into `build/lib/basefetnet__tt_025C_1v80.lib`. It writes only under `build/` |
-| `make check` | installs what the tests need and runs the unit tests, the extraction checks, the network hash check, `basefetnet heldout` on every network, the rerun of one refinement, the main job, `basefetnet check-pending`, `basefetnet proof power`, `signoff run signoff/basefetnet.toml` and the histograms of its report |
+| `make check` | installs what the tests need and runs the unit tests, the extraction checks, the network hash check, the CI refit of the three devices, `basefetnet heldout` on every network, the rerun of one refinement, `basefetnet gummel` and `basefetnet monotonic` on every network, the main job, `basefetnet check-pending`, `basefetnet proof power`, `signoff run signoff/basefetnet.toml` and the histograms of its report |
 
 CI runs `.ci/run`, which installs what it uses, calls `make check`, prints each stage's wall time and prints `signoff/pending`.
 
@@ -36,7 +36,7 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 1. `basefetnet sweep DEVICE` sweeps one transistor per length and width in one ngspice session over the voltage box and caches the channel current under the hash of the deck.
 2. `basefetnet fit DEVICE` trains the network Ids = Vds W exp(NN) on the sweep with L-BFGS-B, over the whole voltage box at the widths of the committed C netlists, from a seeded start or, with `--transfer-from`, from the weights of another network of the same shape. `basefetnet search DEVICE` chooses the hidden widths: it computes the range of Equation 8 of the lead paper, trains candidates inside and past it side by side, and writes `reports/search_DEVICE.md`. `make models` sweeps the three devices, searches nfet_01v8 from seeded starts, pfet_01v8 with transfer from nfet_01v8 and pfet_01v8_hvt with transfer from pfet_01v8, continues each chosen candidate in a final fit, and writes `models/`, the search reports and `reports/transfer.md`. The final fit writes the best parameters so far to a checkpoint under `build/search/` every 1000 evaluations, which `heldout` can read while the fit runs. The committed networks record the command that made them, the hash of the sweep deck and the widths and lengths they were trained at, and the solver and the charge tables refuse any other width.
 3. `basefetnet refine DEVICE --geometry L,W` refines the device network on the sweep of one cell geometry (`basefetnet sweep DEVICE --geometry L,W`, which steps the cell box finely) and writes `models/DEVICE/L{L}_W{W}.npz` with its start parameters and loss history. `make geometries` refines every geometry that a committed C netlist or a fault uses, one thread each, several side by side, without refitting the devices, and `make models` runs it after the device fits. `basefetnet rerun MODEL` repeats a refinement's first evaluations from the start parameters in its file and fails unless the loss history matches the stored one.
-4. `basefetnet heldout MODEL` compares a network with ngspice on the held-out grid of its sweep, per length, region and Vbs band. It fails with "gross error" when a held-out point of a trained geometry above 1 nA per square is off by more than a factor of 2, and with `--pending` when a missed figure to reach has no row in `signoff/pending`.
+4. `basefetnet heldout MODEL` compares a network with ngspice on the held-out grid of its sweep, per length, region and Vbs band. It fails with "gross error" when a held-out point of a trained geometry above 1 nA per square is off by more than a factor of 2, and with `--pending` when a missed figure to reach has no row in `signoff/pending`. `basefetnet gummel MODEL` sweeps Vds through zero about the channel midpoint and fails with "odd symmetry" or "derivative jump", and `basefetnet monotonic MODEL` counts where the current falls with Vgs (which fails the command), with Vds, or against the foundry's sign in L on a grid four times denser than the sweep. `make refit` sweeps again and refits each device on a subsample, and prints the refit's held-out figures beside the committed network's.
 5. `basefetnet lib` characterises each cell on its capacitance-only netlist with the solver, the cell-geometry network of each instance's geometry and per-geometry charge tables, each checked against BSIM4's capacitances at one bias point when it is used. Logic, timing senses and start states come from ngspice DC solutions with the foundry models. A cell or arc that `signoff/pending` names is not characterised. A point that fails in the solver leaves its arc without a table, and the cell's status file records the point and the reason.
 6. `basefetnet merge` merges the per-cell libraries. `basefetnet check-pending` fails with "delay error" for every requested arc that has no table and no row in `signoff/pending`, for a row that names an arc or cell that has a table, and for a row that names one of our own accuracy gates once it is built.
 7. `basefetnet proof power` compares our split of internal energy between the rise and fall edges with ngspice at the middle of every power table, within 10% of the cycle's energy. signoff judges only the sum of the two.
@@ -52,16 +52,21 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 | `basefetnet transfer-report` | evaluations to the same validation loss from a seeded and a transferred start, for `reports/transfer.md` |
 | `basefetnet refine DEVICE --geometry L,W` | refines the device network on one cell geometry's sweep; `--all` refines every cell geometry |
 | `basefetnet rerun MODEL` | reruns a refinement's first evaluations and compares the loss history with the stored one |
+| `basefetnet gummel MODEL` | odd symmetry of the current in Vds and the jumps of its first and second derivatives at Vds = 0, with a plot under `build/gummel` |
+| `basefetnet monotonic MODEL` | counts of dIds/dVgs <= 0, dIds/dVds <= 0 and dIds/dL against the foundry's sign on a dense grid; `--pending` checks their rows |
+| `basefetnet refit-figures REFIT --committed MODEL` | held-out figures of a CI refit beside the committed network's, never gated |
 | `basefetnet heldout MODEL` | held-out figures of a network, its gross-error gate, and `--report` to write them; a cell-geometry network is measured inside and outside the cell box, and `--compare` measures another network on the same points |
 | `basefetnet check-models MODEL...` | fails when a network records another sweep deck than the current one; `--report` writes its figures |
 | `basefetnet charge DEVICE --w W --l L ...` | builds the charge table of one geometry and checks it against BSIM4's capacitances |
 | `basefetnet extract CELL [--parasitics c]` | extracts a cell from the kit GDS with Magic; `--check-committed` and `--compare` check it |
 | `basefetnet lib --cells cells.txt --corner tt` | characterises cells into `build/lib/tt/CELL.lib`, leaving out what `--pending` (default `signoff/pending`) names |
 | `basefetnet merge --corner tt` | merges the per-cell libraries |
-| `basefetnet check-pending` | compares the arcs without a table with `signoff/pending` |
+| `basefetnet check-pending` | compares the arcs without a table with `signoff/pending`, and fails when a fault's target arc is listed without a row for the fault |
 | `basefetnet proof power LIBERTY --cells cells.txt` | our split of internal energy between edges against ngspice |
 | `basefetnet histograms REPORT_JSON` | timing-error histograms from signoff's report, to `reports/histograms.md` and plots under `build/histograms` |
 | `basefetnet study-extraction CELL` | ngspice on the RC and C netlists against the kit's tables, figures only |
+
+The Makefile and the fault entries of `signoff/basefetnet.toml` run the package as `build/venv/bin/python -m basefetnet` from the project's folder, so that a copy of the project runs its own sources. The console script `build/venv/bin/basefetnet` of the editable install always imports the sources of the clone it was installed from.
 
 `sweep`, `heldout` and `check-models` take the cell widths from `netlists/c` under the project root (the folder holding `pyproject.toml`), from whatever folder they are started in, or from the folder given with `--netlists`. Their outputs and caches (`build/sweep`, `build/cache`) stay relative to the working folder, as every command's outputs do.
 
@@ -75,5 +80,5 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 | `liberty/` | a small committed sample of the written library |
 | `reports/` | short reports, each naming the command that made it and written by its own make target |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
-| `tests/` | pytest; `tests/cases/` holds inputs we wrote, `tests/fixtures/` files from elsewhere |
+| `tests/` | pytest; `tests/cases/` holds inputs we wrote, `tests/fixtures/` files from elsewhere, `tests/faults/` the planted bugs that signoff's fault entries apply to a copy |
 | `doc/` | the design review table and the changes to the plan |
