@@ -11,6 +11,8 @@ LIBRARY := build/lib/basefetnet__$(CORNER)_025C_1v80.lib
 SIGNOFF_NETLISTS := build/extract/signoff/netlists
 SIGNOFF_REPORT := build/signoff/basefetnet/report.json
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
+# Table points that CI's characterisation may solve: its sample of cells is at most 2,700
+CI_POINT_LIMIT := 2700
 PYTHON3 ?= python3
 
 export OPENBLAS_NUM_THREADS = 1
@@ -19,7 +21,7 @@ export MKL_NUM_THREADS = 1
 
 .PHONY: all install models geometries netlists lib check test extraction model-hashes refit heldout rerun \
 	network-checks network-checks-report pending proofs \
-	signoff histograms extraction-report models-report heldout-report search-pfet_01v8 search-pfet_01v8_hvt seeded-pfet_01v8 clean
+	signoff histograms speed-report extraction-report models-report heldout-report search-pfet_01v8 search-pfet_01v8_hvt seeded-pfet_01v8 clean
 
 all: lib
 
@@ -37,8 +39,9 @@ $(VENV)/installed: requirements.txt pyproject.toml
 install: $(VENV)/installed
 
 # MAIN JOB
+# POINT_LIMIT, when set, is the count of table points the run may solve (CI sets it)
 lib: install
-	$(BASEFETNET) lib --cells cells.txt --corner $(CORNER) --jobs $(JOBS)
+	$(BASEFETNET) lib --cells cells.txt --corner $(CORNER) --jobs $(JOBS) $(if $(POINT_LIMIT),--point-limit $(POINT_LIMIT))
 	$(BASEFETNET) merge --corner $(CORNER)
 
 # NETWORKS, WITH THE KIT SWEEPS
@@ -192,7 +195,14 @@ signoff:
 	signoff run signoff/basefetnet.toml
 
 # COMMITTED REPORTS
-# Each report is written only by its own target, never by the main job
+# Each report is written only by its own target, never by the main job. The speed report times our
+# solver and ngspice one after the other on one core, and judges the 13-point tables of the library
+# that make lib wrote against the change that halving the steps makes.
+BENCH_CORE ?= 0
+speed-report: lib
+	$(PYTHON) scripts/bench_solver --core $(BENCH_CORE) --step-study \
+	  --status build/lib/$(CORNER)/sky130_fd_sc_hd__clkinv_8.status.json --report reports/speed.md
+
 histograms: install
 	$(BASEFETNET) histograms $(SIGNOFF_REPORT) --report reports/histograms.md --plots build/histograms
 
@@ -214,7 +224,7 @@ check: install
 	$(TIMED) heldout $(MAKE) --no-print-directory heldout
 	$(TIMED) rerun $(MAKE) --no-print-directory rerun
 	$(TIMED) network-checks $(MAKE) --no-print-directory network-checks
-	$(TIMED) characterisation $(MAKE) --no-print-directory lib
+	$(TIMED) characterisation $(MAKE) --no-print-directory lib POINT_LIMIT=$(CI_POINT_LIMIT)
 	$(TIMED) pending $(MAKE) --no-print-directory pending
 	$(TIMED) proofs $(MAKE) --no-print-directory proofs
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff

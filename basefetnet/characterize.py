@@ -18,9 +18,8 @@ BOUND_ABSOLUTE = 2e-12       # seconds
 AXIS_LIMIT = 13              # points an axis
 SHARED_INDEX = 1e-5          # a power index this close (relative) to a timing index reuses that simulation
 
-SETTLE_GUESS = 3e-9          # seconds after the ramp for a first run with nothing solved yet
-SETTLE_MARGIN = 1.5          # later runs allow this times the longest settling seen so far
-RUN_ATTEMPTS = 3             # runs of an unsettled point, each four times longer than the one before
+SETTLE_LIMIT = 48e-9         # seconds after the ramp by which every point must have settled
+SETTLE_BAND = 0.5            # of the energy window's band, inside which a point's run may end
 LEAKAGE_TIME = 1e-12         # length of the run whose first sample is the DC solution
 LEAKAGE_GMIN = 1e-18         # siemens, in place of the solver's gmin for leakage
 
@@ -416,44 +415,41 @@ class Edge:
                      settle=end - ramp)
 
 
-def run_batch(sim, items, settle_hint):
+def settle_of(edge, slew):
+    """Where a point's run may end: its output inside half the energy window's band around its
+    final level, after the ramp."""
+    from . import solver
+    target = edge.vdd * truth(edge.logic, edge.vectors()[1], edge.group.output)
+    return solver.Settle(edge.group.output, target, SETTLE_BAND * measure.SETTLE_FRACTION * edge.vdd,
+                         edge.ramp(slew))
+
+
+def run_batch(sim, items):
     """Simulate (edge, slew, load) items of one bench together and measure them.
 
-    A point whose output has not settled by the end of its run is run again, four times longer,
-    up to RUN_ATTEMPTS runs. Returns one Point per item, in order.
+    Every point runs until its output has settled, a count of output time constants past its
+    band, and a point still unsettled SETTLE_LIMIT after its ramp has failed. Returns one Point
+    per item, in order.
     """
-    found = [None] * len(items)
-    pending = list(range(len(items)))
-    hint = settle_hint
-    for attempt in range(RUN_ATTEMPTS):
-        if not pending:
-            break
-        chosen = [items[k] for k in pending]
-        tstop = max(edge.ramp(slew) for edge, slew, _ in chosen) + hint
-        batch = [edge.overrides(slew, load) for edge, slew, load in chosen]
-        initial = [start_state(sim, edge.logic, edge.vectors()[0]) for edge, _, _ in chosen]
-        bench = chosen[0][0].bench
-        probes = sorted({name for edge, _, _ in chosen for name in (edge.group.related, edge.group.output)})
-        sources = sorted({bench.source(pin) for pin in bench.power_pins}
-                         | {bench.source(edge.group.related) for edge, _, _ in chosen})
-        outputs = sim.run(tstop, batch, probes, sources, initial=initial)
-        unsettled = []
-        for k, (edge, slew, load), result in zip(pending, chosen, outputs):
-            label = f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
-            if not result.ok:
-                found[k] = Point(False, f"{label}: solver failed: {result.reason}")
-                continue
-            try:
-                found[k] = edge.measure(result, slew, load)
-            except measure.NotSettled as error:
-                if attempt + 1 < RUN_ATTEMPTS:
-                    unsettled.append(k)
-                else:
-                    found[k] = Point(False, f"{label}: {error} after {RUN_ATTEMPTS} runs")
-            except measure.MeasureError as error:
-                found[k] = Point(False, f"{label}: {error}")
-        pending = unsettled
-        hint *= 4
+    tstop = max(edge.ramp(slew) for edge, slew, _ in items) + SETTLE_LIMIT
+    batch = [edge.overrides(slew, load) for edge, slew, load in items]
+    initial = [start_state(sim, edge.logic, edge.vectors()[0]) for edge, _, _ in items]
+    bench = items[0][0].bench
+    probes = sorted({name for edge, _, _ in items for name in (edge.group.related, edge.group.output)})
+    sources = sorted({bench.source(pin) for pin in bench.power_pins}
+                     | {bench.source(edge.group.related) for edge, _, _ in items})
+    outputs = sim.run(tstop, batch, probes, sources, initial=initial,
+                      settle=[settle_of(edge, slew) for edge, slew, _ in items])
+    found = []
+    for (edge, slew, load), result in zip(items, outputs):
+        label = f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
+        if not result.ok:
+            found.append(Point(False, f"{label}: solver failed: {result.reason}"))
+            continue
+        try:
+            found.append(edge.measure(result, slew, load))
+        except measure.MeasureError as error:
+            found.append(Point(False, f"{label}: {error}"))
     return found
 
 
@@ -464,25 +460,7 @@ def combine(points_by_side, table):
     return float(np.mean(values)) if table == "energy" else float(max(values))
 
 
-# JOBS
-
-@dataclass
-class EdgeJob:
-    """One output edge of one arc group: its timing grid with splitting and its power grid."""
-    cell: str
-    netlist: Path
-    corner: str
-    kit: str
-    group: Group
-    output_edge: str
-    index_1: list               # seconds
-    index_2: list               # farads
-    power_1: list
-    power_2: list
-    leakage: dict
-    logic: object
-    models: object
-
+# TABLES OF A CELL
 
 @dataclass
 class EdgeResult:
@@ -505,75 +483,168 @@ class EdgeResult:
     point: dict = None          # the failed point, when one failed
 
 
-def run_edge(job, progress=print):
-    began = clock.perf_counter()
-    kit = kitmodule.Kit(job.kit)
-    header = kit.header(job.corner)
-    vdd = header.nom_voltage
-    bench = bench_for(kit, job.corner, job.cell, job.netlist, job.logic, job.group.output)
-    _, sim = simulator(bench, job.models, vdd)
-    edges = [Edge(bench, job.group, side, job.output_edge, header, vdd, job.leakage, job.logic)
-             for side in job.group.sides]
-    label = f"{job.cell} {job.group.name} {job.output_edge}"
-    result = EdgeResult(job.group, job.output_edge, False)
-    solved = [{} for _ in edges]
-    settle = [SETTLE_GUESS]
+class EdgeTable:
+    """One output edge of one arc group: its timing grid, split round by round, and its power grid."""
 
-    def solve(points):
-        needed = sorted({p for p in points if p not in solved[0]})
-        progress(f"{label}: round {result.rounds}, solving {len(needed) * len(edges)} new points")
-        owners = [k for k in range(len(edges)) for _ in needed]
-        items = [(edge, slew, load) for edge in edges for slew, load in needed]
-        found = run_batch(sim, items, settle[0])
-        failed = [(edge, slew, load, point) for (edge, slew, load), point in zip(items, found) if not point.ok]
+    def __init__(self, group, output_edge, index_1, index_2, power_1, power_2, edges):
+        self.result = EdgeResult(group, output_edge, False, index_1=list(index_1), index_2=list(index_2),
+                                 power_1=list(power_1), power_2=list(power_2))
+        self.edges = edges                      # one Edge a side state
+        self.solved = [{} for _ in edges]
+        self.done = False
+
+    def needed(self):
+        """(slew, load) points of the next round that are not solved yet, or none once done."""
+        if self.done:
+            return []
+        result = self.result
+        grid = [(x, y) for x in result.index_1 for y in result.index_2]
+        middle = [(x, y) for x in centres(result.index_1) for y in centres(result.index_2)]
+        power = [(x, y) for x in result.power_1 for y in result.power_2] if result.rounds == 0 else []
+        return sorted({point for point in grid + middle + power if point not in self.solved[0]})
+
+    def table(self, shape, keys, quantity):
+        return np.array([combine([self.solved[k][key] for k in range(len(self.edges))], quantity) for key in keys]
+                        ).reshape(shape)
+
+    def take(self, points, found, seconds, progress, label):
+        """Store one round's points (in the order of needed() for each side), or fail the table."""
+        result = self.result
+        result.rounds += 1
+        result.points += len(found)
+        result.seconds += seconds
+        items = [(k, point) for k in range(len(self.edges)) for point in points]
+        failed = [(k, point, outcome) for (k, point), outcome in zip(items, found) if not outcome.ok]
         if failed:
-            edge, slew, load, point = failed[0]
-            raise PointFailed(f"output {edge.output_edge}, side {edge.when()}, {point.reason}; {len(failed)} of "
-                              f"{len(items)} points of round {result.rounds} failed", point.where(edge, slew, load))
-        for k, (edge, slew, load), point in zip(owners, items, found):
-            settle[0] = max(settle[0], SETTLE_MARGIN * point.settle)
-            solved[k][(slew, load)] = point
-        result.points += len(items)
+            k, (slew, load), outcome = failed[0]
+            edge = self.edges[k]
+            result.reason = (f"output {edge.output_edge}, side {edge.when()}, {outcome.reason}; {len(failed)} of "
+                             f"{len(found)} points of round {result.rounds} failed")
+            result.point = outcome.where(edge, slew, load)
+            self.done = True
+            progress(f"{label}: failed point, {result.reason}")
+            return
+        for (k, point), outcome in zip(items, found):
+            self.solved[k][point] = outcome
 
-    def table(points_shape, keys, quantity):
-        return np.array([combine([solved[k][key] for k in range(len(edges))], quantity) for key in keys]
-                        ).reshape(points_shape)
+        index_1, index_2 = result.index_1, result.index_2
+        grid = [(x, y) for x in index_1 for y in index_2]
+        middle = [(x, y) for x in centres(index_1) for y in centres(index_2)]
+        shape, middle_shape = (len(index_1), len(index_2)), (len(index_1) - 1, len(index_2) - 1)
+        tables = {quantity: (self.table(shape, grid, quantity), self.table(middle_shape, middle, quantity))
+                  for quantity in ("delay", "transition")}
+        progress(f"{label}: round {result.rounds}, grid {len(index_1)} x {len(index_2)}, {result.points} points "
+                 f"solved")
+        split_1, split_2 = split_choice(index_1, index_2, tables)
+        if split_1 or split_2:
+            result.index_1, result.index_2 = split(index_1, split_1), split(index_2, split_2)
+            return
 
-    index_1, index_2 = list(job.index_1), list(job.index_2)
-    power_grid = [(x, y) for x in job.power_1 for y in job.power_2]
-    first = (index_1[0], index_2[0])
-    try:
-        while True:
-            result.rounds += 1
-            grid = [(x, y) for x in index_1 for y in index_2]
-            middle = [(x, y) for x in centres(index_1) for y in centres(index_2)]
-            solve(grid + middle + (power_grid if result.rounds == 1 else []))
-            shape, middle_shape = (len(index_1), len(index_2)), (len(index_1) - 1, len(index_2) - 1)
-            tables = {quantity: (table(shape, grid, quantity), table(middle_shape, middle, quantity))
-                      for quantity in ("delay", "transition")}
-            progress(f"{label}: round {result.rounds}, grid {len(index_1)} x {len(index_2)}, "
-                     f"{result.points} points solved, {clock.perf_counter() - began:.1f} s")
-            split_1, split_2 = split_choice(index_1, index_2, tables)
-            if not split_1 and not split_2:
-                break
-            index_1, index_2 = split(index_1, split_1), split(index_2, split_2)
-    except PointFailed as error:
-        result.reason = str(error)
-        result.point = error.point
-        result.seconds = clock.perf_counter() - began
-        progress(f"{label}: failed point, {result.reason}")
-        return result
+        self.done = True
+        result.ok = True
+        result.delay, result.transition = tables["delay"][0], tables["transition"][0]
+        for quantity, (values, middle_values) in tables.items():
+            result.misses[quantity] = worst_miss(index_1, index_2, values, middle_values)
+        result.energy = self.table((len(result.power_1), len(result.power_2)),
+                                   [(x, y) for x in result.power_1 for y in result.power_2], "energy")
+        first = (index_1[0], index_2[0])
+        result.capacitance = max(self.solved[k][first].capacitance for k in range(len(self.edges)))
 
-    result.ok = True
-    result.index_1, result.index_2 = index_1, index_2
-    result.delay, result.transition = tables["delay"][0], tables["transition"][0]
-    for quantity, (values, middle_values) in tables.items():
-        result.misses[quantity] = worst_miss(index_1, index_2, values, middle_values)
-    result.power_1, result.power_2 = list(job.power_1), list(job.power_2)
-    result.energy = table((len(job.power_1), len(job.power_2)), power_grid, "energy")
-    result.capacitance = max(solved[k][first].capacitance for k in range(len(edges)))
-    result.seconds = clock.perf_counter() - began
-    return result
+
+@dataclass
+class CellSetting:
+    """What a worker needs to rebuild the benches of a cell."""
+    cell: str
+    netlist: Path
+    corner: str
+    kit: str
+    logic: object
+    models: object
+    leakage: dict
+
+
+def solve_chunk(setting, chunk, simulators=None):
+    """Points (group, side, output edge, slew, load) of one cell, one batch a bench, as Points in order."""
+    kit = kitmodule.Kit(setting.kit)
+    header = kit.header(setting.corner)
+    vdd = header.nom_voltage
+    simulators = {} if simulators is None else simulators
+    by_output = {}
+    for k, (group, side, output_edge, slew, load) in enumerate(chunk):
+        by_output.setdefault(group.output, []).append(k)
+    found = [None] * len(chunk)
+    for output, members in by_output.items():
+        if output not in simulators:
+            bench = bench_for(kit, setting.corner, setting.cell, setting.netlist, setting.logic, output)
+            simulators[output] = (bench, simulator(bench, setting.models, vdd)[1])
+        bench, sim = simulators[output]
+        items = []
+        for k in members:
+            group, side, output_edge, slew, load = chunk[k]
+            items.append((Edge(bench, group, side, output_edge, header, vdd, setting.leakage, setting.logic),
+                          slew, load))
+        for k, point in zip(members, run_batch(sim, items)):
+            found[k] = point
+    return found
+
+
+def solve_points(setting, requests, jobs, simulators):
+    """Every requested point, stepped as one batch a bench, spread round-robin over at most `jobs`
+    workers, each its own batch. One worker runs in this process and keeps its simulators."""
+    chunks = [requests[k::jobs] for k in range(min(jobs, len(requests)))]
+    if len(chunks) == 1:
+        parts = [solve_chunk(setting, chunks[0], simulators)]
+    else:
+        from joblib import Parallel, delayed
+        parts = Parallel(n_jobs=len(chunks), backend="loky")(delayed(solve_chunk)(setting, chunk)
+                                                              for chunk in chunks)
+    found = [None] * len(requests)
+    for k, part in enumerate(parts):
+        found[k::len(chunks)] = part
+    return found
+
+
+class PointBudget:
+    """The count of table points that a `lib` run may solve, over all its cells."""
+
+    def __init__(self, limit=None):
+        if limit is not None and (isinstance(limit, bool) or not isinstance(limit, int) or limit < 1):
+            raise CharacterizeError(f"the point limit must be a positive whole number, not {limit!r}")
+        self.limit = limit
+        self.spent = 0
+
+    def spend(self, count, cell):
+        """Take the points of one round, or fail before it runs when they would pass the limit."""
+        if self.limit is not None and self.spent + count > self.limit:
+            raise CharacterizeError(f"{cell}: the next round needs {count} points after {self.spent} solved, "
+                                    f"{self.spent + count} in all, past the limit of {self.limit} points")
+        self.spent += count
+
+
+def characterize_tables(setting, tables, jobs, progress, budget=None):
+    """Step every table of a cell round by round, the points of all of them as one batch a round."""
+    budget = budget or PointBudget()
+    simulators = {}
+    labels = [f"{setting.cell} {table.result.group.name} {table.result.output_edge}" for table in tables]
+    while True:
+        wanted = [table.needed() for table in tables]
+        requests = [(table.result.group, edge.side, table.result.output_edge, slew, load)
+                    for table, points in zip(tables, wanted) for edge in table.edges for slew, load in points]
+        if not requests:
+            break
+        budget.spend(len(requests), setting.cell)
+        began = clock.perf_counter()
+        progress(f"{setting.cell}: solving {len(requests)} points of {sum(1 for points in wanted if points)} tables "
+                 f"on {min(jobs, len(requests))} workers")
+        found = solve_points(setting, requests, jobs, simulators)
+        seconds = clock.perf_counter() - began
+        start = 0
+        for table, points, label in zip(tables, wanted, labels):
+            count = len(points) * len(table.edges)
+            if count:
+                table.take(points, found[start:start + count], seconds * count / len(requests), progress, label)
+            start += count
+    return [table.result for table in tables]
 
 
 def kit_grids(kit, corner, cell, related, output, header):
@@ -696,7 +767,7 @@ def input_capacitance(kit, corner, cell, netlist, logic, models, leakage, result
         if not items:
             continue
         _, sim = simulator(bench, models, vdd)
-        for (edge, slew, load), point in zip(items, run_batch(sim, items, SETTLE_GUESS)):
+        for (edge, slew, load), point in zip(items, run_batch(sim, items)):
             group = edge.group
             if not point.ok:
                 raise PointFailed(f"input capacitance of {group.related} ({group.name}, output {edge.output_edge}, "
@@ -709,7 +780,7 @@ def input_capacitance(kit, corner, cell, netlist, logic, models, leakage, result
 
 
 def characterize_cell(cell, netlist, corner, models, logic=None, kit=None, selected=None, jobs=1,
-                      progress=print, folder=None, listed=None):
+                      progress=print, folder=None, listed=None, budget=None):
     """Characterise one cell. Returns a CellRun whose library is None when the cell is left out.
 
     `listed` maps (related, output) of arcs that signoff/pending names to that row's reason. Those
@@ -758,16 +829,18 @@ def characterize_cell(cell, netlist, corner, models, logic=None, kit=None, selec
         return run
     progress(f"{cell}: leakage of {len(leakage)} input states solved")
 
-    jobs_list = []
+    tables = []
     for group in groups:
         grids = kit_grids(kit, corner, cell, group.related, group.output, header)
+        bench = bench_for(kit, corner, cell, netlist, logic, group.output)
         for output_edge in ("rise", "fall"):
             index_1, index_2 = grids[output_edge]
             power_1 = shared_index(grids["power"][0], index_1)
             power_2 = shared_index(grids["power"][1], index_2)
-            jobs_list.append(EdgeJob(cell, netlist, corner, kit.name, group, output_edge, index_1, index_2,
-                                     power_1, power_2, leakage, logic, models))
-    results = spread(jobs_list, jobs, progress)
+            edges = [Edge(bench, group, side, output_edge, header, vdd, leakage, logic) for side in group.sides]
+            tables.append(EdgeTable(group, output_edge, index_1, index_2, power_1, power_2, edges))
+    setting = CellSetting(cell, netlist, corner, kit.name, logic, models, leakage)
+    results = characterize_tables(setting, tables, jobs, progress, budget)
     try:
         capacitance = input_capacitance(kit, corner, cell, netlist, logic, models, leakage, results)
     except PointFailed as error:
@@ -886,14 +959,6 @@ def assemble(cell, logic, header, results, status, supply_pins, capacitance):
     return pins
 
 
-def spread(jobs_list, jobs, progress):
-    if jobs == 1 or len(jobs_list) == 1:
-        return [run_edge(job, progress) for job in jobs_list]
-    from joblib import Parallel, delayed
-    return Parallel(n_jobs=min(jobs, len(jobs_list)), backend="loky")(
-        delayed(run_edge)(job, progress) for job in jobs_list)
-
-
 # COMMAND
 
 def read_arcs(texts, cells):
@@ -977,6 +1042,7 @@ def run_lib(args):
     listing = {cell: pending.listed_for(rows, cell, args.corner) for cell in cells}
     command = command_line(args)
     jobs = args.jobs or os.cpu_count() or 1
+    budget = PointBudget(args.point_limit)
     omitted = 0
     for cell in cells:
         began = clock.perf_counter()
@@ -988,14 +1054,17 @@ def run_lib(args):
             run = listed_cell(cell, args.corner, netlist, whole, selected.get(cell))
         else:
             run = characterize_cell(cell, netlist, args.corner, models, kit=kit, selected=selected.get(cell),
-                                    jobs=jobs, folder=Path("build/characterize") / args.corner / cell, listed=arcs)
+                                    jobs=jobs, folder=Path("build/characterize") / args.corner / cell, listed=arcs,
+                                    budget=budget)
         library = write_results(run, args.out, args.corner, header, command)
         for item in run.status["left_out"]:
             print(f"{cell}: LEFT OUT {item['item']}: {item['reason']}")
             omitted += 1
         print(f"{cell}: {'wrote ' + str(library) if library else 'no library written'} "
               f"in {clock.perf_counter() - began:.1f} s")
-    print(f"{len(cells)} cells, {omitted} items left out (see the .status.json files)")
+    limit = f" of the limit of {budget.limit}" if budget.limit is not None else ""
+    print(f"{len(cells)} cells, {budget.spent} table points solved{limit}, {omitted} items left out "
+          f"(see the .status.json files)")
     return 0
 
 
@@ -1012,4 +1081,6 @@ def register(subparsers):
     parser.add_argument("--pending", default="signoff/pending",
                         help="pending list; the cells and arcs it names are not characterised")
     parser.add_argument("--jobs", type=int, default=None, help="workers (default: every core)")
+    parser.add_argument("--point-limit", type=int, default=None,
+                        help="table points the run may solve over all its cells; a round that would pass it fails")
     parser.set_defaults(func=run_lib)

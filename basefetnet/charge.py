@@ -96,23 +96,28 @@ def centres(axes):
 
 
 # INTERPOLATION
-# Column j is the weight of node i-1+j as a cubic in t, one row per power from t^0
-KERNEL = np.array([[0.0, 1.0, 0.0, 0.0],
-                   [-0.5, 0.0, 0.5, 0.0],
-                   [1.0, -2.5, 2.0, -0.5],
-                   [-0.5, 1.5, -1.5, 0.5]])
 
 
 def cubic_weights(t):
     """Weights and their t-derivatives of the four nodes around a point of a uniform grid.
 
-    This is cubic Hermite interpolation with central-difference slopes, written as a
-    convolution, so the interpolant and its first derivatives are continuous.
+    This is cubic Hermite interpolation with central-difference slopes (Catmull-Rom), written
+    as a convolution over the nodes i-1 to i+2, so the interpolant and its first derivatives are
+    continuous.
     """
-    ones = np.ones_like(t)
-    powers = np.stack([ones, t, t * t, t * t * t], axis=-1)
-    slopes = np.stack([np.zeros_like(t), ones, 2 * t, 3 * t * t], axis=-1)
-    return powers @ KERNEL, slopes @ KERNEL
+    t2 = t * t
+    t3 = t2 * t
+    weights = np.empty(t.shape + (4,))
+    weights[..., 0] = -0.5 * t + t2 - 0.5 * t3
+    weights[..., 1] = 1.0 - 2.5 * t2 + 1.5 * t3
+    weights[..., 2] = 0.5 * t + 2.0 * t2 - 1.5 * t3
+    weights[..., 3] = -0.5 * t2 + 0.5 * t3
+    slopes = np.empty(t.shape + (4,))
+    slopes[..., 0] = -0.5 + 2.0 * t - 1.5 * t2
+    slopes[..., 1] = -5.0 * t + 4.5 * t2
+    slopes[..., 2] = 0.5 + 4.0 * t - 4.5 * t2
+    slopes[..., 3] = -t + 1.5 * t2
+    return weights, slopes
 
 
 def pad(values, axis):
@@ -135,23 +140,50 @@ def locate(axis, value):
     return index, position - index, step
 
 
+def gridded(axes, values):
+    """Uniform axes and the values (count, *axes) on them, checked to fit."""
+    axes = tuple(np.asarray(axis, dtype=float) for axis in axes)
+    values = np.asarray(values, dtype=float)
+    shape = tuple(len(axis) for axis in axes)
+    if values.shape[1:] != shape or min(shape) < 3:
+        raise ChargeError(f"table of shape {values.shape} does not fit axes of {shape} points")
+    for axis in axes:
+        if not np.allclose(np.diff(axis), (axis[-1] - axis[0]) / (len(axis) - 1), rtol=1e-6, atol=1e-9):
+            raise ChargeError("table axis is not uniform")
+    return axes, values
+
+
+def same_grid(tables):
+    """The first of several tables that are to be joined, once each shares its axes and shape."""
+    first = tables[0]
+    for table in tables[1:]:
+        if table.flat.shape != first.flat.shape or not all(np.array_equal(a, b) for a, b in
+                                                          zip(table.axes, first.axes)):
+            raise ChargeError("tables joined into one must share their axes and shape")
+    return first
+
+
+def plane_weights(wx, sx, hx, wy, sy, hy):
+    """Weights (N, 3, 16) of the 16 nodes around each point of a plane, for the value and the slopes
+    along x and y."""
+    count = len(wx)
+    first = np.empty((count, 3, 4))
+    first[:, 0], first[:, 1], first[:, 2] = wx, sx / hx, wx
+    second = np.empty((count, 3, 4))
+    second[:, 0], second[:, 1], second[:, 2] = wy, wy, sy / hy
+    return (first[:, :, :, None] * second[:, :, None, :]).reshape(count, 3, 16)
+
+
 class CubicTable:
     """C1 tensor-product cubic interpolation of several values on a uniform 3-D grid.
 
-    Each axis weighs its four nearest nodes with KERNEL, and one ghost node at each end
+    Each axis weighs its four nearest nodes as cubic_weights gives, and one ghost node at each end
     is extrapolated quadratically. The result is a piecewise tricubic of the node
     values, which a SPICE expression can reproduce exactly.
     """
 
     def __init__(self, axes, values):
-        self.axes = tuple(np.asarray(axis, dtype=float) for axis in axes)
-        values = np.asarray(values, dtype=float)
-        shape = tuple(len(axis) for axis in self.axes)
-        if values.shape[1:] != shape or min(shape) < 3:
-            raise ChargeError(f"table of shape {values.shape} does not fit axes of {shape} points")
-        for axis in self.axes:
-            if not np.allclose(np.diff(axis), (axis[-1] - axis[0]) / (len(axis) - 1), rtol=1e-6, atol=1e-9):
-                raise ChargeError("table axis is not uniform")
+        self.axes, values = gridded(axes, values)
         padded = values
         for axis in (1, 2, 3):
             padded = pad(padded, axis)
@@ -161,24 +193,59 @@ class CubicTable:
         a, b, c = np.meshgrid(np.arange(4), np.arange(4), np.arange(4), indexing="ij")
         self.offsets = (a * self.strides[0] + b * self.strides[1] + c).ravel()
 
-    def evaluate(self, x, y, z):
-        """Values (count, N) and gradient (count, 3, N) at points given by three arrays."""
+    @classmethod
+    def joined(cls, tables):
+        """Tables of the same axes as one, whose evaluate takes each point's table by a base row."""
+        first = same_grid(tables)
+        joined = cls.__new__(cls)
+        joined.axes, joined.count, joined.strides, joined.offsets = first.axes, first.count, first.strides, first.offsets
+        joined.flat = np.concatenate([table.flat for table in tables])
+        joined.bases = np.arange(len(tables)) * len(first.flat)
+        return joined
+
+    def evaluate(self, x, y, z, base=0):
+        """Values (count, N) and gradient (count, 3, N) at points given by three arrays; `base` gives
+        the first row of each point's table in a joined table."""
         x, y, z = (np.atleast_1d(np.asarray(v, dtype=float)) for v in (x, y, z))
         (i, tx, hx), (j, ty, hy), (k, tz, hz) = (locate(axis, v) for axis, v in zip(self.axes, (x, y, z)))
         wx, sx = cubic_weights(tx)
         wy, sy = cubic_weights(ty)
         wz, sz = cubic_weights(tz)
-        block = self.flat[(i * self.strides[0] + j * self.strides[1] + k)[:, None] + self.offsets]
+        block = self.flat[(base + i * self.strides[0] + j * self.strides[1] + k)[:, None] + self.offsets]
 
         # Weights of the 64 nodes for the value and the slopes along x, y and z
-        first = np.stack([wx, sx / hx[..., None], wx], axis=1)
-        second = np.stack([wy, wy, sy / hy[..., None]], axis=1)
-        plane = (first[:, :, :, None] * second[:, :, None, :]).reshape(len(x), 3, 16)
-        plane = plane[:, [0, 1, 2, 0]]
-        third = np.stack([wz, wz, wz, sz / hz[..., None]], axis=1)
-        weights = (plane[:, :, :, None] * third[:, :, None, :]).reshape(len(x), 4, 64)
+        count = len(x)
+        plane = np.empty((count, 4, 16))
+        plane[:, :3] = plane_weights(wx, sx, hx, wy, sy, hy)
+        plane[:, 3] = plane[:, 0]
+        third = np.empty((count, 4, 4))
+        third[:, :3] = wz[:, None]
+        third[:, 3] = sz / hz
+        weights = (plane[:, :, :, None] * third[:, :, None, :]).reshape(count, 4, 64)
         result = np.matmul(weights, block)
         return result[:, 0].T, result[:, 1:].transpose(2, 1, 0)
+
+
+def hermite(axis, values, slopes, v, rows=None):
+    """Cubic Hermite interpolation on a uniform axis from node values and node slopes.
+
+    values and slopes are (n,) for one line, or (G, n) for a set of lines with `rows` giving the
+    line of each sample.
+    """
+    v = np.asarray(v, dtype=float)
+    k, t, h = locate(axis, v)
+    if rows is None:
+        left, right, slope_left, slope_right = values[k], values[k + 1], slopes[k], slopes[k + 1]
+    else:
+        left, right = values[rows, k], values[rows, k + 1]
+        slope_left, slope_right = slopes[rows, k], slopes[rows, k + 1]
+    t2 = t * t
+    t3 = t2 * t
+    value = ((2 * t3 - 3 * t2 + 1) * left + (t3 - 2 * t2 + t) * h * slope_left
+             + (3 * t2 - 2 * t3) * right + (t3 - t2) * h * slope_right)
+    slope = ((6 * t2 - 6 * t) / h * left + (3 * t2 - 4 * t + 1) * slope_left
+             + (6 * t - 6 * t2) / h * right + (3 * t2 - 2 * t) * slope_right)
+    return value, slope
 
 
 class HermiteLine:
@@ -194,18 +261,10 @@ class HermiteLine:
         if self.axis.shape != self.slope.shape or len(self.axis) < 4:
             raise ChargeError(f"line of {self.axis.shape} voltages and {self.slope.shape} capacitances")
         primitive = CubicSpline(self.axis, self.slope).antiderivative()
-        self.charge = primitive(self.axis) - primitive(0.0)
+        self.values = primitive(self.axis) - primitive(0.0)
 
     def evaluate(self, v):
-        v = np.asarray(v, dtype=float)
-        k, t, h = locate(self.axis, v)
-        t2 = t * t
-        t3 = t2 * t
-        value = ((2 * t3 - 3 * t2 + 1) * self.charge[k] + (t3 - 2 * t2 + t) * h * self.slope[k]
-                 + (3 * t2 - 2 * t3) * self.charge[k + 1] + (t3 - t2) * h * self.slope[k + 1])
-        slope = ((6 * t2 - 6 * t) / h * self.charge[k] + (3 * t2 - 4 * t + 1) * self.slope[k]
-                 + (6 * t - 6 * t2) / h * self.charge[k + 1] + (3 * t2 - 2 * t) * self.slope[k + 1])
-        return value, slope
+        return hermite(self.axis, self.values, self.slope, v)
 
 
 class CurrentLine:
@@ -217,40 +276,77 @@ class CurrentLine:
 
     def __init__(self, axis, current):
         self.axis = np.asarray(axis, dtype=float)
-        self.current = np.asarray(current, dtype=float)
-        if self.axis.shape != self.current.shape or len(self.axis) < 4:
-            raise ChargeError(f"line of {self.axis.shape} voltages and {self.current.shape} currents")
-        self.slope = CubicSpline(self.axis, self.current).derivative()(self.axis)
+        self.values = np.asarray(current, dtype=float)
+        if self.axis.shape != self.values.shape or len(self.axis) < 4:
+            raise ChargeError(f"line of {self.axis.shape} voltages and {self.values.shape} currents")
+        self.slope = CubicSpline(self.axis, self.values).derivative()(self.axis)
 
     def evaluate(self, v):
-        v = np.asarray(v, dtype=float)
-        k, t, h = locate(self.axis, v)
-        t2 = t * t
-        t3 = t2 * t
-        value = ((2 * t3 - 3 * t2 + 1) * self.current[k] + (t3 - 2 * t2 + t) * h * self.slope[k]
-                 + (3 * t2 - 2 * t3) * self.current[k + 1] + (t3 - t2) * h * self.slope[k + 1])
-        slope = ((6 * t2 - 6 * t) / h * self.current[k] + (3 * t2 - 4 * t + 1) * self.slope[k]
-                 + (6 * t - 6 * t2) / h * self.current[k + 1] + (3 * t2 - 2 * t) * self.slope[k + 1])
-        return value, slope
+        return hermite(self.axis, self.values, self.slope, v)
+
+
+class LineSet:
+    """Lines of one kind that share an axis, evaluated in one pass with a line for each sample."""
+
+    def __init__(self, lines):
+        self.axis = lines[0].axis
+        for line in lines[1:]:
+            if line.axis.shape != self.axis.shape or not np.array_equal(line.axis, self.axis):
+                raise ChargeError("lines evaluated together must share one axis")
+        self.values = np.stack([line.values for line in lines])
+        self.slope = np.stack([line.slope for line in lines])
+
+    def evaluate(self, v, rows):
+        return hermite(self.axis, self.values, self.slope, v, rows)
+
+
+class BicubicTable:
+    """C1 tensor-product cubic interpolation of several values on a uniform 2-D grid, the same
+    interpolant as CubicTable in two axes."""
+
+    def __init__(self, axes, values):
+        self.axes, values = gridded(axes, values)
+        padded = pad(pad(values, 1), 2)
+        self.count = values.shape[0]
+        self.stride = padded.shape[2]
+        self.flat = np.ascontiguousarray(padded.reshape(self.count, -1))
+        a, b = np.meshgrid(np.arange(4), np.arange(4), indexing="ij")
+        self.offsets = (a * self.stride + b).ravel()
+
+    @classmethod
+    def joined(cls, tables):
+        """Tables of the same axes as one, whose value sets follow each other in table order."""
+        first = same_grid(tables)
+        joined = cls.__new__(cls)
+        joined.axes, joined.stride, joined.offsets = first.axes, first.stride, first.offsets
+        joined.flat = np.concatenate([table.flat for table in tables])
+        joined.count = len(joined.flat)
+        return joined
+
+    def evaluate(self, x, y, which):
+        """Value (N,) and gradient (2, N) of value set which[k] at each point (x[k], y[k])."""
+        x, y = (np.atleast_1d(np.asarray(v, dtype=float)) for v in (x, y))
+        (i, tx, hx), (j, ty, hy) = (locate(axis, v) for axis, v in zip(self.axes, (x, y)))
+        wx, sx = cubic_weights(tx)
+        wy, sy = cubic_weights(ty)
+        block = self.flat[np.asarray(which)[:, None], (i * self.stride + j)[:, None] + self.offsets]
+        result = np.matmul(plane_weights(wx, sx, hx, wy, sy, hy), block[:, :, None])[:, :, 0]
+        return result[:, 0], result[:, 1:].T
 
 
 class GidlTable:
     """GIDL and GISL currents (nfet sense) as C1 functions of the gate and body voltages
-    against the drain, or against the source.
-
-    The cubic table of the charges is reused with a third axis along which nothing changes.
-    """
+    against the drain, or against the source."""
 
     def __init__(self, gate, body, igidl, igisl):
         values = np.stack([igidl, igisl])
         self.empty = not np.any(values)
-        flat = np.array([-1.0, 0.0, 1.0])
-        self.table = CubicTable((gate, body, flat), np.repeat(values[..., None], 3, axis=-1))
+        self.table = BicubicTable((gate, body), values)
 
-    def evaluate(self, gate, body):
-        """GIDL (index 0) and GISL (index 1) values (2, N) and slopes (2, 2, N) along gate and body."""
-        value, gradient = self.table.evaluate(gate, body, np.zeros_like(gate))
-        return value, gradient[:, :2]
+    def evaluate(self, gate, body, which):
+        """GIDL (which 0) or GISL (which 1) at each point: values (N,) and slopes (2, N) along gate and body."""
+        gate = np.atleast_1d(np.asarray(gate, dtype=float))
+        return self.table.evaluate(gate, body, np.broadcast_to(which, gate.shape))
 
 
 # DECKS
@@ -517,32 +613,8 @@ class ChargeModel:
         overshoots a rail. GIDL flows from the drain to the body and depends on Vdg and Vdb
         alone, GISL likewise on the source side.
         """
-        if self.drain_current is None or self.source_current is None or self.gidl is None:
-            raise ChargeError(f"{self.device} {describe(self.geometry)}: the model has no junction currents")
         vd, vg, vs, vb = np.broadcast_arrays(*(np.atleast_1d(np.asarray(v, dtype=float)) for v in (vd, vg, vs, vb)))
-        p = self.polarity
-        drain, drain_slope = self.drain_current.evaluate(p * (vb - vd))
-        source, source_slope = self.source_current.evaluate(p * (vb - vs))
-        zero = np.zeros_like(drain)
-        current = np.stack([-drain, zero, -source, drain + source])
-        slope = np.zeros((4, 4, len(drain)))
-        slope[0, 0], slope[0, 3] = drain_slope, -drain_slope
-        slope[2, 2], slope[2, 3] = source_slope, -source_slope
-        slope[3, 0], slope[3, 2], slope[3, 3] = -drain_slope, -source_slope, drain_slope + source_slope
-
-        # GIDL on the drain side, GISL on the source side
-        if not self.gidl.empty:
-            ud, ug, us, ub = p * vd, p * vg, p * vs, p * vb
-            for side, index, reference in ((0, 0, ud), (2, 1, us)):
-                value, gradient = self.gidl.evaluate(ug - reference, ub - reference)
-                along_gate, along_body = gradient[index, 0], gradient[index, 1]
-                current[side] += value[index]
-                current[3] -= value[index]
-                for row, sign in ((side, 1.0), (3, -1.0)):
-                    slope[row, 1] += sign * along_gate
-                    slope[row, 3] += sign * along_body
-                    slope[row, side] -= sign * (along_gate + along_body)
-        return p * current, slope
+        return self.batch().junction_currents(np.zeros(len(vd), dtype=int), vd, vg, vs, vb)
 
     def inside(self, vd, vg, vs, vb):
         return box.inside(vd, vg, vs, vb, self.polarity, self.vdd)
@@ -550,45 +622,162 @@ class ChargeModel:
     def evaluate(self, vd, vg, vs, vb):
         """Charges q (4, N) on d, g, s, b in coulombs and dq (4, 4, N) = dq_i/dv_j."""
         vd, vg, vs, vb = np.broadcast_arrays(*(np.atleast_1d(np.asarray(v, dtype=float)) for v in (vd, vg, vs, vb)))
-        ok = self.inside(vd, vg, vs, vb)
+        return self.batch().evaluate(np.zeros(len(vd), dtype=int), vd, vg, vs, vb)
+
+    def batch(self):
+        if getattr(self, "_batch", None) is None:
+            self._batch = ChargeBatch([self])
+        return self._batch
+
+    @classmethod
+    def batch_of(cls, models):
+        return ChargeBatch(models)
+
+
+class ChargeBatch:
+    """Charge models of several geometries evaluated together, each sample k with models[index[k]].
+
+    Each distinct channel table is evaluated once for every sample that uses it, the junction
+    lines of all the geometries as one set, and each distinct GIDL table once, for the drain
+    side and the source side together.
+    """
+
+    def __init__(self, models):
+        self.models = list(models)
+        if not self.models:
+            raise ChargeError("a charge batch needs at least one model")
+        self.polarity = np.array([model.polarity for model in self.models], dtype=float)
+        self.vdd = np.array([model.vdd for model in self.models], dtype=float)
+        self.tables, self.table_of = self.distinct([model.table for model in self.models], id)
+        self.cubic = CubicTable.joined([table.cubic for table in self.tables])
+        # Drain lines first and source lines after them, so both sides take one pass
+        self.charge_lines = LineSet([model.drain for model in self.models] + [model.source for model in self.models])
+        self.junctions = all(model.drain_current is not None and model.source_current is not None
+                             and model.gidl is not None for model in self.models)
+        if self.junctions:
+            self.current_lines = LineSet([model.drain_current for model in self.models]
+                                         + [model.source_current for model in self.models])
+            self.gidl, self.gidl_of = self.distinct([model.gidl for model in self.models],
+                                                    lambda gidl: gidl.table.flat.tobytes())
+            self.gidl_table = BicubicTable.joined([gidl.table for gidl in self.gidl])
+            self.gidl_empty = np.array([gidl.empty for gidl in self.gidl])
+
+    @staticmethod
+    def distinct(items, key):
+        found, order = {}, []
+        for item in items:
+            order.append(found.setdefault(key(item), (len(found), item))[0])
+        return [item for _, item in sorted(found.values(), key=lambda entry: entry[0])], np.array(order, dtype=int)
+
+    def check_box(self, index, vd, vg, vs, vb):
+        ok = box.inside(vd, vg, vs, vb, self.polarity[index], self.vdd[index])
         if not ok.all():
-            i = int(np.argmin(ok))
-            raise ChargeError(f"{self.device} {describe(self.geometry)}: point {i} (vd={vd[i]:.4g}, vg={vg[i]:.4g}, "
-                              f"vs={vs[i]:.4g}, vb={vb[i]:.4g}) is outside the voltage box")
-        p = self.polarity
+            k = int(np.argmin(ok))
+            model = self.models[index[k]]
+            raise ChargeError(f"{model.device} {describe(model.geometry)}: point {k} (vd={vd[k]:.4g}, vg={vg[k]:.4g}, "
+                              f"vs={vs[k]:.4g}, vb={vb[k]:.4g}) is outside the voltage box")
+
+    def channel(self, index, vd, vg, vs, vb):
+        """Intrinsic and overlap charges q (4, N) and dq (4, 4, N), and the drops to the internal drain
+        and source (2, N) in the nfet sense with their terminal slopes (2, 4, N).
+
+        Only the channel table of each sample's model is used, so this part is the same for every
+        geometry of one (device, W, L).
+        """
+        index = np.asarray(index, dtype=int)
+        vd, vg, vs, vb = (np.asarray(v, dtype=float) for v in (vd, vg, vs, vb))
+        self.check_box(index, vd, vg, vs, vb)
+        p = self.polarity[index]
         ud, ug, us, ub = p * vd, p * vg, p * vs, p * vb
         middle = (ud + us) / 2
-        values, gradient = self.table.evaluate(ug - middle, ub - middle, ud - us)
+        count = len(vd)
+
+        # Every channel table in one pass, its Vds axis mapped as ChannelTable maps it
+        mapped, stretch = spread(ud - us)
+        values, gradient = self.cubic.evaluate(ug - middle, ub - middle, mapped, self.cubic.bases[self.table_of[index]])
+        gradient[:, 2] *= stretch
 
         # From Vgx, Vbx and Vds to the terminals
         along_x, along_y, along_z = gradient[:, 0], gradient[:, 1], gradient[:, 2]
         terminal = np.stack([-0.5 * along_x - 0.5 * along_y + along_z, along_x,
                              -0.5 * along_x - 0.5 * along_y - along_z, along_y], axis=1)
-
-        # Channel and overlap
-        count = len(vd)
         q = np.empty((4, count))
         dq = np.empty((4, 4, count))
         q[:3] = values[:3]
         q[3] = -values[:3].sum(axis=0)
         dq[:3] = terminal[:3]
         dq[3] = -terminal[:3].sum(axis=0)
+        return p * q, dq, values[3:], terminal[3:]
 
-        # Junctions at the internal drain and source
-        for side, line, drop, slope in ((0, self.drain, values[3], terminal[3]),
-                                        (2, self.source, values[4], terminal[4])):
-            across = ub - (ud if side == 0 else us) + drop
-            charge, capacitance = line.evaluate(across)
-            direction = slope.copy()
+    def junction_charges(self, index, vd, vs, vb, drops, slopes):
+        """Junction charges q (4, N) and dq (4, 4, N) at the internal drain and source, from the drops
+        and their slopes that `channel` gave for the same terminals."""
+        index = np.asarray(index, dtype=int)
+        p = self.polarity[index]
+        ud, us, ub = p * np.asarray(vd, dtype=float), p * np.asarray(vs, dtype=float), p * np.asarray(vb, dtype=float)
+        count = len(ud)
+        both, capacitances = self.charge_lines.evaluate(np.concatenate([ub - ud + drops[0], ub - us + drops[1]]),
+                                                        np.concatenate([index, index + len(self.models)]))
+        q = np.zeros((4, count))
+        dq = np.zeros((4, 4, count))
+        for half, side in ((0, 0), (1, 2)):
+            charge, capacitance = both[half * count:(half + 1) * count], capacitances[half * count:(half + 1) * count]
+            direction = slopes[half].copy()
             direction[side] -= 1
             direction[3] += 1
             q[side] -= charge
             q[3] += charge
             dq[side] -= capacitance * direction
             dq[3] += capacitance * direction
-
-        # A pfet is the nfet with every voltage and charge negated
         return p * q, dq
+
+    def evaluate(self, index, vd, vg, vs, vb):
+        """Charges q (4, N) on d, g, s, b and dq (4, 4, N) = dq_i/dv_j, as ChargeModel.evaluate."""
+        q, dq, drops, slopes = self.channel(index, vd, vg, vs, vb)
+        junction_q, junction_dq = self.junction_charges(index, vd, vs, vb, drops, slopes)
+        return q + junction_q, dq + junction_dq
+
+    def junction_currents(self, index, vd, vg, vs, vb):
+        """Junction diode and GIDL currents (4, N) and their Jacobian (4, 4, N), as ChargeModel.junction_currents."""
+        if not self.junctions:
+            model = next(model for model in self.models if model.drain_current is None
+                         or model.source_current is None or model.gidl is None)
+            raise ChargeError(f"{model.device} {describe(model.geometry)}: the model has no junction currents")
+        index = np.asarray(index, dtype=int)
+        vd, vg, vs, vb = (np.asarray(v, dtype=float) for v in (vd, vg, vs, vb))
+        p = self.polarity[index]
+        count = len(vd)
+        both, slopes = self.current_lines.evaluate(np.concatenate([p * (vb - vd), p * (vb - vs)]),
+                                                   np.concatenate([index, index + len(self.models)]))
+        drain, source = both[:count], both[count:]
+        drain_slope, source_slope = slopes[:count], slopes[count:]
+        current = np.stack([-drain, np.zeros(count), -source, drain + source])
+        slope = np.zeros((4, 4, count))
+        slope[0, 0], slope[0, 3] = drain_slope, -drain_slope
+        slope[2, 2], slope[2, 3] = source_slope, -source_slope
+        slope[3, 0], slope[3, 2], slope[3, 3] = -drain_slope, -source_slope, drain_slope + source_slope
+
+        # GIDL on the drain side and GISL on the source side, both sides in one pass a table
+        ud, ug, us, ub = p * vd, p * vg, p * vs, p * vb
+        tables = self.gidl_of[index]
+        value = np.zeros(2 * count)
+        along = np.zeros((2, 2 * count))
+        chosen = np.tile(~self.gidl_empty[tables], 2)
+        if chosen.any():
+            gate = np.concatenate([ug - ud, ug - us])[chosen]
+            body = np.concatenate([ub - ud, ub - us])[chosen]
+            which = np.concatenate([2 * tables, 2 * tables + 1])[chosen]
+            value[chosen], along[:, chosen] = self.gidl_table.evaluate(gate, body, which)
+        for half, side in ((0, 0), (1, 2)):
+            part = slice(half * count, (half + 1) * count)
+            along_gate, along_body = along[0, part], along[1, part]
+            current[side] += value[part]
+            current[3] -= value[part]
+            for row, sign in ((side, 1.0), (3, -1.0)):
+                slope[row, 1] += sign * along_gate
+                slope[row, 3] += sign * along_body
+                slope[row, side] -= sign * (along_gate + along_body)
+        return p * current, slope
 
 
 def describe(geometry):

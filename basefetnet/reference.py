@@ -531,28 +531,7 @@ def timing(netlist_path, cell, arc, points, corner="tt", kit=None, folder=None, 
     for slew, load in points:
         if not (slew > 0 and load >= 0 and np.isfinite(slew) and np.isfinite(load)):
             raise LogicError(f"{cell} {arc.name}: cannot simulate slew {slew!r} s and load {load!r} F")
-    vdd = header.nom_voltage
-    levels = {pin: vdd * bit for pin, bit in arc.side.items()}
-    measured = [drive_source(arc.related)] + [supply_source(pin) for pin in pins.supplies]
-    saves = " ".join([f"v({arc.related.lower()})", f"v({arc.output.lower()})"] + [f"i({name})" for name in measured])
-
-    runs = []
-    steps_text = []
-    for k, (slew, load) in enumerate(points):
-        for output_edge in arc.edges:
-            input_edge = arc.input_edge(output_edge)
-            ramp = ramp_of(header, input_edge, slew)
-            start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
-            target = vdd if output_edge == "rise" else 0.0
-            stop = ramp + SETTLE_GUESS + SETTLE_RESISTANCE * load
-            name = f"point_{k}_{output_edge}"
-            runs.append((k, output_edge, name))
-            steps_text += settle_loop(name, arc, load, ramp, start, end, stop, target,
-                                      measure.SETTLE_FRACTION * vdd, steps, saves)
-    deck = render("reference_tran.sp", cell=cell, related=arc.related, output=arc.output,
-                  models="\n".join(kit.fet_model_lines(corner)), gmin=number(GMIN), reltol=number(RELTOL),
-                  temperature=number(header.nom_temperature), subckt=netlist.text, ports=" ".join(netlist.ports),
-                  sources="\n".join(bench_sources(pins, levels)), steps="\n".join(steps_text))
+    deck, runs = timing_deck(kit, corner, header, cell, netlist, pins, arc, points, steps)
 
     thresholds = json.dumps({key: value for key, value in vars(header).items()
                              if key not in ("group", "source", "voltage_maps")}, sort_keys=True, default=str)
@@ -594,6 +573,37 @@ def timing(netlist_path, cell, arc, points, corner="tt", kit=None, folder=None, 
     if not any(any(texts) for texts in reasons.values()):
         cache.store("reference_tran", digest, arrays)
     return timing_result(arc, points, arrays, steps, clock.perf_counter() - began)
+
+
+def timing_deck(kit, corner, header, cell, netlist, pins, arc, points, steps=STEPS):
+    """The ngspice deck of one arc over (slew, load) points, and its runs as (point, output edge,
+    name). Without points the deck reads the models and the netlist and quits."""
+    vdd = header.nom_voltage
+    levels = {pin: vdd * bit for pin, bit in arc.side.items()}
+    measured = [drive_source(arc.related)] + [supply_source(pin) for pin in pins.supplies]
+    saves = " ".join([f"v({arc.related.lower()})", f"v({arc.output.lower()})"] + [f"i({name})" for name in measured])
+
+    runs = []
+    steps_text = []
+    for k, (slew, load) in enumerate(points):
+        for output_edge in arc.edges:
+            input_edge = arc.input_edge(output_edge)
+            ramp = ramp_of(header, input_edge, slew)
+            start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+            target = vdd if output_edge == "rise" else 0.0
+            stop = ramp + SETTLE_GUESS + SETTLE_RESISTANCE * load
+            name = f"point_{k}_{output_edge}"
+            runs.append((k, output_edge, name))
+            steps_text += settle_loop(name, arc, load, ramp, start, end, stop, target,
+                                      measure.SETTLE_FRACTION * vdd, steps, saves)
+    if not points:
+        # Batch ngspice fails a deck that runs no analysis, unless its control block quits first
+        steps_text = ["quit"]
+    deck = render("reference_tran.sp", cell=cell, related=arc.related, output=arc.output,
+                  models="\n".join(kit.fet_model_lines(corner)), gmin=number(GMIN), reltol=number(RELTOL),
+                  temperature=number(header.nom_temperature), subckt=netlist.text, ports=" ".join(netlist.ports),
+                  sources="\n".join(bench_sources(pins, levels)), steps="\n".join(steps_text))
+    return deck, runs
 
 
 def measure_signature():

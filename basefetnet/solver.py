@@ -1,6 +1,7 @@
 from dataclasses import dataclass, field
 
 import numpy as np
+import scipy.sparse
 
 from . import box, netlist
 from .netlist import GROUND, Capacitor, Resistor, Source
@@ -31,6 +32,7 @@ OPTIONS = {
     "first_step": 1e-3,     # first step after a breakpoint, as a fraction of the time to the next one
     "restart_step": 0.1,    # first step after a breakpoint, as a fraction of the step that would have followed
     "step_dv": 0.02,        # volts, largest node voltage change a step may grow to
+    "settle_taus": 2.0,     # time constants a settling point runs on once inside its band
 }
 
 
@@ -49,6 +51,17 @@ class Names(dict):
 
     def get(self, name, default=None):
         return super().get(name.lower(), default)
+
+
+@dataclass(frozen=True)
+class Settle:
+    """Ends a point once `node` has come within `band` volts of `target`, after time `after` and
+    after the point's last source corner, plus the solver's count of the node's time constants,
+    each estimated from the last step."""
+    node: str
+    target: float
+    band: float
+    after: float
 
 
 @dataclass
@@ -73,62 +86,134 @@ class Result:
     dc_newton: int = 0      # Newton iterations of the DC operating point
 
 
-# GROUPS
-# Devices of one group that share their four nodes are summed first, so the dense products
-# that place them into the stacked residuals and matrices scale with distinct connections only.
-class Group:
-    def __init__(self, model, devices, multipliers, nodes):
-        self.model = model
-        self.names = [device.name for device in devices]
-        self.nodes = np.array(nodes, dtype=int)                     # (D, 4) unknowns of d, g, s, b
-        connections = sorted(set(map(tuple, self.nodes.tolist())))
-        self.reduce = np.zeros((len(devices), len(connections)))   # (D, U) with the multipliers
-        for i, (terminals, multiplier) in enumerate(zip(self.nodes.tolist(), multipliers)):
-            self.reduce[i, connections.index(tuple(terminals))] += multiplier
-        self.connections = connections
+# DEVICE UNITS
+# Devices are merged twice. A channel unit is every device of one (device, W, L) on the same four
+# nodes, and carries the channel current and the channel and overlap charges. A junction unit is
+# every device of one full geometry on the same nodes, and carries the junction charges and
+# currents. Each model is evaluated once for all of its units, vectorised over units and points.
+class Placement:
+    """Units on four terminals, each with the sum of its multipliers, and the sparse maps that place
+    their values into the stacked residuals and Jacobians. The maps are kept transposed, so that a
+    product costs what the units touch, not the square of the netlist's nodes."""
 
-    def summed(self, values, count):
-        """Values (..., P * D) summed into the group's connections, laid out as (P, ... * U)."""
-        leading = values.shape[:-1]
-        reduced = np.asarray(values, dtype=float).reshape(-1, len(self.names)) @ self.reduce
-        reduced = reduced.reshape(leading + (count, len(self.connections)))
-        return np.moveaxis(reduced, -2, 0).reshape(count, -1)
+    def __init__(self, terminals, multipliers, size):
+        self.terminals = np.array(terminals, dtype=int).reshape(-1, 4)
+        self.multiplier = np.asarray(multipliers, dtype=float)
+        count = len(self.terminals)
+        maps = {name: ([], [], []) for name in ("incidence", "current", "placement", "charge")}
+
+        def put(name, row, column, value):
+            maps[name][0].append(row)
+            maps[name][1].append(column)
+            maps[name][2].append(value)
+
+        for u, (nodes, multiplier) in enumerate(zip(self.terminals.tolist(), self.multiplier)):
+            drain, source = nodes[0], nodes[2]
+            put("incidence", drain, u, multiplier)               # channel current into d, out of s
+            put("incidence", source, u, -multiplier)
+            for k, row in enumerate(nodes):
+                put("current", drain * size + row, k * count + u, multiplier)
+                put("current", source * size + row, k * count + u, -multiplier)
+                put("placement", row, k * count + u, multiplier)     # terminal values onto their nodes
+                for j, column in enumerate(nodes):
+                    put("charge", row * size + column, (k * 4 + j) * count + u, multiplier)
+        shapes = {"incidence": (size, count), "current": (size * size, 4 * count),
+                  "placement": (size, 4 * count), "charge": (size * size, 16 * count)}
+        for name, (rows, columns, values) in maps.items():
+            setattr(self, name, scipy.sparse.coo_matrix((values, (rows, columns)), shape=shapes[name]).tocsr())
+
+    def __len__(self):
+        return len(self.terminals)
+
+    def voltages(self, x):
+        """Terminal voltages (4, P, U) of every unit at the states x (P, N + 1)."""
+        return x[:, self.terminals].transpose(2, 0, 1)
+
+    @staticmethod
+    def product(matrix, values):
+        """Rows of values (P, K) taken through a transposed map (columns, K), as (P, columns)."""
+        return np.asarray(matrix @ values.T).T
+
+    def currents(self, ids, jac):
+        """Channel currents (P, U) and their slopes (4, P, U) as node sums (P, N + 1) and (P, (N + 1)^2)."""
+        count = ids.shape[0]
+        return self.product(self.incidence, ids), self.product(self.current, jac.transpose(1, 0, 2).reshape(count, -1))
+
+    def place(self, values, slopes=None):
+        """Terminal values (4, P, U) and their slopes (4, 4, P, U) as node sums (P, N + 1) and (P, (N + 1)^2)."""
+        count = values.shape[1]
+        placed = self.product(self.placement, values.transpose(1, 0, 2).reshape(count, -1))
+        if slopes is None:
+            return placed, None
+        return placed, self.product(self.charge, slopes.transpose(2, 0, 1, 3).reshape(count, -1))
 
 
-class CurrentGroup(Group):
-    def __init__(self, model, w, l, devices, multipliers, nodes, size):
-        super().__init__(model, devices, multipliers, nodes)
-        self.w = w
-        self.l = l
-        count = len(self.connections)
-        self.incidence = np.zeros((count, size))
-        self.jacobian = np.zeros((4 * count, size * size))
-        for u, terminals in enumerate(self.connections):
-            drain, source = terminals[0], terminals[2]
-            self.incidence[u, drain] += 1.0
-            self.incidence[u, source] -= 1.0
-            for k, column in enumerate(terminals):
-                self.jacobian[k * count + u, drain * size + column] += 1.0
-                self.jacobian[k * count + u, source * size + column] -= 1.0
+class ModelSet:
+    """Charge models of the junction units, one model at a time over its units and points. Each
+    model gives a whole device's charge, so the channel units carry none."""
+
+    def __init__(self, models, unit_model, owner, channel_model):
+        self.models = models
+        self.members = [np.flatnonzero(np.asarray(unit_model, dtype=int) == k) for k in range(len(models))]
+        self.has_junctions = any(hasattr(model, "junction_currents") for model in models)
+
+    def charges(self, channel, junction):
+        """Charges (4, P, U) and derivatives (4, 4, P, U) of the channel units and of the junction units."""
+        q = np.empty(junction.shape)
+        dq = np.empty((4,) + junction.shape)
+        for model, members in zip(self.models, self.members):
+            values, slopes = model.evaluate(*junction[:, :, members].reshape(4, -1))
+            q[:, :, members] = np.asarray(values).reshape(4, -1, len(members))
+            dq[:, :, :, members] = np.asarray(slopes).reshape(4, 4, -1, len(members))
+        return np.zeros(channel.shape), np.zeros((4,) + channel.shape), q, dq
+
+    def junctions(self, v):
+        """Junction currents (4, P, U) and their Jacobian (4, 4, P, U); zero for a model without them."""
+        i = np.zeros(v.shape)
+        di = np.zeros((4,) + v.shape)
+        for model, members in zip(self.models, self.members):
+            if not hasattr(model, "junction_currents"):
+                continue
+            values, slopes = model.junction_currents(*v[:, :, members].reshape(4, -1))
+            i[:, :, members] = np.asarray(values).reshape(4, -1, len(members))
+            di[:, :, :, members] = np.asarray(slopes).reshape(4, 4, -1, len(members))
+        return i, di
 
 
-class ChargeGroup(Group):
-    def __init__(self, model, devices, multipliers, nodes, size):
-        super().__init__(model, devices, multipliers, nodes)
-        count = len(self.connections)
-        self.placement = np.zeros((4 * count, size))
-        self.capacitance = np.zeros((16 * count, size * size))
-        for u, terminals in enumerate(self.connections):
-            for k, row in enumerate(terminals):
-                self.placement[k * count + u, row] += 1.0
-                for j, column in enumerate(terminals):
-                    self.capacitance[(k * 4 + j) * count + u, row * size + column] += 1.0
+class BatchSet:
+    """Charge models whose class evaluates several of them in one pass (charge.ChargeBatch): the
+    channel part on the channel units, the junctions on the junction units."""
+
+    def __init__(self, models, unit_model, owner, channel_model):
+        self.batch = type(models[0]).batch_of(models)
+        self.unit_model = np.asarray(unit_model, dtype=int)
+        self.owner = np.asarray(owner, dtype=int)
+        self.channel_model = np.asarray(channel_model, dtype=int)
+        self.has_junctions = self.batch.junctions
+
+    def charges(self, channel, junction):
+        points = channel.shape[1]
+        index = np.broadcast_to(self.channel_model, channel.shape[1:]).ravel()
+        q, dq, drops, slopes = self.batch.channel(index, *channel.reshape(4, -1))
+        drops = drops.reshape(2, points, -1)[:, :, self.owner].reshape(2, -1)
+        slopes = slopes.reshape(2, 4, points, -1)[:, :, :, self.owner].reshape(2, 4, -1)
+        index = np.broadcast_to(self.unit_model, junction.shape[1:]).ravel()
+        vd, _, vs, vb = junction.reshape(4, -1)
+        junction_q, junction_dq = self.batch.junction_charges(index, vd, vs, vb, drops, slopes)
+        return (q.reshape(channel.shape), dq.reshape((4,) + channel.shape),
+                junction_q.reshape(junction.shape), junction_dq.reshape((4,) + junction.shape))
+
+    def junctions(self, v):
+        index = np.broadcast_to(self.unit_model, v.shape[1:]).ravel()
+        values, slopes = self.batch.junction_currents(index, *v.reshape(4, -1))
+        return values.reshape(v.shape), slopes.reshape((4,) + v.shape)
 
 
-def terminal_voltages(x, nodes):
-    """Terminal voltages (4, P * D) of a group's devices at the states x (P, N + 1)."""
-    values = x[:, nodes]                # (P, D, 4)
-    return values.transpose(2, 0, 1).reshape(4, -1)
+def model_set(models, unit_model, owner, channel_model):
+    kinds = {type(model) for model in models}
+    if len(kinds) == 1 and hasattr(kinds.pop(), "batch_of"):
+        return BatchSet(models, unit_model, owner, channel_model)
+    return ModelSet(models, unit_model, owner, channel_model)
 
 
 # SOURCES
@@ -186,14 +271,16 @@ class Transient:
 
     `currents` has `.get(device, w, l)` returning the current model of one finger geometry
     (w and l in um): its `.current(vd, vg, vs, vb, w, l)` gives the drain current (N,) and
-    its Jacobian (4, N), and its `.polarity` orients the voltage box. Devices are grouped
-    by (device, W, L), and each group evaluates the model of its own geometry. `charges`
-    has `.get(device, w, l, ad, as_, pd, ps)` returning a model whose `.evaluate(vd, vg,
-    vs, vb)` gives the terminal charges (4, N) and their derivatives (4, 4, N). A charge
-    model that also has `.junction_currents(vd, vg, vs, vb)` adds those terminal currents
-    (4, N) and their Jacobian (4, 4, N) to the device's channel current. Every current
-    model is fetched before any charge model, so a geometry that has no current model is
-    named, with its instances, before any charge table is built or run.
+    its Jacobian (4, N), and its `.polarity` orients the voltage box. Each (device, W, L)
+    evaluates the model of its own geometry once for all its channel units. `charges` has
+    `.get(device, w, l, ad, as_, pd, ps)` returning a model whose `.evaluate(vd, vg, vs, vb)`
+    gives the terminal charges (4, N) and their derivatives (4, 4, N). A charge model that
+    also has `.junction_currents(vd, vg, vs, vb)` adds those terminal currents (4, N) and
+    their Jacobian (4, 4, N) to the device's channel current. Charge models whose class has
+    `batch_of(models)` (charge.ChargeModel) are evaluated together, the channel tables on
+    the channel units and the junctions on the junction units. Every current model is
+    fetched before any charge model, so a geometry that has no current model is named, with
+    its instances, before any charge table is built or run.
     """
 
     def __init__(self, circuit, currents, charges, vdd, options=None):
@@ -217,32 +304,48 @@ class Transient:
         self.source_row = {source.name: len(self.nodes) + s for s, source in enumerate(self.sources)}
         self.elements = {element.name: element for element in circuit.elements}
 
-        # Device groups
+        # Device units
         models = current_models(self.devices, currents)
-        by_current, by_charge, polarity = {}, {}, []
+        merged, polarity = {}, []
         for device in self.devices:
             geometry, multiplier = device.finger()
             polarity.append(models[(device.model,) + geometry[:2]].polarity)
-            terminals = [self.index[node] for node in device.nodes]
-            by_current.setdefault((device.model,) + geometry[:2], []).append((device, multiplier, terminals))
-            by_charge.setdefault((device.model,) + geometry, []).append((device, multiplier, terminals))
-        self.current_groups = []
-        for (model, w, l), members in by_current.items():
-            devices, multipliers, terminals = zip(*members)
-            self.current_groups.append(CurrentGroup(models[model, w, l], w, l, devices, multipliers, terminals,
-                                                    self.size))
-        self.charge_groups = []
-        for key, members in by_charge.items():
-            devices, multipliers, terminals = zip(*members)
+            key = (device.model, tuple(geometry), tuple(self.index[node] for node in device.nodes))
+            merged[key] = merged.get(key, 0.0) + multiplier
+        junction_keys = list(merged)
+        channels = {}
+        for key in junction_keys:
+            channel = (key[0], key[1][:2], key[2])
+            channels[channel] = channels.get(channel, 0.0) + merged[key]
+        channel_keys = list(channels)
+        self.channel_units = Placement([key[2] for key in channel_keys], [channels[key] for key in channel_keys],
+                                       self.size)
+        self.junction_units = Placement([key[2] for key in junction_keys], [merged[key] for key in junction_keys],
+                                        self.size)
+        owner = [channel_keys.index((key[0], key[1][:2], key[2])) for key in junction_keys]
+
+        # Current models, one a (device, W, L), over the channel units
+        current_keys = list(dict.fromkeys((key[0],) + key[1] for key in channel_keys))
+        self.current_models = [(models[name, w, l], w, l,
+                                np.array([u for u, key in enumerate(channel_keys) if (key[0],) + key[1] == (name, w, l)]))
+                               for name, w, l in current_keys]
+
+        # Charge models, one a full geometry, fetched after every current model
+        charge_keys = list(dict.fromkeys(key[:2] for key in junction_keys))
+        charge_models = []
+        for name, geometry in charge_keys:
             try:
-                model = charges.get(key[0], *key[1:])
+                charge_models.append(charges.get(name, *geometry))
             except Exception as error:
-                names = ", ".join(device.name for device in devices)
-                raise SolverError(f"no charge model for {key[0]} w={key[1]:g} l={key[2]:g} ad={key[3]:g} "
-                                  f"as={key[4]:g} pd={key[5]:g} ps={key[6]:g} (instances {names}): {error}") from error
-            self.charge_groups.append(ChargeGroup(model, devices, multipliers, terminals, self.size))
-        # Charge models that also carry junction diode currents add them to the currents
-        self.junction_groups = [group for group in self.charge_groups if hasattr(group.model, "junction_currents")]
+                names = ", ".join(device.name for device in self.devices
+                                  if (device.model, tuple(device.finger()[0])) == (name, geometry))
+                raise SolverError(f"no charge model for {name} w={geometry[0]:g} l={geometry[1]:g} "
+                                  f"ad={geometry[2]:g} as={geometry[3]:g} pd={geometry[4]:g} ps={geometry[5]:g} "
+                                  f"(instances {names}): {error}") from error
+        unit_model = [charge_keys.index(key[:2]) for key in junction_keys]
+        channel_model = [unit_model[owner.index(c)] for c in range(len(channel_keys))]
+        self.charges = model_set(charge_models, unit_model, owner, channel_model)
+        self.junctions = self.charges.has_junctions
 
         # Voltage box of every device
         self.box_nodes = np.array([[self.index[node] for node in device.nodes] for device in self.devices],
@@ -314,40 +417,51 @@ class Transient:
         """Residual and Jacobian at states x (P, N + 1).
 
         `drive` holds the source values at the source rows. With `charge_terms` = (a, rest)
-        the charge currents a * Q(x) + rest are added and Q(x) is returned as well.
+        the charge currents a * Q(x) + rest are added, and Q(x) and dQ/dx are returned as well.
         """
         count = len(x)
         residual = np.einsum("pij,pj->pi", conductance, x) - drive
         jacobian = conductance.copy()
         flat = jacobian.reshape(count, -1)
-        for group in self.current_groups:
-            vd, vg, vs, vb = terminal_voltages(x, group.nodes)
-            ids, jac = group.model.current(vd, vg, vs, vb, np.full(len(vd), group.w), np.full(len(vd), group.l))
-            residual += group.summed(np.asarray(ids).reshape(1, -1), count) @ group.incidence
-            flat += group.summed(np.asarray(jac).reshape(4, -1), count) @ group.jacobian
-        for group in self.junction_groups:
-            current, slope = group.model.junction_currents(*terminal_voltages(x, group.nodes))
-            residual += group.summed(np.asarray(current).reshape(4, -1), count) @ group.placement
-            flat += group.summed(np.asarray(slope).reshape(16, -1), count) @ group.capacitance
+        channel = self.channel_units.voltages(x)            # (4, P, C)
+        junction = self.junction_units.voltages(x)          # (4, P, J)
+        ids = np.zeros(channel.shape[1:])
+        jac = np.zeros(channel.shape)
+        for model, w, l, members in self.current_models:
+            part = channel[:, :, members].reshape(4, -1)
+            values, slopes = model.current(*part, np.full(part.shape[1], w), np.full(part.shape[1], l))
+            ids[:, members] = np.asarray(values).reshape(count, -1)
+            jac[:, :, members] = np.asarray(slopes).reshape(4, count, -1)
+        currents, slopes = self.channel_units.currents(ids, jac)
+        residual += currents
+        flat += slopes
+        if self.junctions:
+            current, slope = self.junction_units.place(*self.charges.junctions(junction))
+            residual += current
+            flat += slope
         if charge_terms is None:
-            return residual, jacobian, None
+            return residual, jacobian, None, None
         a, rest = charge_terms
-        charge, derivative = self.charges_at(x, capacitance, derivatives=True)
+        charge, derivative = self.charges_at(x, capacitance, derivatives=True, voltages=(channel, junction))
         residual += a[:, None] * charge + rest
         jacobian += a[:, None, None] * derivative
-        return residual, jacobian, charge
+        return residual, jacobian, charge, derivative
 
-    def charges_at(self, x, capacitance, derivatives=False):
+    def charges_at(self, x, capacitance, derivatives=False, voltages=None):
         """Node charges (P, N + 1) at states x, and their derivatives (P, N + 1, N + 1) if asked."""
         count = len(x)
         charge = np.einsum("pij,pj->pi", capacitance, x)
         derivative = capacitance.copy() if derivatives else None
-        for group in self.charge_groups:
-            q, dq = group.model.evaluate(*terminal_voltages(x, group.nodes))
-            charge += group.summed(np.asarray(q).reshape(4, -1), count) @ group.placement
-            if derivatives:
-                derivative.reshape(count, -1)[:] += group.summed(np.asarray(dq).reshape(16, -1), count) \
-                    @ group.capacitance
+        if len(self.junction_units):
+            if voltages is None:
+                voltages = (self.channel_units.voltages(x), self.junction_units.voltages(x))
+            channel_q, channel_dq, junction_q, junction_dq = self.charges.charges(*voltages)
+            for units, q, dq in ((self.channel_units, channel_q, channel_dq),
+                                 (self.junction_units, junction_q, junction_dq)):
+                placed, slopes = units.place(q, dq if derivatives else None)
+                charge += placed
+                if derivatives:
+                    derivative.reshape(count, -1)[:] += slopes
         charge[:, -1] = 0.0
         if derivatives:
             derivative[:, -1, :] = 0.0
@@ -403,13 +517,15 @@ class Transient:
         return found
 
     # RUN
-    def run(self, tstop, batch, probes, supplies, initial=None, tstep_max=None):
+    def run(self, tstop, batch, probes, supplies, initial=None, tstep_max=None, settle=None):
         """Simulate every point of `batch` from its DC operating point to `tstop`.
 
         Each point is a dict of element values by name: a float for a resistor or a
         capacitor, a waveform tuple for a voltage source. `initial` gives one dict per point
         of node start voltages for the DC Newton iteration, over the deck's .ic values.
-        Returns one Result per point. A point that fails has ok False and its reason.
+        `settle` gives one Settle (or None) per point, which ends that point before `tstop`
+        once its node has settled. Returns one Result per point. A point that fails has ok
+        False and its reason.
         """
         tstop = float(tstop)
         if not tstop > 0:
@@ -433,9 +549,15 @@ class Transient:
                 raise SolverError(f"no voltage source {name!r} in {self.circuit.source}")
         if initial is not None and len(initial) != len(batch):
             raise SolverError(f"initial has {len(initial)} entries for {len(batch)} points")
+        if settle is not None:
+            if len(settle) != len(batch):
+                raise SolverError(f"settle has {len(settle)} entries for {len(batch)} points")
+            for p, entry in enumerate(settle):
+                if entry is not None and (entry.node.lower() not in self.index or not entry.band > 0):
+                    raise SolverError(f"point {p}: cannot settle node {entry.node!r} within {entry.band!r} V")
 
         points = self.overrides(batch)
-        run = _Run(self, points, tstop, tstep_max, probes, supplies)
+        run = _Run(self, points, tstop, tstep_max, probes, supplies, settle)
         run.start(initial)
         run.operating_point()
         while run.active.any():
@@ -446,10 +568,11 @@ class Transient:
 class _Run:
     """State of one batch: every array has the point as its first axis."""
 
-    def __init__(self, transient, points, tstop, tstep_max, probes, supplies):
+    def __init__(self, transient, points, tstop, tstep_max, probes, supplies, settle=None):
         self.transient = transient
         self.options = transient.options
         self.tstop = tstop
+        self.stop = np.full(len(points), tstop)      # end of each point, moved earlier once it settles
         self.tstep_max = tstep_max
         self.probes = probes
         self.supplies = supplies
@@ -493,6 +616,19 @@ class _Run:
         self.recorded_t = np.zeros((count, 256))
         self.recorded = np.zeros((count, 256, len(probes) + 2 * len(supplies)))
 
+        # Settling ends
+        entries = list(settle) if settle is not None else [None] * count
+        self.settle_points = np.array([p for p, entry in enumerate(entries) if entry is not None], dtype=int)
+        self.settle_node = np.zeros(count, dtype=int)
+        self.settle_target = np.zeros(count)
+        self.settle_band = np.zeros(count)
+        self.settle_after = np.zeros(count)
+        self.settled = np.zeros(count, dtype=bool)
+        for p in self.settle_points:
+            entry = entries[p]
+            self.settle_node[p] = transient.index[entry.node.lower()]
+            self.settle_target[p], self.settle_band[p], self.settle_after[p] = entry.target, entry.band, entry.after
+
     def fail(self, p, reason):
         self.reasons[p] = f"point {p}: {reason}"
         self.active[p] = False
@@ -515,6 +651,27 @@ class _Run:
             [self.x[selected][:, self.probe_index], self.x[selected][:, self.supply_index], self.totals[selected]],
             axis=1)
         self.length[selected] += 1
+
+    def settle_check(self, points, step):
+        """Move the end of each settling point that has come inside its band to the count of time
+        constants after now, the time constant being its distance from the target over its rate."""
+        chosen = np.isin(points, self.settle_points) & ~self.settled[points]
+        chosen &= self.t[points] >= self.settle_after[points]
+        for p, h in zip(points[chosen], step[chosen]):
+            if self.reasons[p] is not None or self.breakpoints[p, self.next_break[p]] != self.stop[p]:
+                continue
+            node = self.settle_node[p]
+            distance = self.x[p, node] - self.settle_target[p]
+            if abs(distance) > self.settle_band[p]:
+                continue
+            rate = (self.x[p, node] - self.previous_x[p, node]) / h
+            if rate * distance > 0:
+                continue                    # moving away from the target; look again next step
+            tau = abs(distance / rate) if rate != 0 else 0.0
+            end = min(self.stop[p], self.t[p] + self.options["settle_taus"] * tau)
+            self.settled[p] = True
+            self.stop[p] = end
+            self.breakpoints[p, self.next_break[p]] = end
 
     def check_box(self, selected):
         for p, problem in zip(selected, self.transient.outside(self.x[selected])):
@@ -544,8 +701,8 @@ class _Run:
             selected = np.flatnonzero(pending)
             if not len(selected):
                 break
-            residual, jacobian, _ = transient.evaluate(self.x[selected], self.conductance[selected], None,
-                                                       drive[selected])
+            residual, jacobian, _, _ = transient.evaluate(self.x[selected], self.conductance[selected], None,
+                                                          drive[selected])
             update = transient.solve(jacobian, residual)
             self.newton[selected] += 1
             broken = ~np.isfinite(update).all(axis=1)
@@ -663,10 +820,11 @@ class _Run:
         self.h[points] = np.minimum(step[rows] * factor[rows], np.maximum(limit, step[rows] * 0.5))
         self.record(points)
         self.check_box(points)
+        self.settle_check(points, step[rows])
         for p in points:
             if self.reasons[p] is not None or self.t[p] < self.breakpoints[p, self.next_break[p]]:
                 continue
-            if self.t[p] >= self.tstop:
+            if self.t[p] >= self.stop[p]:
                 self.active[p] = False
                 continue
             # Restart with backward Euler and a short step, because source slopes change here
@@ -684,6 +842,7 @@ class _Run:
         """
         transient = self.transient
         state = guess
+        charge = np.zeros(guess.shape)
         done = np.zeros(len(selected), dtype=bool)
         broken = np.zeros(len(selected), dtype=bool)
         for p in selected:
@@ -701,15 +860,19 @@ class _Run:
             if not len(work):
                 break
             points = selected[work]
-            residual, jacobian, _ = transient.evaluate(state[work], self.conductance[points],
-                                                       self.capacitance[points], drive[work], (a[work], rest[work]))
+            residual, jacobian, charges, slopes = transient.evaluate(
+                state[work], self.conductance[points], self.capacitance[points], drive[work], (a[work], rest[work]))
             update = transient.solve(jacobian, residual)
             self.newton[points] += 1
             bad = ~np.isfinite(update).all(axis=1)
             broken[work[bad]] = True
-            good = work[~bad]
-            state[good], done[good] = transient.newton_step(state[good], update[~bad])
-        charge = np.zeros(guess.shape)
+            good = np.flatnonzero(~bad)
+            state[work[good]], done[work[good]] = transient.newton_step(state[work[good]], update[good])
+
+            # A converged state is the last one plus its full update, so its charge follows to
+            # first order from the last evaluation instead of a further pass over the tables
+            final = good[done[work[good]]]
+            charge[work[final]] = charges[final] + np.einsum("pij,pj->pi", slopes[final], update[final])
         problems = [None] * len(selected)
         rows = np.flatnonzero(done)
         if len(rows):
@@ -719,7 +882,6 @@ class _Run:
                     done[r] = False
             rows = rows[[problems[r] is None for r in rows]]
         if len(rows):
-            charge[rows] = transient.charges_at(state[rows], self.capacitance[selected[rows]])
             finite = np.isfinite(charge[rows]).all(axis=1)
             done[rows[~finite]] = False
         return state, charge, done, problems
@@ -755,7 +917,7 @@ class _Run:
                             time=self.recorded_t[p, :end].copy(), dc=self.dc[p] or Names(),
                             steps=int(self.steps[p]), rejected=int(self.rejected[p]), newton=int(self.newton[p]),
                             dc_newton=int(self.dc_newton[p]),
-                            breaks=self.breakpoints[p][self.breakpoints[p] < self.tstop].copy())
+                            breaks=self.breakpoints[p][self.breakpoints[p] < self.stop[p]].copy())
             for k, name in enumerate(self.probes):
                 result.v[name] = rows[:, k].copy()
             for k, name in enumerate(self.supplies):

@@ -262,8 +262,8 @@ One reviewer who had no part in the revision read the requirements and the revis
      - CI cannot characterise a2bb2oi_1 at the solver's measured speed
      - a2bb2oi_1 has three side states on each of four arcs, 24 edge tables, about 14 minutes on 2 cores at 0.63 s a point before any split and 46 minutes after
      - high
-     - CI characterises a fixed sample (clkinv_8 and nor3_4, 8 edge tables), limited by a point count in the Makefile, and the budget assumes the solver at ngspice's speed
-     - Not built. ``plan:ci:sample``, ``plan:solver:speed`` and ``budget:characterisation``
+     - CI characterises a fixed sample (clkinv_8 and nor3_4, 8 edge tables), limited by a point count in the Makefile, and the budget assumes the solver at ngspice's speed. The solver now takes 0.90 of ngspice's CPU time on clkinv_8's tables (``reports/speed.md``), and CI's ``lib`` runs with ``--point-limit 2700`` (``CI_POINT_LIMIT``), failing before a round that would pass it
+     - ``tests/test_characterize.py::test_point_budget_just_past_its_limit`` and ``test_characterisation_stops_before_the_round_that_passes_the_limit``, and the characterisation stage of a clean-clone ``.ci/run`` (``plan_changes.rst``, Transient solver). The sample itself is ``plan:ci:sample``
    * - R2
      - With the Vds factor dropped, no delay is ever measured
      - Ids even in Vds and non-zero at Vds = 0 drives Y of clkinv_8 out of the box at every operating point, so every point fails and the arc gets no table

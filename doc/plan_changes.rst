@@ -302,3 +302,29 @@ Length   the sign of dIds/dL differs from the foundry sweep's           counted,
 The length count follows the rule of row A6 of the review. A pair of neighbouring sweep lengths is compared only when both lie in one of the kit's length bins and more than 10% apart, and only at the bias points where the two foundry currents differ by more than 1% of the larger. The model's dIds/dL is taken from the ln L input at three lengths evenly spaced in ln L between the two. The kit's bins start at every sweep length except the fault's 0.30 um, so the only pair compared is 0.25 and 0.30 um. A cell-geometry network has one trained length and no length count.
 
 On the committed networks (run of 2026-12-20, ``make network-checks-report``) the Vgs count is zero everywhere, with no derivative exactly zero. dIds/dVds falls at 6.7% (nfet_01v8) to 15.4% (pfet_01v8_hvt) of the device networks' points and at 0.07% to 1.3% of the cell-geometry networks' points, mostly where the current is below 1 nA per square. pfet_01v8_hvt at L = 0.15 um, W = 1 um has no such point above 1 nA per square. The counts and the points where they lie are in ``reports/monotonic_*.md``.
+
+Transient solver
+----------------
+
+The solver evaluates every model once per Newton iteration for all the devices and points that use it. Devices are merged twice before any point runs.
+
+=============  ==========================================================  ==============================================
+Unit           Devices it merges                                           What it carries
+=============  ==========================================================  ==============================================
+channel unit   one (device, W, L) on the same four nodes                   channel current, channel and overlap charges
+junction unit  one full geometry (W, L, AD, AS, PD, PS) on the same nodes   junction charges, junction and GIDL currents
+=============  ==========================================================  ==============================================
+
+clkinv_8's 20 transistors make 4 channel units and 10 junction units. Each network is evaluated once over its channel units. The channel tables of all geometries share one grid, so they are joined into one table and evaluated in one pass. The junction charge and current lines of all geometries are evaluated as one set, drain and source sides together. GIDL is a 2-D bicubic (the 3-D table with a dummy axis was dropped), and each side evaluates only its own value, GIDL at the drain and GISL at the source. A converged step takes its charge from the last Newton evaluation plus that evaluation's derivative times the final update, instead of a further pass over the tables. The maps that place unit values into the stacked residuals and Jacobians are sparse, so the RC netlist (192 nodes) costs what its devices touch.
+
+A point no longer runs to a stop time shared by its batch. It runs until its output has come within half of the energy window's band (0.05% of Vdd) of its final level after the ramp, and then two more output time constants, each estimated from the last step as the distance to the target over its rate. A point that has not settled 48 ns after its ramp fails. Nothing is run again alone. ``lib`` steps the tables of a cell round by round, and each round's points of every arc, edge and side state are one batch, spread round-robin over the workers, each worker stepping its share as one batch.
+
+A Newton iterate outside the voltage box stops that point's iteration and the step is tried again shorter (see Fault builds).
+
+``scripts/bench_solver`` times the same clkinv_8 tables (the kit's 7 by 7 grid, 49 points an edge) with our solver and with ngspice, one after the other on one core. Before these changes (commit 5f96118, run of 2026-12-20) our solver took 1.02 s a point against ngspice's 0.171 s, a ratio of 5.99, and one point of each edge was run again. After them it takes 0.144 s against 0.160 s, a ratio of 0.90 (``reports/speed.md``), and four earlier runs of the same code gave 0.78 to 0.85. The other cores of this machine were busy during every run, which moves single figures by 10% to 25%. The characterisation of clkinv_8 (662 table points on two workers) took 39 s of wall time against 175 to 195 s before, and its library is unchanged to the six digits that Liberty carries.
+
+Halving both step limits (the largest voltage change a step, and an eighth of the truncation tolerance) moves a delay of the two tables by at most 0.023% (0.02 ps) and a transition by at most 0.029% (0.09 ps), against the 0.2% of the delay that a simulator's own step error may take, inside the budget's 0.3% share for time step and measurement. The four tables of clkinv_8 reach 13 points an axis with centre misses of 2.1% to 3.0% (8.6 to 13.4 ps) at slews near 1 ns, more than 90 times the largest step change, so curvature keeps them splitting, not step noise.
+
+``basefetnet tran DECK --model nn|foundry`` runs a deck with the networks or hands it to ngspice with the foundry models, and prints each ``.meas`` in ngspice-45's own layout. On the three clkinv_8 decks in ``tests/cases/`` the two agree within 0.8% (run of 2026-12-20). A ``.tran`` start time above zero is refused by the network run, which records from time zero.
+
+CI's characterisation stage runs ``lib`` with ``--point-limit 2700`` (``CI_POINT_LIMIT`` in the Makefile). A round that would pass the limit fails before it runs, naming the points it needs, the points solved and the limit. The count is of table points, which are all but the few points that the input capacitance and leakage add.

@@ -139,7 +139,6 @@ def small_grids(kit, corner, cell, related, output, header):
 @pytest.fixture
 def small(monkeypatch):
     monkeypatch.setattr(characterize, "kit_grids", small_grids)
-    monkeypatch.setattr(characterize, "SETTLE_GUESS", 0.3e-9)
 
 
 # INTERPOLATION
@@ -484,7 +483,7 @@ def test_each_geometry_of_a_device_evaluates_its_own_network(tmp_path, monkeypat
     sim = solver.Transient(circuit, currents, FixedCharges(), 1.8)
     assert sorted(path.name for path in reads) == ["L0.15_W0.42.npz", "L0.15_W0.65.npz"]
     assert {device: list(widths) for device, widths in charges.widths.items()} == {NFET: [0.42, 0.65]}
-    by_width = {group.w: group.model for group in sim.current_groups}
+    by_width = {w: model for model, w, _, _ in sim.current_models}
     assert by_width[0.42].geometry == (0.15, 0.42) and by_width[0.65].geometry == (0.15, 0.65)
 
     result = sim.run(1e-12, [{}], ["d1"], ["vd1", "vd2"])[0]
@@ -587,8 +586,8 @@ class FailingSimulator:
         self.index = sim.index
         self.runs = [] if runs is None else runs      # (ramped input, load) of every point run
 
-    def run(self, tstop, batch, probes, supplies, initial=None, tstep_max=None):
-        results = self.sim.run(tstop, batch, probes, supplies, initial, tstep_max)
+    def run(self, tstop, batch, probes, supplies, initial=None, tstep_max=None, settle=None):
+        results = self.sim.run(tstop, batch, probes, supplies, initial, tstep_max, settle)
         for point in batch:
             ramped = [name[1:] for name, value in point.items() if isinstance(value, tuple) and value[0] == "pwl"]
             self.runs += [(name, point.get("cload")) for name in ramped]
@@ -711,7 +710,7 @@ def test_time_step_share_of_the_budget_on_the_inverter(small):
     found = {}
     for name, options in (("default", None), ("tight", {"trtol": 0.25, "step_dv": 0.01})):
         _, sim = characterize.simulator(bench, AnalyticModels(), vdd, options)
-        found[name] = characterize.run_batch(sim, items, 0.3e-9)
+        found[name] = characterize.run_batch(sim, items)
     for (edge, slew, load), coarse, fine in zip(items, found["default"], found["tight"]):
         assert coarse.ok and fine.ok
         for quantity in ("delay", "transition"):
@@ -734,3 +733,32 @@ def test_selected_arc_that_is_listed_is_never_run(small, monkeypatch):
     assert runs == [] and run.library is None
     assert [entry["item"] for entry in run.status["left_out"]] == [f"{NAND}/tt/A->Y", f"{NAND}/tt/present"]
     assert run.status["requested"] == ["A->Y"]
+
+
+# POINT LIMIT
+def test_point_budget_just_past_its_limit():
+    budget = characterize.PointBudget(100)
+    budget.spend(60, INVERTER)
+    budget.spend(40, INVERTER)
+    assert budget.spent == 100
+    with pytest.raises(CharacterizeError, match=f"{INVERTER}: the next round needs 1 points after 100 solved, "
+                                                "101 in all, past the limit of 100 points"):
+        budget.spend(1, INVERTER)
+    assert budget.spent == 100
+    free = characterize.PointBudget()
+    free.spend(10 ** 6, INVERTER)
+    for bad in (0, -5, 2.5, True):
+        with pytest.raises(CharacterizeError, match="positive whole number"):
+            characterize.PointBudget(bad)
+
+
+def test_characterisation_stops_before_the_round_that_passes_the_limit(small):
+    # The inverter's first round is 2 x (4 grid points + 1 centre) = 10 points
+    with pytest.raises(CharacterizeError, match="the next round needs 10 points after 0 solved"):
+        characterize.characterize_cell(INVERTER, CASES / "characterize_inverter.spice", "tt", AnalyticModels(),
+                                       logic=INVERTER_LOGIC, progress=lambda line: None,
+                                       budget=characterize.PointBudget(9))
+    run = characterize.characterize_cell(INVERTER, CASES / "characterize_inverter.spice", "tt", AnalyticModels(),
+                                         logic=INVERTER_LOGIC, progress=lambda line: None,
+                                         budget=characterize.PointBudget(10 ** 4))
+    assert run.library is not None

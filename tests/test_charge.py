@@ -108,7 +108,7 @@ def test_channel_table_derivative_follows_the_vds_map():
 def test_hermite_line_matches_a_hand_calculation_in_the_last_interval():
     # Capacitance 2 + v on nodes -1, 0, 1, 2: charge 2 v + v^2 / 2 is integrated exactly
     line = charge.HermiteLine([-1.0, 0.0, 1.0, 2.0], [1.0, 2.0, 3.0, 4.0])
-    assert line.charge == pytest.approx([-1.5, 0.0, 2.5, 6.0], abs=1e-12)
+    assert line.values == pytest.approx([-1.5, 0.0, 2.5, 6.0], abs=1e-12)
     # v = 1.25: t = 0.25, h00 = 0.84375, h10 = 0.140625, h01 = 0.15625, h11 = -0.046875
     value, slope = line.evaluate(np.array([1.25]))
     assert value[0] == pytest.approx(0.84375 * 2.5 + 0.140625 * 3 + 0.15625 * 6 - 0.046875 * 4, rel=1e-12)
@@ -120,7 +120,7 @@ def test_hermite_line_integrates_a_junction_capacitance():
     capacitance = 1e-16 * (1 - volts / 0.7) ** -0.44
     line = charge.HermiteLine(volts, capacitance)
     exact = 1e-16 * 0.7 * (1 - (1 - volts / 0.7) ** 0.56) / 0.56
-    assert np.abs(line.charge - exact).max() < 1e-6 * np.abs(exact).max()
+    assert np.abs(line.values - exact).max() < 1e-6 * np.abs(exact).max()
     middle = (volts[:-1] + volts[1:]) / 2
     assert np.abs(line.evaluate(middle)[1] - 1e-16 * (1 - middle / 0.7) ** -0.44).max() < 1e-4 * 1e-16
 
@@ -661,17 +661,24 @@ def test_gidl_table_is_bicubic_off_the_grid():
     body = np.array([0.0, 0.5, 1.0])
     igidl = np.outer([1.0, 3.0, 2.0, 7.0], [2.0, 5.0, 1.0])
     table = charge.GidlTable(gate, body, igidl, 2 * igidl)
-    value, gradient = table.evaluate(np.array([2.5, 1.0]), np.array([0.75, 0.5]))
+    value, gradient = table.evaluate(np.array([2.5, 1.0]), np.array([0.75, 0.5]), 0)
     # Last interval of both axes at t = 0.5. Gate nodes 2 and 7 with slopes (7 - 3)/2 = 2 and
     # (3*7 - 4*2 + 3)/2 = 8 give 3.75; body nodes 5 and 1 with slopes (1 - 2)/2 = -0.5 and
     # (3*1 - 4*5 + 2)/2 = -7.5 give 3.875
-    assert value[0, 0] == pytest.approx(3.75 * 3.875, rel=1e-12)
-    assert value[0, 1] == pytest.approx(3.0 * 5.0)         # on a node
-    assert value[1] == pytest.approx(2 * value[0])
+    assert value[0] == pytest.approx(3.75 * 3.875, rel=1e-12)
+    assert value[1] == pytest.approx(3.0 * 5.0)            # on a node
+    gisl, _ = table.evaluate(np.array([2.5, 1.0]), np.array([0.75, 0.5]), 1)
+    assert gisl == pytest.approx(2 * value)
+    mixed, _ = table.evaluate(np.array([2.5, 1.0]), np.array([0.75, 0.5]), np.array([1, 0]))
+    assert mixed == pytest.approx([2 * value[0], value[1]])
     step = 1e-6
-    ahead, _ = table.evaluate(np.array([2.5 + step]), np.array([0.75]))
-    behind, _ = table.evaluate(np.array([2.5 - step]), np.array([0.75]))
-    assert gradient[0, 0, 0] == pytest.approx((ahead[0, 0] - behind[0, 0]) / (2 * step), rel=1e-6)
+    for axis in (0, 1):
+        ahead = [np.array([2.5]), np.array([0.75])]
+        behind = [np.array([2.5]), np.array([0.75])]
+        ahead[axis] = ahead[axis] + step
+        behind[axis] = behind[axis] - step
+        slope = (table.evaluate(*ahead, 0)[0][0] - table.evaluate(*behind, 0)[0][0]) / (2 * step)
+        assert gradient[axis, 0] == pytest.approx(slope, rel=1e-6)
 
 
 def test_model_without_junction_currents_fails():
@@ -754,3 +761,53 @@ def test_junction_current_keeps_its_sign_and_a_positive_conductance(library, geo
         assert np.all((current > 0) == (middles > 0))
         _, slope = line.evaluate(np.linspace(line.axis[0], line.axis[-1], 5001))
         assert np.all(slope > 0)
+
+
+# MODELS EVALUATED TOGETHER
+def junction_model(device, scale, gidl_scale, table_from=None):
+    """A synthetic model with junction and GIDL currents, sharing another model's channel table if given."""
+    model = synthetic_model(device, drain_scale=scale, source_scale=1.5 * scale)
+    if table_from is not None:
+        model.table = table_from.table
+    line = model.drain.axis
+    model.drain_current = charge.CurrentLine(line, scale * 1e-12 * np.tanh(2 * line))
+    model.source_current = charge.CurrentLine(line, scale * 2e-12 * np.tanh(3 * line))
+    gate, body = charge.gidl_axes(1.8)
+    shape = np.outer(np.exp(-gate), 1 + np.tanh(body))
+    model.gidl = charge.GidlTable(gate, body, gidl_scale * 1e-13 * shape, gidl_scale * 3e-13 * shape)
+    return model
+
+
+def test_models_evaluated_together_give_each_models_own_values():
+    first = junction_model("sky130_fd_pr__nfet_01v8", 1.0, 1.0)
+    shared = junction_model("sky130_fd_pr__nfet_01v8", 2.0, 0.0, table_from=first)     # no GIDL
+    other = junction_model("sky130_fd_pr__pfet_01v8_hvt", 0.5, 2.0)
+    models = [first, shared, other]
+    batch = charge.ChargeBatch(models)
+    assert len(batch.tables) == 2 and len(batch.gidl) == 3
+
+    rng = np.random.default_rng(11)
+    index = rng.integers(0, 3, 200)
+    polarity = np.array([model.polarity for model in models])[index]
+    vd, vg, vs, vb = (polarity * rng.uniform(low, high, 200) for low, high in
+                      ((0.0, 1.8), (-0.3, 1.9), (0.0, 0.9), (-0.9, 0.0)))
+    q, dq = batch.evaluate(index, vd, vg, vs, vb)
+    i, di = batch.junction_currents(index, vd, vg, vs, vb)
+    for k, model in enumerate(models):
+        chosen = index == k
+        alone_q, alone_dq = model.evaluate(vd[chosen], vg[chosen], vs[chosen], vb[chosen])
+        alone_i, alone_di = model.junction_currents(vd[chosen], vg[chosen], vs[chosen], vb[chosen])
+        assert np.allclose(q[:, chosen], alone_q, rtol=1e-12, atol=0)
+        assert np.allclose(dq[:, :, chosen], alone_dq, rtol=1e-12, atol=0)
+        assert np.allclose(i[:, chosen], alone_i, rtol=1e-12, atol=0)
+        assert np.allclose(di[:, :, chosen], alone_di, rtol=1e-12, atol=0)
+    assert np.any(i[:, index == 2] != 0)
+
+
+def test_models_with_other_axes_are_not_joined():
+    coarse = charge.CubicTable((np.arange(4.0), np.arange(3.0), np.arange(4.0)), np.ones((1, 4, 3, 4)))
+    other = charge.CubicTable((np.arange(4.0), np.arange(3.0), np.arange(4.0) * 2), np.ones((1, 4, 3, 4)))
+    with pytest.raises(charge.ChargeError, match="share their axes"):
+        charge.CubicTable.joined([coarse, other])
+    with pytest.raises(charge.ChargeError, match="no junction currents"):
+        charge.ChargeBatch([synthetic_model()]).junction_currents([0], 0.0, 0.0, 0.0, 0.0)

@@ -90,38 +90,22 @@ def grid_points(slews, loads):
 
 
 def transients(sim, items, sources):
-    """Solver results of (edge, slew, load) items with every node probed, run as characterisation runs them.
-
-    An item whose output has not settled is run again, four times longer, as often as
-    characterisation would run it.
-    """
-    found = [None] * len(items)
-    pending = list(range(len(items)))
-    hint = characterize.SETTLE_GUESS
-    for attempt in range(characterize.RUN_ATTEMPTS):
-        if not pending:
-            break
-        chosen = [items[k] for k in pending]
-        tstop = max(edge.ramp(slew) for edge, slew, _ in chosen) + hint
-        batch = [edge.overrides(slew, load) for edge, slew, load in chosen]
-        initial = [characterize.start_state(sim, edge.logic, edge.vectors()[0]) for edge, _, _ in chosen]
-        results = sim.run(tstop, batch, list(sim.nodes), sources, initial=initial)
-        unsettled = []
-        for k, (edge, slew, load), result in zip(pending, chosen, results):
-            label = f"{edge.output_edge} at slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
-            if not result.ok:
-                raise ShareError(f"{label}: solver failed: {result.reason}")
-            try:
-                edge.measure(result, slew, load)
-            except measure.NotSettled as error:
-                if attempt + 1 == characterize.RUN_ATTEMPTS:
-                    raise ShareError(f"{label}: {error} after {characterize.RUN_ATTEMPTS} runs")
-                unsettled.append(k)
-                continue
-            found[k] = result
-        pending = unsettled
-        hint *= 4
-    return found
+    """Solver results of (edge, slew, load) items with every node probed, run as characterisation
+    runs them: one batch, each point ending once its output has settled."""
+    tstop = max(edge.ramp(slew) for edge, slew, _ in items) + characterize.SETTLE_LIMIT
+    batch = [edge.overrides(slew, load) for edge, slew, load in items]
+    initial = [characterize.start_state(sim, edge.logic, edge.vectors()[0]) for edge, _, _ in items]
+    settle = [characterize.settle_of(edge, slew) for edge, slew, _ in items]
+    results = sim.run(tstop, batch, list(sim.nodes), sources, initial=initial, settle=settle)
+    for (edge, slew, load), result in zip(items, results):
+        label = f"{edge.output_edge} at slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
+        if not result.ok:
+            raise ShareError(f"{label}: solver failed: {result.reason}")
+        try:
+            edge.measure(result, slew, load)
+        except measure.MeasureError as error:
+            raise ShareError(f"{label}: {error}")
+    return results
 
 
 def terminal_voltages(circuit, results):

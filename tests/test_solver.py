@@ -50,6 +50,39 @@ def test_ramp_into_rc_matches_the_closed_form():
     assert result.charge["vin"][0] == 0.0
 
 
+def test_settling_point_ends_two_time_constants_inside_its_band():
+    # After the ramp, out = VDD - (VDD - out(60p)) exp(-(t - 60p) / 20p), so a band of 1 mV is
+    # entered at a time known in closed form, and the run ends two time constants later
+    band = 1e-3
+    entered = brentq(lambda t: VDD - ramp_into_rc(t) - band, 61e-12, 299e-12, xtol=1e-20)
+    settle = [solver.Settle("out", VDD, band, 60e-12), None]
+    early, full = simulator(RC).run(1e-9, [{}, {}], ["out"], ["vin"], settle=settle)
+    assert early.ok and full.ok
+    assert full.time[-1] == 1e-9
+    assert entered < early.time[-1] < 1e-9
+    assert early.time[-1] == pytest.approx(entered + 2 * 20e-12, abs=1.5e-12)
+    assert VDD - early.v["out"][-1] == pytest.approx(band * np.exp(-2), rel=0.1)
+    assert early.breaks.tolist() == [10e-12, 60e-12]
+
+
+def test_settling_waits_for_the_last_source_corner():
+    # The output starts inside a band around 0 V, which does not count before the ramp's corners
+    # are past, and then it has left the band for good
+    settle = [solver.Settle("out", 0.0, 1e-3, 0.0), solver.Settle("out", VDD, 1e-3, 0.0)]
+    first, second = simulator(RC).run(1e-9, [{}, {}], ["out"], [], settle=settle)
+    assert first.ok and first.time[-1] == 1e-9
+    assert 60e-12 < second.time[-1] < 1e-9
+
+
+@pytest.mark.parametrize("settle, message", [
+    ([solver.Settle("nowhere", 1.8, 1e-3, 0.0)], "cannot settle node 'nowhere'"),
+    ([solver.Settle("out", 1.8, 0.0, 0.0)], "within 0.0 V"),
+    ([None, None], "settle has 2 entries for 1 points")])
+def test_bad_settling_fails(settle, message):
+    with pytest.raises(solver.SolverError, match=message):
+        simulator(RC).run(1e-9, [{}], ["out"], [], settle=settle)
+
+
 def test_rc_step_through_a_nonlinear_charge():
     # q = C0 (v + a v^2) from a 1 k resistor and a 10 fs step: t(v) = R C0 ((1 + 2aV) ln(V / (V - v)) - 2 a v)
     c0, a, rise = 10e-15, 0.3, 10e-15
@@ -299,8 +332,8 @@ GEOMETRIES = {(NFET, 0.42, 0.15): geometry_model(0.15, 0.42), (NFET, 1.0, 0.15):
                                   "xn y a 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2\n"])
 def test_device_at_a_geometry_with_a_network_runs(line):
     sim = simulator(INVERTER + line, devices.ByGeometry(GEOMETRIES))
-    assert sorted((group.w, group.l) for group in sim.current_groups) == [(0.42, 0.15), (1.0, 0.15)]
-    assert sim.current_groups[1].model is GEOMETRIES[NFET, 0.42, 0.15]
+    assert sorted((w, l) for _, w, l, _ in sim.current_models) == [(0.42, 0.15), (1.0, 0.15)]
+    assert sim.current_models[1][0] is GEOMETRIES[NFET, 0.42, 0.15]
     result = sim.run(50e-12, [{}], ["y"], ["vdd"])[0]
     assert result.ok, result.reason
 
@@ -347,8 +380,7 @@ def test_two_widths_of_one_device_each_evaluate_their_own_model(strengths):
     lookup = devices.ByGeometry({(NFET, 0.42, 0.15): narrow, (NFET, 0.65, 0.15): wide})
     sim = simulator(TWO_WIDTHS, lookup)
     assert sorted(lookup.requests) == [(NFET, 0.42, 0.15), (NFET, 0.65, 0.15)]
-    assert {(group.w, group.names[0]): group.model for group in sim.current_groups} == {(0.42, "xa"): narrow,
-                                                                                       (0.65, "xb"): wide}
+    assert {w: model for model, w, _, _ in sim.current_models} == {0.42: narrow, 0.65: wide}
     result = sim.run(1e-12, [{}], ["d1"], ["vd1", "vd2"])[0]
     assert result.ok, result.reason
     assert narrow.calls > 0 and wide.calls > 0

@@ -37,7 +37,7 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 2. `basefetnet fit DEVICE` trains the network Ids = Vds W exp(NN) on the sweep with L-BFGS-B, over the whole voltage box at the widths of the committed C netlists, from a seeded start or, with `--transfer-from`, from the weights of another network of the same shape. `basefetnet search DEVICE` chooses the hidden widths: it computes the range of Equation 8 of the lead paper, trains candidates inside and past it side by side, and writes `reports/search_DEVICE.md`. `make models` sweeps the three devices, searches nfet_01v8 from seeded starts, pfet_01v8 with transfer from nfet_01v8 and pfet_01v8_hvt with transfer from pfet_01v8, continues each chosen candidate in a final fit, and writes `models/`, the search reports and `reports/transfer.md`. The final fit writes the best parameters so far to a checkpoint under `build/search/` every 1000 evaluations, which `heldout` can read while the fit runs. The committed networks record the command that made them, the hash of the sweep deck and the widths and lengths they were trained at, and the solver and the charge tables refuse any other width.
 3. `basefetnet refine DEVICE --geometry L,W` refines the device network on the sweep of one cell geometry (`basefetnet sweep DEVICE --geometry L,W`, which steps the cell box finely) and writes `models/DEVICE/L{L}_W{W}.npz` with its start parameters and loss history. `make geometries` refines every geometry that a committed C netlist or a fault uses, one thread each, several side by side, without refitting the devices, and `make models` runs it after the device fits. `basefetnet rerun MODEL` repeats a refinement's first evaluations from the start parameters in its file and fails unless the loss history matches the stored one.
 4. `basefetnet heldout MODEL` compares a network with ngspice on the held-out grid of its sweep, per length, region and Vbs band. It fails with "gross error" when a held-out point of a trained geometry above 1 nA per square is off by more than a factor of 2, and with `--pending` when a missed figure to reach has no row in `signoff/pending`. `basefetnet gummel MODEL` sweeps Vds through zero about the channel midpoint and fails with "odd symmetry" or "derivative jump", and `basefetnet monotonic MODEL` counts where the current falls with Vgs (which fails the command), with Vds, or against the foundry's sign in L on a grid four times denser than the sweep. `make refit` sweeps again and refits each device on a subsample, and prints the refit's held-out figures beside the committed network's.
-5. `basefetnet lib` characterises each cell on its capacitance-only netlist with the solver, the cell-geometry network of each instance's geometry and per-geometry charge tables, each checked against BSIM4's capacitances at one bias point when it is used. Logic, timing senses and start states come from ngspice DC solutions with the foundry models. A cell or arc that `signoff/pending` names is not characterised. A point that fails in the solver leaves its arc without a table, and the cell's status file records the point and the reason.
+5. `basefetnet lib` characterises each cell on its capacitance-only netlist with the solver, the cell-geometry network of each instance's geometry and per-geometry charge tables, each checked against BSIM4's capacitances at one bias point when it is used. The points of every arc, edge and side state of a cell are stepped together round by round, each point until its output has settled, and `--point-limit N` stops a run before a round that would pass N table points. Logic, timing senses and start states come from ngspice DC solutions with the foundry models. A cell or arc that `signoff/pending` names is not characterised. A point that fails in the solver leaves its arc without a table, and the cell's status file records the point and the reason.
 6. `basefetnet merge` merges the per-cell libraries. `basefetnet check-pending` fails with "delay error" for every requested arc that has no table and no row in `signoff/pending`, for a row that names an arc or cell that has a table, and for a row that names one of our own accuracy gates once it is built.
 7. `basefetnet proof power` compares our split of internal energy between the rise and fall edges with ngspice at the middle of every power table, within 10% of the cycle's energy. signoff judges only the sum of the two.
 8. `signoff run` judges the merged library, and `basefetnet histograms` draws the timing errors of its items and of the kit comparison from its `report.json`.
@@ -59,12 +59,14 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 | `basefetnet check-models MODEL...` | fails when a network records another sweep deck than the current one; `--report` writes its figures |
 | `basefetnet charge DEVICE --w W --l L ...` | builds the charge table of one geometry and checks it against BSIM4's capacitances |
 | `basefetnet extract CELL [--parasitics c]` | extracts a cell from the kit GDS with Magic; `--check-committed` and `--compare` check it |
+| `basefetnet tran DECK --model nn\|foundry` | runs a deck with our solver and the networks, or with ngspice and the foundry models, and prints its `.meas` results in ngspice's layout; `--plot FILE.png` draws the waveforms |
 | `basefetnet lib --cells cells.txt --corner tt` | characterises cells into `build/lib/tt/CELL.lib`, leaving out what `--pending` (default `signoff/pending`) names |
 | `basefetnet merge --corner tt` | merges the per-cell libraries |
 | `basefetnet check-pending` | compares the arcs without a table with `signoff/pending`, and fails when a fault's target arc is listed without a row for the fault |
 | `basefetnet proof power LIBERTY --cells cells.txt` | our split of internal energy between edges against ngspice |
 | `basefetnet histograms REPORT_JSON` | timing-error histograms from signoff's report, to `reports/histograms.md` and plots under `build/histograms` |
 | `basefetnet study-extraction CELL` | ngspice on the RC and C netlists against the kit's tables, figures only |
+| `scripts/bench_solver` | CPU time a point of our solver against ngspice on clkinv_8's tables, one core each; `--step-study` halves the step limits, and `make speed-report` writes `reports/speed.md` |
 
 The Makefile and the fault entries of `signoff/basefetnet.toml` run the package as `build/venv/bin/python -m basefetnet` from the project's folder, so that a copy of the project runs its own sources. The console script `build/venv/bin/basefetnet` of the editable install always imports the sources of the clone it was installed from.
 
