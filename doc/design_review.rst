@@ -83,7 +83,7 @@ First plan
      - ngspice accepts AD, AS, PD and PS on a subcircuit that does not declare them
      - medium
      - The subcircuit declares all six geometry values. ``proof export`` fails on an undeclared parameter
-     - ``plan:export:export-spice`` and ``plan:proof:export``
+     - ``basefetnet export-spice`` declares W, L, AD, AS, PD and PS (``tests/test_export.py``). The charge functions that use AD to PS are not carried yet (``plan:export:export-spice``), and ``proof export`` is ``plan:proof:export``
    * - 12
      - The export proof neither fits its bound nor its time
      - ``tran 10p`` alone misses a 0.1 ps run by 0.58 ps (1.03%)
@@ -518,5 +518,5 @@ One reviewer who had no part in the build read only the requirements, the plan w
      - Plan text and stage lines are left behind
      - ``export-spice`` writes the cell-geometry networks from one model file, and CI's geometry sweeps have no stage line
      - low
-     - The export is not built yet and will take the geometry files. The geometry sweeps run inside the ``heldout`` stage, whose time ``.ci/run`` prints
-     - ``plan:export:export-spice`` in ``signoff/pending``; the ``heldout`` stage of ``.ci/run``
+     - ``export-spice`` takes one model file, a device network or a cell-geometry network, and names its subcircuit by device and geometry. The geometry sweeps run inside the ``heldout`` stage, whose time ``.ci/run`` prints, after the device sweeps of the ``refit`` stage
+     - ``tests/test_export.py::test_command_writes_the_subcircuit_and_names_its_command``; the ``refit`` and ``heldout`` stages of ``.ci/run``

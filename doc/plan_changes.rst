@@ -327,4 +327,19 @@ Halving both step limits (the largest voltage change a step, and an eighth of th
 
 ``basefetnet tran DECK --model nn|foundry`` runs a deck with the networks or hands it to ngspice with the foundry models, and prints each ``.meas`` in ngspice-45's own layout. On the three clkinv_8 decks in ``tests/cases/`` the two agree within 0.8% (run of 2026-12-20). A ``.tran`` start time above zero is refused by the network run, which records from time zero.
 
+In a clean-clone ``.ci/run`` on two cores (commit 6834155), the characterisation stage took 49 s against 195 s at commit 5f96118, and the whole run 1,239 s against 1,714 s, the fault builds of ``signoff run`` taking 130 s against 334 s. At clkinv_8's 662 points in 49 s, the plan's CI sample of at most 2,700 points would take about 200 s on two cores, inside its 6-minute line, so the row ``budget:characterisation`` was removed.
+
 CI's characterisation stage runs ``lib`` with ``--point-limit 2700`` (``CI_POINT_LIMIT`` in the Makefile). A round that would pass the limit fails before it runs, naming the points it needs, the points solved and the limit. The count is of table points, which are all but the few points that the input capacitance and leakage add.
+
+SPICE export
+------------
+
+``basefetnet export-spice MODEL`` writes a network's channel current as a B-source subcircuit with ports d, g, s and b, a null gate current and one internal node a hidden neuron. It declares W, L, AD, AS, PD and PS, and a W or L at which the network was not trained makes a resistor of the subcircuit infinite, which ngspice refuses with the resistor's name. ngspice keeps only about 11 significant digits of a number in a B-source expression, which moved the current by 2.6e-9 at one subthreshold point, so every constant is written as a 10-digit part plus its remainder. With that, ngspice's operating point agrees with the model within 1e-9 at four bias points of two networks (``tests/test_export.py``).
+
+The export does not carry the solver's charge, junction and GIDL functions, because no route we tried holds them in ngspice as the same functions.
+
+- One value of one channel table is a tricubic over 116 by 21 by 57 nodes (138,852), and a (W, L) has five. A B-source reaches tabled values only through ``pwl()``. One B-source whose ``pwl()`` held 140,000 points made ngspice-45 crash with signal 11 after 43 s of reading (run of 2026-12-20), and the tricubic would need 64 such lookups for each value.
+- OpenVAF compiles Verilog-A with local arrays but not array parameters, and a module that assigns a table of 20,000 values was killed at 24 GB after 126 s (run of 2026-12-20).
+- ngspice's own ``table3d`` code model interpolates in its own way, which the plan rules out as a second interpolation.
+
+The network alone is also slow in ngspice. Ten instances of the 69 by 33 network took 0.44 s of one core a DC point (parsing took 1.6 s), which puts the Gummel sweep inside ngspice at hours and the export far from three times BSIM4's speed. ``plan:export:export-spice``, ``plan:export:gummel-ngspice``, ``plan:export:speed`` and ``plan:proof:export`` stand in ``signoff/pending``.

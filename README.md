@@ -59,6 +59,7 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 | `basefetnet check-models MODEL...` | fails when a network records another sweep deck than the current one; `--report` writes its figures |
 | `basefetnet charge DEVICE --w W --l L ...` | builds the charge table of one geometry and checks it against BSIM4's capacitances |
 | `basefetnet extract CELL [--parasitics c]` | extracts a cell from the kit GDS with Magic; `--check-committed` and `--compare` check it |
+| `basefetnet export-spice MODEL` | a network's channel current as an ngspice B-source subcircuit; the solver's charge, junction and GIDL functions are not carried yet (`signoff/pending`) |
 | `basefetnet tran DECK --model nn\|foundry` | runs a deck with our solver and the networks, or with ngspice and the foundry models, and prints its `.meas` results in ngspice's layout; `--plot FILE.png` draws the waveforms |
 | `basefetnet lib --cells cells.txt --corner tt` | characterises cells into `build/lib/tt/CELL.lib`, leaving out what `--pending` (default `signoff/pending`) names |
 | `basefetnet merge --corner tt` | merges the per-cell libraries |
