@@ -200,7 +200,7 @@ signoff:
 # that make lib wrote against the change that halving the steps makes.
 BENCH_CORE ?= 0
 speed-report: lib
-	$(PYTHON) scripts/bench_solver --core $(BENCH_CORE) --step-study \
+	$(PYTHON) scripts/bench_solver --core $(BENCH_CORE) --repeat 3 --step-study \
 	  --status build/lib/$(CORNER)/sky130_fd_sc_hd__clkinv_8.status.json --report reports/speed.md
 
 histograms: install

@@ -431,7 +431,7 @@ def run_batch(sim, items):
     band, and a point still unsettled SETTLE_LIMIT after its ramp has failed. Returns one Point
     per item, in order.
     """
-    tstop = max(edge.ramp(slew) for edge, slew, _ in items) + SETTLE_LIMIT
+    tstop = [edge.ramp(slew) + SETTLE_LIMIT for edge, slew, _ in items]
     batch = [edge.overrides(slew, load) for edge, slew, load in items]
     initial = [start_state(sim, edge.logic, edge.vectors()[0]) for edge, _, _ in items]
     bench = items[0][0].bench

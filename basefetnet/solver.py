@@ -518,7 +518,8 @@ class Transient:
 
     # RUN
     def run(self, tstop, batch, probes, supplies, initial=None, tstep_max=None, settle=None):
-        """Simulate every point of `batch` from its DC operating point to `tstop`.
+        """Simulate every point of `batch` from its DC operating point to `tstop`, one time for
+        every point or one a point.
 
         Each point is a dict of element values by name: a float for a resistor or a
         capacitor, a waveform tuple for a voltage source. `initial` gives one dict per point
@@ -527,18 +528,21 @@ class Transient:
         once its node has settled. Returns one Result per point. A point that fails has ok
         False and its reason.
         """
-        tstop = float(tstop)
-        if not tstop > 0:
-            raise SolverError(f"tstop must be positive, not {tstop}")
-        if tstep_max is None:
-            tran = self.circuit.tran
-            tstep_max = tran.max_step if tran is not None and tran.max_step else tstop / 50
-        tstep_max = float(tstep_max)
-        if not tstep_max > 0:
-            raise SolverError(f"tstep_max must be positive, not {tstep_max}")
         batch = list(batch)
         if not batch:
             raise SolverError("empty batch")
+        tstop = np.broadcast_to(np.asarray(tstop, dtype=float), (len(batch),)).copy() \
+            if np.ndim(tstop) == 0 or len(tstop) == len(batch) else None
+        if tstop is None:
+            raise SolverError(f"tstop gives one time a point, but not for {len(batch)} points")
+        if not np.all(tstop > 0):
+            raise SolverError(f"tstop must be positive, not {tstop.min()}")
+        if tstep_max is None:
+            tran = self.circuit.tran
+            tstep_max = tran.max_step if tran is not None and tran.max_step else tstop.max() / 50
+        tstep_max = float(tstep_max)
+        if not tstep_max > 0:
+            raise SolverError(f"tstep_max must be positive, not {tstep_max}")
         probes = [name.lower() for name in probes]
         for name in probes:
             if name not in self.index and name not in netlist.GROUND_NAMES:
@@ -571,8 +575,8 @@ class _Run:
     def __init__(self, transient, points, tstop, tstep_max, probes, supplies, settle=None):
         self.transient = transient
         self.options = transient.options
-        self.tstop = tstop
-        self.stop = np.full(len(points), tstop)      # end of each point, moved earlier once it settles
+        self.tstop = tstop                          # the latest end of each point
+        self.stop = tstop.copy()                    # end of each point, moved earlier once it settles
         self.tstep_max = tstep_max
         self.probes = probes
         self.supplies = supplies
@@ -582,12 +586,13 @@ class _Run:
 
         # Source corners and breakpoints
         self.corners = []
-        breaks = [{tstop} for _ in points]
+        breaks = [{end} for end in tstop]
         for source in transient.sources:
-            rows = [netlist.wave_points(entry.get(source.name, source.wave), tstop) for entry in points]
+            rows = [netlist.wave_points(entry.get(source.name, source.wave), end)
+                    for entry, end in zip(points, tstop)]
             self.corners.append(padded(rows))
-            for point_breaks, (times, _) in zip(breaks, rows):
-                point_breaks.update(t for t in times if 0 < t < tstop)
+            for point_breaks, (times, _), end in zip(breaks, rows, tstop):
+                point_breaks.update(t for t in times if 0 < t < end)
         self.breakpoints = padded([(sorted(row), sorted(row)) for row in breaks])[0]
         self.source_rows = np.array([transient.source_row[source.name] for source in transient.sources], dtype=int)
 
@@ -624,6 +629,7 @@ class _Run:
         self.settle_band = np.zeros(count)
         self.settle_after = np.zeros(count)
         self.settled = np.zeros(count, dtype=bool)
+        self.settle_side = np.zeros(count)        # sign of the node's distance from its target when it came in
         for p in self.settle_points:
             entry = entries[p]
             self.settle_node[p] = transient.index[entry.node.lower()]
@@ -670,8 +676,24 @@ class _Run:
             tau = abs(distance / rate) if rate != 0 else 0.0
             end = min(self.stop[p], self.t[p] + self.options["settle_taus"] * tau)
             self.settled[p] = True
+            self.settle_side[p] = np.sign(distance)
             self.stop[p] = end
             self.breakpoints[p, self.next_break[p]] = end
+
+    def still_settled(self, p):
+        """Whether a point at its settling end is still inside its band, on the side it came in from
+        and not moving away, else its end goes back to its latest one and settling is looked for
+        again. A node that ran through its target fast gives a time constant that ends it early."""
+        node = self.settle_node[p]
+        distance = self.x[p, node] - self.settle_target[p]
+        rate = self.x[p, node] - self.previous_x[p, node]
+        if (abs(distance) <= self.settle_band[p] and np.sign(distance) in (0.0, self.settle_side[p])
+                and rate * distance <= 0):
+            return True
+        self.settled[p] = False
+        self.stop[p] = self.tstop[p]
+        self.breakpoints[p, self.next_break[p]] = self.tstop[p]
+        return False
 
     def check_box(self, selected):
         for p, problem in zip(selected, self.transient.outside(self.x[selected])):
@@ -825,7 +847,8 @@ class _Run:
             if self.reasons[p] is not None or self.t[p] < self.breakpoints[p, self.next_break[p]]:
                 continue
             if self.t[p] >= self.stop[p]:
-                self.active[p] = False
+                if not self.settled[p] or self.still_settled(p):
+                    self.active[p] = False
                 continue
             # Restart with backward Euler and a short step, because source slopes change here
             self.next_break[p] += 1

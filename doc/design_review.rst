@@ -3,7 +3,7 @@ Design review
 
 This table keeps the project's design review. Each row gives a failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet points at its row in ``signoff/pending``.
 
-The first twelve rows come from the review of the first plan (three reviewers, each hunting one kind of failure). Rows S1 to S5 are the cases of a second review of the plan, found by reading. Rows A1 to A7 come from one reviewer who read only the requirements and the plan with its amendments (``plan_changes.rst``), and who checked four of the cases with short ngspice runs. Rows B1 to B6 come from a review of the later plan changes, rows R1 to R5 from the review of the revised plan in which signoff became the only judge of the Liberty, rows C1 to C8 from the review of the whole-box fit, rows W1 to W8 from the review of the width search, rows G1 to G4 from the review of the cell-geometry networks in the plan, and rows H1 to H8 from the review of how they were built.
+The first twelve rows come from the review of the first plan (three reviewers, each hunting one kind of failure). Rows S1 to S5 are the cases of a second review of the plan, found by reading. Rows A1 to A7 come from one reviewer who read only the requirements and the plan with its amendments (``plan_changes.rst``), and who checked four of the cases with short ngspice runs. Rows B1 to B6 come from a review of the later plan changes, rows R1 to R5 from the review of the revised plan in which signoff became the only judge of the Liberty, rows C1 to C8 from the review of the whole-box fit, rows W1 to W8 from the review of the width search, rows G1 to G4 from the review of the cell-geometry networks in the plan, rows H1 to H8 from the review of how they were built, and rows K1 and K2 from a review of the code of the faster solver.
 
 First plan
 ----------
@@ -262,7 +262,7 @@ One reviewer who had no part in the revision read the requirements and the revis
      - CI cannot characterise a2bb2oi_1 at the solver's measured speed
      - a2bb2oi_1 has three side states on each of four arcs, 24 edge tables, about 14 minutes on 2 cores at 0.63 s a point before any split and 46 minutes after
      - high
-     - CI characterises a fixed sample (clkinv_8 and nor3_4, 8 edge tables), limited by a point count in the Makefile, and the budget assumes the solver at ngspice's speed. The solver now takes 0.90 of ngspice's CPU time on clkinv_8's tables (``reports/speed.md``), and CI's ``lib`` runs with ``--point-limit 2700`` (``CI_POINT_LIMIT``), failing before a round that would pass it
+     - CI characterises a fixed sample (clkinv_8 and nor3_4, 8 edge tables), limited by a point count in the Makefile, and the budget assumes the solver at ngspice's speed. The solver now takes 0.72 of ngspice's CPU time on clkinv_8's tables (``reports/speed.md``), and CI's ``lib`` runs with ``--point-limit 2700`` (``CI_POINT_LIMIT``), failing before a round that would pass it
      - ``tests/test_characterize.py::test_point_budget_just_past_its_limit`` and ``test_characterisation_stops_before_the_round_that_passes_the_limit``, and the characterisation stage of a clean-clone ``.ci/run`` (``plan_changes.rst``, Transient solver). The sample itself is ``plan:ci:sample``
    * - R2
      - With the Vds factor dropped, no delay is ever measured
@@ -520,3 +520,31 @@ One reviewer who had no part in the build read only the requirements, the plan w
      - low
      - ``export-spice`` takes one model file, a device network or a cell-geometry network, and names its subcircuit by device and geometry. The geometry sweeps run inside the ``heldout`` stage, whose time ``.ci/run`` prints, after the device sweeps of the ``refit`` stage
      - ``tests/test_export.py::test_command_writes_the_subcircuit_and_names_its_command``; the ``refit`` and ``heldout`` stages of ``.ci/run``
+
+Code review of the faster solver
+--------------------------------
+
+One reviewer read the code of the three commits that made the solver faster and added the export (``solver``, ``charge``, ``characterize``, ``export`` and the ``gummel`` and ``monotonic`` checks), compared the new charge evaluation and solver with those of commit 5f96118 on random tables and a netlist of parallel, repeated and swapped devices, and wrote a failing script for each fault it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 7 22 25
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - A point could stop while its output ran through its target
+     - An output kicked past its target through one capacitor and pulled back through another entered the band at speed, so the time constant of that step ended the run at 276 ps, and the energy window closed at 0.26 ns instead of 24.4 ns, with no error
+     - high
+     - At its settling end a point must still lie inside its band, on the side it came in from and not moving away, or it runs on to its latest end and settling is looked for again
+     - ``tests/test_solver.py::test_settling_that_ran_through_the_target_is_looked_for_again``
+   * - K2
+     - Whether a point settled in time depended on its batch
+     - Every point of a batch ran to the longest ramp plus 48 ns, so a slow point with a short ramp failed alone and passed beside a point with a 1.5 ns ramp, and the outcome could change with ``--jobs``
+     - low
+     - The solver takes one latest end a point, and ``run_batch`` gives each point its own ramp plus 48 ns
+     - ``tests/test_characterize.py::test_a_points_outcome_does_not_depend_on_its_batch`` and ``tests/test_solver.py::test_each_point_ends_by_its_own_latest_time``

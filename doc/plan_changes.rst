@@ -279,9 +279,11 @@ Vds factor dropped                Both leakage states and every operating point 
                                   of each edge failed in the transient: on the rising output Newton's iterates left
                                   the box at 14.8 ps (vgs 0.704 V, vds 0.5 V, vbs 0.5 V, nfet sense), and the falling
                                   output never fell through 0.9 V (it stayed between 0.022 V and 1.13 V)
-Vgs and Vds swapped at the input  2 of 85 rising points (the rising output never reached 1.44 V at 651 ps and
-                                  1382 fF) and 4 of 85 falling points (Newton's iterates left the box at vds = 2.3 V)
-                                  failed, and each failed point leaves its arc without a table
+Vgs and Vds swapped at the input  4 of 85 falling points failed (Newton's iterates left the box at vds = 2.3 V),
+                                  and a failed point leaves its arc without a table. 2 of 85 rising points also
+                                  failed in the first run (the output never reached 1.44 V at 651 ps and 1382 fF).
+                                  Since each point runs until it settles (see Transient solver), the rising table
+                                  completes at 13 by 13 with wrong values, and only the falling points fail
 ================================  ===================================================================================
 
 Before this build, a Newton iterate outside the voltage box made the charge tables raise an error and stopped ``lib``. The solver now stops the iteration of a point whose iterate leaves the box and tries the step again shorter. A point whose steps keep leaving the box fails with "Newton iterates leave the voltage box", naming the device and its biases, and a converged state outside the box fails the point at once. A cell that is left out because its input capacitance could not be measured names the failed edges first, each with its count of failed points.
@@ -317,11 +319,11 @@ junction unit  one full geometry (W, L, AD, AS, PD, PS) on the same nodes   junc
 
 clkinv_8's 20 transistors make 4 channel units and 10 junction units. Each network is evaluated once over its channel units. The channel tables of all geometries share one grid, so they are joined into one table and evaluated in one pass. The junction charge and current lines of all geometries are evaluated as one set, drain and source sides together. GIDL is a 2-D bicubic (the 3-D table with a dummy axis was dropped), and each side evaluates only its own value, GIDL at the drain and GISL at the source. A converged step takes its charge from the last Newton evaluation plus that evaluation's derivative times the final update, instead of a further pass over the tables. The maps that place unit values into the stacked residuals and Jacobians are sparse, so the RC netlist (192 nodes) costs what its devices touch.
 
-A point no longer runs to a stop time shared by its batch. It runs until its output has come within half of the energy window's band (0.05% of Vdd) of its final level after the ramp, and then two more output time constants, each estimated from the last step as the distance to the target over its rate. A point that has not settled 48 ns after its ramp fails. Nothing is run again alone. ``lib`` steps the tables of a cell round by round, and each round's points of every arc, edge and side state are one batch, spread round-robin over the workers, each worker stepping its share as one batch.
+A point no longer runs to a stop time shared by its batch. It runs until its output has come within half of the energy window's band (0.05% of Vdd) of its final level after the ramp, and then two more output time constants, each estimated from the last step as the distance to the target over its rate. At that end the output must still lie inside the band, on the side it came in from and not moving away, or the point runs on and settling is looked for again (an output that runs through its target at speed gives a time constant that would end it early). A point that has not settled 48 ns after its own ramp fails, whatever else its batch holds. Nothing is run again alone. ``lib`` steps the tables of a cell round by round, and each round's points of every arc, edge and side state are one batch, spread round-robin over the workers, each worker stepping its share as one batch.
 
 A Newton iterate outside the voltage box stops that point's iteration and the step is tried again shorter (see Fault builds).
 
-``scripts/bench_solver`` times the same clkinv_8 tables (the kit's 7 by 7 grid, 49 points an edge) with our solver and with ngspice, one after the other on one core. Before these changes (commit 5f96118, run of 2026-12-20) our solver took 1.02 s a point against ngspice's 0.171 s, a ratio of 5.99, and one point of each edge was run again. After them it takes 0.144 s against 0.160 s, a ratio of 0.90 (``reports/speed.md``), and four earlier runs of the same code gave 0.78 to 0.85. The other cores of this machine were busy during every run, which moves single figures by 10% to 25%. The characterisation of clkinv_8 (662 table points on two workers) took 39 s of wall time against 175 to 195 s before, and its library is unchanged to the six digits that Liberty carries.
+``scripts/bench_solver`` times the same clkinv_8 tables (the kit's 7 by 7 grid, 49 points an edge) with our solver and with ngspice, one after the other on one core. Before these changes (commit 5f96118, run of 2026-12-20) our solver took 1.02 s a point against ngspice's 0.171 s, a ratio of 5.99, and one point of each edge was run again. After them it takes 0.104 s against 0.144 s, a ratio of 0.72 (``reports/speed.md``, the median of three runs of each table on each side). Single runs of the same code gave 0.58 to 0.90, because the other cores of this machine were busy and one table's figure moved by up to 50% from run to run. The characterisation of clkinv_8 (662 table points on two workers) took 39 s of wall time against 175 to 195 s before, and its library is unchanged to the six digits that Liberty carries.
 
 Halving both step limits (the largest voltage change a step, and an eighth of the truncation tolerance) moves a delay of the two tables by at most 0.023% (0.02 ps) and a transition by at most 0.029% (0.09 ps), against the 0.2% of the delay that a simulator's own step error may take, inside the budget's 0.3% share for time step and measurement. The four tables of clkinv_8 reach 13 points an axis with centre misses of 2.1% to 3.0% (8.6 to 13.4 ps) at slews near 1 ns, more than 90 times the largest step change, so curvature keeps them splitting, not step noise.
 

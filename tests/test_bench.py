@@ -176,3 +176,16 @@ def test_missing_or_garbled_status_file_fails(tmp_path):
     (tmp_path / "bad.status.json").write_text("{not json")
     with pytest.raises(bench.BenchError, match="cannot read the status file"):
         bench.read_status(tmp_path / "bad.status.json")
+
+
+def test_median_of_repeated_timings_in_any_order():
+    assert bench.median_seconds([3.0, 1.0, 2.0]) == 2.0
+    assert bench.median_seconds([1.0, 3.0, 2.0]) == 2.0
+    assert bench.median_seconds([5.0]) == 5.0
+    with pytest.raises(bench.BenchError, match="no timed run"):
+        bench.median_seconds([])
+
+
+def test_repeat_below_one_fails():
+    result = subprocess.run([sys.executable, str(SCRIPT), "--repeat", "0"], capture_output=True, text=True)
+    assert result.returncode == 2 and "--repeat 0 must be at least 1" in result.stderr

@@ -762,3 +762,19 @@ def test_characterisation_stops_before_the_round_that_passes_the_limit(small):
                                          logic=INVERTER_LOGIC, progress=lambda line: None,
                                          budget=characterize.PointBudget(10 ** 4))
     assert run.library is not None
+
+
+def test_a_points_outcome_does_not_depend_on_its_batch(small):
+    # Each point has its own SETTLE_LIMIT after its own ramp, so a slow point fails alone and
+    # beside a point with a long ramp alike, whatever batch or worker it falls to
+    header = Kit().header("tt")
+    bench = characterize.bench_for(Kit(), "tt", INVERTER, CASES / "characterize_inverter.spice", INVERTER_LOGIC, "Y")
+    group = characterize.groups_of(INVERTER_LOGIC)[0]
+    edge = characterize.Edge(bench, group, {}, "fall", header, header.nom_voltage, {(0,): 0.0, (1,): 0.0},
+                             INVERTER_LOGIC)
+    _, sim = characterize.simulator(bench, AnalyticModels(), header.nom_voltage)
+    point = (edge, 0.01e-9, 8.3e-12)
+    alone = characterize.run_batch(sim, [point])[0]
+    together = characterize.run_batch(sim, [point, (edge, 1.5e-9, 1e-15)])[0]
+    assert not alone.ok and "has not settled" in alone.reason
+    assert not together.ok and together.reason == alone.reason

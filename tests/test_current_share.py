@@ -92,7 +92,7 @@ def grid_points(slews, loads):
 def transients(sim, items, sources):
     """Solver results of (edge, slew, load) items with every node probed, run as characterisation
     runs them: one batch, each point ending once its output has settled."""
-    tstop = max(edge.ramp(slew) for edge, slew, _ in items) + characterize.SETTLE_LIMIT
+    tstop = [edge.ramp(slew) + characterize.SETTLE_LIMIT for edge, slew, _ in items]
     batch = [edge.overrides(slew, load) for edge, slew, load in items]
     initial = [characterize.start_state(sim, edge.logic, edge.vectors()[0]) for edge, _, _ in items]
     settle = [characterize.settle_of(edge, slew) for edge, slew, _ in items]

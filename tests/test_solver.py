@@ -65,6 +65,30 @@ def test_settling_point_ends_two_time_constants_inside_its_band():
     assert early.breaks.tolist() == [10e-12, 60e-12]
 
 
+PASS_THROUGH = """vin in 0 pwl(0 0 10p 1.8)
+vslow in2 0 pwl(0 1.8 10p 0)
+cc1 in out 10f
+ro out 0 1k
+co out 0 10f
+rm in2 m 10k
+cm m 0 1p
+cc2 m out 100f
+"""
+
+
+def test_settling_that_ran_through_the_target_is_looked_for_again():
+    # out is kicked up through cc1 and then pulled below 0 V by the slow node m through cc2, so it
+    # runs through its target at speed, and the time constant of that step ends it far too early
+    band = 0.9e-3
+    sim = simulator(PASS_THROUGH)
+    early, full = sim.run(100e-9, [{}, {}], ["out"], [], settle=[solver.Settle("out", 0.0, band, 10e-12), None])
+    assert early.ok and full.ok
+    later = full.time >= early.time[-1]
+    assert abs(full.v["out"][later]).max() <= 1.01 * band
+    assert early.time[-1] > 20e-9
+    assert full.v["out"].min() < -10e-3 < -band
+
+
 def test_settling_waits_for_the_last_source_corner():
     # The output starts inside a band around 0 V, which does not count before the ramp's corners
     # are past, and then it has left the band for good
@@ -72,6 +96,16 @@ def test_settling_waits_for_the_last_source_corner():
     first, second = simulator(RC).run(1e-9, [{}, {}], ["out"], [], settle=settle)
     assert first.ok and first.time[-1] == 1e-9
     assert 60e-12 < second.time[-1] < 1e-9
+
+
+def test_each_point_ends_by_its_own_latest_time():
+    full, short = simulator(RC).run([300e-12, 100e-12], [{}, {}], ["out"], [])
+    assert full.time[-1] == 300e-12 and short.time[-1] == 100e-12
+    assert short.breaks.tolist() == [10e-12, 60e-12]
+    with pytest.raises(solver.SolverError, match="one time a point, but not for 2 points"):
+        simulator(RC).run([300e-12], [{}, {}], ["out"], [])
+    with pytest.raises(solver.SolverError, match="tstop must be positive"):
+        simulator(RC).run([300e-12, 0.0], [{}, {}], ["out"], [])
 
 
 @pytest.mark.parametrize("settle, message", [

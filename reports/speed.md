@@ -1,8 +1,8 @@
 # Solver speed against ngspice
 
-Written by `scripts/bench_solver --core 6 --step-study --status build/lib/tt/sky130_fd_sc_hd__clkinv_8.status.json --report reports/speed.md`. Do not edit it by hand.
+Written by `scripts/bench_solver --core 6 --repeat 3 --step-study --status build/lib/tt/sky130_fd_sc_hd__clkinv_8.status.json --report reports/speed.md`. Do not edit it by hand.
 
-We run the delay tables of sky130_fd_sc_hd__clkinv_8 (arc A to Y, corner tt) with our solver and with ngspice, one after the other on the same core, and compare the CPU time that a point takes. Each table is one output edge on the kit's own grid of input slew and load.
+We run the delay tables of sky130_fd_sc_hd__clkinv_8 (arc A to Y, corner tt) with our solver and with ngspice, one after the other on the same core, and compare the CPU time that a point takes. Each table is one output edge on the kit's own grid of input slew and load. Each side runs each table 3 times, and the median CPU time is reported.
 
 Our solver steps the table's points together as one batch in this process with one BLAS thread. Its networks and charge tables are loaded before the clock starts. Each point of the batch ends once its output has settled, as characterisation runs it, and a point still unsettled 48 ns after its ramp fails. Every run is counted.
 
@@ -20,13 +20,13 @@ ngspice runs the same points with the foundry models on the same netlist in one 
 
 | Output edge | Points | Our runs | ngspice runs | Our CPU (s a point) | ngspice CPU (s a point) | Ratio |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| rise | 49 | 49 | 49 | 0.120 | 0.136 | 0.88 |
-| fall | 49 | 49 | 49 | 0.168 | 0.183 | 0.92 |
-| total | 98 | 98 | 98 | 0.144 | 0.160 | 0.90 |
+| rise | 49 | 49 | 49 | 0.097 | 0.148 | 0.65 |
+| fall | 49 | 49 | 49 | 0.111 | 0.139 | 0.80 |
+| total | 98 | 98 | 98 | 0.104 | 0.144 | 0.72 |
 
 The ratio is our CPU time over ngspice's. A run is one transient of one point, so a point that was run again counts more than once. Times a point are over the table's points.
 
-The sessions without a transient took 0.298, 0.209, 0.238 s of CPU time, and 0.238 s was subtracted from each timed session. The whole run took 59 s of wall time.
+The sessions without a transient took 0.182, 0.183, 0.183 s of CPU time, and 0.183 s was subtracted from each timed session. The whole run took 102 s of wall time.
 
 ## Step accuracy
 
