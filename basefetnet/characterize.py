@@ -309,7 +309,6 @@ class Point:
     transition: float = None
     energy: float = None
     capacitance: float = None
-    settle: float = None        # seconds from the ramp's end to the window's end
 
     def where(self, edge, slew, load):
         return {"output_edge": edge.output_edge, "side": edge.when(), "slew_ps": round(slew * 1e12, 6),
@@ -411,8 +410,7 @@ class Edge:
         leakage = measure.leakage_energy(start, end, switch, self.leakage[before], self.leakage[after])
         energy = measure.internal_energy(supply, leakage, load, vdd)
         capacitance = measure.charge_over_swing(time, result.i[self.bench.source(related)], vin, start, end)
-        return Point(True, delay=delay, transition=transition, energy=energy, capacitance=capacitance,
-                     settle=end - ramp)
+        return Point(True, delay=delay, transition=transition, energy=energy, capacitance=capacitance)
 
 
 def settle_of(edge, slew):
@@ -493,13 +491,18 @@ class EdgeTable:
         self.solved = [{} for _ in edges]
         self.done = False
 
+    def grid(self):
+        """(slew, load) of the timing grid and of the centres of its cells."""
+        index_1, index_2 = self.result.index_1, self.result.index_2
+        return ([(x, y) for x in index_1 for y in index_2],
+                [(x, y) for x in centres(index_1) for y in centres(index_2)])
+
     def needed(self):
         """(slew, load) points of the next round that are not solved yet, or none once done."""
         if self.done:
             return []
         result = self.result
-        grid = [(x, y) for x in result.index_1 for y in result.index_2]
-        middle = [(x, y) for x in centres(result.index_1) for y in centres(result.index_2)]
+        grid, middle = self.grid()
         power = [(x, y) for x in result.power_1 for y in result.power_2] if result.rounds == 0 else []
         return sorted({point for point in grid + middle + power if point not in self.solved[0]})
 
@@ -528,8 +531,7 @@ class EdgeTable:
             self.solved[k][point] = outcome
 
         index_1, index_2 = result.index_1, result.index_2
-        grid = [(x, y) for x in index_1 for y in index_2]
-        middle = [(x, y) for x in centres(index_1) for y in centres(index_2)]
+        grid, middle = self.grid()
         shape, middle_shape = (len(index_1), len(index_2)), (len(index_1) - 1, len(index_2) - 1)
         tables = {quantity: (self.table(shape, grid, quantity), self.table(middle_shape, middle, quantity))
                   for quantity in ("delay", "transition")}

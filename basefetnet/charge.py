@@ -566,10 +566,18 @@ class ChannelTable:
         self.axes = tuple(axes)
         self.cubic = CubicTable((vgx, vbx, spread(vds)[0]), values)
 
-    def evaluate(self, vgx, vbx, vds):
-        """Values (5, N) and gradient (5, 3, N) with respect to Vgx, Vbx and Vds."""
+    @classmethod
+    def joined(cls, tables):
+        """Tables of the same axes as one, whose evaluate takes each point's table by a base row."""
+        joined = cls.__new__(cls)
+        joined.axes = tables[0].axes
+        joined.cubic = CubicTable.joined([table.cubic for table in tables])
+        return joined
+
+    def evaluate(self, vgx, vbx, vds, base=0):
+        """Values (5, N) and gradient (5, 3, N) with respect to Vgx, Vbx and Vds; `base` as CubicTable's."""
         mapped, slope = spread(vds)
-        value, gradient = self.cubic.evaluate(vgx, vbx, mapped)
+        value, gradient = self.cubic.evaluate(vgx, vbx, mapped, base)
         gradient[:, 2] *= slope
         return value, gradient
 
@@ -649,7 +657,7 @@ class ChargeBatch:
         self.polarity = np.array([model.polarity for model in self.models], dtype=float)
         self.vdd = np.array([model.vdd for model in self.models], dtype=float)
         self.tables, self.table_of = self.distinct([model.table for model in self.models], id)
-        self.cubic = CubicTable.joined([table.cubic for table in self.tables])
+        self.channel_table = ChannelTable.joined(self.tables)
         # Drain lines first and source lines after them, so both sides take one pass
         self.charge_lines = LineSet([model.drain for model in self.models] + [model.source for model in self.models])
         self.junctions = all(model.drain_current is not None and model.source_current is not None
@@ -692,10 +700,9 @@ class ChargeBatch:
         middle = (ud + us) / 2
         count = len(vd)
 
-        # Every channel table in one pass, its Vds axis mapped as ChannelTable maps it
-        mapped, stretch = spread(ud - us)
-        values, gradient = self.cubic.evaluate(ug - middle, ub - middle, mapped, self.cubic.bases[self.table_of[index]])
-        gradient[:, 2] *= stretch
+        # Every channel table in one pass
+        values, gradient = self.channel_table.evaluate(ug - middle, ub - middle, ud - us,
+                                                       self.channel_table.cubic.bases[self.table_of[index]])
 
         # From Vgx, Vbx and Vds to the terminals
         along_x, along_y, along_z = gradient[:, 0], gradient[:, 1], gradient[:, 2]

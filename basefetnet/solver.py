@@ -783,10 +783,7 @@ class _Run:
         slope = self.x[selected] - self.previous_x[selected]
         guess = self.x[selected] + np.where(extrapolate, ratio[:, None] * slope, 0.0)
         guess[:, -1] = 0.0
-        state, new_charge, done, outside = self.iterate(selected, guess, self.drive(selected, new_t), a, rest)
-        for r, problem in enumerate(outside):
-            if problem is not None:
-                self.fail(selected[r], f"at t={new_t[r]:.6g} s {problem}")
+        state, new_charge, done = self.iterate(selected, guess, self.drive(selected, new_t), a, rest)
         current = a[:, None] * new_charge + rest
 
         # Truncation error of the charges
@@ -803,8 +800,6 @@ class _Run:
         # Rejected attempts
         for r in np.flatnonzero(~accept):
             p = selected[r]
-            if outside[r] is not None:
-                continue
             self.rejected[p] += 1
             self.h[p] = step[r] * (min(factor[r], 0.9) if done[r] else 0.125)
             if self.h[p] < options["min_step"]:
@@ -857,11 +852,12 @@ class _Run:
             self.h[p] = min(options["restart_step"] * self.h[p], options["first_step"] * (following - self.t[p]))
 
     def iterate(self, selected, guess, drive, a, rest):
-        """Newton iteration of one step; returns states, node charges, which points converged and, per
-        point, the box problem of a converged state outside the voltage box (else None).
+        """Newton iteration of one step; returns states, node charges and which points converged.
 
         An iterate outside the voltage box stops that point's iteration, because the charge
-        tables end at the box, and the step is tried again shorter.
+        tables end at the box, and the step is tried again shorter. A converged state is not
+        evaluated again, so one just outside the box is failed by the box check of the
+        accepted step.
         """
         transient = self.transient
         state = guess
@@ -896,18 +892,11 @@ class _Run:
             # first order from the last evaluation instead of a further pass over the tables
             final = good[done[work[good]]]
             charge[work[final]] = charges[final] + np.einsum("pij,pj->pi", slopes[final], update[final])
-        problems = [None] * len(selected)
         rows = np.flatnonzero(done)
-        if len(rows):
-            for r, problem in zip(rows, transient.outside(state[rows])):
-                if problem is not None:
-                    problems[r] = problem
-                    done[r] = False
-            rows = rows[[problems[r] is None for r in rows]]
         if len(rows):
             finite = np.isfinite(charge[rows]).all(axis=1)
             done[rows[~finite]] = False
-        return state, charge, done, problems
+        return state, charge, done
 
     def truncation(self, points, new_t, new_charge, step, order, current):
         """Largest ratio of the local truncation error of a node charge to its tolerance.

@@ -286,7 +286,7 @@ Vgs and Vds swapped at the input  4 of 85 falling points failed (Newton's iterat
                                   completes at 13 by 13 with wrong values, and only the falling points fail
 ================================  ===================================================================================
 
-Before this build, a Newton iterate outside the voltage box made the charge tables raise an error and stopped ``lib``. The solver now stops the iteration of a point whose iterate leaves the box and tries the step again shorter. A point whose steps keep leaving the box fails with "Newton iterates leave the voltage box", naming the device and its biases, and a converged state outside the box fails the point at once. A cell that is left out because its input capacitance could not be measured names the failed edges first, each with its count of failed points.
+Before this build, a Newton iterate outside the voltage box made the charge tables raise an error and stopped ``lib``. The solver now stops the iteration of a point whose iterate leaves the box and tries the step again shorter. A point whose steps keep leaving the box fails with "Newton iterates leave the voltage box", naming the device and its biases, and an accepted step that ends outside the box fails the point at that step, as before. A cell that is left out because its input capacitance could not be measured names the failed edges first, each with its count of failed points.
 
 Monotonic check
 ---------------
