@@ -11,17 +11,21 @@ LIBRARY := build/lib/basefetnet__$(CORNER)_025C_1v80.lib
 SIGNOFF_NETLISTS := build/extract/signoff/netlists
 SIGNOFF_REPORT := build/signoff/basefetnet/report.json
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
-# Table points that CI's characterisation may solve: its sample of cells is at most 2,700
+# CI characterises a fixed sample afresh and takes the committed libraries of the other cells. The
+# sample's table points are at most 2,700.
+CI_SAMPLE := sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__nor3_4
 CI_POINT_LIMIT := 2700
+COMMITTED := liberty
 PYTHON3 ?= python3
 
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 export MKL_NUM_THREADS = 1
 
-.PHONY: all install models geometries netlists lib check test extraction model-hashes refit heldout rerun \
+.PHONY: all install models geometries netlists lib ci-lib stamps check test extraction model-hashes refit heldout rerun \
 	network-checks network-checks-report pending proofs \
-	signoff histograms speed-report extraction-report models-report heldout-report search-pfet_01v8 search-pfet_01v8_hvt seeded-pfet_01v8 clean
+	signoff histograms speed-report split-report extraction-report models-report heldout-report search-pfet_01v8 \
+	search-pfet_01v8_hvt seeded-pfet_01v8 clean
 
 all: lib
 
@@ -39,9 +43,17 @@ $(VENV)/installed: requirements.txt pyproject.toml
 install: $(VENV)/installed
 
 # MAIN JOB
-# POINT_LIMIT, when set, is the count of table points the run may solve (CI sets it)
+# Every cell of cells.txt is characterised, and its library and status file are copied into
+# liberty/CORNER for committing. POINT_LIMIT, when set, is the count of table points the run may solve.
 lib: install
-	$(BASEFETNET) lib --cells cells.txt --corner $(CORNER) --jobs $(JOBS) $(if $(POINT_LIMIT),--point-limit $(POINT_LIMIT))
+	$(BASEFETNET) lib --cells cells.txt --corner $(CORNER) --jobs $(JOBS) --made-by make --publish $(COMMITTED) \
+	  $(if $(POINT_LIMIT),--point-limit $(POINT_LIMIT))
+	$(BASEFETNET) merge --corner $(CORNER)
+
+# CI's sample, merged with the committed libraries of the other cells
+ci-lib: install
+	$(BASEFETNET) lib --cells cells.txt --corner $(CORNER) --jobs $(JOBS) --made-by make --only $(CI_SAMPLE) \
+	  --committed $(COMMITTED) --point-limit $(CI_POINT_LIMIT)
 	$(BASEFETNET) merge --corner $(CORNER)
 
 # NETWORKS, WITH THE KIT SWEEPS
@@ -135,11 +147,13 @@ test: install
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
 # Every committed C netlist is checked, since the sweep takes its widths from all of them, and
-# both styles of the cells in cells.txt. signoff extract runs once, and the comparison and the
-# proofs read its netlists.
+# both styles of the cells in cells.txt. Magic's RC netlist of o21ai_2 is not reproducible (row
+# extract:rc-reproducible), so it is committed but not held to a fresh extraction. signoff extract
+# runs once, and the comparison and the proofs read its netlists.
+RC_UNREPRODUCIBLE := sky130_fd_sc_hd__o21ai_2
 extraction: install
 	$(BASEFETNET) extract --check-committed --parasitics c $(NETLIST_CELLS)
-	$(BASEFETNET) extract --check-committed --parasitics rc $(CELLS)
+	$(BASEFETNET) extract --check-committed --parasitics rc $(filter-out $(RC_UNREPRODUCIBLE),$(CELLS))
 	signoff extract signoff/basefetnet.toml $(NETLIST_CELLS) --to $(SIGNOFF_NETLISTS) --out build/extract/signoff/logs
 	$(BASEFETNET) extract --compare --reference $(SIGNOFF_NETLISTS) $(NETLIST_CELLS)
 
@@ -186,6 +200,9 @@ heldout: install
 pending: install
 	$(BASEFETNET) check-pending --cells cells.txt --corner $(CORNER)
 
+stamps: install
+	$(BASEFETNET) check-stamps --cells cells.txt --corner $(CORNER) --committed $(COMMITTED)
+
 proofs: install
 	@test -d $(SIGNOFF_NETLISTS) || { echo "no $(SIGNOFF_NETLISTS); run make extraction first" >&2; exit 1; }
 	$(BASEFETNET) proof power $(LIBRARY) --cells cells.txt --corner $(CORNER) --netlists $(SIGNOFF_NETLISTS) \
@@ -202,6 +219,12 @@ BENCH_CORE ?= 0
 speed-report: lib
 	$(PYTHON) scripts/bench_solver --core $(BENCH_CORE) --repeat 3 --step-study \
 	  --status build/lib/$(CORNER)/sky130_fd_sc_hd__clkinv_8.status.json --report reports/speed.md
+
+# Each table of the committed libraries that reached 13 points an axis, solved again at its worst
+# centre with both step limits halved
+split-report: install
+	$(BASEFETNET) split-cause $(CELLS:%=$(COMMITTED)/$(CORNER)/%.status.json) --report reports/split_cause.md \
+	  --jobs $(JOBS)
 
 histograms: install
 	$(BASEFETNET) histograms $(SIGNOFF_REPORT) --report reports/histograms.md --plots build/histograms
@@ -224,7 +247,8 @@ check: install
 	$(TIMED) heldout $(MAKE) --no-print-directory heldout
 	$(TIMED) rerun $(MAKE) --no-print-directory rerun
 	$(TIMED) network-checks $(MAKE) --no-print-directory network-checks
-	$(TIMED) characterisation $(MAKE) --no-print-directory lib POINT_LIMIT=$(CI_POINT_LIMIT)
+	$(TIMED) stamps $(MAKE) --no-print-directory stamps
+	$(TIMED) characterisation $(MAKE) --no-print-directory ci-lib
 	$(TIMED) pending $(MAKE) --no-print-directory pending
 	$(TIMED) proofs $(MAKE) --no-print-directory proofs
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff

@@ -22,6 +22,7 @@ SETTLE_LIMIT = 48e-9         # seconds after the ramp by which every point must 
 SETTLE_BAND = 0.5            # of the energy window's band, inside which a point's run may end
 LEAKAGE_TIME = 1e-12         # length of the run whose first sample is the DC solution
 LEAKAGE_GMIN = 1e-18         # siemens, in place of the solver's gmin for leakage
+OUTPUT_EDGES = ("rise", "fall")
 
 
 class CharacterizeError(Exception):
@@ -802,7 +803,8 @@ def characterize_cell(cell, netlist, corner, models, logic=None, kit=None, selec
     run = CellRun(cell)
     status = run.status
     status.update(cell=cell, corner=corner, netlist=str(netlist), arcs=[], left_out=[],
-                  selected=sorted(f"{related}->{output}" for related, output in selected) if selected else "every arc")
+                  selected=selection_text(selected))
+    edges_of = (dict(selected) if isinstance(selected, dict) else {}) if selected else {}
 
     known = {(arc.related, arc.output) for arc in logic.arcs}
     unknown = sorted(f"{related}->{output}" for related, output in set(listed) - known)
@@ -835,7 +837,7 @@ def characterize_cell(cell, netlist, corner, models, logic=None, kit=None, selec
     for group in groups:
         grids = kit_grids(kit, corner, cell, group.related, group.output, header)
         bench = bench_for(kit, corner, cell, netlist, logic, group.output)
-        for output_edge in ("rise", "fall"):
+        for output_edge in edges_of.get((group.related, group.output), OUTPUT_EDGES):
             index_1, index_2 = grids[output_edge]
             power_1 = shared_index(grids["power"][0], index_1)
             power_2 = shared_index(grids["power"][1], index_2)
@@ -910,6 +912,8 @@ def assemble(cell, logic, header, results, status, supply_pins, capacitance):
             for quantity, miss in r.misses.items():
                 record["tables"][table_name(quantity, r.output_edge)] = {
                     "grid": [len(r.index_1), len(r.index_2)], "rounds": r.rounds,
+                    "slews_ps": [round(v * 1e12, 6) for v in r.index_1],
+                    "loads_ff": [round(v * 1e15, 6) for v in r.index_2],
                     "worst_centre_error_ps": miss["error"] * 1e12,
                     "worst_centre_error_pct": 100 * miss["relative"],
                     "at_slew_ps": miss["slew"] * 1e12, "at_load_ff": miss["load"] * 1e15,
@@ -949,7 +953,10 @@ def assemble(cell, logic, header, results, status, supply_pins, capacitance):
             if output != name:
                 continue
             tables = {}
-            for edge in ("rise", "fall"):
+            for edge in OUTPUT_EDGES:
+                if edge not in edges:
+                    tables[edge] = None         # an arc limited to the other edge
+                    continue
                 first = edges[edge][0]
                 values = np.mean([r.energy for r in edges[edge]], axis=0) / energy_unit
                 tables[edge] = liberty.Table([v / time_unit for v in first.power_1],
@@ -964,15 +971,31 @@ def assemble(cell, logic, header, results, status, supply_pins, capacitance):
 # COMMAND
 
 def read_arcs(texts, cells):
+    """{cell: {(related, output): output edges}} from CELL:RELATED:OUTPUT[:EDGE] words, where EDGE
+    (rise or fall, of the output) limits the arc to that edge's tables."""
     selected = {}
     for text in texts or []:
         parts = text.split(":")
-        if len(parts) != 3 or not all(parts):
-            raise CharacterizeError(f"--arcs {text!r}: expected CELL:RELATED:OUTPUT")
+        if len(parts) not in (3, 4) or not all(parts):
+            raise CharacterizeError(f"--arcs {text!r}: expected CELL:RELATED:OUTPUT or CELL:RELATED:OUTPUT:EDGE")
+        if len(parts) == 4 and parts[3] not in OUTPUT_EDGES:
+            raise CharacterizeError(f"--arcs {text!r}: the output edge must be rise or fall, not {parts[3]!r}")
         if parts[0] not in cells:
             raise CharacterizeError(f"--arcs {text!r}: cell {parts[0]} is not in the cell list")
-        selected.setdefault(parts[0], set()).add((parts[1], parts[2]))
-    return selected
+        edges = selected.setdefault(parts[0], {}).setdefault((parts[1], parts[2]), set())
+        edges.update(parts[3:] or OUTPUT_EDGES)
+    return {cell: {arc: tuple(edge for edge in OUTPUT_EDGES if edge in edges) for arc, edges in arcs.items()}
+            for cell, arcs in selected.items()}
+
+
+def selection_text(selected):
+    """The status file's words for a selection of arcs, each with its output edges when not both."""
+    if not selected:
+        return "every arc"
+    if not isinstance(selected, dict):
+        selected = {arc: OUTPUT_EDGES for arc in selected}
+    return sorted(f"{related}->{output}" + ("" if tuple(edges) == OUTPUT_EDGES else f" {'/'.join(edges)} only")
+                  for (related, output), edges in selected.items())
 
 
 def check_networks(cell, netlist, networks):
@@ -995,6 +1018,8 @@ def command_line(args):
     words = ["basefetnet", "lib", "--cells", str(args.cells), "--corner", args.corner]
     if args.arcs:
         words += ["--arcs", *args.arcs]
+    if args.only:
+        words += ["--only", *args.only, "--committed", str(args.committed)]
     for option, value, default in (("--out", args.out, "build/lib"), ("--models", args.models, "models"),
                                    ("--netlists", args.netlists, "netlists/c"), ("--kit", args.kit, "sky130A"),
                                    ("--pending", args.pending, "signoff/pending")):
@@ -1003,19 +1028,27 @@ def command_line(args):
     return shlex.join(words)
 
 
-def write_results(run, out, corner, header, command):
-    """Write a cell's library, or remove an old one when the cell is left out, and its status."""
+def write_results(run, out, corner, header, command, made_by="basefetnet", stamp=None):
+    """Write a cell's library, or remove an old one when the cell is left out, and its status.
+
+    `stamp` ({file: SHA-256} of what made the cell) goes into both, one comment line a file in
+    the library's header.
+    """
+    from . import stamp as stamps
     folder = Path(out) / corner
     folder.mkdir(parents=True, exist_ok=True)
     library = folder / f"{run.cell}.lib"
     status = folder / f"{run.cell}.status.json"
     if run.library is not None:
-        liberty.write(library, header, [run.library], command)
-        run.status["library"] = str(library)
+        liberty.write(library, header, [run.library], command, made_by, stamps.comment_lines(stamp or {}))
+        run.status["library"] = library.name
     else:
         library.unlink(missing_ok=True)
         run.status["library"] = None
     run.status["command"] = command
+    run.status["made_by"] = made_by
+    if stamp is not None:
+        run.status["stamp"] = dict(sorted(stamp.items()))
     write_atomic(status, json.dumps(run.status, indent=2, sort_keys=True) + "\n")
     return library if run.library is not None else None
 
@@ -1024,16 +1057,70 @@ def listed_cell(cell, corner, netlist, reason, selected):
     """The run of a cell that signoff/pending leaves out whole: nothing is simulated."""
     run = CellRun(cell)
     run.status.update(cell=cell, corner=corner, netlist=str(netlist), arcs=[], left_out=[], requested=[],
-                      selected=sorted(f"{related}->{output}" for related, output in selected) if selected else "every arc")
+                      selected=selection_text(selected))
     pending.left_out(run.status, f"{cell}/{corner}/present", f"listed in signoff/pending: {reason}", listed=True)
     return run
 
 
+def take_committed(cells, committed, out, corner):
+    """Copy the committed library and status file of each cell into the output folder. A cell
+    that was left out has a status file and no library."""
+    import shutil
+    source, target = Path(committed) / corner, Path(out) / corner
+    target.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        status = source / f"{cell}.status.json"
+        if not status.is_file():
+            raise CharacterizeError(f"{cell}: no committed status file {status}; `make` characterises every cell "
+                                    "and commits its library")
+        try:
+            record = json.loads(status.read_text())
+            written, selection = record["library"], record["selected"]
+        except (ValueError, KeyError, TypeError) as error:
+            raise CharacterizeError(f"{status}: garbled status file ({type(error).__name__}: {error})") from None
+        if selection != "every arc":
+            raise CharacterizeError(f"{cell}: the committed library of {status} holds only {selection}; `make` "
+                                    "characterises every arc")
+        library = source / f"{cell}.lib"
+        if written and not library.is_file():
+            raise CharacterizeError(f"{cell}: {status} names a library, but {library} is not committed")
+        (target / f"{cell}.lib").unlink(missing_ok=True)
+        if written:
+            shutil.copyfile(library, target / library.name)
+        shutil.copyfile(status, target / status.name)
+        print(f"{cell}: took the committed {'library' if written else 'status (the cell is left out)'} "
+              f"from {source}")
+
+
+def publish(cell, out, folder, corner):
+    """Copy a cell's new library and status file into the committed folder, removing a library
+    that the run no longer writes."""
+    import shutil
+    source, target = Path(out) / corner, Path(folder) / corner
+    target.mkdir(parents=True, exist_ok=True)
+    (target / f"{cell}.lib").unlink(missing_ok=True)
+    for name in (f"{cell}.lib", f"{cell}.status.json"):
+        if (source / name).is_file():
+            shutil.copyfile(source / name, target / name)
+
+
 def run_lib(args):
+    from . import stamp as stamps
     kit = kitmodule.Kit(args.kit)
     header = kit.header(args.corner)
     cells = pending.read_cells(args.cells)
     selected = read_arcs(args.arcs, cells)
+    if selected and args.only:
+        raise CharacterizeError("--arcs and --only cannot be given together")
+    if args.publish and (args.only or args.arcs):
+        raise CharacterizeError(f"--{'only' if args.only else 'arcs'} characterises part of the list, which cannot be "
+                                "published as the committed libraries")
+    if args.only:
+        unknown = [cell for cell in args.only if cell not in cells]
+        if unknown:
+            raise CharacterizeError(f"--only {', '.join(unknown)}: not in the cell list {args.cells}")
+        take_committed([cell for cell in cells if cell not in args.only], args.committed, args.out, args.corner)
+        cells = [cell for cell in cells if cell in args.only]
     if selected:
         cells = [cell for cell in cells if cell in selected]
     models = Models(Path(args.models), args.corner, args.kit)
@@ -1042,6 +1129,7 @@ def run_lib(args):
         check_networks(cell, Path(args.netlists) / f"{cell}.spice", networks)
     rows = pending.read_rows(args.pending)
     listing = {cell: pending.listed_for(rows, cell, args.corner) for cell in cells}
+    made_from = {cell: stamps.stamp(cell, Path(args.netlists) / f"{cell}.spice", args.models) for cell in cells}
     command = command_line(args)
     jobs = args.jobs or os.cpu_count() or 1
     budget = PointBudget(args.point_limit)
@@ -1058,7 +1146,9 @@ def run_lib(args):
             run = characterize_cell(cell, netlist, args.corner, models, kit=kit, selected=selected.get(cell),
                                     jobs=jobs, folder=Path("build/characterize") / args.corner / cell, listed=arcs,
                                     budget=budget)
-        library = write_results(run, args.out, args.corner, header, command)
+        library = write_results(run, args.out, args.corner, header, command, args.made_by, made_from[cell])
+        if args.publish:
+            publish(cell, args.out, args.publish, args.corner)
         for item in run.status["left_out"]:
             print(f"{cell}: LEFT OUT {item['item']}: {item['reason']}")
             omitted += 1
@@ -1083,6 +1173,14 @@ def register(subparsers):
     parser.add_argument("--pending", default="signoff/pending",
                         help="pending list; the cells and arcs it names are not characterised")
     parser.add_argument("--jobs", type=int, default=None, help="workers (default: every core)")
+    parser.add_argument("--only", nargs="+", metavar="CELL",
+                        help="characterise only these cells of the list and take the others' libraries from the "
+                             "committed folder (CI's sample)")
+    parser.add_argument("--committed", default="liberty", help="folder of the committed per-cell libraries")
+    parser.add_argument("--publish", metavar="FOLDER",
+                        help="copy each new library and status file into FOLDER/CORNER (the main job's committed "
+                             "libraries)")
+    parser.add_argument("--made-by", default="basefetnet", help="what ran the command, for the header comment")
     parser.add_argument("--point-limit", type=int, default=None,
                         help="table points the run may solve over all its cells; a round that would pass it fails")
     parser.set_defaults(func=run_lib)

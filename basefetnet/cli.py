@@ -8,7 +8,8 @@ for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(variable, "1")
 
 COMMANDS = ["sweep", "fit", "refine", "search", "extract", "charge", "solver", "characterize", "liberty", "reference", "pending", "provenance",
-            "proof", "histograms", "checks", "tran", "export"]
+            "proof", "histograms", "checks", "tran", "export", "splitcause",
+            "stamp"]
 
 
 class UsageError(Exception):

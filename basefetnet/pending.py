@@ -148,8 +148,9 @@ def fault_targets(config):
                 if text.startswith("--") or text in ("&&", ";", "||"):
                     break
                 parts = text.split(":")
-                if len(parts) != 3 or not all(parts):
-                    raise PendingError(f"{config}: fault {name}: --arcs {text!r} is not CELL:RELATED:OUTPUT")
+                if len(parts) not in (3, 4) or not all(parts):
+                    raise PendingError(f"{config}: fault {name}: --arcs {text!r} is not CELL:RELATED:OUTPUT "
+                                       "or CELL:RELATED:OUTPUT:EDGE")
                 arcs.append((parts[0], corner, parts[1], parts[2]))
         targets.setdefault(name, []).extend(arcs)
     return targets

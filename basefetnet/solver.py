@@ -658,11 +658,21 @@ class _Run:
             axis=1)
         self.length[selected] += 1
 
+    def leaves(self, p, distance, change, h):
+        """Whether a node moving away from its target at its present rate leaves its band before
+        the point's latest end. A node resting on its target moves by rounding, which this
+        never counts as leaving."""
+        if h <= 0 or change * distance <= 0:
+            return False
+        return abs(distance) + abs(change) / h * (self.tstop[p] - self.t[p]) > self.settle_band[p]
+
     def settle_check(self, points, step):
-        """Move the end of each settling point that has come inside its band to the count of time
-        constants after now, the time constant being its distance from the target over its rate."""
+        """Move the end of each settling point that has come inside its band, and would not leave
+        it at its present rate, to the count of time constants after now, the time constant being
+        its distance from the target over its rate and at least the last step."""
         chosen = np.isin(points, self.settle_points) & ~self.settled[points]
         chosen &= self.t[points] >= self.settle_after[points]
+        noise = self.options["vntol"]
         for p, h in zip(points[chosen], step[chosen]):
             if self.reasons[p] is not None or self.breakpoints[p, self.next_break[p]] != self.stop[p]:
                 continue
@@ -670,25 +680,30 @@ class _Run:
             distance = self.x[p, node] - self.settle_target[p]
             if abs(distance) > self.settle_band[p]:
                 continue
-            rate = (self.x[p, node] - self.previous_x[p, node]) / h
-            if rate * distance > 0:
-                continue                    # moving away from the target; look again next step
-            tau = abs(distance / rate) if rate != 0 else 0.0
-            end = min(self.stop[p], self.t[p] + self.options["settle_taus"] * tau)
+            change = self.x[p, node] - self.previous_x[p, node]
+            if self.leaves(p, distance, change, h):
+                continue                    # look again next step
+            tau = abs(distance) * h / abs(change) if change != 0 else 0.0
+            end = min(self.stop[p], self.t[p] + self.options["settle_taus"] * max(tau, h))
             self.settled[p] = True
-            self.settle_side[p] = np.sign(distance)
+            self.settle_side[p] = np.sign(distance) if abs(distance) > noise else 0.0
             self.stop[p] = end
             self.breakpoints[p, self.next_break[p]] = end
 
     def still_settled(self, p):
         """Whether a point at its settling end is still inside its band, on the side it came in from
-        and not moving away, else its end goes back to its latest one and settling is looked for
-        again. A node that ran through its target fast gives a time constant that ends it early."""
+        and not leaving it, else its end goes back to its latest one and settling is looked for
+        again. A node that ran through its target fast gives a time constant that ends it early.
+        A distance within the Newton voltage tolerance has no side, because the solver does not
+        resolve it, and a node resting on its target would otherwise flip sides from step to step."""
         node = self.settle_node[p]
+        noise = self.options["vntol"]
         distance = self.x[p, node] - self.settle_target[p]
-        rate = self.x[p, node] - self.previous_x[p, node]
-        if (abs(distance) <= self.settle_band[p] and np.sign(distance) in (0.0, self.settle_side[p])
-                and rate * distance <= 0):
+        change = self.x[p, node] - self.previous_x[p, node]
+        side = np.sign(distance) if abs(distance) > noise else 0.0
+        same_side = side == 0.0 or self.settle_side[p] == 0.0 or side == self.settle_side[p]
+        if (abs(distance) <= self.settle_band[p] and same_side
+                and not self.leaves(p, distance, change, self.previous_h[p])):
             return True
         self.settled[p] = False
         self.stop[p] = self.tstop[p]
@@ -842,7 +857,9 @@ class _Run:
             if self.reasons[p] is not None or self.t[p] < self.breakpoints[p, self.next_break[p]]:
                 continue
             if self.t[p] >= self.stop[p]:
-                if not self.settled[p] or self.still_settled(p):
+                # A point at its latest time ends whether or not it settled, and its measurement
+                # judges the run
+                if not self.settled[p] or self.still_settled(p) or self.t[p] >= self.tstop[p]:
                     self.active[p] = False
                 continue
             # Restart with backward Euler and a short step, because source slopes change here

@@ -3,7 +3,7 @@ Design review
 
 This table keeps the project's design review. Each row gives a failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet points at its row in ``signoff/pending``.
 
-The first twelve rows come from the review of the first plan (three reviewers, each hunting one kind of failure). Rows S1 to S5 are the cases of a second review of the plan, found by reading. Rows A1 to A7 come from one reviewer who read only the requirements and the plan with its amendments (``plan_changes.rst``), and who checked four of the cases with short ngspice runs. Rows B1 to B6 come from a review of the later plan changes, rows R1 to R5 from the review of the revised plan in which signoff became the only judge of the Liberty, rows C1 to C8 from the review of the whole-box fit, rows W1 to W8 from the review of the width search, rows G1 to G4 from the review of the cell-geometry networks in the plan, rows H1 to H8 from the review of how they were built, and rows K1 and K2 from a review of the code of the faster solver.
+The first twelve rows come from the review of the first plan (three reviewers, each hunting one kind of failure). Rows S1 to S5 are the cases of a second review of the plan, found by reading. Rows A1 to A7 come from one reviewer who read only the requirements and the plan with its amendments (``plan_changes.rst``), and who checked four of the cases with short ngspice runs. Rows B1 to B6 come from a review of the later plan changes, rows R1 to R5 from the review of the revised plan in which signoff became the only judge of the Liberty, rows C1 to C8 from the review of the whole-box fit, rows W1 to W8 from the review of the width search, rows G1 to G4 from the review of the cell-geometry networks in the plan, rows H1 to H8 from the review of how they were built, rows K1 and K2 from a review of the code of the faster solver, and row L1 from the first characterisation of the stacked cells.
 
 First plan
 ----------
@@ -41,7 +41,7 @@ First plan
      - a2bb2oi_1's pull-down at L = 0.30 um is a geometry that the clean sweep never saw
      - high
      - ``lib`` owns per-geometry charge tables built in seconds for any new geometry, and names a missing one before it simulates
-     - ``tests/test_charge.py::test_missing_and_prepare_in_parallel`` and ``tests/test_solver.py::test_missing_models_are_named_before_running``. The fault itself is ``plan:faults:a2bb2oi-length``
+     - ``tests/test_charge.py::test_missing_and_prepare_in_parallel`` and ``tests/test_solver.py::test_missing_models_are_named_before_running``. The fault entry ``length_doubled_arcs`` runs in ``signoff run``, its build characterising the patched cell with the committed network of L = 0.30 um (``tests/test_length_fault.py::test_the_patched_cell_characterises_without_a_new_sweep``)
    * - 5
      - Dropping the Vds factor leaves no DC solution
      - clkinv_8 with A = 1: eight on-nfets carry about 0.43 mA each at Vds = 0
@@ -59,7 +59,7 @@ First plan
      - three builds of about 11 minutes each
      - high
      - Each fault build characterises only its target arcs (``lib --arcs``)
-     - ``tests/test_characterize.py::test_arc_selection_reading``. The four entries of the two network faults each build clkinv_8 A to Y alone, 35 to 146 s a build on this machine. The length fault is ``plan:faults:a2bb2oi-length``
+     - ``tests/test_characterize.py::test_arc_selection_reading`` and ``test_an_arc_limited_to_one_output_edge``. The four entries of the two network faults each build clkinv_8 A to Y alone, 35 to 146 s a build on this machine. The length fault's entry builds only the fall of Y from A1_N and A2_N of a2bb2oi_1 (``lib --arcs CELL:RELATED:OUTPUT:EDGE``, 6 tables)
    * - 8
      - Overshoot leaves the trained box
      - clkinv_8 at 10 ps and 0.5 fF: Y peaks at 2.24 V and dips to -0.35 V
@@ -241,7 +241,7 @@ One reviewer read the requirements and the plan with all its amendments, and che
      - The doubled pull-down is at L = 0.30 um, where the focus keeps no plane, and the fault moves A1_N to Y fall by as little as 6.6%
      - medium
      - The focus stages have left the fit. L = 0.30 um is swept at the cells' widths and carries the same weight as 0.15 um, and ``heldout`` reports it as a figure to reach
-     - ``reports/heldout_nfet_01v8.md`` (L = 0.3 um rows) and ``models:heldout:nfet_01v8:l0.3-*``. The fault itself is ``plan:faults:a2bb2oi-length``
+     - ``reports/heldout_nfet_01v8.md`` (L = 0.3 um rows) and ``models:heldout:nfet_01v8:l0.3-*``. The fault entry ``length_doubled_arcs`` was caught by signoff's arcs check at A1_N to Y fall, +10.7% (``plan_changes.rst``, Length fault)
 
 Review of the revised plan
 --------------------------
@@ -263,7 +263,7 @@ One reviewer who had no part in the revision read the requirements and the revis
      - a2bb2oi_1 has three side states on each of four arcs, 24 edge tables, about 14 minutes on 2 cores at 0.63 s a point before any split and 46 minutes after
      - high
      - CI characterises a fixed sample (clkinv_8 and nor3_4, 8 edge tables), limited by a point count in the Makefile, and the budget assumes the solver at ngspice's speed. The solver now takes 0.72 of ngspice's CPU time on clkinv_8's tables (``reports/speed.md``), and CI's ``lib`` runs with ``--point-limit 2700`` (``CI_POINT_LIMIT``), failing before a round that would pass it
-     - ``tests/test_characterize.py::test_point_budget_just_past_its_limit`` and ``test_characterisation_stops_before_the_round_that_passes_the_limit``, and the characterisation stage of a clean-clone ``.ci/run`` (``plan_changes.rst``, Transient solver). The sample itself is ``plan:ci:sample``
+     - ``tests/test_characterize.py::test_point_budget_just_past_its_limit`` and ``test_characterisation_stops_before_the_round_that_passes_the_limit``, and the characterisation stage of a clean-clone ``.ci/run`` (``plan_changes.rst``, CI sample and committed libraries). CI characterises clkinv_8 and nor3_4 (``lib --only``, 2,100 points) and takes the committed libraries of the other cells
    * - R2
      - With the Vds factor dropped, no delay is ever measured
      - Ids even in Vds and non-zero at Vds = 0 drives Y of clkinv_8 out of the box at every operating point, so every point fails and the arc gets no table
@@ -275,7 +275,7 @@ One reviewer who had no part in the revision read the requirements and the revis
      - A refit that regenerates only the sampled cells passes ``[[rebuilt]]``, while signoff passes the stale libraries of the others
      - medium
      - Each per-cell library carries the SHA-256 of its networks, netlist and sources in its header, and CI fails on a stamp that differs from the tree
-     - Not built. ``plan:liberty:stamps``
+     - ``tests/test_stamp.py`` (a current stamp passes, a stale netlist or network fails, missing and extra files fail, garbled stamps fail) and the ``stamps`` stage of ``.ci/run`` (``basefetnet check-stamps``)
    * - R4
      - Two own checks repeated signoff's
      - ``proof paths`` also required the Liberty to read with no warning, and CI's scan of the pending list repeated signoff's refusal of rows for missed delays, slews and medians
@@ -448,8 +448,8 @@ The plan's own review of the cell-geometry networks found four faults. The rows 
      - One file per device turns every new geometry into a full rebuild
      - A new width changes the device deck, so every cell-geometry network sharing that file would be refined again and every library stamp would change
      - medium
-     - Each cell-geometry network has its own file, its own sweep and deck hash, and its start parameters with the hash of the device network they came from. A new width still needs the device sweep and fit first (H6). Library stamps are not built yet
-     - ``tests/test_refine.py::test_refinement_file_holds_its_start_geometry_and_history``, ``tests/test_sweep.py::test_geometry_decks_differ_by_geometry_and_keep_the_device_deck``; ``plan:liberty:stamps`` in ``signoff/pending``
+     - Each cell-geometry network has its own file, its own sweep and deck hash, and its start parameters with the hash of the device network they came from. A new width still needs the device sweep and fit first (H6). A library's stamp names only the networks of its own geometries, so a new geometry changes no other cell's stamp
+     - ``tests/test_refine.py::test_refinement_file_holds_its_start_geometry_and_history``, ``tests/test_sweep.py::test_geometry_decks_differ_by_geometry_and_keep_the_device_deck``, ``tests/test_stamp.py::test_a_stamp_of_other_files_fails_both_ways``
    * - G4
      - The CI refinement either overruns its line or proves nothing
      - 15,000 whole-box evaluations take about 12 minutes, and 3,000 print a median that neither confirms nor refutes the committed network
@@ -548,3 +548,25 @@ One reviewer read the code of the three commits that made the solver faster and 
      - low
      - The solver takes one latest end a point, and ``run_batch`` gives each point its own ramp plus 48 ns
      - ``tests/test_characterize.py::test_a_points_outcome_does_not_depend_on_its_batch`` and ``tests/test_solver.py::test_each_point_ends_by_its_own_latest_time``
+
+Faults found while building the stacked cells
+----------------------------------------------
+
+The first characterisation of a2bb2oi_1 found one fault of the solver. No reviewer read this work, because it follows the plan's own sections.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 7 22 25
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A point whose output rests on its target never ends cleanly
+     - a2bb2oi_1 A1_N to Y fall at 1.5 ns and 1.1 fF: Y sat within 1 uV of 0 V, changed sides by rounding, failed the side test at every settling end, and at its latest end stepped with a step of zero and failed ("step cut to 0 s"). Two arcs of the cell were left out
+     - high
+     - A distance or change within the Newton voltage tolerance has no sign in the settling tests, and a point at its latest end stops there whatever the tests say, its measurement judging the run
+     - ``tests/test_solver.py::test_settling_that_runs_through_its_target_at_the_latest_end_ends_there`` and ``test_still_settled_gives_no_sign_to_a_distance_or_change_within_the_newton_tolerance`` (both fail on the solver of commit 3e6a3c3); a2bb2oi_1 characterised with nothing left out

@@ -345,3 +345,51 @@ The export does not carry the solver's charge, junction and GIDL functions, beca
 - ngspice's own ``table3d`` code model interpolates in its own way, which the plan rules out as a second interpolation.
 
 The network alone is also slow in ngspice. Ten instances of the 69 by 33 network took 0.44 s of one core a DC point (parsing took 1.6 s), which puts the Gummel sweep inside ngspice at hours and the export far from three times BSIM4's speed. ``plan:export:export-spice``, ``plan:export:gummel-ngspice``, ``plan:export:speed`` and ``plan:proof:export`` stand in ``signoff/pending``.
+
+Stacked cells at tt
+-------------------
+
+nor3_4, o21ai_2 and a2bb2oi_1 joined ``cells.txt`` without a change to the networks, because their geometries (nfet_01v8 at 0.65/0.15 um and pfet_01v8_hvt at 1/0.15 um) already had cell-geometry networks. The function, senses and side states come from ngspice DC over every input vector, as for clkinv_8. ``make`` on this machine (8 workers, run of 2026-12-21) gave the following.
+
+==========  ====  ===========  ============  ======  ============================  ====================
+Cell        Arcs  Edge tables  Table points  Time    Tables at 13 points an axis   Worst centre miss
+==========  ====  ===========  ============  ======  ============================  ====================
+clkinv_8    1     2            662           17 s    4 of 4                        13.4 ps (2.3%)
+nor3_4      3     6            1,438         33 s    6 of 12                       7.5 ps (1.9%)
+o21ai_2     3     10           2,684         49 s    10 of 12                      7.4 ps (1.5%)
+a2bb2oi_1   4     24           4,185         61 s    4 of 16                       9.0 ps (1.8%)
+==========  ====  ===========  ============  ======  ============================  ====================
+
+An edge table is one output edge of one arc in one side state, and each writes a delay and a transition table. The whole ``make`` took 164 s of wall time and 1,170 s of CPU time, which projects to about 10 minutes on two cores. No point failed and nothing was left out.
+
+``signoff run`` on the four cells (run of 2026-12-21, CI's sample merged with the committed libraries) passed every item (117 arcs items, 16 liberty items, 4 logic items), with a kit median of 4.93% against 7.21% for clkinv_8 alone. The worst arcs items were o21ai_2 B1 to Y rise slew between grid points at +1.95 ps (+5.7%, against 2 ps), nor3_4 A to Y rise delay at +6.4 ps (+3.8%) and o21ai_2 A1 to Y fall delay between grid points at -7.2 ps (-3.6%). ``proof power`` passed on all 22 power tables, the worst at +2.8% of the cycle's energy (nor3_4 A to Y rise).
+
+``reports/split_cause.md`` (``make split-report``) solves the worst centre of every table that reached 13 points, with its four corners, again with both step limits halved. The split rule (2% or 0.8 ps) is 0.4 of the final bound (5% or 2 ps) in both terms, so the worst centre by the bound, which the status file records, is also the worst by the split rule. In 5 of the 24 tables (clkinv_8's four and nor3_4 C to Y fall) that centre still misses by more than the split rule, so the axis limit stopped them, and there the miss at halved steps is at least 1,134 times what halving changed. Curvature kept those tables splitting, not step noise. In the other 19 the splitting had ended with room left on an axis, and the largest miss left between grid points is curvature too (at least 139 times the step change). The report does not record the centres of the earlier rounds that split them.
+
+The first run of a2bb2oi_1 exposed a fault of the settling end (row L1 of the review). An output that rested on its target within the Newton voltage tolerance (1 uV) changed sides from step to step, so it never passed the side test at its settling end and ran to its latest end. There a failed side test set its end back to the same time, the next step was zero long, and the point failed with "Newton iteration does not converge ... with the step cut to 0 s". In that run 9 of a2bb2oi_1's points failed, the first failure of each of its three tables with this message, and two arcs were left out. A distance or change within the Newton tolerance now has no sign, and a point at its latest end stops there, its measurement judging the run.
+
+CI sample and committed libraries
+---------------------------------
+
+``make`` writes each cell's library and status file into ``build/lib/tt`` and copies both into ``liberty/tt`` (``lib --publish liberty``), where they are committed. Each library's header says that ``make`` generated it, with the command. CI runs ``lib --only clkinv_8 nor3_4 --committed liberty`` (``CI_SAMPLE`` in the Makefile), which copies the committed library and status file of every other cell into ``build/lib/tt`` first, so that ``merge``, ``check-pending`` and ``signoff run`` see the whole list. A cell whose committed status file is missing, or names a library that is not committed, stops the run. ``[[rebuilt]]`` holds the two fresh libraries equal to the committed ones, and the stamps hold every committed library to the tree.
+
+The sample solved 2,100 table points, under the limit of 2,700, in 64 s of wall time on 8 workers (run of 2026-12-21).
+
+Library stamps
+--------------
+
+Each per-cell library opens with one comment line a file, ``/* sha256 HASH PATH */``, for the cell-geometry network of every device geometry of its netlist, the netlist, and the solver and characterisation sources. The sources are every module of the package that ``characterize`` reaches through its imports (at any depth of a file, so the imports inside functions count), and the SPICE deck templates. The Magic template is left out, because the netlist's own hash covers what it made. The status file holds the same stamp.
+
+``basefetnet check-stamps`` (``make stamps``, a CI stage of its own) recomputes the stamp of every cell in ``cells.txt`` from the tree and fails, naming the file, when a hash differs, a file is missing from the stamp or stamped but no longer used, or the library's and the status file's stamps differ. Every change to a stamped source therefore needs a fresh ``make`` before it is committed.
+
+Length fault
+------------
+
+``tests/faults/a2bb2oi_length_doubled.patch`` draws X6, the output pull-down of a2bb2oi_1 from Y to VGND gated by the internal node a_109_47, at L = 0.30 um. Its fault entry characterises only the fall of Y from A1_N and A2_N on the patched netlist and merges. ``lib --arcs`` therefore takes an output edge as a fourth part (``CELL:RELATED:OUTPUT:EDGE``). An arc limited to one edge writes only that edge's delay, transition and internal power tables, while every input's capacitance is still measured at the first grid point of its other arcs. The patched cell needs no new sweep, because the doubled geometry has its own cell-geometry network (``tests/test_length_fault.py``).
+
+The patched build (2 arcs with 3 side states each, 6 tables) ran in the same ``signoff run``. signoff's arcs check caught it at ``arcs:sky130_fd_sc_hd__a2bb2oi_1/tt/delay/A1_N-Y/fall``, where the table gives 271.6 ps and ngspice 245.4 ps (+10.7%, against 12.3 ps allowed) at 282.3 ps slew and 2.591 fF, side state A2_N = 0, B1 = 0, B2 = 1.
+
+RC netlists
+-----------
+
+The RC netlists of nor3_4, o21ai_2 and a2bb2oi_1 are committed. Those of nor3_4 and a2bb2oi_1 came out the same in all 26 runs of 2026-12-20 and are held to a fresh extraction in CI. Magic's RC netlist of o21ai_2 is not reproducible. One capacitor (C54) read 3.787e-17 F in 1 of 8 and 1 of 16 parallel runs and 3.788e-17 F in the others (2026-12-20). With address space randomisation turned off (``setarch -R``) it was the same in 56 runs from one folder but 3.787e-17 F in every run from another, so the last digit follows the memory layout, and no setting of ours makes it reproducible across machines. Its RC netlist is committed from one run and left out of the committed-file check (``RC_UNREPRODUCIBLE`` in the Makefile), and ``extract:rc-reproducible`` stands in ``signoff/pending``.

@@ -301,7 +301,15 @@ def test_power_index_shares_near_timing_values():
 # INPUTS
 
 def test_arc_selection_reading():
-    assert characterize.read_arcs([f"{NAND}:A:Y"], [NAND]) == {NAND: {("A", "Y")}}
+    assert characterize.read_arcs([f"{NAND}:A:Y"], [NAND]) == {NAND: {("A", "Y"): ("rise", "fall")}}
+    assert characterize.read_arcs([f"{NAND}:A:Y:fall", f"{NAND}:B:Y"], [NAND]) == {
+        NAND: {("A", "Y"): ("fall",), ("B", "Y"): ("rise", "fall")}}
+    assert characterize.read_arcs([f"{NAND}:A:Y:fall", f"{NAND}:A:Y:rise"], [NAND]) == {
+        NAND: {("A", "Y"): ("rise", "fall")}}
+    with pytest.raises(characterize.CharacterizeError, match="must be rise or fall"):
+        characterize.read_arcs([f"{NAND}:A:Y:up"], [NAND])
+    with pytest.raises(characterize.CharacterizeError, match="expected CELL:RELATED:OUTPUT"):
+        characterize.read_arcs([f"{NAND}:A:Y:fall:rise"], [NAND])
     with pytest.raises(CharacterizeError, match="CELL:RELATED:OUTPUT"):
         characterize.read_arcs([f"{NAND}:A"], [NAND])
     with pytest.raises(CharacterizeError, match="not in the cell list"):
@@ -330,6 +338,52 @@ def test_unknown_kit_fails_on_the_command_line(tmp_path, capsys):
     status = cli.main(["lib", "--cells", str(cells), "--kit", "nokit"])
     assert status == 2
     assert "kit 'nokit' not found" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("options, word", [(["--arcs", f"{INVERTER}:A:Y"], "--arcs"),
+                                            (["--only", INVERTER], "--only")])
+def test_part_of_the_list_is_never_published(tmp_path, capsys, options, word):
+    cells = tmp_path / "cells.txt"
+    cells.write_text(INVERTER + "\n")
+    status = cli.main(["lib", "--cells", str(cells), *options, "--publish", str(tmp_path / "liberty")])
+    assert status == 2
+    assert f"{word} characterises part of the list, which cannot be published" in capsys.readouterr().err
+    assert not (tmp_path / "liberty").exists()
+
+
+def committed_cell(folder, cell, library=True, selected="every arc"):
+    (folder / "tt").mkdir(parents=True, exist_ok=True)
+    if library:
+        (folder / "tt" / f"{cell}.lib").write_text(f"/* library of {cell} */\n")
+    (folder / "tt" / f"{cell}.status.json").write_text(json.dumps(
+        {"cell": cell, "library": f"{cell}.lib" if library else None, "selected": selected}))
+
+
+def test_committed_libraries_are_taken_for_the_cells_outside_the_sample(tmp_path, capsys):
+    committed, out = tmp_path / "liberty", tmp_path / "build"
+    committed_cell(committed, INVERTER)
+    committed_cell(committed, NAND, library=False)
+    (out / "tt").mkdir(parents=True)
+    (out / "tt" / f"{NAND}.lib").write_text("stale\n")
+    characterize.take_committed([INVERTER, NAND], committed, out, "tt")
+    assert (out / "tt" / f"{INVERTER}.lib").read_text() == f"/* library of {INVERTER} */\n"
+    assert (out / "tt" / f"{INVERTER}.status.json").is_file()
+    assert not (out / "tt" / f"{NAND}.lib").exists() and (out / "tt" / f"{NAND}.status.json").is_file()
+    assert "status (the cell is left out)" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda folder: (folder / "tt" / f"{INVERTER}.status.json").unlink(), "no committed status file"),
+    (lambda folder: (folder / "tt" / f"{INVERTER}.lib").unlink(), "names a library, but"),
+    (lambda folder: (folder / "tt" / f"{INVERTER}.status.json").write_text("{garbled"), "garbled status file"),
+    (lambda folder: committed_cell(folder, INVERTER, selected=["A->Y fall only"]), "holds only"),
+])
+def test_missing_garbled_or_partial_committed_libraries_fail(tmp_path, spoil, message):
+    committed = tmp_path / "liberty"
+    committed_cell(committed, INVERTER)
+    spoil(committed)
+    with pytest.raises(CharacterizeError, match=message):
+        characterize.take_committed([INVERTER], committed, tmp_path / "build", "tt")
 
 
 def test_missing_networks_fail_on_the_command_line(tmp_path, capsys):
@@ -733,6 +787,28 @@ def test_selected_arc_that_is_listed_is_never_run(small, monkeypatch):
     assert runs == [] and run.library is None
     assert [entry["item"] for entry in run.status["left_out"]] == [f"{NAND}/tt/A->Y", f"{NAND}/tt/present"]
     assert run.status["requested"] == ["A->Y"]
+
+
+def test_an_arc_limited_to_one_output_edge(tmp_path, small):
+    # The length fault's build: one output edge of one arc, while every input still gets both
+    # capacitances from the first grid point of the arcs that were not characterised
+    run = characterize.characterize_cell(NAND, CASES / "characterize_nand2.spice", "tt", AnalyticModels(),
+                                         logic=nand_logic(), progress=lambda line: None,
+                                         selected={("A", "Y"): ("fall",)})
+    assert run.library is not None, run.status["left_out"]
+    assert run.status["selected"] == ["A->Y fall only"]
+    path = characterize.write_results(run, tmp_path, "tt", Kit().header("tt"), "basefetnet lib --cells test")
+    cell = libparse.parse(path.read_text(), str(path)).groups[0].one("cell")
+    output = cell.one("pin", "Y")
+    timing = output.one("timing")
+    assert timing.attributes["related_pin"] == "A"
+    assert {group.kind for group in timing.groups} == {"cell_fall", "fall_transition"}
+    power = output.one("internal_power")
+    assert {group.kind for group in power.groups} == {"fall_power"}
+    for name in ("A", "B"):
+        pin = cell.one("pin", name)
+        assert float(pin.attributes["rise_capacitance"]) > 0 and float(pin.attributes["fall_capacitance"]) > 0
+    assert set(run.status["arcs"][0]["tables"]) == {"cell_fall", "fall_transition"}
 
 
 # POINT LIMIT

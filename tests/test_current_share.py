@@ -1,18 +1,19 @@
 import time as clock
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from basefetnet import characterize, measure, network, ngspice, reference, sweep
+from basefetnet import characterize, measure, network, ngspice, pending, reference, sweep
 from basefetnet.netlist import GROUND
 from basefetnet import kit as kitmodule
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "current_share"
-CELL = "sky130_fd_sc_hd__clkinv_8"
+CELLS = pending.read_cells(ROOT / "cells.txt")
 CORNER = "tt"
-NETLIST = ROOT / "netlists" / "c" / f"{CELL}.spice"
+OUTPUT_EDGES = ("rise", "fall")
 
 SHARE = 0.02            # the drain current's part of the 5% delay bound
 FLOOR = 1e-9            # amperes per square; below it the error is given in decades
@@ -89,16 +90,39 @@ def grid_points(slews, loads):
             (slews[s], loads[0]), (slews[s], loads[-1])]
 
 
-def transients(sim, items, sources):
-    """Solver results of (edge, slew, load) items with every node probed, run as characterisation
-    runs them: one batch, each point ending once its output has settled."""
+def arc_points(groups, grids):
+    """(group, side, output edge, slew, load) of every arc group, side state and output edge at the
+    grid points of that arc's kit grid (grids maps (related, output) to kit_grids' answer)."""
+    found = []
+    for group in groups:
+        arc = (group.related, group.output)
+        if arc not in grids:
+            raise ShareError(f"no kit grid for {group.name}")
+        if not group.sides:
+            raise ShareError(f"{group.name} has no side state")
+        for side in group.sides:
+            for output_edge in OUTPUT_EDGES:
+                if output_edge not in grids[arc]:
+                    raise ShareError(f"no kit grid for the {output_edge} of {group.name}")
+                found += [(group, side, output_edge, slew, load)
+                          for slew, load in grid_points(*grids[arc][output_edge])]
+    return found
+
+
+def transients(sim, items):
+    """Solver results of (edge, slew, load) items of one bench with every node probed, run as
+    characterisation runs them: one batch, each point ending once its output has settled."""
+    bench = items[0][0].bench
+    sources = sorted({bench.source(pin) for pin in bench.power_pins}
+                     | {bench.source(edge.group.related) for edge, _, _ in items})
     tstop = [edge.ramp(slew) + characterize.SETTLE_LIMIT for edge, slew, _ in items]
     batch = [edge.overrides(slew, load) for edge, slew, load in items]
     initial = [characterize.start_state(sim, edge.logic, edge.vectors()[0]) for edge, _, _ in items]
     settle = [characterize.settle_of(edge, slew) for edge, slew, _ in items]
     results = sim.run(tstop, batch, list(sim.nodes), sources, initial=initial, settle=settle)
     for (edge, slew, load), result in zip(items, results):
-        label = f"{edge.output_edge} at slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
+        label = (f"{edge.group.name}, {edge.when()}, {edge.output_edge} at slew {slew * 1e12:.4g} ps, "
+                 f"load {load * 1e15:.4g} fF")
         if not result.ok:
             raise ShareError(f"{label}: solver failed: {result.reason}")
         try:
@@ -108,18 +132,22 @@ def transients(sim, items, sources):
     return results
 
 
-def terminal_voltages(circuit, results):
-    """Rounded terminal voltages (N, 4) of every time step, keyed by (device, w, l)."""
+def terminal_voltages(runs):
+    """Rounded terminal voltages (N, 4) of every time step, keyed by (device, w, l), over the
+    (circuit, results) of every bench."""
     found = {}
-    for device in circuit.devices:
-        w, l = device.finger()[0][:2]
-        rows = []
-        for result in results:
-            columns = [np.zeros(len(result.time)) if node == GROUND else result.v[node]
-                       for node in device.nodes]
-            rows.append(np.stack(columns, axis=1))
-        found.setdefault((device.model, w, l), []).extend(rows)
-    return {key: np.round(np.concatenate(rows) / RESOLUTION) * RESOLUTION for key, rows in found.items()}
+    for circuit, results in runs:
+        for device in circuit.devices:
+            w, l = device.finger()[0][:2]
+            rows = []
+            for result in results:
+                columns = [np.zeros(len(result.time)) if node == GROUND else result.v[node]
+                           for node in device.nodes]
+                rows.append(np.stack(columns, axis=1))
+            found.setdefault((device.model, w, l), []).extend(rows)
+    if not found:
+        raise ShareError("no device was run")
+    return {key: np.round(np.concatenate(rows) / RESOLUTION) * RESOLUTION for key, rows in sorted(found.items())}
 
 
 def oriented(points, polarity):
@@ -236,61 +264,150 @@ def table_text(rows):
     return "\n".join(lines + where)
 
 
+def short_cell(cell):
+    return cell.split("__")[-1]
+
+
+def volts_text(value):
+    return "0" if round(value, 3) == 0 else f"{value:.3f} V"
+
+
+def listed_text(words):
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def device_names(keys):
+    """Short device names, each with its W/L where a device has more than one geometry."""
+    shorts = [kitmodule.device_short(device) for device, _, _ in keys]
+    return [short if shorts.count(short) == 1 else f"{short} {w:g}/{l:g}"
+            for short, (_, w, l) in zip(shorts, keys)]
+
+
+def reason_text(cell, transients, rows):
+    """The xfail reason of a cell whose share is missed, from its rows of table_text."""
+    if not rows:
+        raise ShareError(f"{cell}: no device figures")
+    names = device_names([key for key, _, _, _ in rows])
+    counts = [f"{figures['count'] - figures['within']} of {figures['count']} {name} points"
+              for name, (_, _, figures, _) in zip(names, rows)]
+    medians = [f"{100 * figures['median']:.2f}%" for _, _, figures, _ in rows]
+    tails = [f"{100 * figures['p95']:.2f}%" for _, _, figures, _ in rows]
+    worst = []
+    for name, (_, _, figures, points) in zip(names, rows):
+        bias = ", ".join(f"V{terminal} {volts_text(value)}"
+                         for terminal, value in zip(TERMINALS, points[figures["worst_index"]]))
+        worst.append(f"{100 * figures['worst']:+.2f}% ({name} at {bias})")
+    return (f"budget:drain-current in signoff/pending: at up to {POINT_LIMIT} points a device that "
+            f"{short_cell(cell)} visits in {transients} transients, with the cell-geometry networks, "
+            f"{listed_text(counts)} above {FLOOR * 1e9:g} nA per square are past {SHARE:.0%}; "
+            f"median {listed_text(medians)}, 95th percentile {listed_text(tails)}, worst {listed_text(worst)}")
+
+
+def cell_cases(cells, missed):
+    """One case a listed cell, a strict xfail with its recorded reason where the share is missed."""
+    unknown = sorted(set(missed) - set(cells))
+    if unknown:
+        raise ShareError(f"a share is recorded as missed for {', '.join(unknown)}, which the cell list "
+                         "does not name")
+    return [pytest.param(cell, id=short_cell(cell),
+                         marks=[pytest.mark.xfail(strict=True, raises=AssertionError, reason=missed[cell])]
+                         if cell in missed else [])
+            for cell in cells]
+
+
 # TESTS
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "budget:drain-current in signoff/pending: at 2000 points a device that clkinv_8 visits in 10 transients, with the "
-    "cell-geometry networks, 466 of 1434 nfet_01v8 points and 342 of 1403 pfet_01v8_hvt points above 1 nA per square "
-    "are past 2%; median 1.18% and 1.27%, 95th percentile 5.62% and 4.52%, worst -7.98% (nfet_01v8 at Vd 1.203 V, "
-    "Vg 0.633 V, Vs 0, Vb 0) and +11.71% (pfet_01v8_hvt at Vd 1.800 V, Vg 1.030 V, Vs 1.803 V, Vb 1.800 V)"))
-def test_drain_current_share_holds_at_the_biases_clkinv_8_visits(tmp_path):
+MISSED = {
+    "sky130_fd_sc_hd__clkinv_8": (
+        "budget:drain-current in signoff/pending: at up to 2000 points a device that clkinv_8 visits in 10 "
+        "transients, with the cell-geometry networks, 466 of 1434 nfet_01v8 points and 342 of 1403 pfet_01v8_hvt "
+        "points above 1 nA per square are past 2%; median 1.18% and 1.27%, 95th percentile 5.62% and 4.52%, worst "
+        "-7.98% (nfet_01v8 at Vd 1.203 V, Vg 0.633 V, Vs 0, Vb 0) and +11.71% (pfet_01v8_hvt at Vd 1.800 V, Vg "
+        "1.030 V, Vs 1.803 V, Vb 1.800 V)"),
+    "sky130_fd_sc_hd__nor3_4": (
+        "budget:drain-current in signoff/pending: at up to 2000 points a device that nor3_4 visits in 30 "
+        "transients, with the cell-geometry networks, 259 of 1166 nfet_01v8 points and 167 of 1512 pfet_01v8_hvt "
+        "points above 1 nA per square are past 2%; median 0.85% and 0.94%, 95th percentile 5.85% and 2.50%, worst "
+        "-8.18% (nfet_01v8 at Vd 0.020 V, Vg 0.752 V, Vs 0, Vb 0) and +16.83% (pfet_01v8_hvt at Vd 1.784 V, Vg "
+        "1.128 V, Vs 1.800 V, Vb 1.800 V)"),
+    "sky130_fd_sc_hd__o21ai_2": (
+        "budget:drain-current in signoff/pending: at up to 2000 points a device that o21ai_2 visits in 50 "
+        "transients, with the cell-geometry networks, 314 of 1383 nfet_01v8 points and 228 of 1216 pfet_01v8_hvt "
+        "points above 1 nA per square are past 2%; median 1.09% and 1.11%, 95th percentile 4.27% and 3.91%, worst "
+        "-8.10% (nfet_01v8 at Vd 0, Vg 0.727 V, Vs -0.032 V, Vb 0) and +16.76% (pfet_01v8_hvt at Vd 1.797 V, Vg "
+        "1.178 V, Vs 1.814 V, Vb 1.800 V)"),
+    "sky130_fd_sc_hd__a2bb2oi_1": (
+        "budget:drain-current in signoff/pending: at up to 2000 points a device that a2bb2oi_1 visits in 120 "
+        "transients, with the cell-geometry networks, 253 of 1111 nfet_01v8 points and 231 of 1424 pfet_01v8_hvt "
+        "points above 1 nA per square are past 2%; median 1.03% and 1.00%, 95th percentile 4.65% and 3.03%, worst "
+        "-8.16% (nfet_01v8 at Vd 0, Vg 0.717 V, Vs -0.011 V, Vb 0) and +16.68% (pfet_01v8_hvt at Vd 1.997 V, Vg "
+        "1.384 V, Vs 2.011 V, Vb 1.800 V)"),
+}
+
+
+def measure_cell(cell, folder):
+    """Transients of every arc, side state and output edge of a cell at its grid points, and the
+    figures of each device geometry: (transients, rows of table_text, seconds by step)."""
     began = clock.perf_counter()
     kit = kitmodule.Kit()
     header = kit.header(CORNER)
     vdd = header.nom_voltage
+    netlist = ROOT / "netlists" / "c" / f"{cell}.spice"
     models = characterize.Models(folder=ROOT / "models", corner=CORNER)
-    logic = reference.logic(NETLIST, CELL, CORNER, kit=kit, folder=tmp_path / "logic")
-    [group] = characterize.groups_of(logic)
+    logic = reference.logic(netlist, cell, CORNER, kit=kit, folder=folder / "logic")
+    groups = characterize.groups_of(logic)
 
-    # Transients of both output edges
-    prepared = clock.perf_counter()
-    characterize.prepare(kit, CORNER, CELL, NETLIST, logic, models)
-    prepared = clock.perf_counter() - prepared
-    leakage = characterize.leakage_states(kit, CORNER, CELL, NETLIST, logic, models, vdd)
-    bench = characterize.bench_for(kit, CORNER, CELL, NETLIST, logic, group.output)
-    circuit, sim = characterize.simulator(bench, models, vdd)
-    grids = characterize.kit_grids(kit, CORNER, CELL, group.related, group.output, header)
-    items = []
-    for output_edge in ("rise", "fall"):
-        edge = characterize.Edge(bench, group, {}, output_edge, header, vdd, leakage, logic)
-        items += [(edge, slew, load) for slew, load in grid_points(*grids[output_edge])]
-    sources = sorted({bench.source(pin) for pin in bench.power_pins} | {bench.source(group.related)})
-    solved = clock.perf_counter()
-    results = transients(sim, items, sources)
-    solved = clock.perf_counter() - solved
+    # Transients, one batch a bench
+    seconds = {"charge tables": clock.perf_counter()}
+    characterize.prepare(kit, CORNER, cell, netlist, logic, models)
+    seconds["charge tables"] = clock.perf_counter() - seconds["charge tables"]
+    leakage = characterize.leakage_states(kit, CORNER, cell, netlist, logic, models, vdd)
+    grids = {(group.related, group.output): characterize.kit_grids(kit, CORNER, cell, group.related, group.output,
+                                                                   header)
+             for group in groups}
+    benches = {output: characterize.bench_for(kit, CORNER, cell, netlist, logic, output)
+               for output in sorted({group.output for group in groups})}
+    items = {output: [] for output in benches}
+    for group, side, output_edge, slew, load in arc_points(groups, grids):
+        edge = characterize.Edge(benches[group.output], group, side, output_edge, header, vdd, leakage, logic)
+        items[group.output].append((edge, slew, load))
+    seconds["solver"] = clock.perf_counter()
+    runs = []
+    for output, bench in benches.items():
+        circuit, sim = characterize.simulator(bench, models, vdd)
+        runs.append((circuit, transients(sim, items[output])))
+    seconds["solver"] = clock.perf_counter() - seconds["solver"]
 
     # Foundry currents at the distinct points
-    visited, groups = {}, {}
-    for key, points in terminal_voltages(circuit, results).items():
+    visited, devices = {}, {}
+    for key, points in terminal_voltages(runs).items():
         polarity = kitmodule.DEVICES[key[0]]["polarity"]
-        groups[key], visited[key] = distinct(oriented(points, polarity))
-    folder = tmp_path / "foundry"
-    ngspice.run(foundry_deck(groups, kit, CORNER), folder, name="points.sp")
-    foundry = read_foundry(folder / "points.txt", groups)
+        devices[key], visited[key] = distinct(oriented(points, polarity))
+    ngspice.run(foundry_deck(devices, kit, CORNER), folder / "foundry", name="points.sp")
+    foundry = read_foundry(folder / "foundry" / "points.txt", devices)
 
     # Network currents and figures
     rows = []
-    for key, points in groups.items():
+    for key, points in devices.items():
         device, w, l = key
         model = network.load_geometry_model(network.geometry_path(ROOT / "models", device, l, w), device, l, w)
         current, _ = model.current(*points.T, w, l)
         rows.append((key, visited[key], error_figures(current, foundry[key], np.full(len(points), w / l)), points))
-    print(f"\n{CELL}: drain current at {len(items)} transients, {sum(len(r.time) for r in results)} time steps; "
-          f"charge tables {prepared:.1f} s, solver {solved:.1f} s, total {clock.perf_counter() - began:.1f} s")
-    print(table_text(rows))
+    seconds["total"] = clock.perf_counter() - began
+    return sum(len(results) for _, results in runs), rows, seconds
 
-    missed = [f"{kitmodule.device_short(key[0])} {figures['count'] - figures['within']} of {figures['count']}"
-              for key, _, figures, _ in rows if not share_holds(figures)]
+
+@pytest.mark.parametrize("cell", cell_cases(CELLS, MISSED))
+def test_drain_current_share_holds_at_the_biases_a_cell_visits(cell, tmp_path):
+    count, rows, seconds = measure_cell(cell, tmp_path)
+    print(f"\n{cell}: drain current at {count} transients; "
+          + ", ".join(f"{step} {value:.1f} s" for step, value in seconds.items()))
+    print(table_text(rows))
+    print(reason_text(cell, count, rows))
+
+    names = device_names([key for key, _, _, _ in rows])
+    missed = [f"{name} {figures['count'] - figures['within']} of {figures['count']}"
+              for name, (_, _, figures, _) in zip(names, rows) if not share_holds(figures)]
     assert not missed, f"points past {SHARE:.0%} above {FLOOR:g} A per square: {', '.join(missed)}"
 
 
@@ -340,6 +457,92 @@ def test_error_figures_refuse_missing_or_garbled_input(model, foundry, squares, 
 def test_grid_points_take_the_ends_and_middles_of_the_kit_grid():
     points = grid_points([1.0, 2.0, 3.0, 4.0, 5.0], [10.0, 20.0, 30.0])
     assert points == [(1.0, 20.0), (3.0, 20.0), (5.0, 20.0), (3.0, 10.0), (3.0, 30.0)]
+
+
+def test_arc_points_take_every_side_state_and_edge_of_each_arc():
+    groups = [characterize.Group("A", "Y", "negative_unate", [{"B": 0}, {"B": 1}]),
+              characterize.Group("B", "Y", "negative_unate", [{"A": 0}])]
+    grids = {("A", "Y"): {"rise": ([1.0, 2.0, 3.0], [10.0, 20.0, 30.0]), "fall": ([4.0, 5.0, 6.0], [40.0, 50.0, 60.0])},
+             ("B", "Y"): {"rise": ([7.0, 8.0], [70.0, 80.0]), "fall": ([9.0, 11.0], [90.0, 110.0])}}
+    points = arc_points(groups, grids)
+    assert len(points) == 3 * 2 * 5
+    assert [(group.related, side, edge) for group, side, edge, _, _ in points[::5]] == [
+        ("A", {"B": 0}, "rise"), ("A", {"B": 0}, "fall"), ("A", {"B": 1}, "rise"), ("A", {"B": 1}, "fall"),
+        ("B", {"A": 0}, "rise"), ("B", {"A": 0}, "fall")]
+    assert [(slew, load) for _, _, _, slew, load in points[5:10]] == grid_points(*grids["A", "Y"]["fall"])
+    assert [(slew, load) for _, _, _, slew, load in points[25:]] == grid_points(*grids["B", "Y"]["fall"])
+
+
+def test_arc_points_refuse_a_missing_grid_or_side_state():
+    group = characterize.Group("A", "Y", "negative_unate", [{}])
+    grid = ([1.0, 2.0], [10.0, 20.0])
+    with pytest.raises(ShareError, match="no kit grid for A->Y"):
+        arc_points([group], {("B", "Y"): {"rise": grid, "fall": grid}})
+    with pytest.raises(ShareError, match="no kit grid for the fall"):
+        arc_points([group], {("A", "Y"): {"rise": grid}})
+    with pytest.raises(ShareError, match="no side state"):
+        arc_points([characterize.Group("A", "Y", "negative_unate", [])], {("A", "Y"): {"rise": grid, "fall": grid}})
+
+
+def fake_run(nodes, voltages):
+    device = SimpleNamespace(model="sky130_fd_pr__nfet_01v8", nodes=nodes,
+                             finger=lambda: ((0.65, 0.15, 0.0, 0.0, 0.0, 0.0), 1))
+    result = SimpleNamespace(time=np.arange(len(voltages)), v={node: np.array(column) for node, column in
+                                                                 zip(("y", "a", "x"), zip(*voltages))})
+    return SimpleNamespace(devices=[device]), [result]
+
+
+def test_terminal_voltages_join_every_bench_of_a_geometry():
+    first = fake_run(["y", "a", GROUND, GROUND], [(1.80004, 0.0, 0.0), (0.9, 1.8, 0.0)])
+    second = fake_run(["y", "a", "x", GROUND], [(1.2, 0.6, 0.30049)])
+    found = terminal_voltages([first, second])
+    assert list(found) == [("sky130_fd_pr__nfet_01v8", 0.65, 0.15)]
+    assert found["sky130_fd_pr__nfet_01v8", 0.65, 0.15] == pytest.approx(
+        np.array([[1.8, 0.0, 0.0, 0.0], [0.9, 1.8, 0.0, 0.0], [1.2, 0.6, 0.3, 0.0]]))
+    with pytest.raises(ShareError, match="no device"):
+        terminal_voltages([])
+
+
+def test_device_names_give_the_geometry_only_where_a_device_repeats():
+    keys = [("sky130_fd_pr__nfet_01v8", 0.42, 0.15), ("sky130_fd_pr__nfet_01v8", 0.65, 0.15),
+            ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15)]
+    assert device_names(keys) == ["nfet_01v8 0.42/0.15", "nfet_01v8 0.65/0.15", "pfet_01v8_hvt"]
+
+
+def test_reason_text_gives_the_figures_of_each_device():
+    squares = np.full(3, 2.0)
+    nfet = error_figures([1.0201e-6, 1e-6, 1e-6], [1e-6, 1e-6, 1e-6], squares)
+    pfet = error_figures([-0.97e-6, -1e-6, -1e-6], [-1e-6, -1e-6, -1e-6], squares)
+    points = np.array([[1.0, 0.6, 0.0004, 0.0], [1.2, 0.7, -0.0006, 0.0], [0.5, 0.5, 0.0, 0.0]])
+    rows = [(("sky130_fd_pr__nfet_01v8", 0.42, 0.15), 3, nfet, points),
+            (("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15), 3, pfet, points[::-1])]
+    text = reason_text("sky130_fd_sc_hd__nor3_4", 30, rows)
+    assert text == (
+        "budget:drain-current in signoff/pending: at up to 2000 points a device that nor3_4 visits in 30 transients, "
+        "with the cell-geometry networks, 1 of 3 nfet_01v8 points and 1 of 3 pfet_01v8_hvt points above 1 nA per "
+        "square are past 2%; median 0.00% and 0.00%, 95th percentile 1.81% and 2.70%, worst +2.01% (nfet_01v8 at "
+        "Vd 1.000 V, Vg 0.600 V, Vs 0, Vb 0) and +3.00% (pfet_01v8_hvt at Vd 0.500 V, Vg 0.500 V, Vs 0, Vb 0)")
+    assert "Vs -0.001 V" in reason_text("sky130_fd_sc_hd__nor3_4", 30, [(rows[0][0], 3, nfet, points[1:])])
+    with pytest.raises(ShareError, match="no device figures"):
+        reason_text("sky130_fd_sc_hd__nor3_4", 30, [])
+
+
+def test_cell_cases_mark_a_recorded_miss_as_a_strict_xfail():
+    cases = cell_cases(["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__nor3_4"],
+                       {"sky130_fd_sc_hd__nor3_4": "missed"})
+    assert [case.id for case in cases] == ["clkinv_8", "nor3_4"]
+    assert not cases[0].marks
+    [mark] = cases[1].marks
+    assert mark.name == "xfail" and mark.kwargs == {"strict": True, "raises": AssertionError, "reason": "missed"}
+
+
+def test_cell_cases_refuse_a_miss_of_a_cell_not_listed():
+    with pytest.raises(ShareError, match="nokit_inv_1, which the cell list does not name"):
+        cell_cases(["sky130_fd_sc_hd__clkinv_8"], {"nokit_inv_1": "missed"})
+
+
+def test_every_listed_cell_has_a_case():
+    assert [case.values[0] for case in cell_cases(CELLS, MISSED)] == CELLS
 
 
 @pytest.mark.parametrize("polarity, point, expected", [

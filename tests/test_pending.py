@@ -181,6 +181,12 @@ def test_fault_targets_come_from_the_builds_arcs(tmp_path):
     build = BUILD.replace("--corner tt", "--corner ss").replace(f"{CELL}:A:Y", f"{CELL}:A:Y {CELL}:B:Y")
     write_config(config, name="", build=f"{build} && true")
     assert pending.fault_targets(config) == {"vds_factor_dropped": [(CELL, "ss", "A", "Y"), (CELL, "ss", "B", "Y")]}
+    # An arc limited to one output edge targets the arc
+    write_config(config, name="", build=BUILD.replace(f"{CELL}:A:Y", f"{CELL}:A:Y:fall"))
+    assert pending.fault_targets(config) == {"vds_factor_dropped": [(CELL, "tt", "A", "Y")]}
+    write_config(config, name="", build=BUILD.replace(f"{CELL}:A:Y", f"{CELL}:A:Y:fall:rise"))
+    with pytest.raises(PendingError, match="is not CELL:RELATED:OUTPUT or CELL:RELATED:OUTPUT:EDGE"):
+        pending.fault_targets(config)
 
 
 def test_listed_target_needs_its_fault_row(tmp_path):

@@ -161,16 +161,19 @@ def test_missing_or_garbled_library_fails(work, capsys):
     assert status == 2 and "none.lib not found" in out
 
     garbled = edited_sample(work, "  nom_voltage : 1.8 ;", "  nom_voltage 1.8 ;")
+    line = garbled.read_text().splitlines().index("  nom_voltage 1.8 ;") + 1
     status, out = run_command(power(garbled), capsys)
-    assert status == 2 and "edited.lib:21" in out
+    assert status == 2 and f"edited.lib:{line}:" in out
 
 
 def test_table_that_is_not_two_dimensional_fails(work, capsys):
     one_axis = edited_sample(work, "    variable_2 : total_output_net_capacitance ;\n"
                                    "    index_1 (\"1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0\") ;",
                              "    index_1 (\"1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0\") ;")
+    line = next(number for number, text in enumerate(one_axis.read_text().splitlines(), 1)
+                if text.strip().startswith("rise_power"))
     status, out = run_command(power(one_axis), capsys)
-    assert status == 2 and "rise_power at line 89 is not a 2-D table" in out
+    assert status == 2 and f"rise_power at line {line} is not a 2-D table" in out
 
 
 def test_missing_netlist_and_kit_fail(work, capsys):

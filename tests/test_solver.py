@@ -89,6 +89,71 @@ def test_settling_that_ran_through_the_target_is_looked_for_again():
     assert full.v["out"].min() < -10e-3 < -band
 
 
+def test_settling_that_runs_through_its_target_at_the_latest_end_ends_there():
+    # out follows a slow ramp through 0.9 V, enters the 10 mV band from below and is past the
+    # target by more than the Newton tolerance when the run reaches its latest end. The point
+    # ends there; it used to keep stepping with a step of zero and fail
+    ramp = "vin in 0 pwl(0 0 1n 1.8)\nr1 in out 1k\nc1 out 0 1f\n"
+    stop = 0.5e-9 + 2e-12
+    settle = [solver.Settle("out", 0.9, 10e-3, 0.0)]
+    result = simulator(ramp).run(stop, [{}], ["out"], [], settle=settle)[0]
+    assert result.ok, result.reason
+    assert result.time[-1] == pytest.approx(stop)
+    assert 0.9 + 1e-6 < result.v["out"][-1] < 0.9 + 10e-3
+
+
+def test_still_settled_judges_the_side_outside_the_newton_tolerance_and_the_drift_by_its_rate():
+    # Band 1 mV, 1 ps steps and 0.5 ns to the latest end: a node moving away by more than 1 uV a
+    # step drifts 0.5 mV or more before the end. Inside vntol (1 uV) a distance has no side
+    sim = simulator(RC)
+    run = solver._Run(sim, [{}], np.array([1e-9]), 1e-11, ["out"], [],
+                      [solver.Settle("out", VDD, 1e-3, 0.0)])
+    node = run.settle_node[0]
+    noise = solver.OPTIONS["vntol"]
+    cases = [
+        (-0.3e-3, -0.3e-3 - 0.5 * noise, -1.0, True),       # still approaching
+        (0.5 * noise, -0.5 * noise, -1.0, True),             # across the target by rounding
+        (1.5 * noise, 0.0, -1.0, False),                     # across it by more than vntol
+        (-0.3e-3, -0.3e-3 + 0.5 * noise, -1.0, True),       # away, 0.55 mV by the end
+        (-0.3e-3, -0.3e-3 + 1.5 * noise, -1.0, False),      # away, 1.05 mV by the end
+        (-0.9e-3, -0.9e-3 + 1e-9, -1.0, True),              # rounding at the edge of the band
+        (1.5 * noise, 1.0 * noise, 0.0, True),               # came in at the target, any side later
+        (1.1e-3, 1.2e-3, 1.0, False),                        # outside the band
+    ]
+    for distance, before, side, expected in cases:
+        run.x[0, node], run.previous_x[0, node] = VDD + distance, VDD + before
+        run.t[0], run.previous_h[0] = 0.5e-9, 1e-12
+        run.settled[0], run.settle_side[0], run.stop[0] = True, side, 0.5e-9
+        assert run.still_settled(0) == expected, (distance, before, side)
+        assert run.stop[0] == (0.5e-9 if expected else 1e-9)
+
+
+def test_a_node_drifting_out_of_its_band_is_not_settled():
+    # out is a small share of the slow node m, so at the end of the ramp it sits 50 uV from 0 V and
+    # then creeps away by less than 1 uV a step; it leaves the 0.9 mV band long before 49 ns, and
+    # the point must run on instead of ending on its first small step
+    drift = "vin in 0 pwl(0 0 1n 1.8)\nr1 in m 100k\ncm m 0 1p\nr2 m out 180k\nro out 0 1k\nco out 0 1f\n"
+    settle = [solver.Settle("out", 0.0, 0.9e-3, 1e-9)]
+    result = simulator(drift).run(49e-9, [{}], ["out"], [], settle=settle)[0]
+    assert result.ok, result.reason
+    assert result.time[-1] == pytest.approx(49e-9)
+    assert abs(result.v["out"][-1]) > 0.9e-3
+
+
+def test_settling_sampled_within_the_newton_tolerance_of_its_target_while_running_through_it():
+    # The target sits 0.4 uV below a sample of out's fast fall through 0 V (0.14 mV/ps), so that
+    # sample has no side; the run must not end a few steps later on the far side of the target
+    band, after = 5e-6, 10e-12
+    full = simulator(PASS_THROUGH).run(100e-9, [{}], ["out"], [])[0]
+    t, v = full.time, full.v["out"]
+    k = next(i for i in range(1, len(v) - 1) if t[i] > after and v[i] > 0 > v[i + 1])
+    target = v[k] - 0.4e-6
+    result = simulator(PASS_THROUGH).run(100e-9, [{}], ["out"], [],
+                                         settle=[solver.Settle("out", target, band, after)])[0]
+    assert result.ok, result.reason
+    assert result.time[-1] == pytest.approx(100e-9)
+
+
 def test_settling_waits_for_the_last_source_corner():
     # The output starts inside a band around 0 V, which does not count before the ramp's corners
     # are past, and then it has left the band for good

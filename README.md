@@ -2,7 +2,7 @@
 
 basefetnet fits neural compact models to the sky130 transistors and characterises standard cells with them. Each device is swept in ngspice with the foundry models, a small physics-informed network is trained on the sweep with our own numpy code, and our own transient solver runs the networks on Magic-extracted cells to write Liberty. `signoff run` is the only judge of that Liberty. It reads it with OpenSTA and Yosys, simulates delay and slew in ngspice on its own extraction of the kit layout, compares pin capacitance, leakage and energy, and takes the median error against the kit's shipped tables.
 
-The first release covers `sky130_fd_sc_hd__clkinv_8` at the tt corner (25 C, 1.8 V). Everything the plan holds that is not built yet stands in `signoff/pending`, a row each.
+The first release covers four cells at the tt corner (25 C, 1.8 V): `sky130_fd_sc_hd__clkinv_8`, `sky130_fd_sc_hd__nor3_4`, `sky130_fd_sc_hd__o21ai_2` and `sky130_fd_sc_hd__a2bb2oi_1`. Everything the plan holds that is not built yet stands in `signoff/pending`, a row each.
 
 ## Set-up on a fresh machine
 
@@ -10,8 +10,8 @@ The project needs Python 3.11 with its venv module as `python3` (`make install` 
 
 | Command | What it does |
 | --- | --- |
-| `make` | the main job: installs the Python packages into `build/venv`, characterises the cells in `cells.txt` at tt from the committed cell-geometry networks in `models/`, and merges them into `build/lib/basefetnet__tt_025C_1v80.lib`. It writes only under `build/` |
-| `make check` | installs what the tests need and runs the unit tests, the extraction checks, the network hash check, the CI refit of the three devices, `basefetnet heldout` on every network, the rerun of one refinement, `basefetnet gummel` and `basefetnet monotonic` on every network, the main job, `basefetnet check-pending`, `basefetnet proof power`, `signoff run signoff/basefetnet.toml` and the histograms of its report |
+| `make` | the main job: installs the Python packages into `build/venv`, characterises every cell in `cells.txt` at tt from the committed cell-geometry networks in `models/`, copies each cell's library and status file into `liberty/tt/` for committing, and merges them into `build/lib/basefetnet__tt_025C_1v80.lib` |
+| `make check` | installs what the tests need and runs the unit tests, the extraction checks, the network hash check, the CI refit of the three devices, `basefetnet heldout` on every network, the rerun of one refinement, `basefetnet gummel` and `basefetnet monotonic` on every network, the stamp check of the committed libraries, the characterisation of CI's sample (clkinv_8 and nor3_4) merged with the committed libraries of the other cells, `basefetnet check-pending`, `basefetnet proof power`, `signoff run signoff/basefetnet.toml` and the histograms of its report |
 
 CI runs `.ci/run`, which installs what it uses, calls `make check`, prints each stage's wall time and prints `signoff/pending`.
 
@@ -38,7 +38,7 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 3. `basefetnet refine DEVICE --geometry L,W` refines the device network on the sweep of one cell geometry (`basefetnet sweep DEVICE --geometry L,W`, which steps the cell box finely) and writes `models/DEVICE/L{L}_W{W}.npz` with its start parameters and loss history. `make geometries` refines every geometry that a committed C netlist or a fault uses, one thread each, several side by side, without refitting the devices, and `make models` runs it after the device fits. `basefetnet rerun MODEL` repeats a refinement's first evaluations from the start parameters in its file and fails unless the loss history matches the stored one.
 4. `basefetnet heldout MODEL` compares a network with ngspice on the held-out grid of its sweep, per length, region and Vbs band. It fails with "gross error" when a held-out point of a trained geometry above 1 nA per square is off by more than a factor of 2, and with `--pending` when a missed figure to reach has no row in `signoff/pending`. `basefetnet gummel MODEL` sweeps Vds through zero about the channel midpoint and fails with "odd symmetry" or "derivative jump", and `basefetnet monotonic MODEL` counts where the current falls with Vgs (which fails the command), with Vds, or against the foundry's sign in L on a grid four times denser than the sweep. `make refit` sweeps again and refits each device on a subsample, and prints the refit's held-out figures beside the committed network's.
 5. `basefetnet lib` characterises each cell on its capacitance-only netlist with the solver, the cell-geometry network of each instance's geometry and per-geometry charge tables, each checked against BSIM4's capacitances at one bias point when it is used. The points of every arc, edge and side state of a cell are stepped together round by round, each point until its output has settled, and `--point-limit N` stops a run before a round that would pass N table points. Logic, timing senses and start states come from ngspice DC solutions with the foundry models. A cell or arc that `signoff/pending` names is not characterised. A point that fails in the solver leaves its arc without a table, and the cell's status file records the point and the reason.
-6. `basefetnet merge` merges the per-cell libraries. `basefetnet check-pending` fails with "delay error" for every requested arc that has no table and no row in `signoff/pending`, for a row that names an arc or cell that has a table, and for a row that names one of our own accuracy gates once it is built.
+6. Each per-cell library opens with the command that made it and the SHA-256 of the cell-geometry networks, the netlist and the solver and characterisation sources (every module `lib` imports and the SPICE deck templates). `make` commits the libraries and their status files under `liberty/tt/`, and `basefetnet check-stamps` fails when a committed library's stamp differs from the tree. CI characterises clkinv_8 and nor3_4 afresh (`lib --only`) and takes the committed libraries of the other cells, and `[[rebuilt]]` holds the fresh ones equal to the committed ones. `basefetnet merge` merges the per-cell libraries. `basefetnet check-pending` fails with "delay error" for every requested arc that has no table and no row in `signoff/pending`, for a row that names an arc or cell that has a table, and for a row that names one of our own accuracy gates once it is built.
 7. `basefetnet proof power` compares our split of internal energy between the rise and fall edges with ngspice at the middle of every power table, within 10% of the cycle's energy. signoff judges only the sum of the two.
 8. `signoff run` judges the merged library, and `basefetnet histograms` draws the timing errors of its items and of the kit comparison from its `report.json`.
 
@@ -61,7 +61,9 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 | `basefetnet extract CELL [--parasitics c]` | extracts a cell from the kit GDS with Magic; `--check-committed` and `--compare` check it |
 | `basefetnet export-spice MODEL` | a network's channel current as an ngspice B-source subcircuit; the solver's charge, junction and GIDL functions are not carried yet (`signoff/pending`) |
 | `basefetnet tran DECK --model nn\|foundry` | runs a deck with our solver and the networks, or with ngspice and the foundry models, and prints its `.meas` results in ngspice's layout; `--plot FILE.png` draws the waveforms |
-| `basefetnet lib --cells cells.txt --corner tt` | characterises cells into `build/lib/tt/CELL.lib`, leaving out what `--pending` (default `signoff/pending`) names |
+| `basefetnet lib --cells cells.txt --corner tt` | characterises cells into `build/lib/tt/CELL.lib`, leaving out what `--pending` (default `signoff/pending`) names; `--arcs CELL:RELATED:OUTPUT[:EDGE]` limits it to arcs (and one output edge), `--only CELL...` to a sample whose other cells come from `--committed liberty`, and `--publish liberty` copies the results into the committed folder |
+| `basefetnet check-stamps` | fails when a committed library's stamp of networks, netlist and sources differs from the tree |
+| `basefetnet split-cause STATUS...` | solves the worst centre of each table that reached 13 points again with the step limits halved and says whether curvature or step noise kept it splitting; `make split-report` writes `reports/split_cause.md` |
 | `basefetnet merge --corner tt` | merges the per-cell libraries |
 | `basefetnet check-pending` | compares the arcs without a table with `signoff/pending`, and fails when a fault's target arc is listed without a row for the fault |
 | `basefetnet proof power LIBERTY --cells cells.txt` | our split of internal energy between edges against ngspice |
@@ -80,7 +82,7 @@ The Makefile and the fault entries of `signoff/basefetnet.toml` run the package 
 | `basefetnet/` | the package, with SPICE deck and Magic Tcl templates in `basefetnet/decks/` |
 | `models/` | fitted networks, committed: `models/DEVICE.npz` for each device and `models/DEVICE/L*_W*.npz` for each cell geometry |
 | `netlists/c/`, `netlists/rc/` | extracted cell netlists, generated and committed |
-| `liberty/` | a small committed sample of the written library |
+| `liberty/` | the per-cell libraries and status files that `make` writes, committed and stamped |
 | `reports/` | short reports, each naming the command that made it and written by its own make target |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs we wrote, `tests/fixtures/` files from elsewhere, `tests/faults/` the planted bugs that signoff's fault entries apply to a copy |
