@@ -24,7 +24,7 @@ export MKL_NUM_THREADS = 1
 
 .PHONY: all install models geometries netlists lib ci-lib stamps check test extraction model-hashes refit heldout rerun \
 	network-checks network-checks-report pending proofs \
-	signoff histograms speed-report split-report extraction-report models-report heldout-report search-pfet_01v8 \
+	signoff histograms speed-report split-report box-report extraction-report models-report heldout-report search-pfet_01v8 \
 	search-pfet_01v8_hvt seeded-pfet_01v8 clean
 
 all: lib
@@ -146,14 +146,14 @@ netlists: install
 test: install
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
-# Every committed C netlist is checked, since the sweep takes its widths from all of them, and
-# both styles of the cells in cells.txt. Magic's RC netlist of o21ai_2 is not reproducible (row
-# extract:rc-reproducible), so it is committed but not held to a fresh extraction. signoff extract
-# runs once, and the comparison and the proofs read its netlists.
+# Both styles of every committed netlist are checked (the sweep takes its widths from all the C
+# netlists). Magic's RC netlist of o21ai_2 is not reproducible (row extract:rc-reproducible), so it is
+# committed but not held to a fresh extraction. signoff extract runs once, and the comparison and
+# the proofs read its netlists.
 RC_UNREPRODUCIBLE := sky130_fd_sc_hd__o21ai_2
 extraction: install
 	$(BASEFETNET) extract --check-committed --parasitics c $(NETLIST_CELLS)
-	$(BASEFETNET) extract --check-committed --parasitics rc $(filter-out $(RC_UNREPRODUCIBLE),$(CELLS))
+	$(BASEFETNET) extract --check-committed --parasitics rc $(filter-out $(RC_UNREPRODUCIBLE),$(NETLIST_CELLS))
 	signoff extract signoff/basefetnet.toml $(NETLIST_CELLS) --to $(SIGNOFF_NETLISTS) --out build/extract/signoff/logs
 	$(BASEFETNET) extract --compare --reference $(SIGNOFF_NETLISTS) $(NETLIST_CELLS)
 
@@ -226,11 +226,16 @@ split-report: install
 	$(BASEFETNET) split-cause $(CELLS:%=$(COMMITTED)/$(CORNER)/%.status.json) --report reports/split_cause.md \
 	  --jobs $(JOBS)
 
+# Every single-input edge of the six target cells in ngspice, at the fastest and slowest slews,
+# against the voltage box of the networks
+box-report: install
+	$(PYTHON) scripts/box_probe --folder build/box_probe --workers $(JOBS) --report reports/box_probe.md
+
 histograms: install
 	$(BASEFETNET) histograms $(SIGNOFF_REPORT) --report reports/histograms.md --plots build/histograms
 
 extraction-report: install
-	$(BASEFETNET) study-extraction $(CELLS) --netlists 'rc=netlists/rc/{cell}.spice' 'c=netlists/c/{cell}.spice' \
+	$(BASEFETNET) study-extraction $(NETLIST_CELLS) --netlists 'rc=netlists/rc/{cell}.spice' 'c=netlists/c/{cell}.spice' \
 	  plain=kit --jobs $(JOBS)
 
 models-report: install

@@ -3,7 +3,7 @@ Design review
 
 This table keeps the project's design review. Each row gives a failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet points at its row in ``signoff/pending``.
 
-The first twelve rows come from the review of the first plan (three reviewers, each hunting one kind of failure). Rows S1 to S5 are the cases of a second review of the plan, found by reading. Rows A1 to A7 come from one reviewer who read only the requirements and the plan with its amendments (``plan_changes.rst``), and who checked four of the cases with short ngspice runs. Rows B1 to B6 come from a review of the later plan changes, rows R1 to R5 from the review of the revised plan in which signoff became the only judge of the Liberty, rows C1 to C8 from the review of the whole-box fit, rows W1 to W8 from the review of the width search, rows G1 to G4 from the review of the cell-geometry networks in the plan, rows H1 to H8 from the review of how they were built, rows K1 and K2 from a review of the code of the faster solver, and row L1 from the first characterisation of the stacked cells.
+The first twelve rows come from the review of the first plan (three reviewers, each hunting one kind of failure). Rows S1 to S5 are the cases of a second review of the plan, found by reading. Rows A1 to A7 come from one reviewer who read only the requirements and the plan with its amendments (``plan_changes.rst``), and who checked four of the cases with short ngspice runs. Rows B1 to B6 come from a review of the later plan changes, rows R1 to R5 from the review of the revised plan in which signoff became the only judge of the Liberty, rows C1 to C8 from the review of the whole-box fit, rows W1 to W8 from the review of the width search, rows G1 to G4 from the review of the cell-geometry networks in the plan, rows H1 to H8 from the review of how they were built, rows K1 and K2 from a review of the code of the faster solver, and rows L1 to L3 from the first characterisations of the stacked and non-unate cells.
 
 First plan
 ----------
@@ -436,7 +436,7 @@ The plan's own review of the cell-geometry networks found four faults. The rows 
      - The refined networks still miss near threshold at low Vds, where stacks switch
      - Held-out points below Vds = 0.12 V in moderate inversion missed by a median 2.5 to 2.9% and a worst 16.6% (pfet_01v8_hvt, W = 1 um, Vds = 15 mV), between the device sweep's Vds values of 0, 30, 112 and 230 mV
      - high
-     - Each cell geometry has its own sweep with 10 mV Vds steps below 0.3 V, 25 mV Vgs steps and 0.1 V Vbs steps through the cell box, and its held-out grid at the midpoints. ``heldout`` gives every cell-box figure again for Vds below 0.12 V alone. The drain-current share is measured at the biases clkinv_8 visits, with the networks of its geometries
+     - Each cell geometry has its own sweep with 10 mV Vds steps below 0.3 V, 25 mV Vgs steps and 0.1 V Vbs steps through the cell box, and its held-out grid at the midpoints. ``heldout`` gives every cell-box figure again for Vds below 0.12 V alone. The drain-current share is measured at the biases that every cell of ``cells.txt`` visits, with the networks of their geometries
      - ``tests/test_sweep.py::test_cell_geometry_axes_step_finely_inside_the_cell_box``, ``test_a_step_just_past_the_cell_box_limit_is_refused``, the ``low-vds-*`` figures of ``reports/heldout_*_L*_W*.md`` and ``tests/test_current_share.py``
    * - G2
      - The planned refinement was not the one measured
@@ -549,10 +549,10 @@ One reviewer read the code of the three commits that made the solver faster and 
      - The solver takes one latest end a point, and ``run_batch`` gives each point its own ramp plus 48 ns
      - ``tests/test_characterize.py::test_a_points_outcome_does_not_depend_on_its_batch`` and ``tests/test_solver.py::test_each_point_ends_by_its_own_latest_time``
 
-Faults found while building the stacked cells
-----------------------------------------------
+Faults found while building the stacked and non-unate cells
+------------------------------------------------------------
 
-The first characterisation of a2bb2oi_1 found one fault of the solver. No reviewer read this work, because it follows the plan's own sections.
+The first characterisation of a2bb2oi_1 found one fault of the solver (L1), that of xnor2_1 one of the plan (L2), and the proof of mux2i_1's power one of the proof's set-up (L3). No reviewer read this work against the plan, because it follows the plan's own sections, and L2 and L3 are not fixed yet.
 
 .. list-table::
    :header-rows: 1
@@ -570,3 +570,15 @@ The first characterisation of a2bb2oi_1 found one fault of the solver. No review
      - high
      - A distance or change within the Newton voltage tolerance has no sign in the settling tests, and a point at its latest end stops there whatever the tests say, its measurement judging the run
      - ``tests/test_solver.py::test_settling_that_runs_through_its_target_at_the_latest_end_ends_there`` and ``test_still_settled_gives_no_sign_to_a_distance_or_change_within_the_newton_tolerance`` (both fail on the solver of commit 3e6a3c3); a2bb2oi_1 characterised with nothing left out
+   * - L2
+     - The voltage box does not hold a floating node kicked by a fast edge
+     - xnor2_1 with B = 1 and A rising in 10 ps: ngspice puts X8 at Vds = 2.425 V, 125 mV past the box, and 12 of 85 points of A to Y rise fail in our solver. Edges that leave the output held go past it too (nor3_4 by 45 mV and mux2i_1 by 32 mV in Vbs), 5 of 292 single-edge runs of the six cells in all
+     - high
+     - None yet. A box of 0.7 V past the rails holds every run with 50 mV to spare, and needs new device and geometry sweeps, networks and charge tables. Until then xnor2_1 and the input power of held edges are left out
+     - ``reports/box_probe.md`` (``make box-report``), ``tests/test_box_probe.py``; ``plan:box:kicked-nodes``, ``plan:cells:sky130_fd_sc_hd__xnor2_1`` and ``plan:liberty:held-input-power`` in ``signoff/pending``
+   * - L3
+     - The proof's ngspice and our solver start floating nodes at different levels
+     - mux2i_1 S to Y fall: the node between two off devices starts from a DC solution with gmin 1e-12 S in our solver and 1e-15 S in the proof's ngspice, so our fall_power is +1.618 fJ against -1.382 fJ, 10.1% of the cycle's energy
+     - medium
+     - None yet. The arc is left out with its row. Either the solver takes the proof's gmin or the proof takes the solver's, and the effect of either on signoff's items was not measured
+     - ``lib:sky130_fd_sc_hd__mux2i_1/tt/S->Y`` in ``signoff/pending``; the two runs of 2026-12-21 named in ``plan_changes.rst`` (mux2i_1, xnor2_1 and the voltage box)

@@ -231,8 +231,8 @@ Each share of the 5% delay budget now has a test that measures it. Only the drai
 =====================================  ==========  ===========================================================  =====================================================================
 Source                                 Share       Measured                                                     Test
 =====================================  ==========  ===========================================================  =====================================================================
-drain current at the cells' biases     2%          median 1.18% (nfet_01v8) and 1.27% (pfet_01v8_hvt), worst    ``tests/test_current_share.py`` (a strict expected failure while the
-                                                   -7.98% and +11.71%, at 2000 points a device of clkinv_8      row stands)
+drain current at the cells' biases     2%          median 0.85% to 1.27%, worst -8.60% and +16.83%, at up to     ``tests/test_current_share.py`` (a strict expected failure of each cell
+                                                   2000 points a device of each of the five cells               while the row stands)
 charge function                        0.5%        largest between-point error 0.062% (nfet_01v8, W 0.42 um)    ``tests/test_charge.py::test_between_point_error_is_within_the_charge_share``
                                                    and 0.122% (pfet_01v8_hvt, W 1 um) of a charge's range
 time step and measurement              0.3%        at most 0.06% when the step controls are tightened, on the   ``tests/test_characterize.py::test_time_step_share_of_the_budget_on_the_inverter``
@@ -241,7 +241,7 @@ bilinear interpolation                 2%, 0.8 ps  the split rule at the centres
 our C netlist against signoff's        0.1%        0.000% per net on the six target cells                       ``make extraction`` in CI
 =====================================  ==========  ===========================================================  =====================================================================
 
-The drain-current figures come from one run of ``tests/test_current_share.py`` on the committed cell-geometry networks (2026-12-20). With the device networks the same test gave a median of 5.67% and 3.66% and a worst of +29.41% and +20.54%. The solver ran clkinv_8 at five points of the kit's grid for each output edge, every visited bias point of each transistor was rounded to 1 mV, and ngspice gave the foundry channel current at up to 2000 distinct points a device. The largest errors sit near threshold (nfet_01v8 at Vds = 1.2 V, pfet_01v8_hvt at Vds = -3 mV).
+The drain-current figures come from runs of ``tests/test_current_share.py`` on the committed cell-geometry networks (2026-12-21). The solver ran each cell of ``cells.txt`` at five points of the kit's grid for every arc, side state and output edge, every visited bias point of each transistor was rounded to 1 mV, and ngspice gave the foundry channel current at up to 2000 distinct points a device and cell. In every cell 11% to 33% of the points above 1 nA per square are past the share. The largest errors sit near threshold at a Vds of 10 to 20 mV, some on internal stack nodes that go a little past a rail. For clkinv_8 alone the device networks gave a median of 5.67% and 3.66% and a worst of +29.41% and +20.54% (2026-12-20), against 1.18% and 1.27%, -7.98% and +11.71% with the cell-geometry networks.
 
 Gummel check
 ------------
@@ -349,18 +349,19 @@ The network alone is also slow in ngspice. Ten instances of the 69 by 33 network
 Stacked cells at tt
 -------------------
 
-nor3_4, o21ai_2 and a2bb2oi_1 joined ``cells.txt`` without a change to the networks, because their geometries (nfet_01v8 at 0.65/0.15 um and pfet_01v8_hvt at 1/0.15 um) already had cell-geometry networks. The function, senses and side states come from ngspice DC over every input vector, as for clkinv_8. ``make`` on this machine (8 workers, run of 2026-12-21) gave the following.
+nor3_4, o21ai_2, a2bb2oi_1 and later mux2i_1 joined ``cells.txt`` without a change to the networks, because their geometries (nfet_01v8 at 0.65/0.15 um and pfet_01v8_hvt at 1/0.15 um) already had cell-geometry networks. The function, senses and side states come from ngspice DC over every input vector, as for clkinv_8. ``make`` on this machine (8 workers, run of 2026-12-21) gave the following.
 
 ==========  ====  ===========  ============  ======  ============================  ====================
 Cell        Arcs  Edge tables  Table points  Time    Tables at 13 points an axis   Worst centre miss
 ==========  ====  ===========  ============  ======  ============================  ====================
-clkinv_8    1     2            662           17 s    4 of 4                        13.4 ps (2.3%)
-nor3_4      3     6            1,438         33 s    6 of 12                       7.5 ps (1.9%)
-o21ai_2     3     10           2,684         49 s    10 of 12                      7.4 ps (1.5%)
-a2bb2oi_1   4     24           4,185         61 s    4 of 16                       9.0 ps (1.8%)
+clkinv_8    1     2            662           24 s    4 of 4                        13.4 ps (2.3%)
+nor3_4      3     6            1,438         36 s    6 of 12                       7.5 ps (1.9%)
+o21ai_2     3     10           2,684         51 s    10 of 12                      7.4 ps (1.5%)
+a2bb2oi_1   4     24           4,185         91 s    4 of 16                       9.0 ps (1.8%)
+mux2i_1     3     8            1,668         51 s    4 of 12                       5.8 ps (1.7%)
 ==========  ====  ===========  ============  ======  ============================  ====================
 
-An edge table is one output edge of one arc in one side state, and each writes a delay and a transition table. The whole ``make`` took 164 s of wall time and 1,170 s of CPU time, which projects to about 10 minutes on two cores. No point failed and nothing was left out.
+An edge table is one output edge of one arc in one side state, and each writes a delay and a transition table. mux2i_1's row leaves out A1 to Y (see below). The whole ``make`` took 259 s of wall time and 1,744 s of CPU time, which projects to about 15 minutes on two cores. An earlier run of the first four cells took 164 s and 1,170 s. No point failed.
 
 ``signoff run`` on the four cells (run of 2026-12-21, CI's sample merged with the committed libraries) passed every item (117 arcs items, 16 liberty items, 4 logic items), with a kit median of 4.93% against 7.21% for clkinv_8 alone. The worst arcs items were o21ai_2 B1 to Y rise slew between grid points at +1.95 ps (+5.7%, against 2 ps), nor3_4 A to Y rise delay at +6.4 ps (+3.8%) and o21ai_2 A1 to Y fall delay between grid points at -7.2 ps (-3.6%). ``proof power`` passed on all 22 power tables, the worst at +2.8% of the cycle's energy (nor3_4 A to Y rise).
 
@@ -393,3 +394,22 @@ RC netlists
 -----------
 
 The RC netlists of nor3_4, o21ai_2 and a2bb2oi_1 are committed. Those of nor3_4 and a2bb2oi_1 came out the same in all 26 runs of 2026-12-20 and are held to a fresh extraction in CI. Magic's RC netlist of o21ai_2 is not reproducible. One capacitor (C54) read 3.787e-17 F in 1 of 8 and 1 of 16 parallel runs and 3.788e-17 F in the others (2026-12-20). With address space randomisation turned off (``setarch -R``) it was the same in 56 runs from one folder but 3.787e-17 F in every run from another, so the last digit follows the memory layout, and no setting of ours makes it reproducible across machines. Its RC netlist is committed from one run and left out of the committed-file check (``RC_UNREPRODUCIBLE`` in the Makefile), and ``extract:rc-reproducible`` stands in ``signoff/pending``.
+
+mux2i_1, xnor2_1 and the voltage box
+------------------------------------
+
+mux2i_1 joined ``cells.txt``. Its select S gives Y in both senses, so S to Y has one table per sense, each holding the slowest side state that its sense allows (S falling turns Y one way with A0 = 0 and A1 = 1, and the other way with A0 = 1 and A1 = 0), as the kit's own library writes it. Every point of its arcs stayed inside the box, its off pass-gate states included (the lowest Vgs that ngspice gives any of its devices is -1.29 V, ``reports/box_probe.md``). Two of its three arcs are left out, each standing in ``signoff/pending`` with its measured error, so the library holds A0 to Y, the pin capacitances and the leakage of every state.
+
+- ``signoff run`` (run of 2026-12-21) failed the rise slew of Y from A1 at 282.3 ps and 1.858 fF (our 174.9 ps against ngspice's 165.5 ps, +5.7%, side state A0 = 0, S = 1).
+- ``proof power`` failed the fall_power of Y from S: our +1.618 fJ against ngspice's -1.382 fJ, +10.1% of the cycle's energy against the 10% allowed. Each side state of the two S tables leaves a node floating between off devices (a_193_47 or a_27_47). Our solver starts it from a DC solution with its gmin of 1e-12 S to ground, while the proof's ngspice runs with 1e-15 S, so the node starts at another level and the edge that drives it draws another charge. With the solver's gmin at 1e-15 S our mean is -1.226 fJ. Which of the two the library should follow is not settled here (row L3 of the review).
+
+xnor2_1 is not characterised. With B = 1, A rising in 10 ps turns the pfet X8 off while its source node a_377_297 floats, and the edge couples that node up to 2.286 V while Y dips 0.14 V below ground. ngspice puts X8 at Vds = 2.425 V, 125 mV past the box. In our solver 12 of the 85 points of the first round of A to Y rise failed with Newton iterates leaving the box, and A's input capacitance, measured at that corner of the grid, failed with them.
+
+``scripts/box_probe`` (``make box-report``, ``reports/box_probe.md``) runs every single-input edge of the six target cells in ngspice, in every state of the other inputs, at 10 ps and 1.5 ns, and maps every transistor's terminal voltages into the box. 5 of the 292 runs leave it, all at 10 ps and all on the high side of Vds or Vbs: xnor2_1 by 125 mV (Vds), nor3_4 by 45 mV (Vbs), mux2i_1 by 32 mV (Vbs) and o21ai_2 by 1 mV (Vbs). Only the xnor2_1 edge switches the output. The others leave the output held, which is why they did not show in the characterisation of nor3_4, o21ai_2 and mux2i_1. A box of 0.7 V past the rails would hold every run with 50 mV to spare. That change reaches the device and geometry sweeps, every network and every charge table, so it is not made here, and it stands in ``signoff/pending`` as ``plan:box:kicked-nodes``.
+
+The same limit stopped the internal power of input edges that leave the output held, which the kit gives for nor3_4, o21ai_2, a2bb2oi_1 and mux2i_1. It was built and run on 2026-12-21 (the energy of the input edge less the leakage over its window, with no load share, the mean over the side states that hold the output, on the kit's own slews). o21ai_2 and a2bb2oi_1 completed, but nor3_4 (B rising with A = 0 and C = 1) and mux2i_1 (A1 rising with S = 0) failed at 10 ps as their kicked nodes left the box. It was taken out again and stands as ``plan:liberty:held-input-power``.
+
+Extraction study over six cells
+-------------------------------
+
+``reports/extraction.md`` (``make extraction-report``) now covers the six target cells on the RC, C and kit netlists. The RC netlists of xnor2_1 and mux2i_1 are committed and were the same in all 33 check runs each. The time-step check of the study used to halve the step on the first arc of the first cell alone. It now runs on the first arc of every cell and netlist and gives the largest change in percent and in ps. Halving the step moved no delay or transition by more than 0.21% or 0.56 ps (run of 2026-12-21). Over the six cells the C netlists lie a median 1.8% (xnor2_1) to 8.7% (clkinv_8) from the kit's tables, the RC netlists 3.6% (clkinv_8) to 17.8% (a2bb2oi_1). The 651 sessions of the study took 724 s on 4 workers when they first ran, and are read from the cache after that.

@@ -281,6 +281,24 @@ def test_arc_past_the_bound_is_left_out():
             assert "cell_rise" not in status["left_out"][0]["reason"]
 
 
+def test_a_non_unate_arc_splits_by_sense_on_a_hand_made_truth_table():
+    # Y = !(S ? A1 : A0): S switches Y one way with A0 = 0, A1 = 1 and the other with A0 = 1, A1 = 0,
+    # and not at all with A0 = A1
+    from basefetnet import reference
+    inputs = ["A0", "A1", "S"]
+    truth = {}
+    for a0 in (0, 1):
+        for a1 in (0, 1):
+            for sel in (0, 1):
+                truth[(a0, a1, sel)] = {"Y": 1 - (a1 if sel else a0)}
+    logic = Logic(inputs, ["Y"], {"Y": "(!A0&!S) | (!A1&S)"}, truth, {}, reference.arcs_of(inputs, ["Y"], truth))
+    groups = {(group.related, group.sense): group.sides for group in characterize.groups_of(logic)}
+    assert groups == {("A0", "negative_unate"): [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}],
+                      ("A1", "negative_unate"): [{"A0": 0, "S": 1}, {"A0": 1, "S": 1}],
+                      ("S", "negative_unate"): [{"A0": 0, "A1": 1}],
+                      ("S", "positive_unate"): [{"A0": 1, "A1": 0}]}
+
+
 def test_side_states_give_the_slowest_timing_in_both_orders():
     slow = characterize.Point(True, delay=30 * PS, transition=12 * PS, energy=4.0)
     fast = characterize.Point(True, delay=20 * PS, transition=15 * PS, energy=2.0)

@@ -342,6 +342,12 @@ MISSED = {
         "points above 1 nA per square are past 2%; median 1.03% and 1.00%, 95th percentile 4.65% and 3.03%, worst "
         "-8.16% (nfet_01v8 at Vd 0, Vg 0.717 V, Vs -0.011 V, Vb 0) and +16.68% (pfet_01v8_hvt at Vd 1.997 V, Vg "
         "1.384 V, Vs 2.011 V, Vb 1.800 V)"),
+    "sky130_fd_sc_hd__mux2i_1": (
+        "budget:drain-current in signoff/pending: at up to 2000 points a device that mux2i_1 visits in 60 "
+        "transients, with the cell-geometry networks, 224 of 1089 nfet_01v8 points and 158 of 1096 pfet_01v8_hvt "
+        "points above 1 nA per square are past 2%; median 0.98% and 1.03%, 95th percentile 4.81% and 3.21%, worst "
+        "-8.60% (nfet_01v8 at Vd -0.070 V, Vg 0.646 V, Vs -0.092 V, Vb 0) and +16.76% (pfet_01v8_hvt at Vd 1.796 V, "
+        "Vg 1.159 V, Vs 1.813 V, Vb 1.800 V)"),
 }
 
 

@@ -227,3 +227,12 @@ def test_study_needs_both_netlists(tmp_path, monkeypatch, capsys):
     assert run_cli(monkeypatch, argv) == 2
     assert "not found" in capsys.readouterr().err
     assert not (tmp_path / "s.md").exists()
+
+
+def test_the_largest_step_change_is_picked_in_both_orders():
+    small = {"cell": "a", "netlist": "c", "absolute": 0.02e-12}
+    large = {"cell": "b", "netlist": "rc", "absolute": 0.05e-12}
+    assert reference.largest_step([small, large]) is large
+    assert reference.largest_step([large, small]) is large
+    with pytest.raises(CompareError, match="no step check ran"):
+        reference.largest_step([])

@@ -2,7 +2,7 @@
 
 basefetnet fits neural compact models to the sky130 transistors and characterises standard cells with them. Each device is swept in ngspice with the foundry models, a small physics-informed network is trained on the sweep with our own numpy code, and our own transient solver runs the networks on Magic-extracted cells to write Liberty. `signoff run` is the only judge of that Liberty. It reads it with OpenSTA and Yosys, simulates delay and slew in ngspice on its own extraction of the kit layout, compares pin capacitance, leakage and energy, and takes the median error against the kit's shipped tables.
 
-The first release covers four cells at the tt corner (25 C, 1.8 V): `sky130_fd_sc_hd__clkinv_8`, `sky130_fd_sc_hd__nor3_4`, `sky130_fd_sc_hd__o21ai_2` and `sky130_fd_sc_hd__a2bb2oi_1`. Everything the plan holds that is not built yet stands in `signoff/pending`, a row each.
+The first release covers five cells at the tt corner (25 C, 1.8 V): `sky130_fd_sc_hd__clkinv_8`, `sky130_fd_sc_hd__nor3_4`, `sky130_fd_sc_hd__o21ai_2`, `sky130_fd_sc_hd__a2bb2oi_1` and `sky130_fd_sc_hd__mux2i_1`. Everything the plan holds that is not built yet, and every cell or arc left out with its measured error, stands in `signoff/pending`, a row each.
 
 ## Set-up on a fresh machine
 
@@ -69,6 +69,7 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 | `basefetnet proof power LIBERTY --cells cells.txt` | our split of internal energy between edges against ngspice |
 | `basefetnet histograms REPORT_JSON` | timing-error histograms from signoff's report, to `reports/histograms.md` and plots under `build/histograms` |
 | `basefetnet study-extraction CELL` | ngspice on the RC and C netlists against the kit's tables, figures only |
+| `scripts/box_probe` | every single-input edge of the six target cells in ngspice against the voltage box of the networks; `make box-report` writes `reports/box_probe.md` |
 | `scripts/bench_solver` | CPU time a point of our solver against ngspice on clkinv_8's tables, one core each; `--step-study` halves the step limits, and `make speed-report` writes `reports/speed.md` |
 
 The Makefile and the fault entries of `signoff/basefetnet.toml` run the package as `build/venv/bin/python -m basefetnet` from the project's folder, so that a copy of the project runs its own sources. The console script `build/venv/bin/basefetnet` of the editable install always imports the sources of the clone it was installed from.

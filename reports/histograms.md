@@ -2,7 +2,7 @@
 
 These figures are read from the report of `signoff run` and from the kit comparison it writes beside that report. Nothing here is simulated again. For each delay and slew item of the arcs check, the error is our table's value less the slowest side state that ngspice gave, in ps and in percent of that ngspice value. For the kit, the error is our table entry less the kit's shipped entry at the same point, in percent of the kit's. The worst error of a group is the one of largest magnitude in percent.
 
-The arcs check holds 88 delay and slew items, of which 44 lie between grid points. Those are counted in their own kind and again in the row named between. The kit comparison holds 5166 entries.
+The arcs check holds 96 delay and slew items, of which 48 lie between grid points. Those are counted in their own kind and again in the row named between. The kit comparison holds 5692 entries.
 
 ## Against ngspice
 
@@ -18,6 +18,11 @@ The arcs check holds 88 delay and slew items, of which 44 lie between grid point
 | sky130_fd_sc_hd__clkinv_8 | tt | slew rise | 2 | +0.434 | +0.863 | +0.916 | +1.86 | sky130_fd_sc_hd__clkinv_8/tt/slew/A-Y/rise/between |
 | sky130_fd_sc_hd__clkinv_8 | tt | slew fall | 2 | -0.137 | -0.0183 | -0.272 | -0.0363 | sky130_fd_sc_hd__clkinv_8/tt/slew/A-Y/fall |
 | sky130_fd_sc_hd__clkinv_8 | tt | between | 4 | +0.458 | +0.491 | +0.916 | +1.86 | sky130_fd_sc_hd__clkinv_8/tt/slew/A-Y/rise/between |
+| sky130_fd_sc_hd__mux2i_1 | tt | delay rise | 2 | +2.35 | +0.536 | +3.29 | +0.613 | sky130_fd_sc_hd__mux2i_1/tt/delay/A0-Y/rise |
+| sky130_fd_sc_hd__mux2i_1 | tt | delay fall | 2 | -1.17 | -1.15 | -2.05 | -2.23 | sky130_fd_sc_hd__mux2i_1/tt/delay/A0-Y/fall/between |
+| sky130_fd_sc_hd__mux2i_1 | tt | slew rise | 2 | +6.38 | +1.38 | +5.4 | +1.72 | sky130_fd_sc_hd__mux2i_1/tt/slew/A0-Y/rise/between |
+| sky130_fd_sc_hd__mux2i_1 | tt | slew fall | 2 | -1.15 | -0.706 | -1.02 | -1.02 | sky130_fd_sc_hd__mux2i_1/tt/slew/A0-Y/fall/between |
+| sky130_fd_sc_hd__mux2i_1 | tt | between | 4 | +0.199 | -0.282 | -2.05 | -2.23 | sky130_fd_sc_hd__mux2i_1/tt/delay/A0-Y/fall/between |
 | sky130_fd_sc_hd__nor3_4 | tt | delay rise | 6 | +1.19 | +0.32 | +6.36 | +3.76 | sky130_fd_sc_hd__nor3_4/tt/delay/A-Y/rise |
 | sky130_fd_sc_hd__nor3_4 | tt | delay fall | 6 | -0.165 | -0.178 | -4.28 | -2.13 | sky130_fd_sc_hd__nor3_4/tt/delay/A-Y/fall/between |
 | sky130_fd_sc_hd__nor3_4 | tt | slew rise | 6 | -0.375 | -0.125 | -1.74 | -0.859 | sky130_fd_sc_hd__nor3_4/tt/slew/B-Y/rise |
@@ -41,6 +46,10 @@ The arcs check holds 88 delay and slew items, of which 44 lie between grid point
 | sky130_fd_sc_hd__clkinv_8 | tt | cell_fall | 169 | -5.15 | -7.19 | -4 | -25.4 | A-Y at index 12 0 |
 | sky130_fd_sc_hd__clkinv_8 | tt | rise_transition | 169 | -5.68 | -8.17 | -196 | -19.9 | A-Y at index 10 11 |
 | sky130_fd_sc_hd__clkinv_8 | tt | fall_transition | 169 | -4 | -5.81 | -181 | -19 | A-Y at index 10 11 |
+| sky130_fd_sc_hd__mux2i_1 | tt | cell_rise | 120 | +29.1 | +8.81 | +46.8 | +14 | A0-Y at index 8 0 |
+| sky130_fd_sc_hd__mux2i_1 | tt | cell_fall | 143 | -4.86 | -3.66 | -22.9 | -22.7 | A0-Y at index 10 0 |
+| sky130_fd_sc_hd__mux2i_1 | tt | rise_transition | 120 | +42.9 | +15.2 | +26.6 | +37.9 | A0-Y at index 3 0 |
+| sky130_fd_sc_hd__mux2i_1 | tt | fall_transition | 143 | +6.41 | +9.35 | +58.7 | +44.3 | A0-Y at index 9 0 |
 | sky130_fd_sc_hd__nor3_4 | tt | cell_rise | 253 | -19.4 | -7.3 | -61.6 | -13 | C-Y at index 1 9 |
 | sky130_fd_sc_hd__nor3_4 | tt | cell_fall | 481 | +1.28 | +1.6 | +20.9 | +6.5e+03 | C-Y at index 12 5 |
 | sky130_fd_sc_hd__nor3_4 | tt | rise_transition | 253 | -19.9 | -10.4 | -158 | -14.5 | C-Y at index 9 10 |
@@ -54,7 +63,7 @@ Signoff takes the median of the magnitude of these errors over every entry of a 
 
 | Corner | Netlists | Median magnitude of error (%) |
 | --- | --- | ---: |
-| tt | extracted | 4.93 |
+| tt | extracted | 5.155 |
 
 ## Histograms
 
@@ -72,6 +81,11 @@ Each column counts the errors in percent that fall in its bin, and a bin holds i
 | sky130_fd_sc_hd__clkinv_8 | tt | slew rise | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 1 | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__clkinv_8 | tt | slew fall | 0 | 0 | 0 | 0 | 0 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__clkinv_8 | tt | between | 0 | 0 | 0 | 0 | 0 | 2 | 1 | 1 | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__mux2i_1 | tt | delay rise | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 0 | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__mux2i_1 | tt | delay fall | 0 | 0 | 0 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__mux2i_1 | tt | slew rise | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__mux2i_1 | tt | slew fall | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__mux2i_1 | tt | between | 0 | 0 | 0 | 1 | 1 | 0 | 1 | 1 | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__nor3_4 | tt | delay rise | 0 | 0 | 0 | 0 | 0 | 2 | 2 | 1 | 1 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__nor3_4 | tt | delay fall | 0 | 0 | 0 | 1 | 1 | 1 | 3 | 0 | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__nor3_4 | tt | slew rise | 0 | 0 | 0 | 0 | 0 | 5 | 1 | 0 | 0 | 0 | 0 | 0 |
@@ -93,6 +107,10 @@ Each column counts the errors in percent that fall in its bin, and a bin holds i
 | sky130_fd_sc_hd__clkinv_8 | tt | cell_fall | 3 | 47 | 82 | 28 | 6 | 1 | 0 | 2 | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__clkinv_8 | tt | rise_transition | 0 | 76 | 30 | 44 | 16 | 3 | 0 | 0 | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__clkinv_8 | tt | fall_transition | 0 | 71 | 18 | 24 | 10 | 16 | 11 | 12 | 7 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__mux2i_1 | tt | cell_rise | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 98 | 22 | 0 |
+| sky130_fd_sc_hd__mux2i_1 | tt | cell_fall | 2 | 6 | 19 | 90 | 13 | 9 | 3 | 1 | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__mux2i_1 | tt | rise_transition | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 25 | 51 | 44 |
+| sky130_fd_sc_hd__mux2i_1 | tt | fall_transition | 0 | 0 | 1 | 27 | 6 | 4 | 6 | 6 | 10 | 16 | 27 | 40 |
 | sky130_fd_sc_hd__nor3_4 | tt | cell_rise | 0 | 72 | 117 | 50 | 7 | 2 | 2 | 2 | 1 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__nor3_4 | tt | cell_fall | 0 | 25 | 79 | 61 | 23 | 22 | 18 | 23 | 74 | 59 | 42 | 55 |
 | sky130_fd_sc_hd__nor3_4 | tt | rise_transition | 0 | 130 | 92 | 25 | 3 | 3 | 0 | 0 | 0 | 0 | 0 | 0 |
