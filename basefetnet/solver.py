@@ -27,7 +27,9 @@ OPTIONS = {
     "max_newton_dc": 100,   # Newton iterations of the DC operating point
     "max_steps": 20000,     # step attempts of one point, accepted or rejected
     "max_dv": 0.5,          # volts, largest node voltage change in one Newton iteration
-    "gmin": 1e-12,          # siemens to ground from every node not on a voltage source, in DC and transient
+    # A node left floating between off devices sits where its leakage balances, and a larger gmin
+    # pulls it towards ground, which moves the charge that its next edge draws
+    "gmin": 1e-15,          # siemens to ground from every node not on a voltage source, in DC and transient
     "min_step": 1e-18,      # seconds, a point whose step falls below this fails
     "first_step": 1e-3,     # first step after a breakpoint, as a fraction of the time to the next one
     "restart_step": 0.1,    # first step after a breakpoint, as a fraction of the step that would have followed

@@ -241,7 +241,7 @@ One reviewer read the requirements and the plan with all its amendments, and che
      - The doubled pull-down is at L = 0.30 um, where the focus keeps no plane, and the fault moves A1_N to Y fall by as little as 6.6%
      - medium
      - The focus stages have left the fit. L = 0.30 um is swept at the cells' widths and carries the same weight as 0.15 um, and ``heldout`` reports it as a figure to reach
-     - ``reports/heldout_nfet_01v8.md`` (L = 0.3 um rows) and ``models:heldout:nfet_01v8:l0.3-*``. The fault entry ``length_doubled_arcs`` was caught by signoff's arcs check at A1_N to Y fall, +10.7% (``plan_changes.rst``, Length fault)
+     - ``reports/heldout_nfet_01v8.md`` (L = 0.3 um rows) and ``models:heldout:nfet_01v8:l0.3-*``. The fault entry ``length_doubled_arcs`` was caught by signoff's arcs check at A1_N to Y fall, +10.4% (``plan_changes.rst``, Length fault)
 
 Review of the revised plan
 --------------------------
@@ -552,7 +552,7 @@ One reviewer read the code of the three commits that made the solver faster and 
 Faults found while building the stacked and non-unate cells
 ------------------------------------------------------------
 
-The first characterisation of a2bb2oi_1 found one fault of the solver (L1), that of xnor2_1 one of the plan (L2), and the proof of mux2i_1's power one of the proof's set-up (L3). No reviewer read this work against the plan, because it follows the plan's own sections, and L2 and L3 are not fixed yet.
+The first characterisation of a2bb2oi_1 found one fault of the solver (L1), that of xnor2_1 one of the plan (L2), and the proof of mux2i_1's power one of the solver's set-up (L3). No reviewer read this work against the plan, because it follows the plan's own sections, and L2 is not fixed yet.
 
 .. list-table::
    :header-rows: 1
@@ -577,8 +577,8 @@ The first characterisation of a2bb2oi_1 found one fault of the solver (L1), that
      - None yet. A box of 0.7 V past the rails holds every run with 50 mV to spare, and needs new device and geometry sweeps, networks and charge tables. Until then xnor2_1 and the input power of held edges are left out
      - ``reports/box_probe.md`` (``make box-report``), ``tests/test_box_probe.py``; ``plan:box:kicked-nodes``, ``plan:cells:sky130_fd_sc_hd__xnor2_1`` and ``plan:liberty:held-input-power`` in ``signoff/pending``
    * - L3
-     - The proof's ngspice and our solver start floating nodes at different levels
-     - mux2i_1 S to Y fall: the node between two off devices starts from a DC solution with gmin 1e-12 S in our solver and 1e-15 S in the proof's ngspice, so our fall_power is +1.618 fJ against -1.382 fJ, 10.1% of the cycle's energy
-     - medium
-     - None yet. The arc is left out with its row. Either the solver takes the proof's gmin or the proof takes the solver's, and the effect of either on signoff's items was not measured
-     - ``lib:sky130_fd_sc_hd__mux2i_1/tt/S->Y`` in ``signoff/pending``; the two runs of 2026-12-21 named in ``plan_changes.rst`` (mux2i_1, xnor2_1 and the voltage box)
+     - The solver started floating nodes at another level than our ngspice decks
+     - mux2i_1 S to Y fall: the node between two off devices started from a DC solution with gmin 1e-12 S in our solver and 1e-15 S in the proof's ngspice, so our fall_power was +1.618 fJ against -1.382 fJ, 10.1% of the cycle's energy, and the rise slew of Y from A1 was 5.7% slow against signoff's ngspice
+     - high
+     - The solver's gmin is 1e-15 S, as in our ngspice decks. The worst ``proof power`` table fell to +0.52% of its cycle and both arcs pass signoff
+     - ``make proofs`` and ``signoff run`` in CI, on mux2i_1 with every arc

@@ -231,7 +231,7 @@ Each share of the 5% delay budget now has a test that measures it. Only the drai
 =====================================  ==========  ===========================================================  =====================================================================
 Source                                 Share       Measured                                                     Test
 =====================================  ==========  ===========================================================  =====================================================================
-drain current at the cells' biases     2%          median 0.85% to 1.27%, worst -8.60% and +16.83%, at up to     ``tests/test_current_share.py`` (a strict expected failure of each cell
+drain current at the cells' biases     2%          median 0.89% to 1.27%, worst -8.29% and +17.82%, at up to     ``tests/test_current_share.py`` (a strict expected failure of each cell
                                                    2000 points a device of each of the five cells               while the row stands)
 charge function                        0.5%        largest between-point error 0.062% (nfet_01v8, W 0.42 um)    ``tests/test_charge.py::test_between_point_error_is_within_the_charge_share``
                                                    and 0.122% (pfet_01v8_hvt, W 1 um) of a charge's range
@@ -241,7 +241,7 @@ bilinear interpolation                 2%, 0.8 ps  the split rule at the centres
 our C netlist against signoff's        0.1%        0.000% per net on the six target cells                       ``make extraction`` in CI
 =====================================  ==========  ===========================================================  =====================================================================
 
-The drain-current figures come from runs of ``tests/test_current_share.py`` on the committed cell-geometry networks (2026-12-21). The solver ran each cell of ``cells.txt`` at five points of the kit's grid for every arc, side state and output edge, every visited bias point of each transistor was rounded to 1 mV, and ngspice gave the foundry channel current at up to 2000 distinct points a device and cell. In every cell 11% to 33% of the points above 1 nA per square are past the share. The largest errors sit near threshold at a Vds of 10 to 20 mV, some on internal stack nodes that go a little past a rail. For clkinv_8 alone the device networks gave a median of 5.67% and 3.66% and a worst of +29.41% and +20.54% (2026-12-20), against 1.18% and 1.27%, -7.98% and +11.71% with the cell-geometry networks.
+The drain-current figures come from runs of ``tests/test_current_share.py`` on the committed cell-geometry networks (2026-12-21). The solver ran each cell of ``cells.txt`` at five points of the kit's grid for every arc, side state and output edge, every visited bias point of each transistor was rounded to 1 mV, and ngspice gave the foundry channel current at up to 2000 distinct points a device and cell. In every cell 10% to 33% of the points above 1 nA per square are past the share. The largest errors sit near threshold at a Vds of 10 to 20 mV, some on internal stack nodes that go a little past a rail. For clkinv_8 alone the device networks gave a median of 5.67% and 3.66% and a worst of +29.41% and +20.54% (2026-12-20), against 1.18% and 1.27%, -7.98% and +11.71% with the cell-geometry networks.
 
 Gummel check
 ------------
@@ -349,23 +349,23 @@ The network alone is also slow in ngspice. Ten instances of the 69 by 33 network
 Stacked cells at tt
 -------------------
 
-nor3_4, o21ai_2, a2bb2oi_1 and later mux2i_1 joined ``cells.txt`` without a change to the networks, because their geometries (nfet_01v8 at 0.65/0.15 um and pfet_01v8_hvt at 1/0.15 um) already had cell-geometry networks. The function, senses and side states come from ngspice DC over every input vector, as for clkinv_8. ``make`` on this machine (8 workers, run of 2026-12-21) gave the following.
+nor3_4, o21ai_2, a2bb2oi_1 and later mux2i_1 joined ``cells.txt`` without a change to the networks, because their geometries (nfet_01v8 at 0.65/0.15 um and pfet_01v8_hvt at 1/0.15 um) already had cell-geometry networks. The function, senses and side states come from ngspice DC over every input vector, as for clkinv_8. ``make`` on this machine (6 workers on 6 cores while a CI run held the other two, run of 2026-12-21) gave the following.
 
 ==========  ====  ===========  ============  ======  ============================  ====================
 Cell        Arcs  Edge tables  Table points  Time    Tables at 13 points an axis   Worst centre miss
 ==========  ====  ===========  ============  ======  ============================  ====================
-clkinv_8    1     2            662           24 s    4 of 4                        13.4 ps (2.3%)
-nor3_4      3     6            1,438         36 s    6 of 12                       7.5 ps (1.9%)
-o21ai_2     3     10           2,684         51 s    10 of 12                      7.4 ps (1.5%)
-a2bb2oi_1   4     24           4,185         91 s    4 of 16                       9.0 ps (1.8%)
-mux2i_1     3     8            1,668         51 s    4 of 12                       5.8 ps (1.7%)
+clkinv_8    1     2            662           25 s    4 of 4                        13.4 ps (2.3%)
+nor3_4      3     6            1,438         50 s    6 of 12                       7.2 ps (1.9%)
+o21ai_2     3     10           2,684         62 s    10 of 12                      7.4 ps (1.5%)
+a2bb2oi_1   4     24           4,149         82 s    4 of 16                       9.0 ps (1.8%)
+mux2i_1     4     12           2,654         54 s    6 of 16                       5.8 ps (1.7%)
 ==========  ====  ===========  ============  ======  ============================  ====================
 
-An edge table is one output edge of one arc in one side state, and each writes a delay and a transition table. mux2i_1's row leaves out A1 to Y (see below). The whole ``make`` took 259 s of wall time and 1,744 s of CPU time, which projects to about 15 minutes on two cores. An earlier run of the first four cells took 164 s and 1,170 s. No point failed.
+An edge table is one output edge of one arc in one side state, and each writes a delay and a transition table. The whole ``make`` took 279 s of wall time and 1,526 s of CPU time, which projects to about 13 minutes on two cores. An earlier run of the first four cells on 8 workers took 164 s and 1,170 s. No point failed.
 
-``signoff run`` on the four cells (run of 2026-12-21, CI's sample merged with the committed libraries) passed every item (117 arcs items, 16 liberty items, 4 logic items), with a kit median of 4.93% against 7.21% for clkinv_8 alone. The worst arcs items were o21ai_2 B1 to Y rise slew between grid points at +1.95 ps (+5.7%, against 2 ps), nor3_4 A to Y rise delay at +6.4 ps (+3.8%) and o21ai_2 A1 to Y fall delay between grid points at -7.2 ps (-3.6%). ``proof power`` passed on all 22 power tables, the worst at +2.8% of the cycle's energy (nor3_4 A to Y rise).
+``signoff run`` on the five cells (run of 2026-12-21, CI's sample merged with the committed libraries) passed every item (156 arcs items, 19 liberty items, 5 logic items), with a kit median of 5.29% against 7.21% for clkinv_8 alone. The worst arcs items were o21ai_2 B1 to Y rise slew between grid points at +1.61 ps (+4.75%, against 2 ps), o21ai_2 A1 to Y fall delay between grid points at -6.6 ps (-3.3%) and mux2i_1 A1 to Y rise slew at +4.0 ps (+2.4%). ``proof power`` passed on all 28 power tables, the worst at +0.52% of the cycle's energy (mux2i_1 S to Y fall). An earlier run of the first four cells, with the solver's gmin at 1e-12 S (see mux2i_1 below), passed as well, with a kit median of 4.93%.
 
-``reports/split_cause.md`` (``make split-report``) solves the worst centre of every table that reached 13 points, with its four corners, again with both step limits halved. The split rule (2% or 0.8 ps) is 0.4 of the final bound (5% or 2 ps) in both terms, so the worst centre by the bound, which the status file records, is also the worst by the split rule. In 5 of the 24 tables (clkinv_8's four and nor3_4 C to Y fall) that centre still misses by more than the split rule, so the axis limit stopped them, and there the miss at halved steps is at least 1,134 times what halving changed. Curvature kept those tables splitting, not step noise. In the other 19 the splitting had ended with room left on an axis, and the largest miss left between grid points is curvature too (at least 139 times the step change). The report does not record the centres of the earlier rounds that split them.
+``reports/split_cause.md`` (``make split-report``) solves the worst centre of every table that reached 13 points, with its four corners, again with both step limits halved. The split rule (2% or 0.8 ps) is 0.4 of the final bound (5% or 2 ps) in both terms, so the worst centre by the bound, which the status file records, is also the worst by the split rule. In 5 of the 30 tables (clkinv_8's four and nor3_4 C to Y fall) that centre still misses by more than the split rule, so the axis limit stopped them, and there the miss at halved steps is at least 1,134 times what halving changed. Curvature kept those tables splitting, not step noise. In the other 25 the splitting had ended, and the largest miss left between grid points is curvature too (at least 140 times the step change). The report does not record the centres of the earlier rounds that split them.
 
 The first run of a2bb2oi_1 exposed a fault of the settling end (row L1 of the review). An output that rested on its target within the Newton voltage tolerance (1 uV) changed sides from step to step, so it never passed the side test at its settling end and ran to its latest end. There a failed side test set its end back to the same time, the next step was zero long, and the point failed with "Newton iteration does not converge ... with the step cut to 0 s". In that run 9 of a2bb2oi_1's points failed, the first failure of each of its three tables with this message, and two arcs were left out. A distance or change within the Newton tolerance now has no sign, and a point at its latest end stops there, its measurement judging the run.
 
@@ -374,7 +374,7 @@ CI sample and committed libraries
 
 ``make`` writes each cell's library and status file into ``build/lib/tt`` and copies both into ``liberty/tt`` (``lib --publish liberty``), where they are committed. Each library's header says that ``make`` generated it, with the command. CI runs ``lib --only clkinv_8 nor3_4 --committed liberty`` (``CI_SAMPLE`` in the Makefile), which copies the committed library and status file of every other cell into ``build/lib/tt`` first, so that ``merge``, ``check-pending`` and ``signoff run`` see the whole list. A cell whose committed status file is missing, or names a library that is not committed, stops the run. ``[[rebuilt]]`` holds the two fresh libraries equal to the committed ones, and the stamps hold every committed library to the tree.
 
-The sample solved 2,100 table points, under the limit of 2,700, in 64 s of wall time on 8 workers (run of 2026-12-21).
+The sample solved 2,100 table points, under the limit of 2,700, in 60 s of wall time on 6 workers (run of 2026-12-21).
 
 Library stamps
 --------------
@@ -388,7 +388,7 @@ Length fault
 
 ``tests/faults/a2bb2oi_length_doubled.patch`` draws X6, the output pull-down of a2bb2oi_1 from Y to VGND gated by the internal node a_109_47, at L = 0.30 um. Its fault entry characterises only the fall of Y from A1_N and A2_N on the patched netlist and merges. ``lib --arcs`` therefore takes an output edge as a fourth part (``CELL:RELATED:OUTPUT:EDGE``). An arc limited to one edge writes only that edge's delay, transition and internal power tables, while every input's capacitance is still measured at the first grid point of its other arcs. The patched cell needs no new sweep, because the doubled geometry has its own cell-geometry network (``tests/test_length_fault.py``).
 
-The patched build (2 arcs with 3 side states each, 6 tables) ran in the same ``signoff run``. signoff's arcs check caught it at ``arcs:sky130_fd_sc_hd__a2bb2oi_1/tt/delay/A1_N-Y/fall``, where the table gives 271.6 ps and ngspice 245.4 ps (+10.7%, against 12.3 ps allowed) at 282.3 ps slew and 2.591 fF, side state A2_N = 0, B1 = 0, B2 = 1.
+The patched build (2 arcs with 3 side states each, 6 tables) ran in the same ``signoff run``. signoff's arcs check caught it at ``arcs:sky130_fd_sc_hd__a2bb2oi_1/tt/delay/A1_N-Y/fall``, where the table gives 270.8 ps and ngspice 245.4 ps (+10.4%, against 12.3 ps allowed) at 282.3 ps slew and 2.591 fF, side state A2_N = 0, B1 = 0, B2 = 1.
 
 RC netlists
 -----------
@@ -398,10 +398,14 @@ The RC netlists of nor3_4, o21ai_2 and a2bb2oi_1 are committed. Those of nor3_4 
 mux2i_1, xnor2_1 and the voltage box
 ------------------------------------
 
-mux2i_1 joined ``cells.txt``. Its select S gives Y in both senses, so S to Y has one table per sense, each holding the slowest side state that its sense allows (S falling turns Y one way with A0 = 0 and A1 = 1, and the other way with A0 = 1 and A1 = 0), as the kit's own library writes it. Every point of its arcs stayed inside the box, its off pass-gate states included (the lowest Vgs that ngspice gives any of its devices is -1.29 V, ``reports/box_probe.md``). Two of its three arcs are left out, each standing in ``signoff/pending`` with its measured error, so the library holds A0 to Y, the pin capacitances and the leakage of every state.
+mux2i_1 joined ``cells.txt``. Its select S gives Y in both senses, so S to Y has one table per sense, each holding the slowest side state that its sense allows (S falling turns Y one way with A0 = 0 and A1 = 1, and the other way with A0 = 1 and A1 = 0), as the kit's own library writes it. Every point of its arcs stays inside the box, its off pass-gate states included (the lowest Vgs that ngspice gives any of its devices is -1.29 V, ``reports/box_probe.md``).
 
-- ``signoff run`` (run of 2026-12-21) failed the rise slew of Y from A1 at 282.3 ps and 1.858 fF (our 174.9 ps against ngspice's 165.5 ps, +5.7%, side state A0 = 0, S = 1).
-- ``proof power`` failed the fall_power of Y from S: our +1.618 fJ against ngspice's -1.382 fJ, +10.1% of the cycle's energy against the 10% allowed. Each side state of the two S tables leaves a node floating between off devices (a_193_47 or a_27_47). Our solver starts it from a DC solution with its gmin of 1e-12 S to ground, while the proof's ngspice runs with 1e-15 S, so the node starts at another level and the edge that drives it draws another charge. With the solver's gmin at 1e-15 S our mean is -1.226 fJ. Which of the two the library should follow is not settled here (row L3 of the review).
+Its first run (2026-12-21) failed two checks, one arc each.
+
+- ``signoff run`` failed the rise slew of Y from A1 at 282.3 ps and 1.858 fF (our 174.9 ps against ngspice's 165.5 ps, +5.7%, side state A0 = 0, S = 1).
+- ``proof power`` failed the fall_power of Y from S: our +1.618 fJ against ngspice's -1.382 fJ, +10.1% of the cycle's energy against the 10% allowed.
+
+Both come from nodes that float between off devices (a_204_297, a_193_47 and a_27_47). Such a node sits where its leakage balances, and the solver's gmin of 1e-12 S to ground pulled it far from that level before the edge, so the edge that drives it drew another charge and moved another way. Our ngspice decks (logic, proofs, study) already run at 1e-15 S. The solver now uses 1e-15 S too. With it both checks pass, the worst ``proof power`` table of all five cells falls from +2.8% (nor3_4 A to Y rise) to +0.52% of its cycle, and every arcs item of ``signoff run`` passes. The leakage DC solution keeps its own 1e-18 S.
 
 xnor2_1 is not characterised. With B = 1, A rising in 10 ps turns the pfet X8 off while its source node a_377_297 floats, and the edge couples that node up to 2.286 V while Y dips 0.14 V below ground. ngspice puts X8 at Vds = 2.425 V, 125 mV past the box. In our solver 12 of the 85 points of the first round of A to Y rise failed with Newton iterates leaving the box, and A's input capacitance, measured at that corner of the grid, failed with them.
 

@@ -321,33 +321,33 @@ MISSED = {
     "sky130_fd_sc_hd__clkinv_8": (
         "budget:drain-current in signoff/pending: at up to 2000 points a device that clkinv_8 visits in 10 "
         "transients, with the cell-geometry networks, 466 of 1434 nfet_01v8 points and 342 of 1403 pfet_01v8_hvt "
-        "points above 1 nA per square are past 2%; median 1.18% and 1.27%, 95th percentile 5.62% and 4.52%, worst "
-        "-7.98% (nfet_01v8 at Vd 1.203 V, Vg 0.633 V, Vs 0, Vb 0) and +11.71% (pfet_01v8_hvt at Vd 1.800 V, Vg "
+        "points above 1 nA per square are past 2%; median 1.18% and 1.27%, 95th percentile 5.62% and 4.52%, worst"
+        " -7.98% (nfet_01v8 at Vd 1.203 V, Vg 0.633 V, Vs 0, Vb 0) and +11.71% (pfet_01v8_hvt at Vd 1.800 V, Vg "
         "1.030 V, Vs 1.803 V, Vb 1.800 V)"),
     "sky130_fd_sc_hd__nor3_4": (
         "budget:drain-current in signoff/pending: at up to 2000 points a device that nor3_4 visits in 30 "
-        "transients, with the cell-geometry networks, 259 of 1166 nfet_01v8 points and 167 of 1512 pfet_01v8_hvt "
-        "points above 1 nA per square are past 2%; median 0.85% and 0.94%, 95th percentile 5.85% and 2.50%, worst "
-        "-8.18% (nfet_01v8 at Vd 0.020 V, Vg 0.752 V, Vs 0, Vb 0) and +16.83% (pfet_01v8_hvt at Vd 1.784 V, Vg "
+        "transients, with the cell-geometry networks, 245 of 1185 nfet_01v8 points and 158 of 1542 pfet_01v8_hvt "
+        "points above 1 nA per square are past 2%; median 0.89% and 0.92%, 95th percentile 5.73% and 2.47%, worst"
+        " -8.28% (nfet_01v8 at Vd 0, Vg 0.725 V, Vs -0.018 V, Vb 0) and +16.83% (pfet_01v8_hvt at Vd 1.784 V, Vg "
         "1.128 V, Vs 1.800 V, Vb 1.800 V)"),
     "sky130_fd_sc_hd__o21ai_2": (
         "budget:drain-current in signoff/pending: at up to 2000 points a device that o21ai_2 visits in 50 "
-        "transients, with the cell-geometry networks, 314 of 1383 nfet_01v8 points and 228 of 1216 pfet_01v8_hvt "
-        "points above 1 nA per square are past 2%; median 1.09% and 1.11%, 95th percentile 4.27% and 3.91%, worst "
-        "-8.10% (nfet_01v8 at Vd 0, Vg 0.727 V, Vs -0.032 V, Vb 0) and +16.76% (pfet_01v8_hvt at Vd 1.797 V, Vg "
-        "1.178 V, Vs 1.814 V, Vb 1.800 V)"),
+        "transients, with the cell-geometry networks, 327 of 1397 nfet_01v8 points and 221 of 1180 pfet_01v8_hvt "
+        "points above 1 nA per square are past 2%; median 1.10% and 1.11%, 95th percentile 4.35% and 3.31%, worst"
+        " -8.28% (nfet_01v8 at Vd 0, Vg 0.721 V, Vs -0.020 V, Vb 0) and +15.91% (pfet_01v8_hvt at Vd 1.812 V, Vg "
+        "1.089 V, Vs 1.816 V, Vb 1.800 V)"),
     "sky130_fd_sc_hd__a2bb2oi_1": (
         "budget:drain-current in signoff/pending: at up to 2000 points a device that a2bb2oi_1 visits in 120 "
-        "transients, with the cell-geometry networks, 253 of 1111 nfet_01v8 points and 231 of 1424 pfet_01v8_hvt "
-        "points above 1 nA per square are past 2%; median 1.03% and 1.00%, 95th percentile 4.65% and 3.03%, worst "
-        "-8.16% (nfet_01v8 at Vd 0, Vg 0.717 V, Vs -0.011 V, Vb 0) and +16.68% (pfet_01v8_hvt at Vd 1.997 V, Vg "
-        "1.384 V, Vs 2.011 V, Vb 1.800 V)"),
+        "transients, with the cell-geometry networks, 257 of 1159 nfet_01v8 points and 238 of 1448 pfet_01v8_hvt "
+        "points above 1 nA per square are past 2%; median 1.02% and 1.01%, 95th percentile 4.42% and 3.31%, worst"
+        " -8.29% (nfet_01v8 at Vd 0, Vg 0.724 V, Vs -0.020 V, Vb 0) and +17.41% (pfet_01v8_hvt at Vd 1.801 V, Vg "
+        "1.118 V, Vs 1.811 V, Vb 1.800 V)"),
     "sky130_fd_sc_hd__mux2i_1": (
         "budget:drain-current in signoff/pending: at up to 2000 points a device that mux2i_1 visits in 60 "
-        "transients, with the cell-geometry networks, 224 of 1089 nfet_01v8 points and 158 of 1096 pfet_01v8_hvt "
-        "points above 1 nA per square are past 2%; median 0.98% and 1.03%, 95th percentile 4.81% and 3.21%, worst "
-        "-8.60% (nfet_01v8 at Vd -0.070 V, Vg 0.646 V, Vs -0.092 V, Vb 0) and +16.76% (pfet_01v8_hvt at Vd 1.796 V, "
-        "Vg 1.159 V, Vs 1.813 V, Vb 1.800 V)"),
+        "transients, with the cell-geometry networks, 229 of 1103 nfet_01v8 points and 164 of 1048 pfet_01v8_hvt "
+        "points above 1 nA per square are past 2%; median 1.02% and 1.02%, 95th percentile 4.65% and 3.30%, worst"
+        " -8.18% (nfet_01v8 at Vd 0, Vg 0.707 V, Vs -0.021 V, Vb 0) and +17.82% (pfet_01v8_hvt at Vd 1.800 V, Vg "
+        "1.132 V, Vs 1.811 V, Vb 1.800 V)"),
 }
 
 
