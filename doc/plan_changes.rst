@@ -376,6 +376,22 @@ CI sample and committed libraries
 
 The sample solved 2,100 table points, under the limit of 2,700, in 60 s of wall time on 6 workers (run of 2026-12-21).
 
+A clean-clone ``.ci/run`` of commit 9551470 on two cores with an empty HOME ended with SIGNOFF PASS in 1,412 s. Its stages against the plan's lines:
+
+=====================================================  ==========  ==============
+Stage                                                  Time        Plan's line
+=====================================================  ==========  ==============
+install and unit tests                                 305 s       6 min
+extraction, ``signoff extract`` and comparison          29 s        2 min
+refit of three devices, and held-out with the sweeps   407 s       10 min
+rerun of one cell-geometry network                     186 s       1 min (missed)
+gummel and monotonic on every network                  159 s       none
+stamps                                                 3 s         none
+characterisation of the sample                         113 s       6 min
+``check-pending`` and ``proof power``                  11 s        8 min
+``signoff run``, five fault builds included            192 s       15 min
+=====================================================  ==========  ==============
+
 Library stamps
 --------------
 
@@ -407,7 +423,7 @@ Its first run (2026-12-21) failed two checks, one arc each.
 
 Both come from nodes that float between off devices (a_204_297, a_193_47 and a_27_47). Such a node sits where its leakage balances, and the solver's gmin of 1e-12 S to ground pulled it far from that level before the edge, so the edge that drives it drew another charge and moved another way. Our ngspice decks (logic, proofs, study) already run at 1e-15 S. The solver now uses 1e-15 S too. With it both checks pass, the worst ``proof power`` table of all five cells falls from +2.8% (nor3_4 A to Y rise) to +0.52% of its cycle, and every arcs item of ``signoff run`` passes. The leakage DC solution keeps its own 1e-18 S.
 
-xnor2_1 is not characterised. With B = 1, A rising in 10 ps turns the pfet X8 off while its source node a_377_297 floats, and the edge couples that node up to 2.286 V while Y dips 0.14 V below ground. ngspice puts X8 at Vds = 2.425 V, 125 mV past the box. In our solver 12 of the 85 points of the first round of A to Y rise failed with Newton iterates leaving the box, and A's input capacitance, measured at that corner of the grid, failed with them.
+xnor2_1 is not characterised. With B = 1 the pfet X8 is off, and A rising in 10 ps turns off X0 as well, so the node a_377_297 between them floats, and the edge couples it up to 2.286 V while Y dips 0.14 V below ground. ngspice puts X8 at Vds = 2.425 V, 125 mV past the box. In our solver 12 of the 85 points of the first round of A to Y rise failed with Newton iterates leaving the box, and A's input capacitance, measured at that corner of the grid, failed with them.
 
 ``scripts/box_probe`` (``make box-report``, ``reports/box_probe.md``) runs every single-input edge of the six target cells in ngspice, in every state of the other inputs, at 10 ps and 1.5 ns, and maps every transistor's terminal voltages into the box. 5 of the 292 runs leave it, all at 10 ps and all on the high side of Vds or Vbs: xnor2_1 by 125 mV (Vds), nor3_4 by 45 mV (Vbs), mux2i_1 by 32 mV (Vbs) and o21ai_2 by 1 mV (Vbs). Only the xnor2_1 edge switches the output. The others leave the output held, which is why they did not show in the characterisation of nor3_4, o21ai_2 and mux2i_1. A box of 0.7 V past the rails would hold every run with 50 mV to spare. That change reaches the device and geometry sweeps, every network and every charge table, so it is not made here, and it stands in ``signoff/pending`` as ``plan:box:kicked-nodes``.
 
