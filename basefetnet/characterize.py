@@ -1,6 +1,7 @@
 import json
 import os
 import shlex
+import shutil
 import time as clock
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -214,11 +215,11 @@ class Bench:
 
 
 def subckt_ports(netlist, cell):
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise CharacterizeError(f"{netlist}: no .subckt {cell}")
+    from . import netlist as netlists
+    ports = netlists.subckt_ports(netlist, cell)
+    if ports is None:
+        raise CharacterizeError(f"{netlist}: no .subckt {cell}")
+    return ports
 
 
 def bench_for(kit, corner, cell, netlist, logic, output=None):
@@ -804,7 +805,7 @@ def characterize_cell(cell, netlist, corner, models, logic=None, kit=None, selec
     status = run.status
     status.update(cell=cell, corner=corner, netlist=str(netlist), arcs=[], left_out=[],
                   selected=selection_text(selected))
-    edges_of = (dict(selected) if isinstance(selected, dict) else {}) if selected else {}
+    edges_of = selected if isinstance(selected, dict) else {}
 
     known = {(arc.related, arc.output) for arc in logic.arcs}
     unknown = sorted(f"{related}->{output}" for related, output in set(listed) - known)
@@ -1008,10 +1009,7 @@ def check_networks(cell, netlist, networks):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CharacterizeError(f"netlist {netlist} not found")
-    ports = subckt_ports(netlist, cell)
-    circuit = netlists.parse(f"* devices of {cell}\n.include {netlist.resolve()}\nxcell {' '.join(ports)} {cell}\n.end\n",
-                             source=str(netlist))
-    return solver.current_models(circuit.devices, networks)
+    return solver.current_models(netlists.instance_devices(netlist, cell, subckt_ports(netlist, cell)), networks)
 
 
 def command_line(args):
@@ -1065,7 +1063,6 @@ def listed_cell(cell, corner, netlist, reason, selected):
 def take_committed(cells, committed, out, corner):
     """Copy the committed library and status file of each cell into the output folder. A cell
     that was left out has a status file and no library."""
-    import shutil
     source, target = Path(committed) / corner, Path(out) / corner
     target.mkdir(parents=True, exist_ok=True)
     for cell in cells:
@@ -1095,7 +1092,6 @@ def take_committed(cells, committed, out, corner):
 def publish(cell, out, folder, corner):
     """Copy a cell's new library and status file into the committed folder, removing a library
     that the run no longer writes."""
-    import shutil
     source, target = Path(out) / corner, Path(folder) / corner
     target.mkdir(parents=True, exist_ok=True)
     (target / f"{cell}.lib").unlink(missing_ok=True)

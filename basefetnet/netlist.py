@@ -761,3 +761,18 @@ def read(path):
     if not path.is_file():
         raise NetlistError(f"{path}: file not found")
     return parse(path.read_text(), source=str(path), folder=path.parent)
+
+
+def subckt_ports(path, cell):
+    """The ports on a cell's .subckt line in a netlist file, or None when the file has no such line."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    return None
+
+
+def instance_devices(path, cell, ports):
+    """The devices of one instance of a cell's subcircuit, with its netlist file included alone."""
+    text = f"* devices of {cell}\n.include {Path(path).resolve()}\nxcell {' '.join(ports)} {cell}\n.end\n"
+    return parse(text, source=str(path)).devices

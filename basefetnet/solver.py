@@ -660,6 +660,11 @@ class _Run:
             axis=1)
         self.length[selected] += 1
 
+    def side(self, distance):
+        """The side of the target a node lies on; none within the Newton voltage tolerance, which
+        the solver does not resolve."""
+        return np.sign(distance) if abs(distance) > self.options["vntol"] else 0.0
+
     def leaves(self, p, distance, change, h):
         """Whether a node moving away from its target at its present rate leaves its band before
         the point's latest end. A node resting on its target moves by rounding, which this
@@ -674,7 +679,6 @@ class _Run:
         its distance from the target over its rate and at least the last step."""
         chosen = np.isin(points, self.settle_points) & ~self.settled[points]
         chosen &= self.t[points] >= self.settle_after[points]
-        noise = self.options["vntol"]
         for p, h in zip(points[chosen], step[chosen]):
             if self.reasons[p] is not None or self.breakpoints[p, self.next_break[p]] != self.stop[p]:
                 continue
@@ -688,7 +692,7 @@ class _Run:
             tau = abs(distance) * h / abs(change) if change != 0 else 0.0
             end = min(self.stop[p], self.t[p] + self.options["settle_taus"] * max(tau, h))
             self.settled[p] = True
-            self.settle_side[p] = np.sign(distance) if abs(distance) > noise else 0.0
+            self.settle_side[p] = self.side(distance)
             self.stop[p] = end
             self.breakpoints[p, self.next_break[p]] = end
 
@@ -699,10 +703,9 @@ class _Run:
         A distance within the Newton voltage tolerance has no side, because the solver does not
         resolve it, and a node resting on its target would otherwise flip sides from step to step."""
         node = self.settle_node[p]
-        noise = self.options["vntol"]
         distance = self.x[p, node] - self.settle_target[p]
         change = self.x[p, node] - self.previous_x[p, node]
-        side = np.sign(distance) if abs(distance) > noise else 0.0
+        side = self.side(distance)
         same_side = side == 0.0 or self.settle_side[p] == 0.0 or side == self.settle_side[p]
         if (abs(distance) <= self.settle_band[p] and same_side
                 and not self.leaves(p, distance, change, self.previous_h[p])):

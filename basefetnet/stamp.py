@@ -65,14 +65,11 @@ def networks(cell, netlist, models):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise StampError(f"netlist {netlist} not found")
-    ports = next((words[2:] for words in map(str.split, netlist.read_text().splitlines())
-                  if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell), None)
+    ports = netlists.subckt_ports(netlist, cell)
     if ports is None:
         raise StampError(f"{netlist}: no .subckt {cell}")
-    circuit = netlists.parse(f"* devices of {cell}\n.include {netlist.resolve()}\nxcell {' '.join(ports)} {cell}\n.end\n",
-                             source=str(netlist))
     found = set()
-    for device in circuit.devices:
+    for device in netlists.instance_devices(netlist, cell, ports):
         (w, l, *_), _ = device.finger()
         found.add(network.geometry_path(models, device.model, l, w))
     return sorted(found)
@@ -125,18 +122,20 @@ def read_library_stamp(path):
     return found
 
 
-def read_status_stamp(path):
+def read_status(path):
+    """A status file whose stamp is read and checked."""
     path = Path(path)
     if not path.is_file():
         raise StampError(f"{path} not found")
     try:
-        found = json.loads(path.read_text())["stamp"]
+        status = json.loads(path.read_text())
+        found = status["stamp"]
     except (ValueError, KeyError, TypeError) as error:
         raise StampError(f"{path}: no readable stamp ({type(error).__name__}: {error})") from None
     if not isinstance(found, dict) or not found or not all(
             isinstance(value, str) and re.fullmatch(r"[0-9a-f]{64}", value) for value in found.values()):
         raise StampError(f"{path}: garbled stamp")
-    return found
+    return status
 
 
 # CHECK
@@ -165,8 +164,8 @@ def check(cells, corner, folder, netlists, models, root="."):
         status_path = Path(folder) / corner / f"{cell}.status.json"
         library = Path(folder) / corner / f"{cell}.lib"
         try:
-            recorded = read_status_stamp(status_path)
-            status = json.loads(status_path.read_text())
+            status = read_status(status_path)
+            recorded = status["stamp"]
             if status.get("selected") != "every arc":
                 raise StampError(f"{status_path} holds only {status.get('selected')}; `make` characterises every arc")
             if status.get("library") is not None or library.is_file():
