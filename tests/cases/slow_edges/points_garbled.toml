@@ -1,0 +1,4 @@
+[[point]]
+name = "inv_fall"
+cell = "case__inv"
+related_pin = "A

@@ -29,7 +29,7 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 
 ## Sign-off
 
-`signoff run signoff/basefetnet.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in `signoff/pending`, and the library is not released while that list holds a row. Nothing of ours simulates delay, slew, pin capacitance, leakage or a pin's energy against ngspice to judge the library, reads it back with OpenSTA or Yosys, or takes the kit median.
+`signoff run signoff/basefetnet.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in `signoff/pending`, and the library is not released while that list holds a row. Nothing of ours simulates delay, slew, pin capacitance, leakage or a pin's energy against ngspice to judge the library, reads it back with OpenSTA or Yosys, or takes the kit median. Our own bench `slow_edges` holds chosen delay points to the arcs check's bound. Its deck is generated from `signoff/benches/slow_edges.toml`, signoff runs it in ngspice on its own extraction, and its post prints each point's error as a share of the bound for the `[[spec]]` rows that signoff judges.
 
 ## How a library is made
 
@@ -67,6 +67,7 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 | `basefetnet merge --corner tt` | merges the per-cell libraries |
 | `basefetnet check-pending` | compares the arcs without a table with `signoff/pending`, and fails when a fault's target arc is listed without a row for the fault |
 | `basefetnet proof power LIBERTY --cells cells.txt` | our split of internal energy between edges against ngspice |
+| `basefetnet slow-edges deck POINTS LIBERTY...`, `slow-edges errors POINTS LIBERTY` | `deck` writes the ngspice deck of the bench `slow_edges` from its points, and `errors`, the bench's post, prints each point's library and ngspice values and the share of the arcs check's bound that its error takes |
 | `basefetnet histograms REPORT_JSON` | timing-error histograms from signoff's report, to `reports/histograms.md` and plots under `build/histograms` |
 | `basefetnet study-extraction CELL` | ngspice on the RC and C netlists against the kit's tables, figures only |
 | `scripts/box_probe` | every single-input edge of the six target cells in ngspice against the voltage box of the networks; `make box-report` writes `reports/box_probe.md` |
@@ -85,6 +86,6 @@ The Makefile and the fault entries of `signoff/basefetnet.toml` run the package 
 | `netlists/c/`, `netlists/rc/` | extracted cell netlists, generated and committed |
 | `liberty/` | the per-cell libraries and status files that `make` writes, committed and stamped |
 | `reports/` | short reports, each naming the command that made it and written by its own make target |
-| `signoff/` | sign-off configuration, the locked limits and `pending` |
+| `signoff/` | sign-off configuration, the locked limits, `pending`, and the points and generated deck of the bench `slow_edges` in `signoff/benches/` |
 | `tests/` | pytest; `tests/cases/` holds inputs we wrote, `tests/fixtures/` files from elsewhere, `tests/faults/` the planted bugs that signoff's fault entries apply to a copy |
 | `doc/` | the design review table and the changes to the plan |
