@@ -25,7 +25,7 @@ export MKL_NUM_THREADS = 1
 .PHONY: all install models geometries netlists lib ci-lib stamps check test extraction model-hashes refit heldout rerun \
 	network-checks network-checks-report pending proofs \
 	signoff histograms speed-report split-report box-report extraction-report models-report heldout-report search-pfet_01v8 \
-	search-pfet_01v8_hvt seeded-pfet_01v8 clean
+	search-pfet_01v8_hvt seeded-pfet_01v8 every-point-decks every-point-report clean
 
 all: lib
 
@@ -243,6 +243,17 @@ models-report: install
 
 heldout-report: install
 	$(call HELDOUT,reports/heldout_)
+
+# Every grid point of every delay and transition table of the library and every point between
+# them, in ngspice through signoff sim, one bench an arc and output edge. The benches read the library
+# that signoff judges, which make or basefetnet merge must have written first. They take hours of
+# CPU, so make check never runs them, and EVERY_POINT_BENCHES can name some of them.
+EVERY_POINT_BENCHES ?=
+every-point-decks: install
+	$(BASEFETNET) every-point decks $(COMMITTED)/$(CORNER)
+
+every-point-report: install
+	$(BASEFETNET) every-point report $(EVERY_POINT_BENCHES) --jobs $(JOBS) --report reports/every_point.md
 
 check: install
 	$(TIMED) unit-tests $(MAKE) --no-print-directory test

@@ -9,7 +9,7 @@ for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 
 COMMANDS = ["sweep", "fit", "refine", "search", "extract", "charge", "solver", "characterize", "liberty", "reference", "pending", "provenance",
             "proof", "histograms", "checks", "tran", "export", "splitcause",
-            "stamp", "slowedges"]
+            "stamp", "slowedges", "everypoint"]
 
 
 class UsageError(Exception):

@@ -1,44 +1,30 @@
 import math
-import os
 import re
 import shlex
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import libparse, netlist
+from . import timingbench
 from .characterize import bilinear
 from .files import project_path, write_atomic
+from .timingbench import (EDGES, SENSES, START, TABLES, BenchError, inside, number, ratio, read_libraries, read_limits,
+                          seconds)
 
 DEFAULT_LIMITS = "signoff/basefetnet.limits.toml"
 TITLE = "Slow-edge timing points of the libraries in ngspice"
 COMMAND = "build/venv/bin/python -m basefetnet slow-edges deck"
 NAME = re.compile(r"[a-z][a-z0-9_]*")       # ngspice prints .meas names in lower case
-EDGES = ("rise", "fall")
-SENSES = ("positive_unate", "negative_unate", "non_unate")
-TABLES = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
-          ("transition", "rise"): "rise_transition", ("transition", "fall"): "fall_transition"}
 KEYS = {"name": str, "cell": str, "related_pin": str, "input_edge": str, "output_pin": str, "output_edge": str,
         "table": str, "timing_sense": str, "slew_ns": float, "load_pf": float, "side": dict}
-SUPPLIES = {"primary_power": "vdd", "nwell": "vdd", "primary_ground": "0", "pwell": "0"}
-TIME_UNITS = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
-LOAD_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
-SLEW_AXIS = "input_net_transition"
-LOAD_AXIS = "total_output_net_capacitance"
-RELATIVE_SLACK = 1e-9        # of an index end, for a point read back from decimal text
-START = 100e-12              # s, before each ramp
 SETTLE = 2e-9                # s, after the longest ramp ends
 STEP = 1e-12                 # s, the transient's largest step
 MEASURES = "Measurements for Transient Analysis"
 RESULT = re.compile(r"^\s*(?P<name>[^\s=]+)\s*=\s*(?P<value>\S+)")
 FAILED = re.compile(r"^Error: measure\s+(?P<name>\S+)\s+.*?:\s*(?P<reason>.*)$")
 
-
-class SlowEdgeError(Exception):
-    pass
-
-
-ERRORS = (SlowEdgeError,)
+SlowEdgeError = BenchError
+ERRORS = (BenchError,)
 
 
 @dataclass(frozen=True)
@@ -71,14 +57,6 @@ class Point:
 
 
 # THE POINTS
-
-def number(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise SlowEdgeError(f"{what} is {value!r}, not a number")
-    if not math.isfinite(value) or value <= 0:
-        raise SlowEdgeError(f"{what} is {value!r}, not a finite positive number")
-    return float(value)
-
 
 def read_point(entry, where):
     if not isinstance(entry, dict):
@@ -143,168 +121,16 @@ def read_points(path):
     return points
 
 
-def read_limits(path):
-    """(percent, ps) of the arc error bound from the [limits] of a signoff limits file."""
-    path = Path(path)
-    if not path.is_file():
-        raise SlowEdgeError(f"{path}: no limits file")
-    try:
-        limits = tomllib.loads(path.read_text()).get("limits")
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SlowEdgeError(f"{path}: garbled TOML ({error})")
-    if not isinstance(limits, dict):
-        raise SlowEdgeError(f"{path}: no [limits]")
-    values = []
-    for key in ("arc_error_pct", "arc_error_ps"):
-        if key not in limits:
-            raise SlowEdgeError(f"{path}: [limits] has no {key}")
-        values.append(number(limits[key], f"{path}: {key}"))
-    return tuple(values)
-
-
 # THE LIBRARY
 
-@dataclass
-class Library:
-    path: Path
-    top: libparse.Group         # the library group
-    cell: libparse.Group
-
-    def header(self, name):
-        if name not in self.top.attributes:
-            raise SlowEdgeError(f"{self.path}: the header has no {name}")
-        return self.top.attributes[name]
-
-    def fraction(self, name):
-        text = self.header(name)
-        try:
-            value = float(text)
-        except (TypeError, ValueError):
-            raise SlowEdgeError(f"{self.path}: {name} is {text!r}, not a number")
-        if not 0 < value < 100:
-            raise SlowEdgeError(f"{self.path}: {name} is {value:g}, not a percentage inside 0 to 100")
-        return value / 100
-
-    def time_unit(self):
-        text = str(self.header("time_unit")).strip().lower()
-        match = re.fullmatch(r"(\d+(?:\.\d*)?)\s*(fs|ps|ns|us|ms|s)", text)
-        if not match:
-            raise SlowEdgeError(f"{self.path}: time_unit {text!r} cannot be read")
-        return float(match[1]) * TIME_UNITS[match[2]]
-
-    def load_unit(self):
-        value = self.header("capacitive_load_unit")
-        if not isinstance(value, list) or len(value) != 2 or value[1].lower() not in LOAD_UNITS:
-            raise SlowEdgeError(f"{self.path}: capacitive_load_unit {value!r} cannot be read")
-        try:
-            return float(value[0]) * LOAD_UNITS[value[1].lower()]
-        except ValueError:
-            raise SlowEdgeError(f"{self.path}: capacitive_load_unit {value!r} cannot be read")
-
-    def check_derate(self):
-        text = self.top.attributes.get("slew_derate_from_library", "1")
-        try:
-            value = float(text)
-        except (TypeError, ValueError):
-            raise SlowEdgeError(f"{self.path}: slew_derate_from_library {text!r} is not a number")
-        if value != 1:
-            raise SlowEdgeError(f"{self.path}: slew_derate_from_library is {value:g}; only 1 is handled")
-
-
-def library_files(places):
-    paths = []
-    for place in map(Path, places):
-        if place.is_dir():
-            found = sorted(place.glob("*.lib"))
-            if not found:
-                raise SlowEdgeError(f"{place}: no .lib file")
-            paths += found
-        elif place.is_file():
-            paths.append(place)
-        else:
-            raise SlowEdgeError(f"{place}: no such Liberty file or folder")
-    return paths
-
-
-def read_libraries(places):
-    """{cell: Library} over Liberty files and folders of them; a cell in two files fails."""
-    cells = {}
-    for path in library_files(places):
-        try:
-            top = libparse.parse(path.read_text(), str(path))
-        except UnicodeDecodeError as error:
-            raise SlowEdgeError(f"{path}: not Liberty text ({error})")
-        for library in top.find("library"):
-            for cell in library.find("cell"):
-                if cell.name in cells:
-                    raise SlowEdgeError(f"cell {cell.name} is in {cells[cell.name].path} and in {path}")
-                cells[cell.name] = Library(path, library, cell)
-    if not cells:
-        raise SlowEdgeError(f"no cell in {', '.join(map(str, places))}")
-    return cells
-
-
 def library_of(libraries, point):
-    if point.cell not in libraries:
-        raise SlowEdgeError(f"point {point.name}: no cell {point.cell} in the library")
-    return libraries[point.cell]
-
-
-def pin_of(library, point, pin, direction):
-    found = library.cell.find("pin", pin)
-    if len(found) != 1:
-        raise SlowEdgeError(f"point {point.name}: {library.path} has {len(found)} pin {pin} in {point.cell}")
-    if found[0].attributes.get("direction") != direction:
-        raise SlowEdgeError(f"point {point.name}: pin {pin} of {point.cell} is not an {direction}")
-    return found[0]
+    return timingbench.library_of(libraries, point.cell, f"point {point.name}")
 
 
 def timing_table(library, point):
     """(index_1, index_2, values) of the point's table, in the library's units."""
-    pin_of(library, point, point.related_pin, "input")
-    output = pin_of(library, point, point.output_pin, "output")
-    arc = f"{point.cell} {point.related_pin} to {point.output_pin}"
-    related = [t for t in output.find("timing") if point.related_pin in str(t.attributes.get("related_pin", "")).split()]
-    if not related:
-        raise SlowEdgeError(f"point {point.name}: {library.path} has no timing group of {arc}")
-    groups = [t for t in related if t.attributes.get("timing_sense") == point.timing_sense]
-    if len(groups) != 1:
-        senses = ", ".join(str(t.attributes.get("timing_sense")) for t in related)
-        raise SlowEdgeError(f"point {point.name}: {library.path} has {len(groups)} timing groups of {arc} "
-                            f"that are {point.timing_sense} (senses there: {senses})")
-    tables = groups[0].find(point.table_name)
-    if len(tables) != 1:
-        raise SlowEdgeError(f"point {point.name}: {library.path} has {len(tables)} {point.table_name} "
-                            f"tables in the {point.timing_sense} timing group of {arc}")
-    table = tables[0]
-    templates = library.top.find("lu_table_template", table.name)
-    if len(templates) != 1:
-        raise SlowEdgeError(f"point {point.name}: {point.table_name} of {arc} names template {table.name!r}, "
-                            f"which the library holds {len(templates)} times")
-    axes = (templates[0].attributes.get("variable_1"), templates[0].attributes.get("variable_2"))
-    if axes != (SLEW_AXIS, LOAD_AXIS):
-        raise SlowEdgeError(f"point {point.name}: template {table.name} has axes {axes}, not "
-                            f"({SLEW_AXIS}, {LOAD_AXIS})")
-    try:
-        index_1, index_2, values = libparse.table(table)
-    except (KeyError, ValueError) as error:
-        raise SlowEdgeError(f"point {point.name}: {point.table_name} of {arc} cannot be read ({error})")
-    where = f"point {point.name}: {point.table_name} of {arc}"
-    for name, index in (("index_1", index_1), ("index_2", index_2)):
-        if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
-            raise SlowEdgeError(f"{where}: {name} is not two or more rising values")
-    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
-        raise SlowEdgeError(f"{where}: values are not {len(index_1)} rows of {len(index_2)}")
-    if not all(math.isfinite(v) for row in values for v in row):
-        raise SlowEdgeError(f"{where}: a value is not finite")
-    return index_1, index_2, values
-
-
-def inside(value, index, what, point):
-    low, high = index[0], index[-1]
-    if not low * (1 - RELATIVE_SLACK) <= value <= high * (1 + RELATIVE_SLACK):
-        raise SlowEdgeError(f"point {point.name}: {what} {value:g} lies outside the table's {low:g} to {high:g}, "
-                            "and a table is not extrapolated")
+    return timingbench.timing_table(library, point.related_pin, point.output_pin, point.timing_sense,
+                                    point.table_name, f"point {point.name}")
 
 
 def library_ps(libraries, point):
@@ -314,59 +140,23 @@ def library_ps(libraries, point):
     time_unit, load_unit = library.time_unit(), library.load_unit()
     slew = point.slew_ns * 1e-9 / time_unit
     load = point.load_pf * 1e-12 / load_unit
-    inside(slew, index_1, "slew", point)
-    inside(load, index_2, "load", point)
+    inside(slew, index_1, "slew", f"point {point.name}")
+    inside(load, index_2, "load", f"point {point.name}")
     return bilinear(index_1, index_2, values, slew, load) * time_unit / 1e-12
 
 
 # THE DECK
 
-def seconds(value):
-    return f"{value:.9g}"
-
-
 def ports_of(point, library, netlists):
     """The instance's node for each port of the cell, in the netlist's order."""
-    path = Path(netlists) / f"{point.cell}.spice"
-    if not path.is_file():
-        raise SlowEdgeError(f"point {point.name}: no netlist {path} to give the port order")
-    ports = netlist.subckt_ports(path, point.cell)
-    if ports is None:
-        raise SlowEdgeError(f"point {point.name}: {path} has no .subckt {point.cell}")
-    supplies = {g.name: g.attributes.get("pg_type") for g in library.cell.find("pg_pin")}
-    side = dict(point.side)
-    for pin in side:
-        pin_of(library, point, pin, "input")
-    nodes = []
-    for port in ports:
-        if port in supplies:
-            if supplies[port] not in SUPPLIES:
-                raise SlowEdgeError(f"point {point.name}: pg_pin {port} of {point.cell} has pg_type {supplies[port]!r}")
-            nodes.append(SUPPLIES[supplies[port]])
-        elif port == point.related_pin:
-            nodes.append(f"{point.name}_in")
-        elif port == point.output_pin:
-            nodes.append(f"{point.name}_out")
-        elif port in side:
-            nodes.append("vdd" if side[port] else "0")
-        else:
-            raise SlowEdgeError(f"point {point.name}: port {port} of {point.cell} is neither a supply, the related "
-                                "or output pin nor a side pin with a level")
-    if unused := sorted(set(side) - set(ports)):
-        raise SlowEdgeError(f"point {point.name}: side pin {', '.join(unused)} is no port of {point.cell} in {path}")
-    return nodes
+    nodes = {point.related_pin: f"{point.name}_in", point.output_pin: f"{point.name}_out"}
+    return timingbench.port_nodes(library, netlists, nodes, dict(point.side), f"point {point.name}")
 
 
 def ramp(point, library):
     """(pwl text, ramp length in s) of a straight ramp whose threshold-to-threshold time is the slew."""
-    library.check_derate()
-    edge = point.input_edge
-    lower = library.fraction(f"slew_lower_threshold_pct_{edge}")
-    upper = library.fraction(f"slew_upper_threshold_pct_{edge}")
-    if upper <= lower:
-        raise SlowEdgeError(f"{library.path}: slew thresholds of {edge} do not rise")
-    length = point.slew_ns * 1e-9 / (upper - lower)
-    start, end = ("0", "{vdd}") if edge == "rise" else ("{vdd}", "0")
+    length = library.ramp(point.input_edge, point.slew_ns * 1e-9)
+    start, end = ("0", "{vdd}") if point.input_edge == "rise" else ("{vdd}", "0")
     return f"pwl(0 {start} {seconds(START)} {start} {seconds(START + length)} {end})", length
 
 
@@ -451,11 +241,6 @@ def measured_ps(text, point, source):
     return value / 1e-12
 
 
-def ratio(library, ngspice, percent, ps):
-    """The share of the allowance, the larger of `ps` and `percent` of |ngspice|, that the error takes."""
-    return abs(library - ngspice) / max(ps, percent / 100 * abs(ngspice))
-
-
 # COMMANDS
 
 def render(points_path, places, output=None, netlists=None):
@@ -484,15 +269,7 @@ def command_errors(args):
     percent, ps = read_limits(args.limits)
     check_deck(args.deck or Path(args.points).with_suffix(".sp"), points, libraries,
                args.netlists or project_path("netlists/c"), args.liberty)
-    if args.log:
-        log = Path(args.log)
-    elif os.environ.get("SIGNOFF_DIR"):
-        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        raise SlowEdgeError("no --log and no SIGNOFF_DIR, so there is no ngspice log to read")
-    if not log.is_file():
-        raise SlowEdgeError(f"{log}: no ngspice log")
-    text = log.read_text(errors="replace")
+    log, text = timingbench.read_log(args.log)
 
     lines = []
     for point in points:

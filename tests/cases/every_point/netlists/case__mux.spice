@@ -1,0 +1,3 @@
+* case inverting mux, ports only
+.subckt case__mux A0 A1 S VGND VNB VPB VPWR Y
+.ends

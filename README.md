@@ -31,6 +31,8 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 
 `signoff run signoff/basefetnet.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in `signoff/pending`, and the library is not released while that list holds a row. Nothing of ours simulates delay, slew, pin capacitance, leakage or a pin's energy against ngspice to judge the library, reads it back with OpenSTA or Yosys, or takes the kit median. Our own bench `slow_edges` holds chosen delay points to the arcs check's bound. Its deck is generated from `signoff/benches/slow_edges.toml`, signoff runs it in ngspice on its own extraction, and its post prints each point's error as a share of the bound for the `[[spec]]` rows that signoff judges.
 
+The every-point benches measure every grid point of every delay and transition table and every point between grid points (the geometric midpoints of neighbouring index values, in both axes), one bench for each timing arc and output edge. Their decks and the bench file `signoff/benches/every_point.toml`, which `signoff/basefetnet.toml` includes, are generated from the committed libraries by `make every-point-decks`. No `[[spec]]` row uses them, because the whole library takes hours of CPU, so `signoff run` leaves them out. `make every-point-report` runs them with `signoff sim` on the library that signoff judges and writes `reports/every_point.md`, and `EVERY_POINT_BENCHES` names a subset.
+
 ## How a library is made
 
 1. `basefetnet sweep DEVICE` sweeps one transistor per length and width in one ngspice session over the voltage box and caches the channel current under the hash of the deck.
@@ -68,6 +70,7 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 | `basefetnet check-pending` | compares the arcs without a table with `signoff/pending`, and fails when a fault's target arc is listed without a row for the fault |
 | `basefetnet proof power LIBERTY --cells cells.txt` | our split of internal energy between edges against ngspice |
 | `basefetnet slow-edges deck POINTS LIBERTY...`, `slow-edges errors POINTS LIBERTY` | `deck` writes the ngspice deck of the bench `slow_edges` from its points, and `errors`, the bench's post, prints each point's library and ngspice values and the share of the arcs check's bound that its error takes |
+| `basefetnet every-point decks LIBERTY...`, `every-point errors BENCH LIBERTY`, `every-point report [BENCH...]` | `decks` writes the deck of every arc and output edge and the bench file that the configuration includes, `errors`, each bench's post, prints the worst share of the arcs check's bound and the count of points past it for the grid points and the points between them, and `report` runs the benches with `signoff sim` and writes `reports/every_point.md` |
 | `basefetnet histograms REPORT_JSON` | timing-error histograms from signoff's report, to `reports/histograms.md` and plots under `build/histograms` |
 | `basefetnet study-extraction CELL` | ngspice on the RC and C netlists against the kit's tables, figures only |
 | `scripts/box_probe` | every single-input edge of the six target cells in ngspice against the voltage box of the networks; `make box-report` writes `reports/box_probe.md` |
@@ -86,6 +89,6 @@ The Makefile and the fault entries of `signoff/basefetnet.toml` run the package 
 | `netlists/c/`, `netlists/rc/` | extracted cell netlists, generated and committed |
 | `liberty/` | the per-cell libraries and status files that `make` writes, committed and stamped |
 | `reports/` | short reports, each naming the command that made it and written by its own make target |
-| `signoff/` | sign-off configuration, the locked limits, `pending`, and the points and generated deck of the bench `slow_edges` in `signoff/benches/` |
+| `signoff/` | sign-off configuration, the locked limits, `pending`, the points and generated deck of the bench `slow_edges` in `signoff/benches/`, and the generated every-point bench file and decks (`signoff/benches/every_point.toml`, `signoff/benches/every_point/`) |
 | `tests/` | pytest; `tests/cases/` holds inputs we wrote, `tests/fixtures/` files from elsewhere, `tests/faults/` the planted bugs that signoff's fault entries apply to a copy |
 | `doc/` | the design review table and the changes to the plan |
