@@ -25,7 +25,7 @@ export MKL_NUM_THREADS = 1
 .PHONY: all install models geometries netlists lib ci-lib stamps check test extraction model-hashes refit heldout rerun \
 	network-checks network-checks-report pending proofs \
 	signoff histograms speed-report split-report box-report extraction-report models-report heldout-report search-pfet_01v8 \
-	search-pfet_01v8_hvt seeded-pfet_01v8 every-point-decks every-point-report clean
+	search-pfet_01v8_hvt seeded-pfet_01v8 every-point-decks every-point-report every-point-check clean
 
 all: lib
 
@@ -247,13 +247,19 @@ heldout-report: install
 # Every grid point of every delay and transition table of the library and every point between
 # them, in ngspice through signoff sim, one bench an arc and output edge. The benches read the library
 # that signoff judges, which make or basefetnet merge must have written first. They take hours of
-# CPU, so make check never runs them, and EVERY_POINT_BENCHES can name some of them.
+# CPU, so make check never runs them, and EVERY_POINT_BENCHES can name some of them. The report
+# writes its record beside it, and make check holds the committed libraries and benches to that
+# record without simulating.
 EVERY_POINT_BENCHES ?=
 every-point-decks: install
 	$(BASEFETNET) every-point decks $(COMMITTED)/$(CORNER)
 
 every-point-report: install
 	$(BASEFETNET) every-point report $(EVERY_POINT_BENCHES) --jobs $(JOBS) --report reports/every_point.md
+
+every-point-check: install
+	$(BASEFETNET) every-point check --record reports/every_point.json --cells cells.txt --corner $(CORNER) \
+	  --committed $(COMMITTED)
 
 check: install
 	$(TIMED) unit-tests $(MAKE) --no-print-directory test
@@ -264,6 +270,7 @@ check: install
 	$(TIMED) rerun $(MAKE) --no-print-directory rerun
 	$(TIMED) network-checks $(MAKE) --no-print-directory network-checks
 	$(TIMED) stamps $(MAKE) --no-print-directory stamps
+	$(TIMED) every-point-check $(MAKE) --no-print-directory every-point-check
 	$(TIMED) characterisation $(MAKE) --no-print-directory ci-lib
 	$(TIMED) pending $(MAKE) --no-print-directory pending
 	$(TIMED) proofs $(MAKE) --no-print-directory proofs

@@ -1,18 +1,20 @@
 import datetime
 import hashlib
 import itertools
+import json
 import math
 import re
 import resource
 import shlex
 import shutil
 import subprocess
+import tempfile
 import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import timingbench
+from . import liberty, pending, timingbench
 from .characterize import bilinear
 from .files import project_path, write_atomic
 from .timingbench import (EDGES, SENSES, START, TABLES, BenchError, other_edge, ratio, read_libraries, read_limits,
@@ -21,12 +23,14 @@ from .timingbench import (EDGES, SENSES, START, TABLES, BenchError, other_edge, 
 COMMAND = "build/venv/bin/python -m basefetnet every-point decks"
 POST = "build/venv/bin/python -m basefetnet every-point errors"
 REPORT = "build/venv/bin/python -m basefetnet every-point report"
+CHECK = "build/venv/bin/python -m basefetnet every-point check"
 FOLDER = "signoff/benches/every_point"
 BENCHES = "signoff/benches/every_point.toml"
 JUDGED = "build/lib/basefetnet__tt_025C_1v80.lib"
 CONFIG = "signoff/basefetnet.toml"
 DEFAULT_LIMITS = "signoff/basefetnet.limits.toml"
 RUNS = "build/signoff/every_point"
+RECORD = "reports/every_point.json"
 PREFIX = "every_point_"
 KINDS = ("delay", "transition")
 CLASSES = ("grid", "between")
@@ -694,6 +698,8 @@ def report_text(outcomes, left, run):
              f"- Date: {run['date']}",
              f"- Command: `{run['signoff']}`, which exited with {run['status']}",
              f"- Library: `{run['library']}` (sha256 {run['sha256'][:16]})",
+             *([f"- Per-cell libraries merged into it: `{run['folder']}`, each with its SHA-256 in "
+                f"`{run['record']}`"] if run.get("record") else []),
              f"- Wall time {run['wall']:.0f} s, CPU time of signoff and its tools {run['cpu']:.0f} s",
              f"- Benches run: {len(outcomes)}, of which {len(measured)} gave figures and {len(failed)} failed",
              f"- Benches not run: {len(left)} of the {len(outcomes) + len(left)} in the bench file", ""]
@@ -734,6 +740,212 @@ def report_text(outcomes, left, run):
     return "\n".join(lines)
 
 
+# THE RECORD
+
+def sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def merged_from(library, folder):
+    """{cell: sha256} of the per-cell libraries of `folder` that merge into `library`. The folder
+    must hold exactly the library's cells, one a file named after its cell, and merging them again
+    must give the library's text below its first line, which only names the merge command."""
+    library, folder = Path(library), Path(folder)
+    merged = sorted(read_libraries([library]))
+    paths = sorted(folder.glob("*.lib")) if folder.is_dir() else []
+    if not paths:
+        raise BenchError(f"{folder}: no per-cell libraries beside {library}")
+    for path in paths:
+        if (held := sorted(read_libraries([path]))) != [path.stem]:
+            raise BenchError(f"{path}: holds {', '.join(held)}, not the one cell {path.stem}")
+    cells = [path.stem for path in paths]
+    if cells != merged:
+        extra, missing = sorted(set(cells) - set(merged)), sorted(set(merged) - set(cells))
+        raise BenchError(f"{folder} does not hold exactly the cells of {library}"
+                         + (f"; {', '.join(extra)} not merged" if extra else "")
+                         + (f"; no file for {', '.join(missing)}" if missing else ""))
+    with tempfile.TemporaryDirectory() as scratch:
+        again = liberty.merge(paths, Path(scratch) / library.name, "merged again").read_text()
+    if again.split("\n", 1)[-1] != library.read_text().split("\n", 1)[-1]:
+        raise BenchError(f"the libraries of {folder} do not merge into {library}; merge them again with "
+                         "basefetnet merge")
+    return {path.stem: sha256(path) for path in paths}
+
+
+def bench_entry(arc, outcome=None):
+    entry = {"cell": arc.cell, "related": arc.related_pin, "output": arc.output_pin, "sense": arc.timing_sense,
+             "edge": arc.output_edge}
+    if outcome is None:
+        return entry | {"outcome": "not run"}
+    if not outcome.figures:
+        return entry | {"outcome": "failed", "failure": outcome.failure}
+    figures = outcome.figures
+    classes = {f"{kind}_{place}": {"points": round(figures[f"{kind}_{place}_points"]),
+                                   "past": round(figures[f"{kind}_{place}_past"]),
+                                   "worst": figures[f"{kind}_{place}_worst"]}
+               for kind in arc.kinds for place in CLASSES}
+    return entry | {"outcome": "measured", "classes": classes}
+
+
+def record_text(outcomes, left, run, cells):
+    """The record of one report as JSON: the run, the hash of every library it judged and each
+    bench's outcome, in the order of the bench file."""
+    entries = {o.arc.name: bench_entry(o.arc, o) for o in outcomes} | {arc.name: bench_entry(arc) for arc in left}
+    record = {"generated": f"by {run['command']}; do not edit it by hand",
+              "date": run["date"], "command": run["command"], "signoff": run["signoff"], "status": run["status"],
+              "corner": run["corner"], "library": {"path": run["library"], "sha256": run["sha256"]},
+              "cells": cells, "allowance": {"percent": run["percent"], "ps": run["ps"]},
+              "benches": {name: entries[name] for name in run["benches"]}}
+    return json.dumps(record, indent=2) + "\n"
+
+
+# THE CHECK
+
+FIELDS = {"generated": str, "date": str, "command": str, "corner": str, "library": dict, "cells": dict,
+          "benches": dict}
+ARC_FIELDS = ("cell", "related", "output", "edge")
+OUTCOMES = ("measured", "failed", "not run")
+HASH = re.compile(r"[0-9a-f]{64}")
+
+
+def whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def class_problem(figures):
+    """What is wrong with one class of a bench's figures, or None."""
+    if not isinstance(figures, dict):
+        return f"is {figures!r}, not a table"
+    points, past, worst = figures.get("points"), figures.get("past"), figures.get("worst")
+    if not whole(points) or points < 1:
+        return f"has points {points!r}, not a whole number above zero"
+    if not whole(past) or not 0 <= past <= points:
+        return f"has past {past!r}, not a whole number from 0 to its {points} points"
+    if not isinstance(worst, (int, float)) or isinstance(worst, bool) or not math.isfinite(worst) or worst < 0:
+        return f"has worst {worst!r}, not a finite share"
+    if (worst > 1) != (past > 0):
+        return f"has worst share {worst:g} with {past} points past the allowance"
+    return None
+
+
+def bench_problem(entry):
+    """What is wrong with one bench of the record, or None."""
+    if not isinstance(entry, dict):
+        return f"is {entry!r}, not a table"
+    if missing := [name for name in (*ARC_FIELDS, "outcome") if not isinstance(entry.get(name), str)]:
+        return f"lacks {', '.join(missing)}"
+    if entry["outcome"] not in OUTCOMES:
+        return f"has outcome {entry['outcome']!r}, not one of {', '.join(OUTCOMES)}"
+    if entry["outcome"] == "failed" and not isinstance(entry.get("failure"), str):
+        return "failed without a failure"
+    if entry["outcome"] != "measured":
+        return None
+    classes = entry.get("classes")
+    if not isinstance(classes, dict):
+        return "was measured but lacks classes"
+    kinds = [kind for kind in KINDS if any(f"{kind}_{place}" in classes for place in CLASSES)]
+    expected = [f"{kind}_{place}" for kind in kinds for place in CLASSES]
+    if not kinds or sorted(classes) != sorted(expected):
+        return f"has classes {', '.join(sorted(classes)) or 'none'}, not both classes of delay, transition or both"
+    for name in expected:
+        if problem := class_problem(classes[name]):
+            return f"class {name} {problem}"
+    return None
+
+
+def read_record(path):
+    """The committed record, with every field that the check reads; a missing, garbled or short
+    record fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no every-point record; run make every-point-report")
+    try:
+        record = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path}: garbled record ({error})")
+    if not isinstance(record, dict):
+        raise BenchError(f"{path}: garbled record, not a JSON object")
+    for name, kind in FIELDS.items():
+        if name not in record:
+            raise BenchError(f"{path}: the record lacks {name}")
+        if not isinstance(record[name], kind):
+            raise BenchError(f"{path}: garbled record, {name} is {record[name]!r}")
+    if not isinstance(record["library"].get("sha256"), str) or not HASH.fullmatch(record["library"]["sha256"]):
+        raise BenchError(f"{path}: the record lacks the SHA-256 of the merged library")
+    for cell, digest in record["cells"].items():
+        if not isinstance(digest, str) or not HASH.fullmatch(digest):
+            raise BenchError(f"{path}: garbled record, cell {cell} has library hash {digest!r}")
+    for name, entry in record["benches"].items():
+        if problem := bench_problem(entry):
+            raise BenchError(f"{path}: garbled record, bench {name} {problem}")
+        if entry["cell"] not in record["cells"]:
+            raise BenchError(f"{path}: garbled record, bench {name} is of cell {entry['cell']}, which has no "
+                             "library hash")
+    return record
+
+
+def cell_lines(record, path, cells, corner, committed):
+    """One line for each problem of the record's cells against the cell list and the committed
+    libraries."""
+    lines = []
+    if record["corner"] != corner:
+        lines.append(f"{path}: the record is of corner {record['corner']}, not {corner}")
+    for cell in cells:
+        library = Path(committed) / corner / f"{cell}.lib"
+        if cell not in record["cells"]:
+            lines.append(f"{path}: cell {cell} has no library hash in the record")
+        elif not library.is_file():
+            lines.append(f"{path}: no library {library} to compare with the record")
+        elif (digest := sha256(library)) != record["cells"][cell]:
+            lines.append(f"{path}: every-point report is stale, {library} has sha256 {digest[:16]} where the "
+                         f"record holds {record['cells'][cell][:16]}; run make every-point-report")
+    for cell in sorted(set(record["cells"]) - set(cells)):
+        lines.append(f"{path}: the record holds cell {cell}, which the cell list does not")
+    return lines
+
+
+def past_text(classes):
+    counts = [f"{name.replace('_', ' ')} {figures['past']}" for name, figures in classes.items() if figures["past"]]
+    total = sum(figures["past"] for figures in classes.values())
+    return f"{total} point{'s' if total != 1 else ''} past the allowance ({', '.join(counts)})"
+
+
+def bench_line(name, entry, corner, rows, pending_path):
+    """(passed, line) of one bench of the bench file."""
+    if entry is None:
+        return False, f"FAIL {name}: not in the record"
+    if entry["outcome"] == "failed":
+        return False, f"FAIL {name}: failed in the run ({entry['failure']})"
+    if entry["outcome"] == "not run":
+        return False, f"FAIL {name}: not run"
+    classes = entry["classes"]
+    worst = max(figures["worst"] for figures in classes.values())
+    if not any(figures["past"] for figures in classes.values()):
+        return True, f"pass {name}: worst share {worst:.3g}, no point past the allowance"
+    arc = pending.row_key(f"{entry['cell']}/{corner}/{entry['related']}->{entry['output']}")
+    cell = pending.row_key(f"{entry['cell']}/{corner}/present")
+    if listed := [key for key in (arc, cell) if key in rows]:
+        return True, f"listed {name}: {past_text(classes)}, worst share {worst:.3g}, row {listed[0]} of {pending_path}"
+    return False, f"FAIL {name}: {past_text(classes)}, worst share {worst:.3g}"
+
+
+def check_record(path, cells, corner, committed, benches_file, pending_path):
+    """(failures, lines) of the committed record against the tree; nothing is simulated."""
+    record = read_record(path)
+    names = bench_names(benches_file)
+    rows = pending.read_rows(pending_path)
+    lines = [f"FAIL {line}" for line in cell_lines(record, path, cells, corner, committed)]
+    failures = len(lines)
+    for name in names:
+        passed, line = bench_line(name, record["benches"].get(name), corner, rows, pending_path)
+        failures += not passed
+        lines.append(line)
+    for name in [name for name in record["benches"] if name not in names]:
+        failures += 1
+        lines.append(f"FAIL {name}: in the record but not in {benches_file}")
+    return failures, lines
+
+
 # COMMANDS
 
 def command_decks(args):
@@ -765,6 +977,9 @@ def command_report(args):
     chosen = args.bench or names
     if unknown := [name for name in chosen if name not in names]:
         raise BenchError(f"{args.benches_file} has no bench {', '.join(unknown)}")
+    if args.report and Path(args.report).suffix == ".json":
+        raise BenchError(f"--report {args.report}: the record takes that name beside the report; give the report "
+                         "another suffix, such as .md")
     percent, ps = read_limits(args.limits)
     library = Path(args.judged)
     if not library.is_file():
@@ -773,6 +988,8 @@ def command_report(args):
     if missing := [name for name in names if name not in arcs]:
         raise BenchError(f"{args.benches_file} names {', '.join(missing)}, which {library} does not hold; "
                          f"write the benches again with {COMMAND}")
+    folder = library.parent / args.corner
+    cells, digest = merged_from(library, folder), sha256(library)
     if shutil.which("signoff") is None:
         raise BenchError("no signoff on the PATH")
 
@@ -784,22 +1001,31 @@ def command_report(args):
     write_atomic(Path(args.out).with_suffix(".txt"), done.stdout)
     print(done.stdout, end="")
 
+    # The libraries may not change while signoff runs, so that the record names what it judged
+    if sha256(library) != digest or merged_from(library, folder) != cells:
+        raise BenchError(f"{library} or the libraries of {folder} changed during the run; no report is written")
+
     said = signoff_lines(done.stdout)
     outcomes = [outcome(arcs[name], args.out, said) for name in chosen]
     words = shlex.split(REPORT) + list(args.bench) + ["--jobs", str(args.jobs)]
     for option, value, default in (("--out", args.out, RUNS), ("--report", args.report, None),
                                    ("--config", args.config, CONFIG), ("--benches-file", args.benches_file, BENCHES),
-                                   ("--judged", args.judged, JUDGED), ("--limits", args.limits, DEFAULT_LIMITS)):
+                                   ("--judged", args.judged, JUDGED), ("--corner", args.corner, "tt"),
+                                   ("--limits", args.limits, DEFAULT_LIMITS)):
         if value is not None and str(value) != default:
             words += [option, str(value)]
+    record = Path(args.report).with_suffix(".json") if args.report else None
     run = {"command": shlex.join(words), "signoff": shlex.join(argv), "status": done.returncode,
-           "date": datetime.date.today().isoformat(), "library": str(library),
-           "sha256": hashlib.sha256(library.read_bytes()).hexdigest(), "wall": wall,
-           "cpu": after.ru_utime + after.ru_stime - cpu.ru_utime - cpu.ru_stime, "percent": percent, "ps": ps}
-    text = report_text(outcomes, [arcs[name] for name in names if name not in chosen], run)
+           "date": datetime.date.today().isoformat(), "library": str(library), "sha256": digest,
+           "corner": args.corner, "folder": str(folder), "record": str(record) if record else None,
+           "benches": names, "wall": wall, "cpu": after.ru_utime + after.ru_stime - cpu.ru_utime - cpu.ru_stime,
+           "percent": percent, "ps": ps}
+    left = [arcs[name] for name in names if name not in chosen]
+    text = report_text(outcomes, left, run)
     if args.report:
         write_atomic(args.report, text)
-        print(f"wrote {args.report}")
+        write_atomic(record, record_text(outcomes, left, run, cells))
+        print(f"wrote {args.report} and {record}")
     else:
         print(text)
     failed = [o.arc.name for o in outcomes if not o.figures]
@@ -807,6 +1033,14 @@ def command_report(args):
         raise BenchError(f"signoff sim exited with {done.returncode}, and {len(failed)} of {len(outcomes)} benches "
                          f"gave no figures{': ' + ', '.join(failed) if failed else ''}")
     return 0
+
+
+def command_check(args):
+    cells = pending.read_cells(args.cells)
+    failures, lines = check_record(args.record, cells, args.corner, args.committed, args.benches_file, args.pending)
+    print("\n".join(lines))
+    print(f"{args.record}: {failures} problems over {len(cells)} cells and the benches of {args.benches_file}")
+    return 1 if failures else 0
 
 
 def register(subparsers):
@@ -838,5 +1072,16 @@ def register(subparsers):
     report.add_argument("--config", default=CONFIG, help=f"signoff configuration (default {CONFIG})")
     report.add_argument("--benches-file", default=BENCHES, help=f"the generated bench file (default {BENCHES})")
     report.add_argument("--judged", default=JUDGED, help=f"the library that the posts read (default {JUDGED})")
+    report.add_argument("--corner", default="tt",
+                        help="corner of the per-cell libraries, in the folder of that name beside the judged library")
     report.add_argument("--limits", default=DEFAULT_LIMITS, help="signoff limits file, for the bound the report states")
     report.set_defaults(func=command_report)
+    check = commands.add_parser("check", help="fail unless the committed record is of the committed libraries and "
+                                "every bench passed")
+    check.add_argument("--record", default=RECORD, help=f"the record that report wrote (default {RECORD})")
+    check.add_argument("--cells", default="cells.txt")
+    check.add_argument("--corner", default="tt")
+    check.add_argument("--committed", default="liberty", help="folder of the committed per-cell libraries")
+    check.add_argument("--benches-file", default=BENCHES, help=f"the generated bench file (default {BENCHES})")
+    check.add_argument("--pending", default="signoff/pending")
+    check.set_defaults(func=command_check)

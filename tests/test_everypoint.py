@@ -1,9 +1,12 @@
 import json
+import shutil
+import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from basefetnet import cli, everypoint, stamp, timingbench
+from basefetnet import cli, everypoint, liberty, stamp, timingbench
 from basefetnet.timingbench import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -509,11 +512,396 @@ def test_the_report_fails_without_a_library_a_matching_bench_file_or_signoff(tmp
     (tmp_path / "b.toml").write_text(benches)
     with pytest.raises(BenchError, match="has no bench every_point_nand"):
         report(["every_point_nand", "--judged", str(LIBRARY), "--benches-file", str(tmp_path / "b.toml"), *out])
+    with pytest.raises(BenchError, match="no per-cell libraries beside"):
+        report(["--judged", str(LIBRARY), "--benches-file", str(tmp_path / "b.toml"), *out])
+    with pytest.raises(BenchError, match="the record takes that name beside the report"):
+        report(["--judged", str(LIBRARY), "--report", str(tmp_path / "every_point.json"), *out])
+    judged = project(tmp_path / "project")
     monkeypatch.setattr(everypoint.shutil, "which", lambda name: None)
     with pytest.raises(BenchError, match="no signoff on the PATH"):
-        report(["--judged", str(LIBRARY), "--benches-file", str(tmp_path / "b.toml"), *out])
+        report(["--judged", str(judged), "--benches-file", str(tmp_path / "b.toml"), *out])
 
 
 def test_the_library_stamp_does_not_follow_these_modules():
     names = [path.name for path in stamp.sources()]
     assert "everypoint.py" not in names and "timingbench.py" not in names
+
+
+# THE RECORD
+
+CASE_CELLS = ["case__inv", "case__mux"]
+JUDGED = Path("build/lib/case_tt.lib")
+
+
+def split_library(folder):
+    """The case library as one per-cell library a cell, each with the whole header."""
+    text = LIBRARY.read_text()
+    cells = [(start, end) for kind, _, start, end in liberty.group_spans(text, LIBRARY) if kind == "cell"]
+    folder.mkdir(parents=True, exist_ok=True)
+    for (start, end), name in zip(cells, CASE_CELLS):
+        (folder / f"{name}.lib").write_text(text[:cells[0][0]] + text[start:end] + "\n}\n")
+
+
+def project(root):
+    """A project of the two case cells laid out as the real one: the committed and the built
+    per-cell libraries, the merged library, the cell list, the bench file and a pending list.
+    Returns the merged library."""
+    split_library(root / "liberty" / "tt")
+    split_library(root / "build" / "lib" / "tt")
+    judged = root / JUDGED
+    liberty.merge(sorted((root / "build" / "lib" / "tt").glob("*.lib")), judged, "basefetnet merge --corner tt")
+    shutil.copyfile(CASES / "cells.txt", root / "cells.txt")
+    (root / "signoff").mkdir()
+    shutil.copyfile(CASES / "pending", root / "signoff" / "pending")
+    _, benches = everypoint.render([judged], folder=root / "decks", benches=root / everypoint.BENCHES,
+                                   netlists=NETLISTS)
+    (root / everypoint.BENCHES).parent.mkdir(parents=True)
+    (root / everypoint.BENCHES).write_text(benches)
+    return judged
+
+
+def passing_figures(bench, shares=None):
+    """Figures of a bench's post with a worst share of 0.5 and no point past the allowance in every
+    class, but for the (worst, past) that `shares` gives a class."""
+    figures = dict.fromkeys(everypoint.expected_figures(bench), 1.0)
+    for kind in bench.kinds:
+        for place in everypoint.CLASSES:
+            worst, past = (shares or {}).get(f"{kind}_{place}", (0.5, 0))
+            figures |= {f"{kind}_{place}_points": 25.0, f"{kind}_{place}_worst": worst,
+                        f"{kind}_{place}_past": float(past)}
+    return figures
+
+
+def write_record(root, judged, cells, shares=None, failed=(), left=()):
+    """The record of a run of every bench of the bench file on the libraries of `cells`; `shares`
+    gives {bench: {class: (worst, past)}}, and `failed` and `left` name benches that failed or were
+    not run."""
+    names = everypoint.bench_names(root / everypoint.BENCHES)
+    found = {bench.name: bench for bench in everypoint.arcs_of(timingbench.read_libraries([judged]))}
+    outcomes = [everypoint.Outcome(found[name], failure="ngspice: Error x") if name in failed else
+                everypoint.Outcome(found[name], passing_figures(found[name], (shares or {}).get(name)))
+                for name in names if name not in left]
+    run = {"command": everypoint.REPORT, "signoff": "signoff sim", "status": 0, "date": "2026-01-01",
+           "library": str(judged), "sha256": everypoint.sha256(judged), "corner": "tt", "benches": names,
+           "percent": 5, "ps": 2}
+    text = everypoint.record_text(outcomes, [found[name] for name in left], run, cells)
+    everypoint.write_atomic(root / everypoint.RECORD, text)
+    return json.loads(text)
+
+
+def case_record(root, **options):
+    judged = project(root)
+    return write_record(root, judged, everypoint.merged_from(judged, judged.parent / "tt"), **options)
+
+
+def check(root, capsys, monkeypatch):
+    monkeypatch.chdir(root)
+    capsys.readouterr()
+    status = cli.main(["every-point", "check"])
+    found = capsys.readouterr()
+    return status, found.out + found.err
+
+
+def edit_record(root, change):
+    path = root / everypoint.RECORD
+    record = json.loads(path.read_text())
+    change(record)
+    path.write_text(json.dumps(record))
+
+
+def test_the_merged_cells_are_hashed_from_the_folder_beside_the_merged_library(tmp_path):
+    judged = project(tmp_path)
+    cells = everypoint.merged_from(judged, judged.parent / "tt")
+    assert list(cells) == CASE_CELLS
+    assert cells["case__inv"] == everypoint.sha256(judged.parent / "tt" / "case__inv.lib")
+
+
+def test_a_folder_that_does_not_hold_exactly_the_merged_cells_fails(tmp_path):
+    judged = project(tmp_path)
+    folder = judged.parent / "tt"
+    shutil.copyfile(folder / "case__inv.lib", tmp_path / "inv.lib")
+    (folder / "case__inv.lib").unlink()
+    with pytest.raises(BenchError, match="does not hold exactly the cells of .*; no file for case__inv"):
+        everypoint.merged_from(judged, folder)
+    shutil.copyfile(tmp_path / "inv.lib", folder / "case__inv.lib")
+    (folder / "case__nand.lib").write_text((folder / "case__inv.lib").read_text().replace("case__inv", "case__nand"))
+    with pytest.raises(BenchError, match="case__nand not merged"):
+        everypoint.merged_from(judged, folder)
+    (folder / "case__nand.lib").unlink()
+    shutil.copyfile(folder / "case__inv.lib", folder / "case__buf.lib")
+    with pytest.raises(BenchError, match="case__buf.lib: holds case__inv, not the one cell case__buf"):
+        everypoint.merged_from(judged, folder)
+    (folder / "case__buf.lib").unlink()
+    with pytest.raises(BenchError, match="no per-cell libraries beside"):
+        everypoint.merged_from(judged, tmp_path / "none")
+
+
+def test_a_per_cell_library_changed_after_the_merge_fails(tmp_path):
+    judged = project(tmp_path)
+    library = judged.parent / "tt" / "case__inv.lib"
+    library.write_text(library.read_text().replace('"0.010, 0.020, 0.050"', '"0.011, 0.020, 0.050"'))
+    with pytest.raises(BenchError, match="do not merge into"):
+        everypoint.merged_from(judged, judged.parent / "tt")
+
+
+def test_the_record_holds_the_run_the_hashes_and_each_bench(tmp_path):
+    record = case_record(tmp_path, shares={"every_point_inv_a_y_negative_fall": {"delay_between": (1.3, 4)}},
+                         failed=["every_point_mux_s_y_negative_fall"], left=["every_point_inv_a_y_negative_rise"])
+    assert next(iter(record)) == "generated" and everypoint.REPORT in record["generated"]
+    assert record["library"]["sha256"] == everypoint.sha256(tmp_path / JUDGED)
+    assert record["cells"]["case__mux"] == everypoint.sha256(tmp_path / "liberty" / "tt" / "case__mux.lib")
+    benches = record["benches"]
+    assert list(benches) == everypoint.bench_names(tmp_path / everypoint.BENCHES)
+    assert benches["every_point_inv_a_y_negative_fall"]["classes"]["delay_between"] == {
+        "points": 25, "past": 4, "worst": 1.3}
+    assert benches["every_point_inv_a_y_negative_rise"] == {
+        "cell": "case__inv", "related": "A", "output": "Y", "sense": "negative_unate", "edge": "rise",
+        "outcome": "not run"}
+    assert benches["every_point_mux_s_y_negative_fall"] == {
+        "cell": "case__mux", "related": "S", "output": "Y", "sense": "negative_unate", "edge": "fall",
+        "outcome": "failed", "failure": "ngspice: Error x"}
+    assert sorted(benches["every_point_mux_a0_y_negative_rise"]["classes"]) == [
+        "delay_between", "delay_grid", "transition_between", "transition_grid"]
+    # a delay-only bench holds only the delay classes
+    assert sorted(benches["every_point_mux_s_y_positive_fall"]["classes"]) == ["delay_between", "delay_grid"]
+
+
+# THE CHECK
+
+def test_a_fresh_record_passes_with_one_line_a_bench(tmp_path, capsys, monkeypatch):
+    case_record(tmp_path)
+    status, out = check(tmp_path, capsys, monkeypatch)
+    assert status == 0, out
+    names = everypoint.bench_names(tmp_path / everypoint.BENCHES)
+    assert [line.split()[1] for line in out.splitlines()[:-1]] == [f"{name}:" for name in names]
+    assert all(line.startswith("pass ") for line in out.splitlines()[:-1])
+    assert out.splitlines()[-1] == (f"{everypoint.RECORD}: 0 problems over 2 cells and the benches of "
+                                    f"{everypoint.BENCHES}")
+
+
+def test_a_library_changed_by_one_byte_makes_the_record_stale(tmp_path, capsys, monkeypatch):
+    case_record(tmp_path)
+    library = tmp_path / "liberty" / "tt" / "case__mux.lib"
+    text = library.read_text()
+    assert text.count("nom_voltage : 1.8") == 1
+    library.write_text(text.replace("nom_voltage : 1.8", "nom_voltage : 1.9"))
+    status, out = check(tmp_path, capsys, monkeypatch)
+    assert status == 1
+    assert (f"FAIL {everypoint.RECORD}: every-point report is stale, liberty/tt/case__mux.lib has sha256 "
+            in out)
+    library.unlink()
+    status, out = check(tmp_path, capsys, monkeypatch)
+    assert status == 1 and "no library liberty/tt/case__mux.lib to compare with the record" in out
+
+
+def test_a_record_missing_a_cell_or_holding_another_fails(tmp_path, capsys, monkeypatch):
+    case_record(tmp_path)
+    edit_record(tmp_path, lambda record: record["cells"].update(case__nand=record["cells"]["case__inv"]))
+    status, out = check(tmp_path, capsys, monkeypatch)
+    assert status == 1 and "the record holds cell case__nand, which the cell list does not" in out
+
+    def drop_inv(record):
+        del record["cells"]["case__inv"]
+        record["benches"] = {name: bench for name, bench in record["benches"].items() if bench["cell"] != "case__inv"}
+    edit_record(tmp_path, drop_inv)
+    status, out = check(tmp_path, capsys, monkeypatch)
+    assert status == 1 and "cell case__inv has no library hash in the record" in out
+
+
+def test_a_record_of_another_corner_fails(tmp_path, capsys, monkeypatch):
+    case_record(tmp_path)
+    edit_record(tmp_path, lambda record: record.update(corner="ss"))
+    status, out = check(tmp_path, capsys, monkeypatch)
+    assert status == 1 and "the record is of corner ss, not tt" in out
+
+
+def test_a_bench_missing_from_the_record_or_not_in_the_bench_file_fails(tmp_path, capsys, monkeypatch):
+    case_record(tmp_path)
+    edit_record(tmp_path, lambda record: record["benches"].pop("every_point_inv_a_y_negative_rise"))
+    status, out = check(tmp_path, capsys, monkeypatch)
+    assert status == 1 and "FAIL every_point_inv_a_y_negative_rise: not in the record" in out
+    edit_record(tmp_path, lambda record: record["benches"].update(
+        every_point_inv_a_y_negative_rise=record["benches"]["every_point_inv_a_y_negative_fall"],
+        every_point_inv_b_y_negative_fall=record["benches"]["every_point_inv_a_y_negative_fall"]))
+    status, out = check(tmp_path, capsys, monkeypatch)
+    assert status == 1
+    assert f"FAIL every_point_inv_b_y_negative_fall: in the record but not in {everypoint.BENCHES}" in out
+
+
+@pytest.mark.parametrize("field", list(everypoint.FIELDS))
+def test_a_record_missing_a_field_fails(tmp_path, capsys, monkeypatch, field):
+    case_record(tmp_path)
+    edit_record(tmp_path, lambda record: record.pop(field))
+    status, out = check(tmp_path, capsys, monkeypatch)
+    assert status == 2 and f"{everypoint.RECORD}: the record lacks {field}" in out
+
+
+def set_class(name, value):
+    def change(record):
+        record["benches"]["every_point_inv_a_y_negative_fall"]["classes"]["delay_grid"][name] = value
+    return change
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda record: record.update(benches=[]), "garbled record, benches is"),
+    (lambda record: record["library"].pop("sha256"), "lacks the SHA-256 of the merged library"),
+    (lambda record: record["cells"].update(case__inv="abc"), "cell case__inv has library hash 'abc'"),
+    (lambda record: record["benches"]["every_point_inv_a_y_negative_fall"].pop("edge"), "lacks edge"),
+    (lambda record: record["benches"]["every_point_inv_a_y_negative_fall"].update(outcome="passed"),
+     "outcome 'passed'"),
+    (lambda record: record["benches"]["every_point_inv_a_y_negative_fall"].pop("classes"), "lacks classes"),
+    (lambda record: record["benches"]["every_point_inv_a_y_negative_fall"]["classes"].pop("delay_grid"),
+     "has classes delay_between, transition_between, transition_grid"),
+    (lambda record: record["benches"]["every_point_inv_a_y_negative_fall"].update(cell="case__nand"),
+     "of cell case__nand, which has no library hash"),
+    (lambda record: record["benches"]["every_point_mux_s_y_negative_fall"].update(outcome="failed"),
+     "failed without a failure"),
+    (set_class("worst", "0.5"), "worst '0.5', not a finite share"),
+    (set_class("worst", None), "worst None"),
+    (set_class("past", 1.5), "past 1.5"),
+    (set_class("past", 26), "past 26, not a whole number from 0 to its 25 points"),
+    (set_class("points", 0), "points 0"),
+    (set_class("past", True), "past True"),
+    (set_class("worst", 1.2), "worst share 1.2 with 0 points past"),
+])
+def test_a_garbled_bench_or_hash_fails(tmp_path, capsys, monkeypatch, change, says):
+    case_record(tmp_path)
+    edit_record(tmp_path, change)
+    status, out = check(tmp_path, capsys, monkeypatch)
+    assert status == 2 and says in out and everypoint.RECORD in out
+
+
+@pytest.mark.parametrize("text, says", [
+    ('{"generated": "by', "garbled record"),
+    ("[]", "garbled record, not a JSON object"),
+    ("", "garbled record"),
+])
+def test_a_garbled_or_missing_record_fails(tmp_path, capsys, monkeypatch, text, says):
+    case_record(tmp_path)
+    (tmp_path / everypoint.RECORD).write_text(text)
+    status, out = check(tmp_path, capsys, monkeypatch)
+    assert status == 2 and f"{everypoint.RECORD}: {says}" in out
+    (tmp_path / everypoint.RECORD).unlink()
+    status, out = check(tmp_path, capsys, monkeypatch)
+    assert status == 2 and f"{everypoint.RECORD}: no every-point record" in out
+
+
+@pytest.mark.parametrize("worst, past, passed", [(1.0001, 1, False), (0.9999, 0, True), (1.0, 0, True)])
+def test_a_point_just_past_the_allowance_fails_and_one_just_inside_passes(tmp_path, capsys, monkeypatch,
+                                                                          worst, past, passed):
+    case_record(tmp_path, shares={"every_point_inv_a_y_negative_fall": {"transition_between": (worst, past)}})
+    status, out = check(tmp_path, capsys, monkeypatch)
+    assert status == (0 if passed else 1)
+    line = next(line for line in out.splitlines() if "every_point_inv_a_y_negative_fall:" in line)
+    if passed:
+        assert line == f"pass every_point_inv_a_y_negative_fall: worst share {worst:.3g}, no point past the allowance"
+    else:
+        assert line == ("FAIL every_point_inv_a_y_negative_fall: 1 point past the allowance (transition between 1), "
+                        "worst share 1")
+
+
+@pytest.mark.parametrize("grid, between", [(0.3, 0.7), (0.7, 0.3)])
+def test_the_line_gives_the_worst_class_in_either_order(tmp_path, capsys, monkeypatch, grid, between):
+    case_record(tmp_path, shares={"every_point_inv_a_y_negative_fall": {"delay_grid": (grid, 0),
+                                                                        "delay_between": (between, 0)}})
+    _, out = check(tmp_path, capsys, monkeypatch)
+    assert "pass every_point_inv_a_y_negative_fall: worst share 0.7," in out
+
+
+def test_points_past_in_several_classes_are_counted(tmp_path, capsys, monkeypatch):
+    case_record(tmp_path, shares={"every_point_inv_a_y_negative_rise": {"delay_grid": (2.5, 3),
+                                                                        "transition_between": (1.1, 2)}})
+    status, out = check(tmp_path, capsys, monkeypatch)
+    assert status == 1
+    assert ("FAIL every_point_inv_a_y_negative_rise: 5 points past the allowance (delay grid 3, transition between 2), "
+            "worst share 2.5") in out
+
+
+def test_a_point_past_the_allowance_on_a_listed_arc_passes_with_its_row(tmp_path, capsys, monkeypatch):
+    case_record(tmp_path, shares={"every_point_mux_s_y_negative_fall": {"delay_grid": (1.5, 2)}})
+    status, out = check(tmp_path, capsys, monkeypatch)
+    assert status == 0, out
+    assert ("listed every_point_mux_s_y_negative_fall: 2 points past the allowance (delay grid 2), worst share 1.5, "
+            "row lib:case__mux/tt/S->Y of signoff/pending") in out
+
+
+@pytest.mark.parametrize("failed, left, says", [
+    (["every_point_mux_a0_y_negative_rise"], [], "FAIL every_point_mux_a0_y_negative_rise: failed in the run "
+                                                 "(ngspice: Error x)"),
+    ([], ["every_point_mux_a0_y_negative_rise"], "FAIL every_point_mux_a0_y_negative_rise: not run"),
+])
+def test_a_failed_or_not_run_bench_fails(tmp_path, capsys, monkeypatch, failed, left, says):
+    case_record(tmp_path, failed=failed, left=left)
+    status, out = check(tmp_path, capsys, monkeypatch)
+    assert status == 1 and says in out
+
+
+def test_the_report_writes_a_record_that_the_check_passes(tmp_path, capsys, monkeypatch):
+    judged = project(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    found = {bench.name: bench for bench in everypoint.arcs_of(timingbench.read_libraries([judged]))}
+
+    def signoff_sim(argv, **options):
+        for name in argv[3:argv.index("-j")]:
+            folder = Path(everypoint.RUNS) / "spec" / name / "tt"
+            folder.mkdir(parents=True)
+            figures = passing_figures(found[name])
+            (folder / "post.log").write_text("".join(f"{key} = {value:g}\n" for key, value in figures.items()))
+        return subprocess.CompletedProcess(argv, 0, stdout="SIGNOFF SIM DONE\n")
+
+    monkeypatch.setattr(everypoint.shutil, "which", lambda name: "/usr/local/bin/signoff")
+    monkeypatch.setattr(everypoint.subprocess, "run", signoff_sim)
+    assert cli.main(["every-point", "report", "--judged", str(JUDGED), "--limits", str(LIMITS),
+                     "--report", "reports/every_point.md"]) == 0
+    text = Path("reports/every_point.md").read_text()
+    assert f"- Per-cell libraries merged into it: `build/lib/tt`, each with its SHA-256 in `{everypoint.RECORD}`" in text
+    record = json.loads(Path(everypoint.RECORD).read_text())
+    assert record["command"] == (f"{everypoint.REPORT} --jobs 2 --report reports/every_point.md --judged {JUDGED} "
+                                 f"--limits {LIMITS}")
+    assert record["cells"] == {cell: everypoint.sha256(f"liberty/tt/{cell}.lib") for cell in CASE_CELLS}
+    status, out = check(tmp_path, capsys, monkeypatch)
+    assert status == 0, out
+
+
+def test_a_library_changed_while_signoff_runs_leaves_no_report(tmp_path, capsys, monkeypatch):
+    judged = project(tmp_path)
+    monkeypatch.chdir(tmp_path)
+
+    def signoff_sim(argv, **options):
+        library = Path("build/lib/tt/case__inv.lib")
+        library.write_text(library.read_text() + "/* written during the run */\n")
+        return subprocess.CompletedProcess(argv, 0, stdout="")
+
+    monkeypatch.setattr(everypoint.shutil, "which", lambda name: "/usr/local/bin/signoff")
+    monkeypatch.setattr(everypoint.subprocess, "run", signoff_sim)
+    assert cli.main(["every-point", "report", "--judged", str(judged), "--limits", str(LIMITS),
+                     "--report", "reports/every_point.md"]) == 2
+    assert "changed during the run; no report is written" in capsys.readouterr().err
+    assert not Path("reports").exists()
+
+
+def test_the_record_fault_makes_the_check_call_the_record_stale(tmp_path, capsys, monkeypatch):
+    # the committed libraries, bench file, cell list and pending list in a copy, with a fresh record of them
+    entry = next(entry for entry in tomllib.loads((ROOT / "signoff" / "basefetnet.toml").read_text())["fault"]
+                 if entry.get("name") == "library_after_record")
+    assert entry["command"] == everypoint.CHECK and entry["says"] == "stale" and "patch" not in entry
+    for name in ["cells.txt", "signoff/pending", everypoint.BENCHES, "tests/faults/library_comment.py",
+                 *[str(path.relative_to(ROOT)) for path in sorted((ROOT / "liberty" / "tt").glob("*.lib"))]]:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(ROOT / name, tmp_path / name)
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "venv").symlink_to(ROOT / "build" / "venv")
+    judged = tmp_path / everypoint.JUDGED
+    liberty.merge(sorted((tmp_path / "liberty" / "tt").glob("*.lib")), judged, "basefetnet merge --corner tt")
+    cells = {path.stem: everypoint.sha256(path) for path in sorted((tmp_path / "liberty" / "tt").glob("*.lib"))}
+    write_record(tmp_path, judged, cells)
+    status, out = check(tmp_path, capsys, monkeypatch)
+    assert status == 0 and "stale" not in out, out
+    assert (ROOT / "tests" / "faults" / "library_comment.py").read_text().startswith("# Deliberate test bug")
+
+    subprocess.run(entry["build"], shell=True, cwd=tmp_path, check=True)
+    library = tmp_path / "liberty" / "tt" / "sky130_fd_sc_hd__clkinv_8.lib"
+    assert library.read_text().endswith("}\n/* deliberate test damage */\n")
+    status, out = check(tmp_path, capsys, monkeypatch)
+    assert status == 1 and entry["says"] in out
+    assert "every-point report is stale, liberty/tt/sky130_fd_sc_hd__clkinv_8.lib has sha256" in out

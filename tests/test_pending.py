@@ -1,4 +1,5 @@
 import json
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -227,9 +228,13 @@ def test_missing_or_garbled_configuration_fails(tmp_path):
 
 
 def test_committed_configuration_names_each_faults_targets():
-    targets = pending.fault_targets(ROOT / "signoff" / "basefetnet.toml")
+    config = ROOT / "signoff" / "basefetnet.toml"
+    targets = pending.fault_targets(config)
     cells = pending.read_cells(ROOT / "cells.txt")
-    assert targets and all(arcs for arcs in targets.values())
+    # a fault whose build characterises must name its arcs; a build that only damages a file names none
+    characterising = {entry["name"] for entry in tomllib.loads(config.read_text())["fault"]
+                      if "basefetnet lib " in entry.get("build", "")}
+    assert characterising and all(targets[name] for name in characterising)
     assert all(cell in cells for arcs in targets.values() for cell, *_ in arcs)
 
 

@@ -11,7 +11,7 @@ The project needs Python 3.11 with its venv module as `python3` (`make install` 
 | Command | What it does |
 | --- | --- |
 | `make` | the main job: installs the Python packages into `build/venv`, characterises every cell in `cells.txt` at tt from the committed cell-geometry networks in `models/`, copies each cell's library and status file into `liberty/tt/` for committing, and merges them into `build/lib/basefetnet__tt_025C_1v80.lib` |
-| `make check` | installs what the tests need and runs the unit tests, the extraction checks, the network hash check, the CI refit of the three devices, `basefetnet heldout` on every network, the rerun of one refinement, `basefetnet gummel` and `basefetnet monotonic` on every network, the stamp check of the committed libraries, the characterisation of CI's sample (clkinv_8 and nor3_4) merged with the committed libraries of the other cells, `basefetnet check-pending`, `basefetnet proof power`, `signoff run signoff/basefetnet.toml` and the histograms of its report |
+| `make check` | installs what the tests need and runs the unit tests, the extraction checks, the network hash check, the CI refit of the three devices, `basefetnet heldout` on every network, the rerun of one refinement, `basefetnet gummel` and `basefetnet monotonic` on every network, the stamp check of the committed libraries, the check of the committed every-point record against those libraries (`make every-point-check`), the characterisation of CI's sample (clkinv_8 and nor3_4) merged with the committed libraries of the other cells, `basefetnet check-pending`, `basefetnet proof power`, `signoff run signoff/basefetnet.toml` and the histograms of its report |
 
 CI runs `.ci/run`, which installs what it uses, calls `make check`, prints each stage's wall time and prints `signoff/pending`.
 
@@ -32,6 +32,8 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 `signoff run signoff/basefetnet.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in `signoff/pending`, and the library is not released while that list holds a row. Nothing of ours simulates delay, slew, pin capacitance, leakage or a pin's energy against ngspice to judge the library, reads it back with OpenSTA or Yosys, or takes the kit median. Our own bench `slow_edges` holds chosen delay points to the arcs check's bound. Its deck is generated from `signoff/benches/slow_edges.toml`, signoff runs it in ngspice on its own extraction, and its post prints each point's error as a share of the bound for the `[[spec]]` rows that signoff judges.
 
 The every-point benches measure every grid point of every delay and transition table and every point between grid points (the geometric midpoints of neighbouring index values, in both axes), one bench for each timing arc and output edge. Their decks and the bench file `signoff/benches/every_point.toml`, which `signoff/basefetnet.toml` includes, are generated from the committed libraries by `make every-point-decks`. No `[[spec]]` row uses them, because the whole library takes hours of CPU, so `signoff run` leaves them out. `make every-point-report` runs them with `signoff sim` on the library that signoff judges and writes `reports/every_point.md`, and `EVERY_POINT_BENCHES` names a subset.
+
+The report writes a record beside it, `reports/every_point.json`, which holds the SHA-256 of the merged library and of every per-cell library merged into it, and each bench's outcome with the points past the allowance and the worst share of each class. `make check` runs `basefetnet every-point check` on the committed record without simulating. It fails when a committed library of `cells.txt` differs from the recorded one, when a bench of the bench file failed, was not run or is missing, and when a point is past the allowance on an arc that `signoff/pending` does not name. A library committed without a fresh, passing every-point run therefore fails CI. The committed report was written before the record existed, so no record is committed yet and the check fails until the benches run again.
 
 ## How a library is made
 
@@ -70,7 +72,8 @@ The every-point benches measure every grid point of every delay and transition t
 | `basefetnet check-pending` | compares the arcs without a table with `signoff/pending`, and fails when a fault's target arc is listed without a row for the fault |
 | `basefetnet proof power LIBERTY --cells cells.txt` | our split of internal energy between edges against ngspice |
 | `basefetnet slow-edges deck POINTS LIBERTY...`, `slow-edges errors POINTS LIBERTY` | `deck` writes the ngspice deck of the bench `slow_edges` from its points, and `errors`, the bench's post, prints each point's library and ngspice values and the share of the arcs check's bound that its error takes |
-| `basefetnet every-point decks LIBERTY...`, `every-point errors BENCH LIBERTY`, `every-point report [BENCH...]` | `decks` writes the deck of every arc and output edge and the bench file that the configuration includes, `errors`, each bench's post, prints the worst share of the arcs check's bound and the count of points past it for the grid points and the points between them, and `report` runs the benches with `signoff sim` and writes `reports/every_point.md` |
+| `basefetnet every-point decks LIBERTY...`, `every-point errors BENCH LIBERTY`, `every-point report [BENCH...]` | `decks` writes the deck of every arc and output edge and the bench file that the configuration includes, `errors`, each bench's post, prints the worst share of the arcs check's bound and the count of points past it for the grid points and the points between them, and `report` runs the benches with `signoff sim` and writes `reports/every_point.md` and its record `reports/every_point.json` |
+| `basefetnet every-point check` | holds the committed libraries and the bench file to the committed record without simulating, prints one line a bench, and fails on a changed library, a failed, missing or unrun bench, or a point past the allowance on an arc that `signoff/pending` does not name |
 | `basefetnet histograms REPORT_JSON` | timing-error histograms from signoff's report, to `reports/histograms.md` and plots under `build/histograms` |
 | `basefetnet study-extraction CELL` | ngspice on the RC and C netlists against the kit's tables, figures only |
 | `scripts/box_probe` | every single-input edge of the six target cells in ngspice against the voltage box of the networks; `make box-report` writes `reports/box_probe.md` |
