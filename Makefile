@@ -27,7 +27,11 @@ export MKL_NUM_THREADS = 1
 	signoff histograms speed-report split-report box-report extraction-report models-report heldout-report search-pfet_01v8 \
 	search-pfet_01v8_hvt seeded-pfet_01v8 every-point-decks every-point-report every-point-check clean
 
+# The main job characterises every cell and then measures every table point of the library in ngspice
+# through signoff, whose record make check holds the committed libraries to
 all: lib
+	$(MAKE) --no-print-directory every-point-decks
+	$(MAKE) --no-print-directory every-point-report
 
 # INSTALL
 $(VENV)/installed: requirements.txt pyproject.toml
@@ -96,18 +100,19 @@ seeded-pfet_01v8: install
 
 # CELL-GEOMETRY NETWORKS
 # Every geometry that a committed C netlist or a fault uses gets its own sweep and a network
-# refined from its device network, one thread each, several side by side. This target is all
-# that a new cell with a new geometry needs.
-REFINE_CONFIG := whole-box-tenth
-REFINE_EVALUATIONS := 16000
+# refined from its device network, several side by side on REFINE_THREADS threads each. This
+# target is all that a new cell with a new geometry needs.
+REFINE_CONFIG := timing
+REFINE_EVALUATIONS := 20000
 REFINE_FLOOR := 0.01
+REFINE_THREADS ?= 2
 GEOMETRY_MODELS := $(sort $(wildcard $(DEVICES:%=models/%/L*_W*.npz)))
 RERUN_MODEL := models/nfet_01v8/L0.15_W0.42.npz
 RERUN_EVALUATIONS := 1000
 
 geometries: install
 	$(BASEFETNET) refine --all --corner $(CORNER) --config $(REFINE_CONFIG) --evaluations $(REFINE_EVALUATIONS) \
-	  --floor-factor $(REFINE_FLOOR) --jobs $(JOBS) --checkpoint --out-folder models
+	  --floor-factor $(REFINE_FLOOR) --jobs $(JOBS) --threads $(REFINE_THREADS) --checkpoint --out-folder models
 
 final-%: install
 	$(BASEFETNET) fit $* --corner $(CORNER) --transfer-from $(SEARCH)/$*.npz --evaluations $(FINAL_EVALUATIONS) \

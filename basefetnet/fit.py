@@ -460,7 +460,7 @@ def centred(net, theta, loss):
     return theta
 
 
-def minimize(loss, theta, evaluations):
+def minimize(loss, theta, evaluations, memory=MEMORY):
     """L-BFGS-B until the evaluation count is spent, restarted with fresh memory when it stalls.
 
     L-BFGS-B can stop far from a minimum when one step brings no decrease at all. A restart
@@ -473,7 +473,7 @@ def minimize(loss, theta, evaluations):
         remaining = evaluations - loss.evaluations
         result = scipy.optimize.minimize(loss, theta, jac=True, method="L-BFGS-B",
                                          options={"maxfun": remaining, "maxiter": remaining,
-                                                  "ftol": 0.0, "gtol": 0.0, "maxcor": MEMORY})
+                                                  "ftol": 0.0, "gtol": 0.0, "maxcor": memory})
         stops.append(f"{loss.evaluations}: {result.message}")
         if not np.all(np.isfinite(result.x)) or not np.isfinite(result.fun):
             raise FitError(f"the fit reached weights that are not finite after {loss.evaluations} evaluations")

@@ -102,7 +102,10 @@ def report(paths, command_line):
             config = figures.get("config", {})
             lines += [f"A cell-geometry network at L = {model.geometry[0]:g} um, W = {model.geometry[1]:g} um, refined "
                       f"from `{model.start_source}` with the {config.get('name')} configuration (loss terms "
-                      f"{config.get('terms')}, points outside the cell box at weight {config.get('outside_weight')}) "
+                      f"{config.get('terms')}, points outside the cell box at weight {config.get('outside_weight')}, "
+                      f"points of at least {config.get('timing_current')} A per square at {config.get('timing_weight')} "
+                      f"times their weight, points with Vgs <= 0 at {config.get('off_weight')} times their weight, "
+                      f"L-BFGS-B memory {config.get('memory')}) "
                       f"and a floor of {figures.get('loss_floor', float('nan')):.3g} A per square, on "
                       f"{figures.get('log_points')} points. Its held-out figures are in its heldout report.", ""]
             continue

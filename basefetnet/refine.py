@@ -15,6 +15,10 @@ from . import box, fit, kit, network
 LOG_ONLY = {"log": 1.0, "linear": 0.0, "gate": 0.0, "drain": 0.0, "penalty": 0.0}
 FIVE_TERMS = {"log": 1.0, "linear": 0.2, "gate": 0.2, "drain": 0.2, "penalty": 10.0}
 OUTSIDE_WEIGHT = 0.1        # of a point of the whole box outside the cell box, where it is trained at all
+TIMING_CURRENT = 1e-7       # A per square of foundry current, from which a point carries TIMING_WEIGHT
+TIMING_WEIGHT = 10.0
+OFF_WEIGHT = 10.0           # of a point with Vgs <= 0, where the cells' leakage is set
+TIMING_MEMORY = 100         # correction pairs of L-BFGS-B in the timing configuration
 PRECISION = np.float64      # of the refinement's network passes
 CHECKPOINT_EVERY = 1000
 MODELS = Path("models")
@@ -33,15 +37,21 @@ class Config:
     name: str
     terms: dict
     outside: float          # weight of the whole box outside the cell box; 0 leaves it out of the loss
+    timing: float = 1.0     # weight factor of a point whose foundry current reaches TIMING_CURRENT per square
+    off: float = 1.0        # weight factor of a point with Vgs <= 0
+    memory: int = fit.MEMORY
 
     def record(self):
-        return {"name": self.name, "terms": dict(self.terms), "outside_weight": self.outside}
+        return {"name": self.name, "terms": dict(self.terms), "outside_weight": self.outside,
+                "timing_weight": self.timing, "timing_current": TIMING_CURRENT, "off_weight": self.off,
+                "memory": self.memory}
 
 
 CONFIGS = {
     "cell-box": Config("cell-box", LOG_ONLY, 0.0),
     "whole-box-tenth": Config("whole-box-tenth", LOG_ONLY, OUTSIDE_WEIGHT),
     "five-term": Config("five-term", FIVE_TERMS, 0.0),
+    "timing": Config("timing", LOG_ONLY, OUTSIDE_WEIGHT, TIMING_WEIGHT, OFF_WEIGHT, TIMING_MEMORY),
 }
 
 
@@ -50,7 +60,10 @@ def config_from_record(record):
     try:
         config = CONFIGS[record["name"]]
         stored = Config(record["name"], {k: float(v) for k, v in record["terms"].items()},
-                        float(record["outside_weight"]))
+                        float(record["outside_weight"]), float(record["timing_weight"]), float(record["off_weight"]),
+                        int(record["memory"]))
+        if float(record["timing_current"]) != TIMING_CURRENT:
+            raise ValueError(f"timing current {record['timing_current']!r} A per square, not {TIMING_CURRENT!r}")
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise RefineError(f"the refinement configuration {record!r} cannot be read ({error})") from None
     if stored != config:
@@ -82,6 +95,17 @@ def cropped(grid):
                     ids, grid.vdd)
 
 
+def timing_points(grid):
+    """Grid points whose foundry current reaches TIMING_CURRENT per square, shape of grid.ids."""
+    squares = grid.widths[None, :, None, None, None] / grid.lengths[:, None, None, None, None]
+    return grid.ids >= TIMING_CURRENT * squares
+
+
+def off_points(grid):
+    """Grid points with Vgs <= 0 (nfet sense), shape of grid.ids."""
+    return np.broadcast_to(grid.vgs[None, None, None, :, None] <= 0.0, grid.ids.shape)
+
+
 def source_floor(source, factor):
     floor = source.figures.get("loss_floor")
     if not isinstance(floor, (int, float)) or not floor > 0:
@@ -100,9 +124,10 @@ def make_loss(sweep, source, config, floor, pool=None):
                           f"a refinement takes the sweep of one cell geometry")
     if config.outside == 0:
         grid = cropped(grid)
-        weight = None
+        weight = np.ones(grid.shape)
     else:
         weight = np.where(cell_mask(grid), 1.0, config.outside)
+    weight = weight * np.where(timing_points(grid), config.timing, 1.0) * np.where(off_points(grid), config.off, 1.0)
     planes = np.arange(len(grid.plane_index()))
     train = np.ones(grid.shape, dtype=bool)
     return fit.Loss(source.network, grid, source.scaling, planes, train, config.terms, PRECISION, pool=pool,
@@ -116,7 +141,7 @@ def file_digest(path):
 
 
 def refine(sweep, source, source_path, config, evaluations, floor_factor=1.0, command="", progress=None,
-           checkpoint=None):
+           checkpoint=None, threads=1):
     """Refine a device network on one geometry's sweep; returns the cell-geometry network."""
     if evaluations < 1:
         raise RefineError("--evaluations must be at least 1")
@@ -130,7 +155,8 @@ def refine(sweep, source, source_path, config, evaluations, floor_factor=1.0, co
         raise RefineError(f"the device network {source_path} was not trained at L = {length:g} um, W = {width:g} um; "
                           f"a new width or length joins the device sweep and fit first (make models)")
     floor = source_floor(source, floor_factor)
-    loss = make_loss(sweep, source, config, floor)
+    if threads < 1:
+        raise RefineError("--threads must be at least 1")
     start = source.theta.copy()
     started_from = f"{source_path} sha256 {file_digest(source_path)}"
 
@@ -139,17 +165,19 @@ def refine(sweep, source, source_path, config, evaluations, floor_factor=1.0, co
                              seed=source.seed, deck_hash=sweep.deck_hash, command=text, figures=figures,
                              lengths=[length], widths=[width], start=start, start_source=started_from)
 
-    loss.progress = progress
-    if checkpoint:
-        def save(count, value, parameters):
-            model_of(parameters, f"{command} (checkpoint)", {"checkpoint": count, "loss": value,
-                                                            "history": loss.history}).save(checkpoint)
+    with concurrent.futures.ThreadPoolExecutor(threads) if threads > 1 else contextlib.nullcontext() as pool:
+        loss = make_loss(sweep, source, config, floor, pool)
+        loss.progress = progress
+        if checkpoint:
+            def save(count, value, parameters):
+                model_of(parameters, f"{command} (checkpoint)", {"checkpoint": count, "loss": value,
+                                                                "history": loss.history}).save(checkpoint)
 
-        loss.checkpoint, loss.checkpoint_every = save, CHECKPOINT_EVERY
-    began = time.perf_counter()
-    theta, stops = fit.minimize(loss, start, evaluations)
-    seconds = time.perf_counter() - began
-    final, values, _ = loss.parts(theta)
+            loss.checkpoint, loss.checkpoint_every = save, CHECKPOINT_EVERY
+        began = time.perf_counter()
+        theta, stops = fit.minimize(loss, start, evaluations, config.memory)
+        seconds = time.perf_counter() - began
+        final, values, _ = loss.parts(theta)
     points = int((loss.log_weight > 0).sum())
     figures = {
         "loss": float(final),
@@ -159,7 +187,7 @@ def refine(sweep, source, source_path, config, evaluations, floor_factor=1.0, co
         "last_tenth": fit.last_tenth(loss.history, loss.evaluations),
         "stops": stops,
         "seconds": round(seconds, 1),
-        "threads": 1,
+        "threads": threads,
         "config": config.record(),
         "precision": 64,
         "loss_floor": floor,
@@ -202,7 +230,7 @@ def rerun(model, sweep, evaluations, threads=1):
         raise RefineError("--threads must be at least 1")
     with concurrent.futures.ThreadPoolExecutor(threads) if threads > 1 else contextlib.nullcontext() as pool:
         loss = make_loss(sweep, source, config, float(figures["loss_floor"]), pool)
-        fit.minimize(loss, model.start.copy(), evaluations)
+        fit.minimize(loss, model.start.copy(), evaluations, config.memory)
     return stored, [(int(count), float(value)) for count, value in loss.history if count <= evaluations]
 
 
@@ -252,7 +280,7 @@ def refine_one(job):
             print(f"{label}: evaluation {count}: loss {value:.6g}", flush=True)
 
     model = refine(data, source, source_path, CONFIGS[options["config"]], options["evaluations"],
-                   options["floor_factor"], shlex.join(words), progress,
+                   options["floor_factor"], shlex.join(words), progress, threads=options["threads"],
                    checkpoint=checkpoint_path(out) if options["checkpoint"] else None)
     model.save(out)
     tenth = model.figures["last_tenth"]
@@ -271,6 +299,8 @@ def command(args):
         raise RefineError("--floor-factor must be positive")
     if args.jobs < 1:
         raise RefineError("--jobs must be at least 1")
+    if args.threads < 1:
+        raise RefineError("--threads must be at least 1")
     if args.all == bool(args.device):
         raise RefineError("give a DEVICE with --geometry, or --all")
     if args.all:
@@ -283,7 +313,7 @@ def command(args):
         raise RefineError("--out names one file; use --out-folder with --all")
     options = {"corner": args.corner, "config": args.config, "evaluations": args.evaluations,
                "floor_factor": args.floor_factor, "netlists": args.netlists, "source_folder": args.source_folder,
-               "checkpoint": args.checkpoint, "progress_every": args.progress_every}
+               "checkpoint": args.checkpoint, "progress_every": args.progress_every, "threads": args.threads}
     work = [(device, geometry, Path(args.out) if args.out else output_path(args.out_folder, device, *geometry), options)
             for device, geometry in jobs]
 
@@ -293,7 +323,7 @@ def command(args):
                           log=lambda text: print(f"sweep: {text}", flush=True))
     workers = min(args.jobs, len(jobs))
     print(f"refining {len(jobs)} cell geometries with {args.config}, {args.evaluations} evaluations each, "
-          f"on {workers} workers of one thread", flush=True)
+          f"on {workers} workers of {args.threads} thread{'' if args.threads == 1 else 's'}", flush=True)
     began = time.perf_counter()
     if workers == 1:
         lines = [refine_one(job) for job in work]
@@ -339,7 +369,9 @@ def register(subparsers):
     parser.add_argument("--out-folder", default=str(MODELS), help="folder under which models/SHORT/L_W.npz go")
     parser.add_argument("--out", help="file for a single refinement")
     parser.add_argument("--netlists", help="folder of the C netlists (default: netlists/c under the project root)")
-    parser.add_argument("--jobs", type=int, default=1, help="refinements side by side, one thread each")
+    parser.add_argument("--jobs", type=int, default=1, help="refinements side by side")
+    parser.add_argument("--threads", type=int, default=1, help="threads that share each evaluation of a refinement; "
+                                                               "the losses do not depend on the count")
     parser.add_argument("--checkpoint", action="store_true",
                         help=f"write the best parameters every {CHECKPOINT_EVERY} evaluations under {CHECKPOINTS}")
     parser.add_argument("--progress-every", type=int, default=1000, help="evaluations between progress lines")

@@ -35,6 +35,7 @@ DIFFUSION = 0.265               # um of unshared diffusion beyond the gate in th
 # CELL GEOMETRIES
 CELL_DRAIN_DENSE = 0.3          # V, below which a geometry sweep steps Vds finely
 CELL_DRAIN_STEP = 0.01          # V, at most, below CELL_DRAIN_DENSE
+CELL_DRAIN_HIGH_STEP = 0.05     # V, at most, from CELL_DRAIN_DENSE to the top of the cell box
 CELL_GATE_STEP = 0.025          # V, at most, across the cell box
 CELL_BODY_STEP = 0.1            # V, at most, across the cell box
 FAULT_GEOMETRIES = (("sky130_fd_pr__nfet_01v8", 0.30, 0.65),)    # the length fault's doubled pull-down
@@ -212,10 +213,11 @@ def refined(axis, low, high, step):
 
 def cell_axes(vdd):
     """Vgs, Vds and Vbs of a cell-geometry sweep: the device sweep's axes, with the cell box stepped
-    finely (Vds below CELL_DRAIN_DENSE, Vgs and Vbs across the whole cell box)."""
+    finely (Vds most finely below CELL_DRAIN_DENSE, Vgs and Vbs across the whole cell box)."""
     cell = box.cell_limits(vdd)
     vgs = refined(gate_axis(vdd), *cell["vgs"], CELL_GATE_STEP)
     vds = refined(drain_axis(vdd), 0.0, CELL_DRAIN_DENSE, CELL_DRAIN_STEP)
+    vds = refined(vds, CELL_DRAIN_DENSE, cell["vds"][1], CELL_DRAIN_HIGH_STEP)
     vbs = refined(body_axis(vdd), *cell["vbs"], CELL_BODY_STEP)
     check_cell_steps(vgs, vds, vbs, vdd)
     return vgs, vds, vbs
@@ -234,6 +236,7 @@ def check_cell_steps(vgs, vds, vbs, vdd):
     cell = box.cell_limits(vdd)
     for name, axis, (low, high), limit in (("Vgs", vgs, cell["vgs"], CELL_GATE_STEP),
                                            ("Vds", vds, (0.0, CELL_DRAIN_DENSE), CELL_DRAIN_STEP),
+                                           ("Vds", vds, (CELL_DRAIN_DENSE, cell["vds"][1]), CELL_DRAIN_HIGH_STEP),
                                            ("Vbs", vbs, cell["vbs"], CELL_BODY_STEP)):
         step = largest_step(np.asarray(axis, dtype=float), low, high)
         if step > limit + 1e-9:

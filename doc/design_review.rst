@@ -3,7 +3,7 @@ Design review
 
 This table keeps the project's design review. Each row gives a failing case, its severity, the fix or the reason for none, and the test or run that covers it. A part that is not built yet points at its row in ``signoff/pending``.
 
-The first twelve rows come from the review of the first plan (three reviewers, each hunting one kind of failure). Rows S1 to S5 are the cases of a second review of the plan, found by reading. Rows A1 to A7 come from one reviewer who read only the requirements and the plan with its amendments (``plan_changes.rst``), and who checked four of the cases with short ngspice runs. Rows B1 to B6 come from a review of the later plan changes, rows R1 to R5 from the review of the revised plan in which signoff became the only judge of the Liberty, rows C1 to C8 from the review of the whole-box fit, rows W1 to W8 from the review of the width search, rows G1 to G4 from the review of the cell-geometry networks in the plan, rows H1 to H8 from the review of how they were built, rows K1 and K2 from a review of the code of the faster solver, and rows L1 to L3 from the first characterisations of the stacked and non-unate cells.
+The first twelve rows come from the review of the first plan (three reviewers, each hunting one kind of failure). Rows S1 to S5 are the cases of a second review of the plan, found by reading. Rows A1 to A7 come from one reviewer who read only the requirements and the plan with its amendments (``plan_changes.rst``), and who checked four of the cases with short ngspice runs. Rows B1 to B6 come from a review of the later plan changes, rows R1 to R5 from the review of the revised plan in which signoff became the only judge of the Liberty, rows C1 to C8 from the review of the whole-box fit, rows W1 to W8 from the review of the width search, rows G1 to G4 from the review of the cell-geometry networks in the plan, rows H1 to H8 from the review of how they were built, rows K1 and K2 from a review of the code of the faster solver, rows L1 to L3 from the first characterisations of the stacked and non-unate cells, and row T1 from falling delays at slow input edges.
 
 First plan
 ----------
@@ -482,7 +482,7 @@ One reviewer who had no part in the build read only the requirements, the plan w
      - "A refinement of minutes on one core" is no longer true, and 16,000 evaluations do not converge
      - The probe's median still fell from 1.05% to 0.54% between 15,000 and 50,000 evaluations, so the 0.5% rule on the loss's last tenth needs far more than 16,000
      - high
-     - Not fixed. The count of 16,000 was set by the time this build had, and ``plan_changes.rst`` gives the measured wall time. Each refinement that still falls by 0.5% or more over its last tenth stands in ``signoff/pending`` with its fall. A refinement starts from the device network, not from the previous cell-geometry network
+     - Not fixed. The count (16,000 then, 20,000 now) is set by the time each build had, and ``plan_changes.rst`` gives the measured wall time. Each refinement that still falls by 0.5% or more over its last tenth stands in ``signoff/pending`` with its fall. A refinement starts from the device network, not from the previous cell-geometry network
      - ``models:convergence:*`` rows in ``signoff/pending``, checked by ``basefetnet check-models --pending`` in CI
    * - H3
      - The configuration choice does not follow the rule, and 2,000 evaluations cannot carry it
@@ -582,3 +582,25 @@ The first characterisation of a2bb2oi_1 found one fault of the solver (L1), that
      - high
      - The solver's gmin is 1e-15 S, as in our ngspice decks. The worst ``proof power`` table fell to +0.52% of its cycle and both arcs pass signoff
      - ``make proofs`` and ``signoff run`` in CI, on mux2i_1 with every arc
+
+Slow input edges
+----------------
+
+Row T1 is the fault behind the timing weights of the cell-geometry networks. One reviewer read that change against the requirements and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 7 22 25
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Networks 2 to 5% off in saturation
+     - clkinv_8 fall at 1.5 ns, 4.445 fF: 35.94 against 40.54 ps
+     - high
+     - Vds every 50 mV, timing and off-state weights, L-BFGS-B memory 100
+     - ``slow_edges`` rows and ``every-point check``

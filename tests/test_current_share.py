@@ -320,34 +320,34 @@ def cell_cases(cells, missed):
 MISSED = {
     "sky130_fd_sc_hd__clkinv_8": (
         "budget:drain-current in signoff/pending: at up to 2000 points a device that clkinv_8 visits in 10 "
-        "transients, with the cell-geometry networks, 466 of 1434 nfet_01v8 points and 342 of 1403 pfet_01v8_hvt "
-        "points above 1 nA per square are past 2%; median 1.18% and 1.27%, 95th percentile 5.62% and 4.52%, worst"
-        " -7.98% (nfet_01v8 at Vd 1.203 V, Vg 0.633 V, Vs 0, Vb 0) and +11.71% (pfet_01v8_hvt at Vd 1.800 V, Vg "
-        "1.030 V, Vs 1.803 V, Vb 1.800 V)"),
+        "transients, with the cell-geometry networks, 176 of 1398 nfet_01v8 points and 144 of 1435 pfet_01v8_hvt "
+        "points above 1 nA per square are past 2%; median 0.72% and 0.48%, 95th percentile 5.25% and 3.57%, worst"
+        " +6.72% (nfet_01v8 at Vd 1.843 V, Vg 0.509 V, Vs 0, Vb 0) and +14.33% (pfet_01v8_hvt at Vd 1.800 V, Vg "
+        "1.052 V, Vs 1.803 V, Vb 1.800 V)"),
     "sky130_fd_sc_hd__nor3_4": (
         "budget:drain-current in signoff/pending: at up to 2000 points a device that nor3_4 visits in 30 "
-        "transients, with the cell-geometry networks, 245 of 1185 nfet_01v8 points and 158 of 1542 pfet_01v8_hvt "
-        "points above 1 nA per square are past 2%; median 0.89% and 0.92%, 95th percentile 5.73% and 2.47%, worst"
-        " -8.28% (nfet_01v8 at Vd 0, Vg 0.725 V, Vs -0.018 V, Vb 0) and +16.83% (pfet_01v8_hvt at Vd 1.784 V, Vg "
-        "1.128 V, Vs 1.800 V, Vb 1.800 V)"),
+        "transients, with the cell-geometry networks, 184 of 1160 nfet_01v8 points and 98 of 1547 pfet_01v8_hvt "
+        "points above 1 nA per square are past 2%; median 0.71% and 0.41%, 95th percentile 4.06% and 2.42%, worst"
+        " -6.77% (nfet_01v8 at Vd 0, Vg 0.694 V, Vs -0.014 V, Vb 0) and +18.51% (pfet_01v8_hvt at Vd 1.800 V, Vg "
+        "1.195 V, Vs 1.821 V, Vb 1.800 V)"),
     "sky130_fd_sc_hd__o21ai_2": (
         "budget:drain-current in signoff/pending: at up to 2000 points a device that o21ai_2 visits in 50 "
-        "transients, with the cell-geometry networks, 327 of 1397 nfet_01v8 points and 221 of 1180 pfet_01v8_hvt "
-        "points above 1 nA per square are past 2%; median 1.10% and 1.11%, 95th percentile 4.35% and 3.31%, worst"
-        " -8.28% (nfet_01v8 at Vd 0, Vg 0.721 V, Vs -0.020 V, Vb 0) and +15.91% (pfet_01v8_hvt at Vd 1.812 V, Vg "
-        "1.089 V, Vs 1.816 V, Vb 1.800 V)"),
+        "transients, with the cell-geometry networks, 136 of 1390 nfet_01v8 points and 129 of 1212 pfet_01v8_hvt "
+        "points above 1 nA per square are past 2%; median 0.78% and 0.49%, 95th percentile 3.03% and 3.09%, worst"
+        " -6.72% (nfet_01v8 at Vd 0, Vg 0.681 V, Vs -0.017 V, Vb 0) and +18.80% (pfet_01v8_hvt at Vd 1.800 V, Vg "
+        "1.165 V, Vs 1.819 V, Vb 1.800 V)"),
     "sky130_fd_sc_hd__a2bb2oi_1": (
         "budget:drain-current in signoff/pending: at up to 2000 points a device that a2bb2oi_1 visits in 120 "
-        "transients, with the cell-geometry networks, 257 of 1159 nfet_01v8 points and 238 of 1448 pfet_01v8_hvt "
-        "points above 1 nA per square are past 2%; median 1.02% and 1.01%, 95th percentile 4.42% and 3.31%, worst"
-        " -8.29% (nfet_01v8 at Vd 0, Vg 0.724 V, Vs -0.020 V, Vb 0) and +17.41% (pfet_01v8_hvt at Vd 1.801 V, Vg "
-        "1.118 V, Vs 1.811 V, Vb 1.800 V)"),
+        "transients, with the cell-geometry networks, 158 of 1080 nfet_01v8 points and 93 of 1402 pfet_01v8_hvt "
+        "points above 1 nA per square are past 2%; median 0.85% and 0.37%, 95th percentile 3.63% and 2.28%, worst"
+        " -6.58% (nfet_01v8 at Vd 0, Vg 0.724 V, Vs -0.020 V, Vb 0) and +19.02% (pfet_01v8_hvt at Vd 1.800 V, Vg "
+        "1.161 V, Vs 1.818 V, Vb 1.800 V)"),
     "sky130_fd_sc_hd__mux2i_1": (
         "budget:drain-current in signoff/pending: at up to 2000 points a device that mux2i_1 visits in 60 "
-        "transients, with the cell-geometry networks, 229 of 1103 nfet_01v8 points and 164 of 1048 pfet_01v8_hvt "
-        "points above 1 nA per square are past 2%; median 1.02% and 1.02%, 95th percentile 4.65% and 3.30%, worst"
-        " -8.18% (nfet_01v8 at Vd 0, Vg 0.707 V, Vs -0.021 V, Vb 0) and +17.82% (pfet_01v8_hvt at Vd 1.800 V, Vg "
-        "1.132 V, Vs 1.811 V, Vb 1.800 V)"),
+        "transients, with the cell-geometry networks, 107 of 1102 nfet_01v8 points and 108 of 1085 pfet_01v8_hvt "
+        "points above 1 nA per square are past 2%; median 0.83% and 0.50%, 95th percentile 3.19% and 2.85%, worst"
+        " -6.78% (nfet_01v8 at Vd 0, Vg 0.697 V, Vs -0.017 V, Vb 0) and +19.12% (pfet_01v8_hvt at Vd 1.800 V, Vg "
+        "1.112 V, Vs 1.809 V, Vb 1.800 V)"),
 }
 
 

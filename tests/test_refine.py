@@ -69,6 +69,51 @@ def test_cell_box_configuration_keeps_only_the_points_inside(tmp_path):
     assert np.all(loss.linear_weight == 1.0)
 
 
+def test_timing_weight_starts_at_the_timing_current_inside_and_outside_the_cell_box(tmp_path):
+    sweep = edge_sweep()
+    squares = 0.65 / 0.15
+    level = refine.TIMING_CURRENT * squares
+    sweep.ids = np.full(sweep.ids.shape, 1e-12)
+    b, g = list(sweep.axes["vbs"]).index(0.0), list(sweep.axes["vgs"]).index(0.8)
+    inside, outside = list(sweep.axes["vds"]).index(0.4), list(sweep.axes["vds"]).index(2.3)
+    sweep.ids[0, 0, b, g, inside] = level * (1 + 1e-9)
+    sweep.ids[0, 0, b, g, outside] = level
+    sweep.ids[0, 0, b, g - 1, inside] = level * (1 - 1e-9)
+    source, _ = source_model(tmp_path)
+    loss = refine.make_loss(sweep, source, refine.CONFIGS["timing"], 1e-14)
+    grid = fit.nfet_grid(sweep)
+    weight = loss.linear_weight.reshape(grid.shape)[0, 0]
+    assert weight[b, g, inside] == refine.TIMING_WEIGHT
+    assert weight[b, g, outside] == pytest.approx(refine.OUTSIDE_WEIGHT * refine.TIMING_WEIGHT)
+    assert weight[b, g - 1, inside] == 1.0
+    plain = refine.make_loss(sweep, source, refine.CONFIGS["whole-box-tenth"], 1e-14)
+    base = plain.linear_weight.reshape(grid.shape)[0, 0]
+    assert np.count_nonzero(weight[:, grid.vgs > 0] != base[:, grid.vgs > 0]) == 2
+
+
+def test_off_weight_holds_from_vgs_zero_down_inside_and_outside_the_cell_box(tmp_path):
+    sweep = edge_sweep()
+    sweep.ids = sweep.ids * (refine.TIMING_CURRENT / 10 / np.abs(sweep.ids).max())
+    source, _ = source_model(tmp_path)
+    loss = refine.make_loss(sweep, source, refine.CONFIGS["timing"], 1e-14)
+    grid = fit.nfet_grid(sweep)
+    weight = loss.linear_weight.reshape(grid.shape)[0, 0]
+    box = refine.cell_mask(grid)[0, 0]
+    off = grid.vgs <= 0.0
+    assert off.tolist() == [True, True, True, False, False, False, False, False]
+    assert np.all(weight[:, off][box[:, off]] == refine.OFF_WEIGHT)
+    assert np.allclose(weight[:, off][~box[:, off]], refine.OUTSIDE_WEIGHT * refine.OFF_WEIGHT)
+    assert set(np.unique(weight[:, ~off])) == {refine.OUTSIDE_WEIGHT, 1.0}
+
+
+def test_cell_box_configurations_without_timing_weight_are_unchanged(tmp_path):
+    sweep = edge_sweep()
+    source, _ = source_model(tmp_path)
+    plain = refine.make_loss(sweep, source, refine.CONFIGS["whole-box-tenth"], 1e-14)
+    assert set(np.unique(plain.linear_weight)) == {refine.OUTSIDE_WEIGHT, 1.0}
+    assert refine.CONFIGS["whole-box-tenth"].memory == fit.MEMORY
+
+
 def test_point_weights_and_floor_are_checked():
     grid = fit.nfet_grid(edge_sweep())
     net = network.Network((len(features.NAMES), 3, 1), features.GROUPS)
@@ -188,6 +233,52 @@ def test_recorded_configuration_must_be_known():
     assert refine.config_from_record(record) == refine.CONFIGS["five-term"]
     with pytest.raises(refine.RefineError, match="cannot be read"):
         refine.config_from_record({"name": "other"})
+
+
+def test_a_record_with_another_memory_or_timing_current_is_refused():
+    record = json.loads(json.dumps(refine.CONFIGS["timing"].record()))
+    assert refine.config_from_record(record) == refine.CONFIGS["timing"]
+    with pytest.raises(refine.RefineError, match="differs from the current"):
+        refine.config_from_record(dict(record, memory=refine.TIMING_MEMORY + 1))
+    with pytest.raises(refine.RefineError, match="differs from the current"):
+        refine.config_from_record(dict(record, timing_weight=refine.TIMING_WEIGHT / 2))
+    with pytest.raises(refine.RefineError, match="differs from the current"):
+        refine.config_from_record(dict(record, off_weight=refine.OFF_WEIGHT * 2))
+    with pytest.raises(refine.RefineError, match="timing current"):
+        refine.config_from_record(dict(record, timing_current=refine.TIMING_CURRENT * 2))
+    del record["memory"]
+    with pytest.raises(refine.RefineError, match="cannot be read"):
+        refine.config_from_record(record)
+
+
+def test_the_configuration_memory_reaches_the_optimiser(tmp_path, monkeypatch):
+    seen = []
+    minimize = fit.scipy.optimize.minimize
+
+    def spy(*args, **kwargs):
+        seen.append(kwargs["options"]["maxcor"])
+        return minimize(*args, **kwargs)
+
+    monkeypatch.setattr(fit.scipy.optimize, "minimize", spy)
+    source, path = source_model(tmp_path)
+    model = refine.refine(edge_sweep(), source, path, refine.CONFIGS["timing"], 20)
+    assert seen and set(seen) == {refine.TIMING_MEMORY}
+    seen.clear()
+    refine.rerun(model, edge_sweep(), 20)
+    assert seen and set(seen) == {refine.TIMING_MEMORY}
+    seen.clear()
+    refine.refine(edge_sweep(), source, path, refine.CONFIGS["cell-box"], 20)
+    assert seen and set(seen) == {fit.MEMORY}
+
+
+def test_refinement_on_threads_gives_exactly_the_same_network(tmp_path):
+    source, path = source_model(tmp_path)
+    alone = refine.refine(edge_sweep(), source, path, refine.CONFIGS["timing"], 200)
+    shared = refine.refine(edge_sweep(), source, path, refine.CONFIGS["timing"], 200, threads=3)
+    assert np.array_equal(alone.theta, shared.theta) and alone.figures["history"] == shared.figures["history"]
+    assert shared.figures["threads"] == 3
+    with pytest.raises(refine.RefineError, match="--threads must be at least 1"):
+        refine.refine(edge_sweep(), source, path, refine.CONFIGS["timing"], 10, threads=0)
 
 
 def test_rerun_on_threads_gives_exactly_the_same_history(tmp_path):

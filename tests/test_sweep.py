@@ -457,12 +457,15 @@ def test_command_errors_end_with_exit_status_two(monkeypatch, capsys, tmp_path, 
 
 # CELL-GEOMETRY SWEEPS
 
+CELL_VDS = np.concatenate([sweep.stepped(0.0, 0.3, 0.01), sweep.stepped(0.3, 1.9, 0.05)[1:]])
+
+
 def test_cell_geometry_axes_step_finely_inside_the_cell_box(kit):
     plan = sweep.make_plan(NFET, "tt", kit, NETLISTS, geometry=(0.15, 0.65))
     assert plan.geometry == (0.15, 0.65) and plan.lengths.tolist() == [0.15] and plan.widths.tolist() == [0.65]
     assert [name for name, *_ in plan.instances()] == ["t0_0"]
     for axis, low, high, limit in ((plan.vgs, -0.3, 1.9, 0.025), (plan.vds, 0.0, 0.3, 0.01),
-                                   (plan.vbs, -1.9, 0.1, 0.1)):
+                                   (plan.vds, 0.3, 1.9, 0.05), (plan.vbs, -1.9, 0.1, 0.1)):
         assert sweep.largest_step(axis, low, high) <= limit + 1e-9
     device = sweep.make_plan(NFET, "tt", kit, NETLISTS)
     for name in ("vgs", "vds", "vbs"):
@@ -475,8 +478,7 @@ def test_cell_geometry_axes_step_finely_inside_the_cell_box(kit):
     ("vds", 0.01, None), ("vds", 0.010001, "Vds steps by 10 mV"), ("vgs", 0.025, None),
     ("vgs", 0.025001, "Vgs steps by 25 mV"), ("vbs", 0.1, None), ("vbs", 0.100001, "Vbs steps by 100 mV")])
 def test_a_step_just_past_the_cell_box_limit_is_refused(name, step, message):
-    axes = {"vgs": sweep.stepped(-0.3, 1.9, 0.025), "vds": sweep.stepped(0.0, 0.3, 0.01),
-            "vbs": sweep.stepped(-1.9, 0.1, 0.1)}
+    axes = {"vgs": sweep.stepped(-0.3, 1.9, 0.025), "vds": CELL_VDS, "vbs": sweep.stepped(-1.9, 0.1, 0.1)}
     low = axes[name][0]
     axes[name] = np.concatenate([[low, low + step], axes[name][axes[name] > low + step + 1e-12]])
     if message is None:
@@ -486,9 +488,23 @@ def test_a_step_just_past_the_cell_box_limit_is_refused(name, step, message):
             sweep.check_cell_steps(axes["vgs"], axes["vds"], axes["vbs"], 1.8)
 
 
+@pytest.mark.parametrize("step, message", [(0.05, None), (0.050001, "Vds steps by 50 mV between 0.3 V and 1.9 V")])
+def test_a_step_just_past_the_saturation_limit_is_refused(step, message):
+    vds = np.concatenate([sweep.stepped(0.0, 0.3, 0.01), [0.3 + step],
+                          sweep.stepped(0.3 + step, 1.9, 0.05)[1:]])
+    vgs, vbs = sweep.stepped(-0.3, 1.9, 0.025), sweep.stepped(-1.9, 0.1, 0.1)
+    if message is None:
+        sweep.check_cell_steps(vgs, vds, vbs, 1.8)
+    else:
+        with pytest.raises(sweep.SweepError, match=message):
+            sweep.check_cell_steps(vgs, vds, vbs, 1.8)
+
+
 def test_an_axis_that_does_not_span_the_cell_box_is_refused():
     with pytest.raises(sweep.SweepError, match="does not reach from -0.3 V to 1.9 V"):
-        sweep.check_cell_steps(sweep.stepped(-0.2, 1.9, 0.025), sweep.stepped(0.0, 0.3, 0.01),
+        sweep.check_cell_steps(sweep.stepped(-0.2, 1.9, 0.025), CELL_VDS, sweep.stepped(-1.9, 0.1, 0.1), 1.8)
+    with pytest.raises(sweep.SweepError, match="does not reach from 0.3 V to 1.9 V"):
+        sweep.check_cell_steps(sweep.stepped(-0.3, 1.9, 0.025), sweep.stepped(0.0, 0.3, 0.01),
                                sweep.stepped(-1.9, 0.1, 0.1), 1.8)
 
 

@@ -10,7 +10,7 @@ The project needs Python 3.11 with its venv module as `python3` (`make install` 
 
 | Command | What it does |
 | --- | --- |
-| `make` | the main job: installs the Python packages into `build/venv`, characterises every cell in `cells.txt` at tt from the committed cell-geometry networks in `models/`, copies each cell's library and status file into `liberty/tt/` for committing, and merges them into `build/lib/basefetnet__tt_025C_1v80.lib` |
+| `make` | the main job: installs the Python packages into `build/venv`, characterises every cell in `cells.txt` at tt from the committed cell-geometry networks in `models/`, copies each cell's library and status file into `liberty/tt/` for committing, merges them into `build/lib/basefetnet__tt_025C_1v80.lib`, writes the every-point decks from them and runs every-point benches through `signoff sim` (17 minutes on eight cores in the run of 2026-12-21), which writes `reports/every_point.md` and its record |
 | `make check` | installs what the tests need and runs the unit tests, the extraction checks, the network hash check, the CI refit of the three devices, `basefetnet heldout` on every network, the rerun of one refinement, `basefetnet gummel` and `basefetnet monotonic` on every network, the stamp check of the committed libraries, the check of the committed every-point record against those libraries (`make every-point-check`), the characterisation of CI's sample (clkinv_8 and nor3_4) merged with the committed libraries of the other cells, `basefetnet check-pending`, `basefetnet proof power`, `signoff run signoff/basefetnet.toml` and the histograms of its report |
 
 CI runs `.ci/run`, which installs what it uses, calls `make check`, prints each stage's wall time and prints `signoff/pending`.
@@ -33,13 +33,13 @@ The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). Python packages are p
 
 The every-point benches measure every grid point of every delay and transition table and every point between grid points (the geometric midpoints of neighbouring index values, in both axes), one bench for each timing arc and output edge. Their decks and the bench file `signoff/benches/every_point.toml`, which `signoff/basefetnet.toml` includes, are generated from the committed libraries by `make every-point-decks`. No `[[spec]]` row uses them, because the whole library takes hours of CPU, so `signoff run` leaves them out. `make every-point-report` runs them with `signoff sim` on the library that signoff judges and writes `reports/every_point.md`, and `EVERY_POINT_BENCHES` names a subset.
 
-The report writes a record beside it, `reports/every_point.json`, which holds the SHA-256 of the merged library and of every per-cell library merged into it, and each bench's outcome with the points past the allowance and the worst share of each class. `make check` runs `basefetnet every-point check` on the committed record without simulating. It fails when a committed library of `cells.txt` differs from the recorded one, when a bench of the bench file failed, was not run or is missing, and when a point is past the allowance on an arc that `signoff/pending` does not name. A library committed without a fresh, passing every-point run therefore fails CI. The committed report was written before the record existed, so no record is committed yet and the check fails until the benches run again.
+The report writes a record beside it, `reports/every_point.json`, which holds the SHA-256 of the merged library and of every per-cell library merged into it, and each bench's outcome with the points past the allowance and the worst share of each class. `make check` runs `basefetnet every-point check` on the committed record without simulating. It fails when a committed library of `cells.txt` differs from the recorded one, when a bench of the bench file failed, was not run or is missing, and when a point is past the allowance on an arc that `signoff/pending` does not name. A library committed without a fresh, passing every-point run therefore fails CI.
 
 ## How a library is made
 
 1. `basefetnet sweep DEVICE` sweeps one transistor per length and width in one ngspice session over the voltage box and caches the channel current under the hash of the deck.
 2. `basefetnet fit DEVICE` trains the network Ids = Vds W exp(NN) on the sweep with L-BFGS-B, over the whole voltage box at the widths of the committed C netlists, from a seeded start or, with `--transfer-from`, from the weights of another network of the same shape. `basefetnet search DEVICE` chooses the hidden widths: it computes the range of Equation 8 of the lead paper, trains candidates inside and past it side by side, and writes `reports/search_DEVICE.md`. `make models` sweeps the three devices, searches nfet_01v8 from seeded starts, pfet_01v8 with transfer from nfet_01v8 and pfet_01v8_hvt with transfer from pfet_01v8, continues each chosen candidate in a final fit, and writes `models/`, the search reports and `reports/transfer.md`. The final fit writes the best parameters so far to a checkpoint under `build/search/` every 1000 evaluations, which `heldout` can read while the fit runs. The committed networks record the command that made them, the hash of the sweep deck and the widths and lengths they were trained at, and the solver and the charge tables refuse any other width.
-3. `basefetnet refine DEVICE --geometry L,W` refines the device network on the sweep of one cell geometry (`basefetnet sweep DEVICE --geometry L,W`, which steps the cell box finely) and writes `models/DEVICE/L{L}_W{W}.npz` with its start parameters and loss history. `make geometries` refines every geometry that a committed C netlist or a fault uses, one thread each, several side by side, without refitting the devices, and `make models` runs it after the device fits. `basefetnet rerun MODEL` repeats a refinement's first evaluations from the start parameters in its file and fails unless the loss history matches the stored one.
+3. `basefetnet refine DEVICE --geometry L,W` refines the device network on the sweep of one cell geometry (`basefetnet sweep DEVICE --geometry L,W`, which steps the cell box finely) and writes `models/DEVICE/L{L}_W{W}.npz` with its start parameters and loss history. The `timing` configuration of the committed networks gives ten times the weight to the grid points whose foundry current reaches 100 nA per square, where the cells' delays are set, and to the points with Vgs at or below 0, where their leakage is set. `make geometries` refines every geometry that a committed C netlist or a fault uses, several side by side on `REFINE_THREADS` threads each, without refitting the devices, and `make models` runs it after the device fits. `basefetnet rerun MODEL` repeats a refinement's first evaluations from the start parameters in its file and fails unless the loss history matches the stored one.
 4. `basefetnet heldout MODEL` compares a network with ngspice on the held-out grid of its sweep, per length, region and Vbs band. It fails with "gross error" when a held-out point of a trained geometry above 1 nA per square is off by more than a factor of 2, and with `--pending` when a missed figure to reach has no row in `signoff/pending`. `basefetnet gummel MODEL` sweeps Vds through zero about the channel midpoint and fails with "odd symmetry" or "derivative jump", and `basefetnet monotonic MODEL` counts where the current falls with Vgs (which fails the command), with Vds, or against the foundry's sign in L on a grid four times denser than the sweep. `make refit` sweeps again and refits each device on a subsample, and prints the refit's held-out figures beside the committed network's.
 5. `basefetnet lib` characterises each cell on its capacitance-only netlist with the solver, the cell-geometry network of each instance's geometry and per-geometry charge tables, each checked against BSIM4's capacitances at one bias point when it is used. The points of every arc, edge and side state of a cell are stepped together round by round, each point until its output has settled, and `--point-limit N` stops a run before a round that would pass N table points. Logic, timing senses and start states come from ngspice DC solutions with the foundry models. A cell or arc that `signoff/pending` names is not characterised. A point that fails in the solver leaves its arc without a table, and the cell's status file records the point and the reason.
 6. Each per-cell library opens with the command that made it and the SHA-256 of the cell-geometry networks, the netlist and the solver and characterisation sources (every module `lib` imports and the SPICE deck templates). `make` commits the libraries and their status files under `liberty/tt/`, and `basefetnet check-stamps` fails when a committed library's stamp differs from the tree. CI characterises clkinv_8 and nor3_4 afresh (`lib --only`) and takes the committed libraries of the other cells, and `[[rebuilt]]` holds the fresh ones equal to the committed ones. `basefetnet merge` merges the per-cell libraries. `basefetnet check-pending` fails with "delay error" for every requested arc that has no table and no row in `signoff/pending`, for a row that names an arc or cell that has a table, and for a row that names one of our own accuracy gates once it is built.
@@ -54,7 +54,7 @@ The report writes a record beside it, `reports/every_point.json`, which holds th
 | `basefetnet fit DEVICE` | trains a network on the sweep, from a seeded start or `--transfer-from` another network |
 | `basefetnet search DEVICE` | width search: the range of Equation 8, candidates trained side by side, the choice and `reports/search_DEVICE.md` |
 | `basefetnet transfer-report` | evaluations to the same validation loss from a seeded and a transferred start, for `reports/transfer.md` |
-| `basefetnet refine DEVICE --geometry L,W` | refines the device network on one cell geometry's sweep; `--all` refines every cell geometry |
+| `basefetnet refine DEVICE --geometry L,W` | refines the device network on one cell geometry's sweep; `--all` refines every cell geometry, `--threads` shares each evaluation between threads without changing its result |
 | `basefetnet rerun MODEL` | reruns a refinement's first evaluations and compares the loss history with the stored one |
 | `basefetnet gummel MODEL` | odd symmetry of the current in Vds and the jumps of its first and second derivatives at Vds = 0, with a plot under `build/gummel` |
 | `basefetnet monotonic MODEL` | counts of dIds/dVgs <= 0, dIds/dVds <= 0 and dIds/dL against the foundry's sign on a dense grid; `--pending` checks their rows |

@@ -97,42 +97,42 @@ The last stage ended at a loss of 0.072711 after 10001 evaluations, after a fall
 
 ## sky130_fd_pr__nfet_01v8 at L = 0.15 um, W = 0.42 um
 
-File `models/nfet_01v8/L0.15_W0.42.npz`, hidden widths [69, 33], sweep deck 6741fc45352e87c1, made by
+File `models/nfet_01v8/L0.15_W0.42.npz`, hidden widths [69, 33], sweep deck 1022fe4fbe1f2b55, made by
 
-    basefetnet refine nfet_01v8 --geometry 0.15,0.42 --corner tt --config whole-box-tenth --evaluations 16000 --source-folder models --out build/refine/floor/nfet_01v8/L0.15_W0.42.npz --floor-factor 0.01
+    basefetnet refine nfet_01v8 --geometry 0.15,0.42 --corner tt --config timing --evaluations 20000 --source-folder models --out models/nfet_01v8/L0.15_W0.42.npz --floor-factor 0.01
 
-The last stage ended at a loss of 0.018728 after 16001 evaluations, after a fall of 5.52% over the last tenth (0.019822 at evaluation 14500).
+The last stage ended at a loss of 0.0097745 after 20001 evaluations, after a fall of 4.10% over the last tenth (0.010192 at evaluation 18100).
 
-A cell-geometry network at L = 0.15 um, W = 0.42 um, refined from `models/nfet_01v8.npz sha256 978ec8e4382809c5b0635699aa49bfc3cca31623c6aac08a69abf0cd66c94b0f` with the whole-box-tenth configuration (loss terms {'drain': 0.0, 'gate': 0.0, 'linear': 0.0, 'log': 1.0, 'penalty': 0.0}, points outside the cell box at weight 0.1) and a floor of 1.08e-16 A per square, on 109998 points. Its held-out figures are in its heldout report.
+A cell-geometry network at L = 0.15 um, W = 0.42 um, refined from `models/nfet_01v8.npz sha256 978ec8e4382809c5b0635699aa49bfc3cca31623c6aac08a69abf0cd66c94b0f` with the timing configuration (loss terms {'drain': 0.0, 'gate': 0.0, 'linear': 0.0, 'log': 1.0, 'penalty': 0.0}, points outside the cell box at weight 0.1, points of at least 1e-07 A per square at 10.0 times their weight, points with Vgs <= 0 at 10.0 times their weight, L-BFGS-B memory 100) and a floor of 1.08e-16 A per square, on 170235 points. Its held-out figures are in its heldout report.
 
 ## sky130_fd_pr__nfet_01v8 at L = 0.15 um, W = 0.65 um
 
-File `models/nfet_01v8/L0.15_W0.65.npz`, hidden widths [69, 33], sweep deck dea674453aa98f67, made by
+File `models/nfet_01v8/L0.15_W0.65.npz`, hidden widths [69, 33], sweep deck 9982cd49aff3afc9, made by
 
-    basefetnet refine nfet_01v8 --geometry 0.15,0.65 --corner tt --config whole-box-tenth --evaluations 16000 --source-folder models --out build/refine/floor/nfet_01v8/L0.15_W0.65.npz --floor-factor 0.01
+    basefetnet refine nfet_01v8 --geometry 0.15,0.65 --corner tt --config timing --evaluations 20000 --source-folder models --out models/nfet_01v8/L0.15_W0.65.npz --floor-factor 0.01
 
-The last stage ended at a loss of 0.017801 after 16001 evaluations, after a fall of 4.10% over the last tenth (0.018563 at evaluation 14500).
+The last stage ended at a loss of 0.010116 after 20002 evaluations, after a fall of 2.61% over the last tenth (0.010388 at evaluation 18100).
 
-A cell-geometry network at L = 0.15 um, W = 0.65 um, refined from `models/nfet_01v8.npz sha256 978ec8e4382809c5b0635699aa49bfc3cca31623c6aac08a69abf0cd66c94b0f` with the whole-box-tenth configuration (loss terms {'drain': 0.0, 'gate': 0.0, 'linear': 0.0, 'log': 1.0, 'penalty': 0.0}, points outside the cell box at weight 0.1) and a floor of 1.08e-16 A per square, on 109998 points. Its held-out figures are in its heldout report.
+A cell-geometry network at L = 0.15 um, W = 0.65 um, refined from `models/nfet_01v8.npz sha256 978ec8e4382809c5b0635699aa49bfc3cca31623c6aac08a69abf0cd66c94b0f` with the timing configuration (loss terms {'drain': 0.0, 'gate': 0.0, 'linear': 0.0, 'log': 1.0, 'penalty': 0.0}, points outside the cell box at weight 0.1, points of at least 1e-07 A per square at 10.0 times their weight, points with Vgs <= 0 at 10.0 times their weight, L-BFGS-B memory 100) and a floor of 1.08e-16 A per square, on 170235 points. Its held-out figures are in its heldout report.
 
 ## sky130_fd_pr__nfet_01v8 at L = 0.3 um, W = 0.65 um
 
-File `models/nfet_01v8/L0.3_W0.65.npz`, hidden widths [69, 33], sweep deck c05d4c84b8ea1483, made by
+File `models/nfet_01v8/L0.3_W0.65.npz`, hidden widths [69, 33], sweep deck c6c9e9c9805f98d4, made by
 
-    basefetnet refine nfet_01v8 --geometry 0.3,0.65 --corner tt --config whole-box-tenth --evaluations 16000 --source-folder models --out build/refine/floor/nfet_01v8/L0.3_W0.65.npz --floor-factor 0.01
+    basefetnet refine nfet_01v8 --geometry 0.3,0.65 --corner tt --config timing --evaluations 20000 --source-folder models --out models/nfet_01v8/L0.3_W0.65.npz --floor-factor 0.01
 
-The last stage ended at a loss of 0.015636 after 16001 evaluations, after a fall of 3.26% over the last tenth (0.016163 at evaluation 14500).
+The last stage ended at a loss of 0.0084828 after 20001 evaluations, after a fall of 3.05% over the last tenth (0.0087504 at evaluation 18100).
 
-A cell-geometry network at L = 0.3 um, W = 0.65 um, refined from `models/nfet_01v8.npz sha256 978ec8e4382809c5b0635699aa49bfc3cca31623c6aac08a69abf0cd66c94b0f` with the whole-box-tenth configuration (loss terms {'drain': 0.0, 'gate': 0.0, 'linear': 0.0, 'log': 1.0, 'penalty': 0.0}, points outside the cell box at weight 0.1) and a floor of 1.08e-16 A per square, on 109998 points. Its held-out figures are in its heldout report.
+A cell-geometry network at L = 0.3 um, W = 0.65 um, refined from `models/nfet_01v8.npz sha256 978ec8e4382809c5b0635699aa49bfc3cca31623c6aac08a69abf0cd66c94b0f` with the timing configuration (loss terms {'drain': 0.0, 'gate': 0.0, 'linear': 0.0, 'log': 1.0, 'penalty': 0.0}, points outside the cell box at weight 0.1, points of at least 1e-07 A per square at 10.0 times their weight, points with Vgs <= 0 at 10.0 times their weight, L-BFGS-B memory 100) and a floor of 1.08e-16 A per square, on 170235 points. Its held-out figures are in its heldout report.
 
 ## sky130_fd_pr__pfet_01v8_hvt at L = 0.15 um, W = 1 um
 
-File `models/pfet_01v8_hvt/L0.15_W1.npz`, hidden widths [69, 33], sweep deck f411331d5a911785, made by
+File `models/pfet_01v8_hvt/L0.15_W1.npz`, hidden widths [69, 33], sweep deck 9b7e41ddeae759cd, made by
 
-    basefetnet refine pfet_01v8_hvt --geometry 0.15,1 --corner tt --config whole-box-tenth --evaluations 16000 --source-folder models --out build/refine/floor/pfet_01v8_hvt/L0.15_W1.npz --floor-factor 0.01
+    basefetnet refine pfet_01v8_hvt --geometry 0.15,1 --corner tt --config timing --evaluations 20000 --source-folder models --out models/pfet_01v8_hvt/L0.15_W1.npz --floor-factor 0.01
 
-The last stage ended at a loss of 0.022193 after 16001 evaluations, after a fall of 1.48% over the last tenth (0.022527 at evaluation 14500).
+The last stage ended at a loss of 0.0088245 after 20001 evaluations, after a fall of 2.57% over the last tenth (0.0090578 at evaluation 18100).
 
-A cell-geometry network at L = 0.15 um, W = 1 um, refined from `models/pfet_01v8_hvt.npz sha256 b819c701208130c351a9aeb0fb3bfbdb16d061bbf9ea2ad8f3e1acacd792a700` with the whole-box-tenth configuration (loss terms {'drain': 0.0, 'gate': 0.0, 'linear': 0.0, 'log': 1.0, 'penalty': 0.0}, points outside the cell box at weight 0.1) and a floor of 6.86e-18 A per square, on 109998 points. Its held-out figures are in its heldout report.
+A cell-geometry network at L = 0.15 um, W = 1 um, refined from `models/pfet_01v8_hvt.npz sha256 b819c701208130c351a9aeb0fb3bfbdb16d061bbf9ea2ad8f3e1acacd792a700` with the timing configuration (loss terms {'drain': 0.0, 'gate': 0.0, 'linear': 0.0, 'log': 1.0, 'penalty': 0.0}, points outside the cell box at weight 0.1, points of at least 1e-07 A per square at 10.0 times their weight, points with Vgs <= 0 at 10.0 times their weight, L-BFGS-B memory 100) and a floor of 6.86e-18 A per square, on 170235 points. Its held-out figures are in its heldout report.
 
 Made by `basefetnet check-models models/nfet_01v8.npz models/pfet_01v8.npz models/pfet_01v8_hvt.npz models/nfet_01v8/L0.15_W0.42.npz models/nfet_01v8/L0.15_W0.65.npz models/nfet_01v8/L0.3_W0.65.npz models/pfet_01v8_hvt/L0.15_W1.npz --report reports/models.md`.

@@ -1,11 +1,11 @@
 # Monotonic counts of pfet_01v8_hvt at L = 0.15 um, W = 1 um
 
-The network `models/pfet_01v8_hvt/L0.15_W1.npz` (sky130_fd_pr__pfet_01v8_hvt, corner tt, hidden widths [69, 33]) is evaluated on a grid 4 times denser than the training grid of its own geometry sweep, in the nfet sense with the source at 0 V. Each voltage axis of the sweep has 3 evenly spaced values inserted between neighbours and is kept inside the voltage box (Vgs from -2.3 to 2.3 V, Vds from 0 to 2.3 V, Vbs from -2.3 to 0.5 V). This takes Vgs 97 to 385 values, Vds 43 to 169 values, Vbs 27 to 105 values. The grid is taken at every trained length (0.15 um) and width (1 um), 6831825 points in all. The derivatives are the analytic Jacobian of the model.
+The network `models/pfet_01v8_hvt/L0.15_W1.npz` (sky130_fd_pr__pfet_01v8_hvt, corner tt, hidden widths [69, 33]) is evaluated on a grid 4 times denser than the training grid of its own geometry sweep, in the nfet sense with the source at 0 V. Each voltage axis of the sweep has 3 evenly spaced values inserted between neighbours and is kept inside the voltage box (Vgs from -2.3 to 2.3 V, Vds from 0 to 2.3 V, Vbs from -2.3 to 0.5 V). This takes Vgs 97 to 385 values, Vds 66 to 261 values, Vbs 27 to 105 values. The grid is taken at every trained length (0.15 um) and width (1 um), 10550925 points in all. The derivatives are the analytic Jacobian of the model.
 
 | Count | Violation | Points | Exactly zero | Rule | Pending key |
 | --- | --- | ---: | ---: | --- | --- |
-| Vgs | dIds/dVgs <= 0 at Vds > 0 | 0 of 6791400 points | 0 | must be zero |  |
-| Vds | dIds/dVds <= 0, Vds = 0 included | 16813 of 6831825 points | 0 | counted | `models:monotonic:pfet_01v8_hvt:L0.15_W1:vds` |
+| Vgs | dIds/dVgs <= 0 at Vds > 0 | 0 of 10510500 points | 0 | must be zero |  |
+| Vds | dIds/dVds <= 0, Vds = 0 included | 112472 of 10550925 points | 0 | counted | `models:monotonic:pfet_01v8_hvt:L0.15_W1:vds` |
 | Length | sign of dIds/dL differs from the foundry sweep's | not applicable, a cell-geometry network has one trained length | | | |
 
 A non-zero Vgs count fails the command. A non-zero Vds or length count stands in `signoff/pending` under its key, with the count as this table prints it.
@@ -14,13 +14,13 @@ A non-zero Vgs count fails the command. A non-zero Vds or length count stands in
 
 | Part | Vgs | Vds |
 | --- | ---: | ---: |
-| Vds below 0.12 V | 0 of 1899975 points | 76 of 1940400 points |
-| Vds at or above 0.12 V | 0 of 4891425 points | 16737 of 4891425 points |
-| Vbs above -0.3 V | 0 of 2069760 points | 725 of 2082080 points |
-| Vbs -0.3 to -0.9 V | 0 of 1617000 points | 1764 of 1626625 points |
-| Vbs below -0.9 V | 0 of 3104640 points | 14324 of 3123120 points |
-| Ids below 1e-09 A per square | 0 of 3091342 points | 16813 of 3131767 points |
-| Ids at or above 1e-09 A per square | 0 of 3700058 points | 0 of 3700058 points |
+| Vds below 0.12 V | 0 of 1899975 points | 6565 of 1940400 points |
+| Vds at or above 0.12 V | 0 of 8610525 points | 105907 of 8610525 points |
+| Vbs above -0.3 V | 0 of 3203200 points | 21590 of 3215520 points |
+| Vbs -0.3 to -0.9 V | 0 of 2502500 points | 26562 of 2512125 points |
+| Vbs below -0.9 V | 0 of 4804800 points | 64320 of 4823280 points |
+| Ids below 1e-09 A per square | 0 of 4709866 points | 112472 of 4750291 points |
+| Ids at or above 1e-09 A per square | 0 of 5800634 points | 0 of 5800634 points |
 
 ## First violating points
 
@@ -36,14 +36,14 @@ Vgs, Ids at or above 1e-09 A per square:
 
 Vds:
 
-- L = 0.15 um, W = 1 um, Vgs = -0.5625 V, Vds = 2.162 V, Vbs = -2.3 V (nfet sense): dIds/dVds = -1.462e-28 S, Ids = 2.229e-26 A
-- L = 0.15 um, W = 1 um, Vgs = -0.5625 V, Vds = 2.208 V, Vbs = -2.3 V (nfet sense): dIds/dVds = -4.69e-28 S, Ids = 2.227e-26 A
-- L = 0.15 um, W = 1 um, Vgs = -0.5625 V, Vds = 2.254 V, Vbs = -2.3 V (nfet sense): dIds/dVds = -6.982e-28 S, Ids = 2.225e-26 A
-- L = 0.15 um, W = 1 um, Vgs = -0.5625 V, Vds = 2.3 V, Vbs = -2.3 V (nfet sense): dIds/dVds = -8.271e-28 S, Ids = 2.221e-26 A
-- L = 0.15 um, W = 1 um, Vgs = -0.475 V, Vds = 1.933 V, Vbs = -2.3 V (nfet sense): dIds/dVds = -1.545e-27 S, Ids = 1.094e-25 A
+- L = 0.15 um, W = 1 um, Vgs = -2.3 V, Vds = 0.875 V, Vbs = -2.3 V (nfet sense): dIds/dVds = -6.644e-41 S, Ids = 1.818e-36 A
+- L = 0.15 um, W = 1 um, Vgs = -2.3 V, Vds = 0.8875 V, Vbs = -2.3 V (nfet sense): dIds/dVds = -8.078e-38 S, Ids = 1.818e-36 A
+- L = 0.15 um, W = 1 um, Vgs = -2.3 V, Vds = 0.9 V, Vbs = -2.3 V (nfet sense): dIds/dVds = -1.532e-37 S, Ids = 1.816e-36 A
+- L = 0.15 um, W = 1 um, Vgs = -2.3 V, Vds = 0.9125 V, Vbs = -2.3 V (nfet sense): dIds/dVds = -2.179e-37 S, Ids = 1.814e-36 A
+- L = 0.15 um, W = 1 um, Vgs = -2.3 V, Vds = 0.925 V, Vbs = -2.3 V (nfet sense): dIds/dVds = -2.755e-37 S, Ids = 1.811e-36 A
 
 Vds, Ids at or above 1e-09 A per square:
 
 - none
 
-Made by `basefetnet monotonic models/pfet_01v8_hvt/L0.15_W1.npz --pending signoff/pending --report reports/monotonic_pfet_01v8_hvt_L0.15_W1.md`.
+Made by `basefetnet monotonic models/pfet_01v8_hvt/L0.15_W1.npz --report reports/monotonic_pfet_01v8_hvt_L0.15_W1.md`.
