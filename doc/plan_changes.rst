@@ -395,21 +395,23 @@ CI sample and committed libraries
 
 The sample solved 2,100 table points, under the limit of 2,700, in 60 s of wall time on 6 workers (run of 2026-12-21).
 
-A clean-clone ``.ci/run`` of commit 9551470 on two cores with an empty HOME ended with SIGNOFF PASS in 1,412 s. Its stages against the plan's lines:
+A clean-clone ``.ci/run`` of commit 8a3fd45 on two cores with an empty HOME ended with SIGNOFF PASS in 2,183 s, against 1,412 s for commit 9551470. Its stages against the plan's lines, with the time of 9551470 in parentheses:
 
-=====================================================  ==========  ==============
-Stage                                                  Time        Plan's line
-=====================================================  ==========  ==============
-install and unit tests                                 305 s       6 min
-extraction, ``signoff extract`` and comparison          29 s        2 min
-refit of three devices, and held-out with the sweeps   407 s       10 min
-rerun of one cell-geometry network                     186 s       1 min (missed)
-gummel and monotonic on every network                  159 s       none
-stamps                                                 3 s         none
-characterisation of the sample                         113 s       6 min
-``check-pending`` and ``proof power``                  11 s        8 min
-``signoff run``, five fault builds included            192 s       15 min
-=====================================================  ==========  ==============
+=====================================================  ================  ==============
+Stage                                                  Time              Plan's line
+=====================================================  ================  ==============
+install and unit tests                                 380 s (305 s)     6 min (missed)
+extraction, ``signoff extract`` and comparison          37 s (29 s)       2 min
+refit of three devices, and held-out with the sweeps   623 s (407 s)     10 min (missed)
+rerun of one cell-geometry network                     408 s (186 s)     1 min (missed)
+gummel and monotonic on every network                  237 s (159 s)     none
+stamps and the every-point record                      4 s (3 s)         none
+characterisation of the sample                         157 s (113 s)     6 min
+``check-pending`` and ``proof power``                  16 s (11 s)       8 min
+``signoff run``, seven fault builds included           313 s (192 s)     15 min
+=====================================================  ================  ==============
+
+The geometry sweeps, the held-out grids, the monotonic grids and each evaluation of the rerun are about 1.5 times larger than before, since the geometry sweep steps Vds every 50 mV above 0.3 V, and the rerun keeps 100 correction pairs. ``signoff run`` now also runs the seven ``slow_edges`` rows and two more fault builds. The three missed lines stand in ``signoff/pending`` as ``budget:ci:install-tests``, ``budget:ci:sweeps-refits`` and ``budget:ci:rerun``.
 
 Library stamps
 --------------
