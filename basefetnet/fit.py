@@ -460,6 +460,11 @@ def centred(net, theta, loss):
     return theta
 
 
+def thread_pool(threads):
+    """The pool whose threads share each loss evaluation, or no pool for one thread."""
+    return concurrent.futures.ThreadPoolExecutor(threads) if threads > 1 else contextlib.nullcontext()
+
+
 def minimize(loss, theta, evaluations, memory=MEMORY):
     """L-BFGS-B until the evaluation count is spent, restarted with fresh memory when it stalls.
 
@@ -500,7 +505,7 @@ def train(sweep, hidden=(32, 32), evaluations=2000, seed=1, subsample=None, tran
     net, theta, scaling = build(grid, hidden, seed, transfer)
     validation = validation_mask(grid.shape)
     planes = subsample_planes(grid, subsample, seed)
-    with concurrent.futures.ThreadPoolExecutor(threads) if threads > 1 else contextlib.nullcontext() as pool:
+    with thread_pool(threads) as pool:
         loss = Loss(net, grid, scaling, planes, ~validation, terms, precision, pool)
         check = Loss(net, grid, scaling, np.arange(len(grid.plane_index())), validation, terms, precision, pool)
         if theta is None:

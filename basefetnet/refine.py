@@ -1,5 +1,4 @@
 import concurrent.futures
-import contextlib
 import hashlib
 import shlex
 import sys
@@ -165,7 +164,7 @@ def refine(sweep, source, source_path, config, evaluations, floor_factor=1.0, co
                              seed=source.seed, deck_hash=sweep.deck_hash, command=text, figures=figures,
                              lengths=[length], widths=[width], start=start, start_source=started_from)
 
-    with concurrent.futures.ThreadPoolExecutor(threads) if threads > 1 else contextlib.nullcontext() as pool:
+    with fit.thread_pool(threads) as pool:
         loss = make_loss(sweep, source, config, floor, pool)
         loss.progress = progress
         if checkpoint:
@@ -228,7 +227,7 @@ def rerun(model, sweep, evaluations, threads=1):
     source = network.Model(model.network, model.start, model.scaling, model.polarity, model.device, model.corner)
     if threads < 1:
         raise RefineError("--threads must be at least 1")
-    with concurrent.futures.ThreadPoolExecutor(threads) if threads > 1 else contextlib.nullcontext() as pool:
+    with fit.thread_pool(threads) as pool:
         loss = make_loss(sweep, source, config, float(figures["loss_floor"]), pool)
         fit.minimize(loss, model.start.copy(), evaluations, config.memory)
     return stored, [(int(count), float(value)) for count, value in loss.history if count <= evaluations]
