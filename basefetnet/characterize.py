@@ -718,10 +718,11 @@ def leakage_states(kit, corner, cell, netlist, logic, models, vdd):
     """Static supply power of every input vector, from the solver's DC solution.
 
     The solver's usual gmin from every node to ground would carry picoamperes, as much as the
-    cell's own leakage, so the DC solution here runs with a far smaller one.
+    cell's own leakage, so the DC solution here runs with a far smaller one, and without the
+    conductance that ngspice's default gmin puts across each junction (1 pA per volt).
     """
     bench = bench_for(kit, corner, cell, netlist, logic)
-    _, sim = simulator(bench, models, vdd, {"gmin": LEAKAGE_GMIN})
+    _, sim = simulator(bench, models, vdd, {"gmin": LEAKAGE_GMIN, "junction_gmin": 0.0})
     vectors = sorted(logic.truth)
     batch = [{bench.source(name): ("dc", vdd * bit) for name, bit in zip(logic.inputs, vector)} for vector in vectors]
     sources = [bench.source(pin) for pin in bench.supplies]

@@ -30,6 +30,10 @@ OPTIONS = {
     # A node left floating between off devices sits where its leakage balances, and a larger gmin
     # pulls it towards ground, which moves the charge that its next edge draws
     "gmin": 1e-15,          # siemens to ground from every node not on a voltage source, in DC and transient
+    # ngspice's default gmin, which BSIM4 adds across each drain and source junction (ibd and ibs
+    # carry gmin times the junction voltage). A node that floats between off devices settles where
+    # these conductances balance its leakage, so ngspice's runs at its defaults put it there
+    "junction_gmin": 1e-12,  # siemens across each drain-body and source-body junction, with the junction currents
     "min_step": 1e-18,      # seconds, a point whose step falls below this fails
     "first_step": 1e-3,     # first step after a breakpoint, as a fraction of the time to the next one
     "restart_step": 0.1,    # first step after a breakpoint, as a fraction of the step that would have followed
@@ -209,6 +213,22 @@ class BatchSet:
         index = np.broadcast_to(self.unit_model, v.shape[1:]).ravel()
         values, slopes = self.batch.junction_currents(index, *v.reshape(4, -1))
         return values.reshape(v.shape), slopes.reshape((4,) + v.shape)
+
+
+def junction_conductance(v, conductance):
+    """Currents (4, P, U) into d, g, s and b of a conductance across the drain-body and the
+    source-body junction of each unit at terminal voltages v (4, P, U), and their Jacobian
+    (4, 4, P, U). The same for either polarity, as BSIM4 adds gmin to ibd and ibs."""
+    vd, _, vs, vb = v
+    current = np.zeros(v.shape)
+    current[0] = conductance * (vd - vb)
+    current[2] = conductance * (vs - vb)
+    current[3] = -current[0] - current[2]
+    slope = np.zeros((4,) + v.shape)
+    slope[0, 0] = slope[2, 2] = conductance
+    slope[0, 3] = slope[2, 3] = slope[3, 0] = slope[3, 2] = -conductance
+    slope[3, 3] = 2 * conductance
+    return current, slope
 
 
 def model_set(models, unit_model, owner, channel_model):
@@ -438,7 +458,11 @@ class Transient:
         residual += currents
         flat += slopes
         if self.junctions:
-            current, slope = self.junction_units.place(*self.charges.junctions(junction))
+            values, slopes = self.charges.junctions(junction)
+            if self.options["junction_gmin"]:
+                gmin_values, gmin_slopes = junction_conductance(junction, self.options["junction_gmin"])
+                values, slopes = values + gmin_values, slopes + gmin_slopes
+            current, slope = self.junction_units.place(values, slopes)
             residual += current
             flat += slope
         if charge_terms is None:

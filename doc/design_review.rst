@@ -586,7 +586,7 @@ The first characterisation of a2bb2oi_1 found one fault of the solver (L1), that
 Slow input edges
 ----------------
 
-Row T1 is the fault behind the timing weights of the cell-geometry networks. One reviewer read that change against the requirements and the plan.
+Row T1 is the fault behind the timing weights of the cell-geometry networks. One reviewer read that change against the requirements and the plan. The solver's junction gmin, which the same fault needed for o21ai_2 A2 to Y fall, had no such review.
 
 .. list-table::
    :header-rows: 1
@@ -602,5 +602,5 @@ Row T1 is the fault behind the timing weights of the cell-geometry networks. One
      - Networks 2 to 5% off in saturation
      - clkinv_8 fall at 1.5 ns, 4.445 fF: 35.94 against 40.54 ps
      - high
-     - Vds every 50 mV, timing and off-state weights, L-BFGS-B memory 100
+     - Vds every 50 mV, timing and off-state weights, L-BFGS-B memory 100, ngspice's junction gmin in the solver
      - ``slow_edges`` rows and ``every-point check``

@@ -54,6 +54,10 @@ The solver adds the junction diode currents and the gate-induced drain and sourc
 - GIDL depends on Vdg and Vdb alone (and GISL on Vsg and Vsb), which ngspice confirms at three source voltages with equal Vdg and Vdb. Both are C1 bicubic functions of the gate and body voltage against the drain or source.
 - They are taken at the terminal voltages, not behind the series resistances.
 
+ngspice's default gmin of 1e-12 S adds 1 pA per volt across each drain and source junction of a BSIM4 device, on top of its diode current, and the ``every_point`` and ``slow_edges`` decks run ngspice at its defaults. The solver's DC operating points and transients add the same conductance across each junction (solver option ``junction_gmin``, 1e-12 S), while the tables keep the diode current measured at 1e-15 S. The leakage solution leaves it out, because at 1e-12 S it outweighs a cell's own leakage (row B1 of the design review).
+
+A node that floats between off devices settles where these conductances balance its leakage, and a slow edge must first move it. In o21ai_2 with A1 = A2 = 0 and B1 = 1, the node a_29_47 below the B1 nfets sits at 1.398 V in ngspice at its default gmin and at 1.489 V at 1e-15 S (C netlist, tt, 25 C, ``.op``). A2 rising at a 1.5 ns slew into 0.5 fF then gives a fall delay of 25.44 ps at the default and 28.27 ps at 1e-15 S. Our solver gave 28.33 ps without the junction conductance and 25.52 ps with it, on the networks of the ``timing`` configuration (``basefetnet tran``, runs of 2026-12-21). That difference was the whole of the 2.87 ps by which this arc had missed its allowance.
+
 signoff is the only judge of the Liberty
 ----------------------------------------
 
@@ -62,7 +66,7 @@ The first release judged each cell twice. ``basefetnet accept`` ran ngspice at e
 Every point of every table is shown by benches of ours that signoff runs on its own extraction, with its own models and ngspice.
 
 - The ``slow_edges`` bench runs seven fixed points at slow input edges in every ``signoff run``, one ``[[spec]]`` row each. A row holds the library's interpolated value within 5% or 2 ps of ngspice. The points are listed in ``signoff/benches/slow_edges.toml``, and ``basefetnet slow-edges deck`` writes the deck from them.
-- The ``every_point`` benches, one for each timing arc and output edge, run every grid point and every geometric midpoint between neighbouring grid points in both axes of every delay and transition table, with every side state that gives the arc and the slowest taken at each point. They have no ``[[spec]]`` rows, because they take hours of CPU, so ``make every-point-report`` runs them with ``signoff sim`` after ``make``. The run writes ``reports/every_point.md`` and ``reports/every_point.json``, which records the SHA-256 of every per-cell library it simulated. ``basefetnet every-point check`` is a CI stage of its own. It fails when a committed library differs from the recorded one, when a bench is missing, failed or was not run, and when any point lies past 5% or 2 ps. In the committed run (2026-12-21, ``make every-point-report`` on eight cores, 1,011 s of wall time and 5,571 s of CPU time) all 28 benches ran and no point of any table lies past the allowance. The worst share is 0.932, mux2i_1 A1 to Y rise transition between grid points. o21ai_2 A2 to Y is left out of the library: with the same networks its falling delay lay 2.87 ps long at 1.5 ns and 0.5 fF, and it stands in ``signoff/pending`` with that error.
+- The ``every_point`` benches, one for each timing arc and output edge, run every grid point and every geometric midpoint between neighbouring grid points in both axes of every delay and transition table, with every side state that gives the arc and the slowest taken at each point. They have no ``[[spec]]`` rows, because they take hours of CPU, so ``make every-point-report`` runs them with ``signoff sim`` after ``make``. The run writes ``reports/every_point.md`` and ``reports/every_point.json``, which records the SHA-256 of every per-cell library it simulated. ``basefetnet every-point check`` is a CI stage of its own. It fails when a committed library differs from the recorded one, when a bench is missing, failed or was not run, and when any point lies past 5% or 2 ps. In the committed run (2026-12-21, ``make every-point-report`` with ``JOBS=4`` on eight cores that a refinement shared, 1,748 s of wall time and 5,803 s of CPU time) all 30 benches ran and no point of any table lies past the allowance. The worst share is 0.833, nor3_4 C to Y fall delay between grid points. mux2i_1 A1 to Y rise transition between grid points, 0.932 before the solver took the junction conductance (see Junction and GIDL currents), is at 0.293, and o21ai_2 A2 to Y, which lay 2.87 ps long at 1.5 ns and 0.5 fF without it and was left out of the library, has its worst at 0.421.
 
 What signoff does not judge stays ours.
 
@@ -250,7 +254,7 @@ Each share of the 5% delay budget now has a test that measures it. Only the drai
 =====================================  ==========  ===========================================================  =====================================================================
 Source                                 Share       Measured                                                     Test
 =====================================  ==========  ===========================================================  =====================================================================
-drain current at the cells' biases     2%          median 0.37% to 0.85%, worst -6.78% and +19.12%, at up to     ``tests/test_current_share.py`` (a strict expected failure of each cell
+drain current at the cells' biases     2%          median 0.39% to 0.86%, worst -6.82% and +20.41%, at up to     ``tests/test_current_share.py`` (a strict expected failure of each cell
                                                    2000 points a device of each of the five cells               while the row stands)
 charge function                        0.5%        largest between-point error 0.062% (nfet_01v8, W 0.42 um)    ``tests/test_charge.py::test_between_point_error_is_within_the_charge_share``
                                                    and 0.122% (pfet_01v8_hvt, W 1 um) of a charge's range
@@ -260,7 +264,7 @@ bilinear interpolation                 2%, 0.8 ps  the split rule at the centres
 our C netlist against signoff's        0.1%        0.000% per net on the six target cells                       ``make extraction`` in CI
 =====================================  ==========  ===========================================================  =====================================================================
 
-The drain-current figures come from runs of ``tests/test_current_share.py`` on the committed cell-geometry networks (2026-12-21). The solver ran each cell of ``cells.txt`` at five points of the kit's grid for every arc, side state and output edge, every visited bias point of each transistor was rounded to 1 mV, and ngspice gave the foundry channel current at up to 2000 distinct points a device and cell. In every cell 6% to 16% of the points above 1 nA per square are past the share, against 10% to 33% with the networks refined before the timing weights. The worst errors of nine of the ten cell and device pairs sit near threshold at a Vds of 3 to 21 mV, some on internal stack nodes that go a little past a rail, the largest in the pfet_01v8_hvt at a Vsd of 9 mV and a Vsg of 0.70 V (mux2i_1); clkinv_8's nfet has its worst at Vgs 0.51 V and Vds 1.84 V. For clkinv_8 alone the device networks gave a median of 5.67% and 3.66% and a worst of +29.41% and +20.54% (2026-12-20), against 0.72% and 0.48%, +6.72% and +14.33% with the cell-geometry networks.
+The drain-current figures come from runs of ``tests/test_current_share.py`` on the committed cell-geometry networks with the solver's junction conductance (2026-12-21). The solver ran each cell of ``cells.txt`` at five points of the kit's grid for every arc, side state and output edge, every visited bias point of each transistor was rounded to 1 mV, and ngspice gave the foundry channel current at up to 2000 distinct points a device and cell. In every cell 6% to 19% of the points above 1 nA per square are past the share, against 10% to 33% with the networks refined before the timing weights (and 6% to 16% before the junction conductance). The worst errors of nine of the ten cell and device pairs sit near threshold at a Vds of 3 to 19 mV, some on internal stack nodes that go a little past a rail, the largest in the pfet_01v8_hvt at a Vsd of 11 mV and a Vsg of 0.67 V (a2bb2oi_1); clkinv_8's nfet has its worst at Vgs 0.51 V and Vds 1.84 V. For clkinv_8 alone the device networks gave a median of 5.67% and 3.66% and a worst of +29.41% and +20.54% (2026-12-20), against 0.72% and 0.48%, +6.72% and +14.33% with the cell-geometry networks.
 
 Gummel check
 ------------
@@ -368,23 +372,23 @@ The network alone is also slow in ngspice. Ten instances of the 69 by 33 network
 Stacked cells at tt
 -------------------
 
-nor3_4, o21ai_2, a2bb2oi_1 and later mux2i_1 joined ``cells.txt`` without a change to the networks, because their geometries (nfet_01v8 at 0.65/0.15 um and pfet_01v8_hvt at 1/0.15 um) already had cell-geometry networks. The function, senses and side states come from ngspice DC over every input vector, as for clkinv_8. ``make`` with the networks of the ``timing`` configuration (8 workers on 8 cores, run of 2026-12-21, with o21ai_2 A2 to Y left out, see below) gave the following.
+nor3_4, o21ai_2, a2bb2oi_1 and later mux2i_1 joined ``cells.txt`` without a change to the networks, because their geometries (nfet_01v8 at 0.65/0.15 um and pfet_01v8_hvt at 1/0.15 um) already had cell-geometry networks. The function, senses and side states come from ngspice DC over every input vector, as for clkinv_8. ``make lib`` with the networks of the ``timing`` configuration and the solver's junction conductance (4 workers on 8 cores that a refinement shared, run of 2026-12-21) gave the following.
 
 ==========  ====  ===========  ============  ======  ============================  ====================
 Cell        Arcs  Edge tables  Table points  Time    Tables at 13 points an axis   Worst centre miss
 ==========  ====  ===========  ============  ======  ============================  ====================
-clkinv_8    1     2            674           28 s    4 of 4                        12.8 ps (3.0%)
-nor3_4      3     6            1,401         46 s    6 of 12                       7.4 ps (1.9%)
-o21ai_2     2     8            2,124         55 s    6 of 8                        7.4 ps (1.5%)
-a2bb2oi_1   4     24           4,092         87 s    4 of 16                       9.0 ps (1.8%)
-mux2i_1     4     12           2,704         63 s    6 of 16                       5.7 ps (1.7%)
+clkinv_8    1     2            674           34 s    4 of 4                        12.8 ps (3.0%)
+nor3_4      3     6            1,401         68 s    6 of 12                       7.2 ps (1.3%)
+o21ai_2     3     10           2,697         107 s   10 of 12                      7.4 ps (1.5%)
+a2bb2oi_1   4     24           4,092         183 s   4 of 16                       9.0 ps (1.8%)
+mux2i_1     4     12           2,704         104 s   6 of 16                       5.7 ps (1.7%)
 ==========  ====  ===========  ============  ======  ============================  ====================
 
-An edge table is one output edge of one arc in one side state, and each writes a delay and a transition table. The characterisation took 287 s of wall time, and its CPU time was not recorded. An earlier run with the earlier networks on 6 workers took 279 s of wall time and 1,526 s of CPU time, which projects to about 13 minutes on two cores. No point failed.
+An edge table is one output edge of one arc in one side state, and each writes a delay and a transition table. ``make lib`` took 502 s of wall time, and its CPU time was not recorded. An earlier run with the earlier networks on 6 workers took 279 s of wall time and 1,526 s of CPU time, which projects to about 13 minutes on two cores. No point failed.
 
-``signoff run`` on the five cells with the networks of the ``timing`` configuration (run of 2026-12-21, the libraries of ``make``) passed every item of the lock, liberty, rebuilt, logic, reference, arcs and spec checks (148 arcs items, 19 liberty items, 5 logic items, the 7 ``slow_edges`` rows), with a kit median of 5.60%. The worst arcs items were o21ai_2 A1 to Y fall slew between grid points at -3.1 ps (-2.0%, 0.40 of the allowance) and nor3_4 A to Y fall delay and slew between grid points at -3.8 ps and -4.1 ps (-1.77% and -1.74%). In that run the fault entry ``pfet_current_slow_edge`` still named the 4.445 fF row of clkinv_8, which the fault moved by 1.80 ps to 0.954 of its allowance, so the faults check failed. The 0.5 fF row, which the fault moved by 2.04 ps to 1.033 of its allowance, is its target now, and a second ``signoff run`` on the same libraries ended with SIGNOFF PASS, all seven faults caught. ``proof power`` passed on all 26 power tables, the worst at +0.512% of the cycle's energy (mux2i_1 S to Y fall). An earlier run with the networks refined before the timing weights, before the ``slow_edges`` rows existed, passed every item with 156 arcs items and a kit median of 5.29%.
+``signoff run`` on these libraries (run of 2026-12-21) passed every item of the lock, liberty, rebuilt, logic, reference, arcs, spec and faults checks (156 arcs items, 19 liberty items, 5 logic items, the 7 ``slow_edges`` rows and 7 faults) with a kit median of 5.14%, and ended with SIGNOFF PASS. The worst arcs items were nor3_4 A to Y fall delay and slew between grid points at -3.8 ps and -4.1 ps (-1.77% and -1.74%, 0.35 of the allowance) and a2bb2oi_1 B2 to Y fall delay between grid points at -4.0 ps (-1.59%). ``proof power`` passed on all 28 power tables, the worst at -1.89% of the cycle's energy (nor3_4 A to Y rise). The run before the junction conductance, on the same networks with o21ai_2 A2 to Y left out, passed with 148 arcs items and a kit median of 5.60%, and ``proof power`` on its 26 tables had its worst at +0.512% (mux2i_1 S to Y fall). In that run the fault entry ``pfet_current_slow_edge`` first named the 4.445 fF row of clkinv_8, which the fault moved by 1.80 ps to 0.954 of its allowance, so the faults check failed; the 0.5 fF row, which the fault moved by 2.04 ps to 1.033 of its allowance, is its target now. An earlier run with the networks refined before the timing weights, before the ``slow_edges`` rows existed, passed every item with 156 arcs items and a kit median of 5.29%.
 
-``reports/split_cause.md`` (``make split-report``) solves the worst centre of every table that reached 13 points, with its four corners, again with both step limits halved. The split rule (2% or 0.8 ps) is 0.4 of the final bound (5% or 2 ps) in both terms, so the worst centre by the bound, which the status file records, is also the worst by the split rule. In 5 of the 26 tables (clkinv_8's four and nor3_4 C to Y fall, run of 2026-12-21) that centre still misses by more than the split rule, so the axis limit stopped them, and there the miss at halved steps is about 600 times what halving changed or more. Curvature kept those tables splitting, not step noise. In the other 21 the splitting had ended, and the largest miss left between grid points is curvature too (at least 266 times the step change). The report does not record the centres of the earlier rounds that split them.
+``reports/split_cause.md`` (``make split-report``) solves the worst centre of every table that reached 13 points, with its four corners, again with both step limits halved. The split rule (2% or 0.8 ps) is 0.4 of the final bound (5% or 2 ps) in both terms, so the worst centre by the bound, which the status file records, is also the worst by the split rule. In 5 of the 30 tables (clkinv_8's four and nor3_4 C to Y fall, run of 2026-12-21 on the libraries above) that centre still misses by more than the split rule, so the axis limit stopped them, and there the miss at halved steps is about 600 times what halving changed or more. Curvature kept those tables splitting, not step noise. In the other 25 the splitting had ended, and the largest miss left between grid points is curvature too (at least 179 times the step change). The report does not record the centres of the earlier rounds that split them.
 
 The first run of a2bb2oi_1 exposed a fault of the settling end (row L1 of the review). An output that rested on its target within the Newton voltage tolerance (1 uV) changed sides from step to step, so it never passed the side test at its settling end and ran to its latest end. There a failed side test set its end back to the same time, the next step was zero long, and the point failed with "Newton iteration does not converge ... with the step cut to 0 s". In that run 9 of a2bb2oi_1's points failed, the first failure of each of its three tables with this message, and two arcs were left out. A distance or change within the Newton tolerance now has no sign, and a point at its latest end stops there, its measurement judging the run.
 

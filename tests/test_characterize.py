@@ -872,3 +872,23 @@ def test_a_points_outcome_does_not_depend_on_its_batch(small):
     together = characterize.run_batch(sim, [point, (edge, 1.5e-9, 1e-15)])[0]
     assert not alone.ok and "has not settled" in alone.reason
     assert not together.ok and together.reason == alone.reason
+
+
+def test_leakage_solution_leaves_out_the_junction_gmin(monkeypatch):
+    # ngspice's default gmin across each junction would carry 1 pA per volt, more than a cell's
+    # own leakage; the transients keep it and the leakage solution runs without it
+    seen = []
+
+    class Stop(Exception):
+        pass
+
+    def capture(bench, models, vdd, options=None):
+        seen.append(options)
+        raise Stop
+
+    monkeypatch.setattr(characterize, "bench_for", lambda *args, **kwargs: None)
+    monkeypatch.setattr(characterize, "simulator", capture)
+    with pytest.raises(Stop):
+        characterize.leakage_states(None, "tt", "cell", None, None, None, 1.8)
+    assert seen == [{"gmin": characterize.LEAKAGE_GMIN, "junction_gmin": 0.0}]
+    assert solver.OPTIONS["junction_gmin"] > 0

@@ -319,35 +319,35 @@ def cell_cases(cells, missed):
 
 MISSED = {
     "sky130_fd_sc_hd__clkinv_8": (
-        "budget:drain-current in signoff/pending: at up to 2000 points a device that clkinv_8 visits in 10 "
-        "transients, with the cell-geometry networks, 176 of 1398 nfet_01v8 points and 144 of 1435 pfet_01v8_hvt "
-        "points above 1 nA per square are past 2%; median 0.72% and 0.48%, 95th percentile 5.25% and 3.57%, worst"
-        " +6.72% (nfet_01v8 at Vd 1.843 V, Vg 0.509 V, Vs 0, Vb 0) and +14.33% (pfet_01v8_hvt at Vd 1.800 V, Vg "
-        "1.052 V, Vs 1.803 V, Vb 1.800 V)"),
+        "budget:drain-current in signoff/pending: at up to 2000 points a device that clkinv_8 visits in 10 transi"
+        "ents, with the cell-geometry networks, 176 of 1396 nfet_01v8 points and 144 of 1437 pfet_01v8_hvt points"
+        " above 1 nA per square are past 2%; median 0.72% and 0.48%, 95th percentile 5.26% and 3.57%, worst +6.72"
+        "% (nfet_01v8 at Vd 1.843 V, Vg 0.509 V, Vs 0, Vb 0) and +14.33% (pfet_01v8_hvt at Vd 1.800 V, Vg 1.052 V"
+        ", Vs 1.803 V, Vb 1.800 V)"),
     "sky130_fd_sc_hd__nor3_4": (
-        "budget:drain-current in signoff/pending: at up to 2000 points a device that nor3_4 visits in 30 "
-        "transients, with the cell-geometry networks, 184 of 1160 nfet_01v8 points and 98 of 1547 pfet_01v8_hvt "
-        "points above 1 nA per square are past 2%; median 0.71% and 0.41%, 95th percentile 4.06% and 2.42%, worst"
-        " -6.77% (nfet_01v8 at Vd 0, Vg 0.694 V, Vs -0.014 V, Vb 0) and +18.51% (pfet_01v8_hvt at Vd 1.800 V, Vg "
-        "1.195 V, Vs 1.821 V, Vb 1.800 V)"),
+        "budget:drain-current in signoff/pending: at up to 2000 points a device that nor3_4 visits in 30 transien"
+        "ts, with the cell-geometry networks, 221 of 1183 nfet_01v8 points and 100 of 1518 pfet_01v8_hvt points a"
+        "bove 1 nA per square are past 2%; median 0.73% and 0.40%, 95th percentile 3.98% and 2.38%, worst -6.77% "
+        "(nfet_01v8 at Vd 0, Vg 0.694 V, Vs -0.014 V, Vb 0) and +17.96% (pfet_01v8_hvt at Vd 1.800 V, Vg 1.108 V,"
+        " Vs 1.812 V, Vb 1.800 V)"),
     "sky130_fd_sc_hd__o21ai_2": (
-        "budget:drain-current in signoff/pending: at up to 2000 points a device that o21ai_2 visits in 50 "
-        "transients, with the cell-geometry networks, 136 of 1390 nfet_01v8 points and 129 of 1212 pfet_01v8_hvt "
-        "points above 1 nA per square are past 2%; median 0.78% and 0.49%, 95th percentile 3.03% and 3.09%, worst"
-        " -6.72% (nfet_01v8 at Vd 0, Vg 0.681 V, Vs -0.017 V, Vb 0) and +18.80% (pfet_01v8_hvt at Vd 1.800 V, Vg "
-        "1.165 V, Vs 1.819 V, Vb 1.800 V)"),
+        "budget:drain-current in signoff/pending: at up to 2000 points a device that o21ai_2 visits in 50 transie"
+        "nts, with the cell-geometry networks, 133 of 1385 nfet_01v8 points and 119 of 1189 pfet_01v8_hvt points "
+        "above 1 nA per square are past 2%; median 0.81% and 0.50%, 95th percentile 3.30% and 3.01%, worst -6.67%"
+        " (nfet_01v8 at Vd 0, Vg 0.700 V, Vs -0.010 V, Vb 0) and +19.97% (pfet_01v8_hvt at Vd 1.794 V, Vg 1.106 V"
+        ", Vs 1.800 V, Vb 1.800 V)"),
     "sky130_fd_sc_hd__a2bb2oi_1": (
-        "budget:drain-current in signoff/pending: at up to 2000 points a device that a2bb2oi_1 visits in 120 "
-        "transients, with the cell-geometry networks, 158 of 1080 nfet_01v8 points and 93 of 1402 pfet_01v8_hvt "
-        "points above 1 nA per square are past 2%; median 0.85% and 0.37%, 95th percentile 3.63% and 2.28%, worst"
-        " -6.58% (nfet_01v8 at Vd 0, Vg 0.724 V, Vs -0.020 V, Vb 0) and +19.02% (pfet_01v8_hvt at Vd 1.800 V, Vg "
-        "1.161 V, Vs 1.818 V, Vb 1.800 V)"),
+        "budget:drain-current in signoff/pending: at up to 2000 points a device that a2bb2oi_1 visits in 120 tran"
+        "sients, with the cell-geometry networks, 136 of 1099 nfet_01v8 points and 91 of 1452 pfet_01v8_hvt point"
+        "s above 1 nA per square are past 2%; median 0.79% and 0.39%, 95th percentile 3.39% and 2.34%, worst -6.7"
+        "3% (nfet_01v8 at Vd 0, Vg 0.682 V, Vs -0.014 V, Vb 0) and +20.41% (pfet_01v8_hvt at Vd 1.799 V, Vg 1.141"
+        " V, Vs 1.810 V, Vb 1.800 V)"),
     "sky130_fd_sc_hd__mux2i_1": (
-        "budget:drain-current in signoff/pending: at up to 2000 points a device that mux2i_1 visits in 60 "
-        "transients, with the cell-geometry networks, 107 of 1102 nfet_01v8 points and 108 of 1085 pfet_01v8_hvt "
-        "points above 1 nA per square are past 2%; median 0.83% and 0.50%, 95th percentile 3.19% and 2.85%, worst"
-        " -6.78% (nfet_01v8 at Vd 0, Vg 0.697 V, Vs -0.017 V, Vb 0) and +19.12% (pfet_01v8_hvt at Vd 1.800 V, Vg "
-        "1.112 V, Vs 1.809 V, Vb 1.800 V)"),
+        "budget:drain-current in signoff/pending: at up to 2000 points a device that mux2i_1 visits in 60 transie"
+        "nts, with the cell-geometry networks, 116 of 1121 nfet_01v8 points and 116 of 1113 pfet_01v8_hvt points "
+        "above 1 nA per square are past 2%; median 0.86% and 0.49%, 95th percentile 3.35% and 2.87%, worst -6.82%"
+        " (nfet_01v8 at Vd -0.006 V, Vg 0.694 V, Vs -0.025 V, Vb 0) and +19.84% (pfet_01v8_hvt at Vd 1.800 V, Vg "
+        "1.136 V, Vs 1.812 V, Vb 1.800 V)"),
 }
 
 

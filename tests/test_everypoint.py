@@ -150,7 +150,7 @@ def test_side_states_agree_with_the_characterisers_status_files():
         compared += 1
     # one bench an arc and output edge of the committed libraries, as the committed bench file lists them
     benches = (ROOT / "signoff" / "benches" / "every_point.toml").read_text().count("[[bench]]")
-    assert compared == benches == 28
+    assert compared == benches == 30
 
 
 # ARCS AND POINTS
@@ -249,7 +249,7 @@ def test_the_committed_decks_and_bench_file_are_what_the_generator_writes(monkey
     for path, text in decks.items():
         assert path.read_text() == text, f"{path} is stale; run {command}"
     assert Path(everypoint.BENCHES).read_text() == benches, f"{everypoint.BENCHES} is stale; run {command}"
-    assert len(decks) == 28
+    assert len(decks) == 30
 
 
 def test_the_configuration_includes_the_bench_file():

@@ -614,9 +614,62 @@ def test_junction_currents_reach_the_operating_point_and_the_supply():
     leakage = 2e-9
     sim = simulator("vdd top 0 1.8\nvb body 0 0\nr1 top out 1meg\nxd out 0 0 body sky130_fd_pr__nfet_01v8 w=1 l=1\n",
                     {"sky130_fd_pr__nfet_01v8": devices.CubeRootCurrent(0.0)},
-                    LeakyCharges(devices.LinearCharges(), leakage), {"gmin": 1e-18})
+                    LeakyCharges(devices.LinearCharges(), leakage), {"gmin": 1e-18, "junction_gmin": 0.0})
     result = sim.run(1e-12, [{}], ["out"], ["vdd", "vb"], initial=[{"out": 1.8}])[0]
     assert result.ok, result.reason
     assert result.v["out"][0] == pytest.approx(1.8 - leakage * 1e6, abs=1e-6)
     # The leakage leaves the body terminal and returns through vb, into its + terminal
     assert result.i["vb"][0] == pytest.approx(leakage, rel=1e-6)
+
+
+class NoCurrent:
+    """A device that carries no channel current, of either polarity."""
+
+    def __init__(self, polarity):
+        self.polarity = polarity
+
+    def current(self, vd, vg, vs, vb, w, l):
+        vds = np.asarray(vd, dtype=float) - np.asarray(vs, dtype=float)
+        return np.zeros(vds.shape), np.zeros((4,) + vds.shape)
+
+
+@pytest.mark.parametrize("device, polarity, body, far, source",
+                         [("sky130_fd_pr__nfet_01v8", 1, 0.0, 1.8, "0"),
+                          ("sky130_fd_pr__pfet_01v8_hvt", -1, 1.8, 0.0, "top")])
+def test_junction_gmin_conducts_from_the_drain_to_the_body(device, polarity, body, far, source):
+    # No leakage of its own: the drain junction's gmin and the 1 Mohm load from `far` divide the
+    # voltage; the source sits at the body's level, so its junction carries nothing
+    conductance, resistance = 1e-9, 1e6
+    top = "top" if far else "0"
+    sim = simulator(f"vdd top 0 1.8\nvb body 0 {body}\nr1 {top} out 1meg\n"
+                    f"xd out {source} {source} body {device} w=1 l=1\n",
+                    {device: NoCurrent(polarity)},
+                    LeakyCharges(devices.LinearCharges(), 0.0), {"gmin": 1e-18, "junction_gmin": conductance})
+    result = sim.run(1e-12, [{}], ["out"], ["vdd", "vb"], initial=[{"out": 0.9}])[0]
+    assert result.ok, result.reason
+    expected = (far + body * resistance * conductance) / (1 + resistance * conductance)
+    assert result.v["out"][0] == pytest.approx(expected, abs=1e-9)
+    # The junction's current returns through the body's source, into its + terminal when out is above the body
+    assert result.i["vb"][0] == pytest.approx(conductance * (expected - body), rel=1e-6)
+
+
+def test_junction_conductance_is_linear_conserved_and_its_slopes_match_differences():
+    rng = np.random.default_rng(5)
+    volts = rng.uniform(-0.5, 2.3, size=(4, 2, 3))
+    current, slope = solver.junction_conductance(volts, 2e-12)
+    vd, _, vs, vb = volts
+    assert np.allclose(current[0], 2e-12 * (vd - vb), rtol=1e-12, atol=0)
+    assert np.allclose(current[2], 2e-12 * (vs - vb), rtol=1e-12, atol=0)
+    assert np.all(current[1] == 0.0)
+    assert np.allclose(current.sum(axis=0), 0.0, atol=1e-25)
+    step = 1e-3
+    for j in range(4):
+        ahead, behind = volts.copy(), volts.copy()
+        ahead[j] += step
+        behind[j] -= step
+        numeric = (solver.junction_conductance(ahead, 2e-12)[0] - solver.junction_conductance(behind, 2e-12)[0]) / (2 * step)
+        assert np.allclose(slope[:, j], numeric, rtol=1e-9, atol=1e-24)
+
+
+def test_solver_default_junction_gmin_is_ngspice_default_gmin():
+    assert solver.OPTIONS["junction_gmin"] == 1e-12

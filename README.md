@@ -41,7 +41,7 @@ The report writes a record beside it, `reports/every_point.json`, which holds th
 2. `basefetnet fit DEVICE` trains the network Ids = Vds W exp(NN) on the sweep with L-BFGS-B, over the whole voltage box at the widths of the committed C netlists, from a seeded start or, with `--transfer-from`, from the weights of another network of the same shape. `basefetnet search DEVICE` chooses the hidden widths: it computes the range of Equation 8 of the lead paper, trains candidates inside and past it side by side, and writes `reports/search_DEVICE.md`. `make models` sweeps the three devices, searches nfet_01v8 from seeded starts, pfet_01v8 with transfer from nfet_01v8 and pfet_01v8_hvt with transfer from pfet_01v8, continues each chosen candidate in a final fit, and writes `models/`, the search reports and `reports/transfer.md`. The final fit writes the best parameters so far to a checkpoint under `build/search/` every 1000 evaluations, which `heldout` can read while the fit runs. The committed networks record the command that made them, the hash of the sweep deck and the widths and lengths they were trained at, and the solver and the charge tables refuse any other width.
 3. `basefetnet refine DEVICE --geometry L,W` refines the device network on the sweep of one cell geometry (`basefetnet sweep DEVICE --geometry L,W`, which steps the cell box finely) and writes `models/DEVICE/L{L}_W{W}.npz` with its start parameters and loss history. The `timing` configuration of the committed networks gives ten times the weight to the grid points whose foundry current reaches 100 nA per square, where the cells' delays are set, and to the points with Vgs at or below 0, where their leakage is set. `make geometries` refines every geometry that a committed C netlist or a fault uses, several side by side on `REFINE_THREADS` threads each, without refitting the devices, and `make models` runs it after the device fits. `basefetnet rerun MODEL` repeats a refinement's first evaluations from the start parameters in its file and fails unless the loss history matches the stored one.
 4. `basefetnet heldout MODEL` compares a network with ngspice on the held-out grid of its sweep, per length, region and Vbs band. It fails with "gross error" when a held-out point of a trained geometry above 1 nA per square is off by more than a factor of 2, and with `--pending` when a missed figure to reach has no row in `signoff/pending`. `basefetnet gummel MODEL` sweeps Vds through zero about the channel midpoint and fails with "odd symmetry" or "derivative jump", and `basefetnet monotonic MODEL` counts where the current falls with Vgs (which fails the command), with Vds, or against the foundry's sign in L on a grid four times denser than the sweep. `make refit` sweeps again and refits each device on a subsample, and prints the refit's held-out figures beside the committed network's.
-5. `basefetnet lib` characterises each cell on its capacitance-only netlist with the solver, the cell-geometry network of each instance's geometry and per-geometry charge tables, each checked against BSIM4's capacitances at one bias point when it is used. The points of every arc, edge and side state of a cell are stepped together round by round, each point until its output has settled, and `--point-limit N` stops a run before a round that would pass N table points. Logic, timing senses and start states come from ngspice DC solutions with the foundry models. A cell or arc that `signoff/pending` names is not characterised. A point that fails in the solver leaves its arc without a table, and the cell's status file records the point and the reason.
+5. `basefetnet lib` characterises each cell on its capacitance-only netlist with the solver, the cell-geometry network of each instance's geometry and per-geometry charge tables, each checked against BSIM4's capacitances at one bias point when it is used. Like BSIM4 in ngspice at its default gmin, the solver puts 1e-12 S across each drain and source junction, which sets where a node between off devices rests, except in the leakage solution. The points of every arc, edge and side state of a cell are stepped together round by round, each point until its output has settled, and `--point-limit N` stops a run before a round that would pass N table points. Logic, timing senses and start states come from ngspice DC solutions with the foundry models. A cell or arc that `signoff/pending` names is not characterised. A point that fails in the solver leaves its arc without a table, and the cell's status file records the point and the reason.
 6. Each per-cell library opens with the command that made it and the SHA-256 of the cell-geometry networks, the netlist and the solver and characterisation sources (every module `lib` imports and the SPICE deck templates). `make` commits the libraries and their status files under `liberty/tt/`, and `basefetnet check-stamps` fails when a committed library's stamp differs from the tree. CI characterises clkinv_8 and nor3_4 afresh (`lib --only`) and takes the committed libraries of the other cells, and `[[rebuilt]]` holds the fresh ones equal to the committed ones. `basefetnet merge` merges the per-cell libraries. `basefetnet check-pending` fails with "delay error" for every requested arc that has no table and no row in `signoff/pending`, for a row that names an arc or cell that has a table, and for a row that names one of our own accuracy gates once it is built.
 7. `basefetnet proof power` compares our split of internal energy between the rise and fall edges with ngspice at the middle of every power table, within 10% of the cycle's energy. signoff judges only the sum of the two.
 8. `signoff run` judges the merged library, and `basefetnet histograms` draws the timing errors of its items and of the kit comparison from its `report.json`.

@@ -6,17 +6,17 @@ Every table of the status files above whose grid reached 13 points on either axi
 
 The five points run twice, once with the solver's default options and once with both step limits halved (step_dv 0.01 V and trtol 0.125, that is half the largest voltage change a step and an eighth of the truncation tolerance). The step change is how far halving the steps moves the centre miss. A table is kept splitting by curvature when its miss at the halved steps is more than 10 times the step change, and otherwise step noise may be enough to split it.
 
-The miss at the default steps must agree with the status file's worst centre error to within 0.01 ps, because a point's outcome does not depend on the batch it runs in. Every table below agrees, the largest difference being 1.2e-09 ps. Each cell's points ran as one batch a bench on each of 8 workers, with the networks in models and the netlists in netlists/c. The run took 94 s of wall time.
+The miss at the default steps must agree with the status file's worst centre error to within 0.01 ps, because a point's outcome does not depend on the batch it runs in. Every table below agrees, the largest difference being 1.1e-10 ps. Each cell's points ran as one batch a bench on each of 8 workers, with the networks in models and the netlists in netlists/c. The run took 101 s of wall time.
 
 The worst centre in a status file is the one that comes closest to the final bound (5% or 2 ps). The split rule (2% or 0.8 ps) is 0.4 of the bound in both of its terms, so the same centre is also the worst by the split rule. The column Past the split rule says whether its miss at the default steps would still split the grid. Where it would, the axis limit stopped the table, and where it would not, the splitting had ended and the cause given is that of the largest miss left between grid points. Note that the delay and transition tables of one output edge share one grid, so a table can reach 13 points through the misses of the other.
 
-26 tables reached 13 points, and in 26 of them the miss at the halved steps is more than 10 times its step change. The smallest miss at the halved steps against its step change is that of A->Y negative_unate fall_transition of sky130_fd_sc_hd__nor3_4, 266 times. The worst centre of 5 of them is still past the split rule, so the axis limit stopped them, and in each of those the miss at the halved steps is at least 605 times its step change (curvature). In the other 21 the splitting had ended, and the cause given is that of the largest miss left between grid points. 20 of all the tables have an axis under 13 points, and their splitting ended because no centre of the delay or transition table of their output edge was past the split rule while that axis still had room. The centres of the earlier rounds that split the grids are not recorded, so they are not judged here.
+30 tables reached 13 points, and in 30 of them the miss at the halved steps is more than 10 times its step change. The smallest miss at the halved steps against its step change is that of S->Y negative_unate fall_transition of sky130_fd_sc_hd__mux2i_1, 179 times. The worst centre of 5 of them is still past the split rule, so the axis limit stopped them, and in each of those the miss at the halved steps is at least 605 times its step change (curvature). In the other 25 the splitting had ended, and the cause given is that of the largest miss left between grid points. 24 of all the tables have an axis under 13 points, and their splitting ended because no centre of the delay or transition table of their output edge was past the split rule while that axis still had room. The centres of the earlier rounds that split the grids are not recorded, so they are not judged here.
 
 ## sky130_fd_sc_hd__clkinv_8
 
 | Table | Grid | Worst centre (slew ps, load fF) | Status file miss (ps) | Miss at default steps (ps) | (%) | Past the split rule | Miss at halved steps (ps) | Step change (ps) | Cause |
 | --- | --- | --- | ---: | ---: | ---: | --- | ---: | ---: | --- |
-| A->Y negative_unate cell_fall | 13 x 13 | 1288, 166 | -12.759 | -12.759 | 2.96 | yes | -12.759 | 0.0002 | curvature |
+| A->Y negative_unate cell_fall | 13 x 13 | 1288, 166 | -12.759 | -12.759 | 2.96 | yes | -12.759 | 0.0001 | curvature |
 | A->Y negative_unate cell_rise | 13 x 13 | 374.4, 44.33 | -3.811 | -3.811 | 2.17 | yes | -3.812 | 0.0007 | curvature |
 | A->Y negative_unate fall_transition | 13 x 13 | 70.47, 44.33 | 1.045 | 1.045 | 2.19 | yes | 1.045 | 0.0003 | curvature |
 | A->Y negative_unate rise_transition | 13 x 13 | 969.2, 622 | 12.492 | 12.492 | 2.07 | yes | 12.471 | 0.0206 | curvature |
@@ -25,7 +25,7 @@ The worst centre in a status file is the one that comes closest to the final bou
 
 | Table | Grid | Worst centre (slew ps, load fF) | Status file miss (ps) | Miss at default steps (ps) | (%) | Past the split rule | Miss at halved steps (ps) | Step change (ps) | Cause |
 | --- | --- | --- | ---: | ---: | ---: | --- | ---: | ---: | --- |
-| A->Y negative_unate cell_fall | 11 x 13 | 863.1, 82.86 | -6.052 | -6.052 | 1.98 | no | -6.052 | 0.0008 | curvature |
+| A->Y negative_unate cell_fall | 11 x 13 | 863.1, 82.86 | -6.052 | -6.052 | 1.98 | no | -6.052 | 0.0007 | curvature |
 | A->Y negative_unate fall_transition | 11 x 13 | 38.09, 12.27 | 0.680 | 0.680 | 2.35 | no | 0.683 | 0.0026 | curvature |
 | B->Y negative_unate cell_fall | 12 x 13 | 374.4, 82.86 | -3.858 | -3.858 | 1.82 | no | -3.855 | 0.0025 | curvature |
 | B->Y negative_unate fall_transition | 12 x 13 | 38.09, 12.27 | 0.710 | 0.710 | 2.74 | no | 0.709 | 0.0003 | curvature |
@@ -36,19 +36,23 @@ The worst centre in a status file is the one that comes closest to the final bou
 
 | Table | Grid | Worst centre (slew ps, load fF) | Status file miss (ps) | Miss at default steps (ps) | (%) | Past the split rule | Miss at halved steps (ps) | Step change (ps) | Cause |
 | --- | --- | --- | ---: | ---: | ---: | --- | ---: | ---: | --- |
-| A1->Y negative_unate cell_fall | 11 x 13 | 863.1, 11.59 | -3.474 | -3.474 | 1.74 | no | -3.478 | 0.0033 | curvature |
-| A1->Y negative_unate fall_transition | 11 x 13 | 38.09, 0.6944 | 0.353 | 0.353 | 1.71 | no | 0.353 | 0.0006 | curvature |
+| A1->Y negative_unate cell_fall | 10 x 13 | 863.1, 11.59 | -3.475 | -3.475 | 1.75 | no | -3.477 | 0.0023 | curvature |
+| A1->Y negative_unate fall_transition | 10 x 13 | 87.8, 4.534 | 0.771 | 0.771 | 2.08 | no | 0.772 | 0.0009 | curvature |
+| A2->Y negative_unate cell_fall | 12 x 13 | 1288, 0.6944 | -0.829 | -0.829 | 1.96 | no | -0.829 | 0.0004 | curvature |
+| A2->Y negative_unate cell_rise | 11 x 13 | 863.1, 29.6 | -6.941 | -6.941 | 1.06 | no | -6.940 | 0.0006 | curvature |
+| A2->Y negative_unate fall_transition | 12 x 13 | 38.09, 0.6944 | 0.465 | 0.465 | 3.19 | no | 0.465 | 0.0001 | curvature |
+| A2->Y negative_unate rise_transition | 11 x 13 | 374.4, 11.59 | 2.150 | 2.150 | 1.07 | no | 2.151 | 0.0011 | curvature |
 | B1->Y negative_unate cell_fall | 11 x 13 | 863.1, 29.6 | -5.992 | -5.992 | 1.93 | no | -5.990 | 0.0024 | curvature |
-| B1->Y negative_unate cell_rise | 12 x 13 | 863.1, 29.6 | -7.227 | -7.227 | 1.49 | no | -7.229 | 0.0017 | curvature |
+| B1->Y negative_unate cell_rise | 12 x 13 | 863.1, 29.6 | -7.228 | -7.228 | 1.49 | no | -7.229 | 0.0014 | curvature |
 | B1->Y negative_unate fall_transition | 11 x 13 | 38.09, 1.083 | 0.791 | 0.791 | 3.59 | no | 0.791 | 0.0001 | curvature |
-| B1->Y negative_unate rise_transition | 12 x 13 | 863.1, 75.64 | 7.404 | 7.404 | 1.52 | no | 7.421 | 0.0168 | curvature |
+| B1->Y negative_unate rise_transition | 12 x 13 | 863.1, 75.64 | 7.408 | 7.408 | 1.52 | no | 7.419 | 0.0113 | curvature |
 
 ## sky130_fd_sc_hd__a2bb2oi_1
 
 | Table | Grid | Worst centre (slew ps, load fF) | Status file miss (ps) | Miss at default steps (ps) | (%) | Past the split rule | Miss at halved steps (ps) | Step change (ps) | Cause |
 | --- | --- | --- | ---: | ---: | ---: | --- | ---: | ---: | --- |
-| B1->Y negative_unate cell_fall | 10 x 13 | 863.1, 0.6596 | -1.890 | -1.890 | 1.59 | no | -1.890 | 0.0000 | curvature |
-| B1->Y negative_unate fall_transition | 10 x 13 | 87.8, 2.228 | 0.814 | 0.814 | 1.92 | no | 0.817 | 0.0030 | curvature |
+| B1->Y negative_unate cell_fall | 10 x 13 | 863.1, 0.6596 | -1.876 | -1.876 | 1.58 | no | -1.876 | 0.0004 | curvature |
+| B1->Y negative_unate fall_transition | 10 x 13 | 87.8, 2.228 | 0.816 | 0.816 | 1.93 | no | 0.814 | 0.0018 | curvature |
 | B2->Y negative_unate cell_fall | 11 x 13 | 863.1, 17.71 | -5.749 | -5.749 | 1.64 | no | -5.748 | 0.0009 | curvature |
 | B2->Y negative_unate fall_transition | 11 x 13 | 38.09, 0.6596 | 0.765 | 0.765 | 2.71 | no | 0.764 | 0.0010 | curvature |
 
@@ -56,9 +60,9 @@ The worst centre in a status file is the one that comes closest to the final bou
 
 | Table | Grid | Worst centre (slew ps, load fF) | Status file miss (ps) | Miss at default steps (ps) | (%) | Past the split rule | Miss at halved steps (ps) | Step change (ps) | Cause |
 | --- | --- | --- | ---: | ---: | ---: | --- | ---: | ---: | --- |
-| A0->Y negative_unate cell_fall | 11 x 13 | 863.1, 17.54 | -5.748 | -5.748 | 1.67 | no | -5.750 | 0.0020 | curvature |
-| A0->Y negative_unate fall_transition | 11 x 13 | 38.09, 1.497 | 0.748 | 0.748 | 1.93 | no | 0.749 | 0.0007 | curvature |
+| A0->Y negative_unate cell_fall | 11 x 13 | 863.1, 17.54 | -5.748 | -5.748 | 1.67 | no | -5.750 | 0.0021 | curvature |
+| A0->Y negative_unate fall_transition | 11 x 13 | 38.09, 1.497 | 0.748 | 0.748 | 1.98 | no | 0.749 | 0.0006 | curvature |
 | A1->Y negative_unate cell_fall | 11 x 13 | 863.1, 17.54 | -5.720 | -5.720 | 1.63 | no | -5.721 | 0.0011 | curvature |
-| A1->Y negative_unate fall_transition | 11 x 13 | 38.09, 1.497 | 0.781 | 0.781 | 2.03 | no | 0.781 | 0.0002 | curvature |
-| S->Y negative_unate cell_fall | 11 x 13 | 863.1, 0.6589 | -1.926 | -1.926 | 1.61 | no | -1.927 | 0.0003 | curvature |
-| S->Y negative_unate fall_transition | 11 x 13 | 38.09, 0.6589 | 0.359 | 0.359 | 1.35 | no | 0.360 | 0.0012 | curvature |
+| A1->Y negative_unate fall_transition | 11 x 13 | 38.09, 1.497 | 0.781 | 0.781 | 2.08 | no | 0.781 | 0.0002 | curvature |
+| S->Y negative_unate cell_fall | 11 x 13 | 863.1, 0.6589 | -1.904 | -1.904 | 1.61 | no | -1.904 | 0.0000 | curvature |
+| S->Y negative_unate fall_transition | 11 x 13 | 38.09, 0.6589 | 0.373 | 0.373 | 1.41 | no | 0.375 | 0.0021 | curvature |
