@@ -54,7 +54,7 @@ The solver adds the junction diode currents and the gate-induced drain and sourc
 - GIDL depends on Vdg and Vdb alone (and GISL on Vsg and Vsb), which ngspice confirms at three source voltages with equal Vdg and Vdb. Both are C1 bicubic functions of the gate and body voltage against the drain or source.
 - They are taken at the terminal voltages, not behind the series resistances.
 
-ngspice's default gmin of 1e-12 S adds 1 pA per volt across each drain and source junction of a BSIM4 device, on top of its diode current, and the ``every_point`` and ``slow_edges`` decks run ngspice at its defaults. The solver's DC operating points and transients add the same conductance across each junction (solver option ``junction_gmin``, 1e-12 S), while the tables keep the diode current measured at 1e-15 S. The leakage solution leaves it out, because at 1e-12 S it outweighs a cell's own leakage (row B1 of the design review).
+ngspice's default gmin of 1e-12 S adds 1 pA per volt across each drain and source junction of a BSIM4 device, on top of its diode current, and the ``every_point`` and ``slow_edges`` decks set no gmin, so ngspice runs them at its default. The solver's DC operating points and transients add the same conductance across each junction (solver option ``junction_gmin``, 1e-12 S), while the tables keep the diode current measured at 1e-15 S. The leakage solution leaves it out, because at 1e-12 S it outweighs a cell's own leakage (row B1 of the design review).
 
 A node that floats between off devices settles where these conductances balance its leakage, and a slow edge must first move it. In o21ai_2 with A1 = A2 = 0 and B1 = 1, the node a_29_47 below the B1 nfets sits at 1.398 V in ngspice at its default gmin and at 1.489 V at 1e-15 S (C netlist, tt, 25 C, ``.op``). A2 rising at a 1.5 ns slew into 0.5 fF then gives a fall delay of 25.44 ps at the default and 28.27 ps at 1e-15 S. Our solver gave 28.33 ps without the junction conductance and 25.52 ps with it, on the networks of the ``timing`` configuration (``basefetnet tran``, runs of 2026-12-21). That difference was the whole of the 2.87 ps by which this arc had missed its allowance.
 
