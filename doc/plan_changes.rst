@@ -399,23 +399,23 @@ CI sample and committed libraries
 
 The sample solved 2,100 table points, under the limit of 2,700, in 60 s of wall time on 6 workers (run of 2026-12-21).
 
-A clean-clone ``.ci/run`` of commit 7a813dc on two cores (``taskset``) with an empty HOME ended with SIGNOFF PASS in 2,045 s, while a refinement ran on the other six cores of the machine. Its stages against the plan's lines, with the time of the run of commit 8a3fd45 (2,183 s) in parentheses:
+A clean-clone ``.ci/run`` of commit dab3d20 on two cores (``taskset``) with an empty HOME ended with SIGNOFF PASS in 2,176 s. Its stages against the plan's lines, with the times of the run of commit 8a3fd45 (2,183 s) in parentheses:
 
 =====================================================  ================  ==============
 Stage                                                  Time              Plan's line
 =====================================================  ================  ==============
-install and unit tests                                 309 s (380 s)     6 min
-extraction, ``signoff extract`` and comparison          30 s (37 s)       2 min
-refit of three devices, and held-out with the sweeps   546 s (623 s)     10 min
-rerun of one cell-geometry network                     399 s (408 s)     1 min (missed)
-gummel and monotonic on every network                  229 s (237 s)     none
+install and unit tests                                 388 s (380 s)     6 min (missed)
+extraction, ``signoff extract`` and comparison          40 s (37 s)       2 min
+refit of three devices, and held-out with the sweeps   607 s (623 s)     10 min (missed)
+rerun of one cell-geometry network                     404 s (408 s)     1 min (missed)
+gummel and monotonic on every network                  227 s (237 s)     none
 stamps and the every-point record                      5 s (4 s)         none
-characterisation of the sample                         174 s (157 s)     6 min
-``check-pending`` and ``proof power``                  17 s (16 s)       8 min
-``signoff run``, seven fault builds included           327 s (313 s)     15 min
+characterisation of the sample                         147 s (157 s)     6 min
+``check-pending`` and ``proof power``                  18 s (16 s)       8 min
+``signoff run``, seven fault builds included           332 s (313 s)     15 min
 =====================================================  ================  ==============
 
-The geometry sweeps, the held-out grids, the monotonic grids and each evaluation of the rerun are about 1.5 times larger than at commit 9551470 (1,412 s), since the geometry sweep steps Vds every 50 mV above 0.3 V, and the rerun keeps 100 correction pairs. In the run of 8a3fd45 the first and third lines were missed as well (380 s and 623 s); in this run they were met, so their rows left ``signoff/pending``, and only the rerun stands there as ``budget:ci:rerun``. The stage times move by tens of seconds from run to run on this machine.
+The geometry sweeps, the held-out grids, the monotonic grids and each evaluation of the rerun are about 1.5 times larger than at commit 9551470 (1,412 s), since the geometry sweep steps Vds every 50 mV above 0.3 V, and the rerun keeps 100 correction pairs. The three missed lines stand in ``signoff/pending`` as ``budget:ci:install-tests``, ``budget:ci:sweeps-refits`` and ``budget:ci:rerun``. The stage times move by tens of seconds from run to run on this machine. A run of commit 7a813dc, while a refinement ran on the other six cores, took 2,045 s, with 309 s for install and unit tests and 546 s for refit and held-out, both inside their lines, and a single run inside a line does not remove its row.
 
 Library stamps
 --------------
