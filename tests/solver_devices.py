@@ -178,7 +178,10 @@ class MissingCharges(LinearCharges):
 
 # SPECIAL MODELS
 class NoCurrent:
-    polarity = 1
+    """A device that carries no channel current, of either polarity."""
+
+    def __init__(self, polarity=1):
+        self.polarity = polarity
 
     def current(self, vd, vg, vs, vb, w, l):
         vd = np.asarray(vd, dtype=float)

@@ -622,17 +622,6 @@ def test_junction_currents_reach_the_operating_point_and_the_supply():
     assert result.i["vb"][0] == pytest.approx(leakage, rel=1e-6)
 
 
-class NoCurrent:
-    """A device that carries no channel current, of either polarity."""
-
-    def __init__(self, polarity):
-        self.polarity = polarity
-
-    def current(self, vd, vg, vs, vb, w, l):
-        vds = np.asarray(vd, dtype=float) - np.asarray(vs, dtype=float)
-        return np.zeros(vds.shape), np.zeros((4,) + vds.shape)
-
-
 @pytest.mark.parametrize("device, polarity, body, far, source",
                          [("sky130_fd_pr__nfet_01v8", 1, 0.0, 1.8, "0"),
                           ("sky130_fd_pr__pfet_01v8_hvt", -1, 1.8, 0.0, "top")])
@@ -643,7 +632,7 @@ def test_junction_gmin_conducts_from_the_drain_to_the_body(device, polarity, bod
     top = "top" if far else "0"
     sim = simulator(f"vdd top 0 1.8\nvb body 0 {body}\nr1 {top} out 1meg\n"
                     f"xd out {source} {source} body {device} w=1 l=1\n",
-                    {device: NoCurrent(polarity)},
+                    {device: devices.NoCurrent(polarity)},
                     LeakyCharges(devices.LinearCharges(), 0.0), {"gmin": 1e-18, "junction_gmin": conductance})
     result = sim.run(1e-12, [{}], ["out"], ["vdd", "vb"], initial=[{"out": 0.9}])[0]
     assert result.ok, result.reason
